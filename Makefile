@@ -2,9 +2,28 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all lane amp delay channel channel-check test signoff lock clean
+.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean
 
-all: test signoff
+all: test build signoff
+
+# logic and its real-number models, built once before sign-off
+build: lint build/model/Vkhodie_tb build/reset/reset_tb.vvp
+
+RTL := $(shell cat rtl/files.f 2>/dev/null)
+MODEL := $(shell cat model/files.f 2>/dev/null)
+
+lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module khodie_logic
+	TMPDIR=/tmp yosys -q -p "read_slang -f rtl/files.f --top khodie_logic; hierarchy -check -top khodie_logic"
+
+build/model/Vkhodie_tb: rtl/files.f model/files.f $(RTL) $(MODEL) tb/khodie_tb.sv
+	mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-fatal -j 4 -f rtl/files.f -f model/files.f tb/khodie_tb.sv \
+		--top-module khodie_tb -Mdir build/model -o Vkhodie_tb
+
+build/reset/reset_tb.vvp: rtl/files.f model/files.f $(RTL) $(MODEL) tb/reset_tb.sv
+	mkdir -p build/reset
+	iverilog -g2012 -o $@ -c rtl/files.f -c model/files.f tb/reset_tb.sv
 
 # the typical lane, transistor level
 lane:
@@ -15,6 +34,18 @@ amp:
 
 delay:
 	signoff sim $(CONFIG) delay_line --corner $(CORNER)
+
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic: build
+	signoff sim $(CONFIG) logic --corner tt
+
+# typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
+TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt
+params-tt: build
+	signoff sim $(CONFIG) model --corner tt
+	{ echo "# committed copy of the model bench's parameter file at tt, wire 1 (make params-tt)"; cat $(TT_PARAMS); } > tests/cases/params_tt.txt
 
 # package channel: fit, netlist, plot
 channel:

@@ -46,6 +46,7 @@ def main():
         counts[bench] += 1
     for bench in sorted(totals):
         print(f"{bench:12s} {counts[bench]} runs, {totals[bench]:.0f} s in all")
+    print(f"{'sum':12s} {sum(counts.values())} runs, {sum(totals.values()):.0f} s in all")
     if not totals:
         raise SystemExit("cpu_report: no bench run found")
     return 1 if missing else 0

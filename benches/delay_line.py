@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Delay line bench: clk_buf and dly_line stepped through all 64 codes in one transient."""
 
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
+from spice import SpiceError, cpu_seconds  # noqa: E402
 
 PS = 1e-12
 PERIOD = 125 * PS
@@ -74,7 +73,7 @@ def code_source(bit, vdd):
     return f"Vc{bit} code{bit} 0 PWL({text})\nRc{bit} code{bit} c{bit} 1k"
 
 
-def deck_text(header, netlist, vdd, data):
+def deck_body(vdd):
     low = (CENTRE - SWING / vdd / 2) * vdd
     high = (CENTRE + SWING / vdd / 2) * vdd
 
@@ -82,10 +81,7 @@ def deck_text(header, netlist, vdd, data):
     delay = (FIRST + SETTLE) % PERIOD - PERIOD / 2 - EDGE / 2
     delay %= PERIOD
     sources = "\n".join(code_source(bit, vdd) for bit in range(6))
-    return f"""* delay line over all codes
-.include {header}
-.include {netlist}
-
+    return f"""
 * supplies, clock path apart from its loads
 Vck vdd_ck 0 {vdd}
 Vload vdd_load 0 {vdd}
@@ -111,41 +107,18 @@ Xdiv out ck4 ck2 rst vdd_load 0 rx_clkdiv
 * The divider is held in reset through the operating point, which otherwise
 * has to find a state for its open latch loop and can fail to converge.
 Vrst rst 0 PWL(0 {vdd:.4f} 100p {vdd:.4f} 110p 0)
-
-* Trapezoidal steps of at most 2.5 ps moved the range by 0.15 ps and a carry
-* step by 0.03 ps against 1 ps steps, for half the CPU time.
-.options method=trap reltol=1e-3
-.control
-tran 1p {stop_time() / PS:.1f}p 0 2.5p
-wrdata {data} {' '.join(VECTORS)}
-echo DELAY_LINE_RUN_DONE
-quit
-.endc
-.end
 """
 
 
-def run_spice(folder, header, netlist, vdd):
-    data = folder / "delay_line.data"
-    deck = folder / "delay_line.sp"
-    log = folder / "delay_line.log"
-    if data.exists():
-        data.unlink()
-    deck.write_text(deck_text(header, netlist, vdd, data))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "DELAY_LINE_RUN_DONE" not in output:
-        raise BenchError(f"ngspice failed or did not finish (exit {result.returncode}); see {log}")
-    for marker in ("Timestep too small", "simulation aborted", "Error:"):
-        if marker in output:
-            raise BenchError(f"ngspice reported '{marker}'; see {log}")
-    return read_waves(data)
+def run_spice(setup):
+    # Trapezoidal steps of at most 2.5 ps moved the range by 0.15 ps and a
+    # carry step by 0.03 ps against 1 ps steps, for half the CPU time.
+    return spice.transient(setup, "delay_line", deck_body(setup["vdd"]), VECTORS, stop_time(),
+                           step="1p", max_step="2.5p", uic=False)
 
 
 def read_waves(path):
-    return read_wrdata(path, VECTORS)
+    return spice.read_single(path, VECTORS)
 
 
 # Measurement
@@ -242,21 +215,10 @@ def supply_power(waves, vdd):
     return -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"sign-off environment incomplete: {error}") from None
-
-    waves = run_spice(folder, header, netlist, vdd)
+    setup = spice.corner_setup()
+    folder, vdd = setup["dir"], setup["vdd"]
+    waves = run_spice(setup)
     figures, delays = measure_run(waves, vdd)
     np.savetxt(folder / "delays.txt", np.column_stack([np.arange(CODES), delays / PS]),
                header="code delay_ps (clock input to out rising)", fmt="%.3f")
@@ -269,6 +231,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, SpiceError) as error:
         print(f"delay_line bench failed: {error}", file=sys.stderr)
         sys.exit(1)

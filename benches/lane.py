@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Lane bench: picks the delay code from block transients, then runs PRBS7 through the transistor lane."""
 
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import patterns  # noqa: E402
+import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice import SpiceError, cpu_seconds, read_single  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -41,80 +40,10 @@ class BenchError(Exception):
     pass
 
 
-# Corner and run folder
-
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"sign-off environment incomplete: {error}") from None
-
-
-def preamble(setup):
-    lines = [f".include {setup['header']}", f".include {setup['netlist']}"]
-    for parent in PARENTS:
-        lines.append(f".include {ROOT / 'circuits' / (parent + '.sp')}")
-    return "\n".join(lines)
-
-
 def run_spice(setup, name, body, vectors, stop, step="4p"):
     """Run one transient from the deck's .ic start and return its waveforms; any failure raises."""
-    folder = setup["dir"]
-    data = folder / f"{name}.data"
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    if data.exists():
-        data.unlink()
-    text = f"""* {name}
-{preamble(setup)}
-{body}
-.options method=trap reltol=1e-3
-.control
-set wr_singlescale
-tran {step} {stop:.4g} uic
-wrdata {data} {' '.join(vectors)}
-echo LANE_RUN_DONE
-quit
-.endc
-.end
-"""
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "LANE_RUN_DONE" not in output:
-        raise BenchError(f"ngspice run {name} failed (exit {result.returncode}); see {log}")
-    for marker in ("Timestep too small", "simulation aborted", "Error:"):
-        if marker in output:
-            raise BenchError(f"ngspice run {name}: '{marker}' in {log}")
-    return read_single(data, vectors)
-
-
-def read_single(path, vectors):
-    """wrdata with wr_singlescale: one time column, then one per vector."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != len(vectors) + 1 or table.shape[0] < 2:
-        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {len(vectors) + 1}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: NaN or infinite values")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    keep = np.append(np.diff(time) > 0, True)
-    waves = {"time": time[keep]}
-    for index, vector in enumerate(vectors):
-        waves[vector] = table[keep, index + 1]
-    return waves
+    # the stop time keeps the four digits that the lane runs so far were made with
+    return spice.transient(setup, name, body, vectors, float(f"{stop:.4g}"), step=step, parents=PARENTS)
 
 
 # Bench sources
@@ -193,17 +122,7 @@ def supplies(vdd, names):
 def trip_point(setup):
     """vmid of an idle rx_term at this corner: the rest level of every receive node."""
     body = "Vsupply vdd 0 {vdd}\nXterm pad vmid vdd 0 rx_term"
-    deck = setup["dir"] / "trip_point.sp"
-    log = setup["dir"] / "trip_point.log"
-    deck.write_text(f"* trip point\n{preamble(setup)}\n{body}\n.control\nop\n"
-                    f"print v(vmid)\necho TRIP_DONE\nquit\n.endc\n.end\n")
-    with open(log, "w") as handle:
-        subprocess.run(["ngspice", "-b", str(deck)], cwd=setup["dir"], stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    for line in output.splitlines():
-        if line.startswith("v(vmid) = ") and "TRIP_DONE" in output:
-            return float(line.split("=")[1])
-    raise BenchError(f"no operating point for rx_term; see {log}")
+    return spice.operating_point(setup, "trip_point", body, ["v(vmid)"])["v(vmid)"]
 
 
 def channel_nodes():
@@ -567,13 +486,8 @@ def latency(waves, vdd, sent, pad_first, amp_first):
     return max(values)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
-    setup = corner()
+    setup = spice.corner_setup()
     vdd = setup["vdd"]
     rest = trip_point(setup)
     print(f"rest_level_v = {rest:.4f}")
@@ -617,6 +531,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, SpiceError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

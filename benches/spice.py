@@ -1,0 +1,155 @@
+"""ngspice runs for the command benches: corner set-up, decks, vectors."""
+
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice can abort a transient and still exit 0, so a run counts only when
+# its deck's last echo reached the log and none of these did
+FAILURE_MARKERS = ("Timestep too small", "simulation aborted", "Error:", "doAnalyses:")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def corner_setup():
+    """The sign-off environment of a command bench, as a dict; any missing or garbled variable raises."""
+    try:
+        setup = {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ.get("SIGNOFF_PROCESS", ""),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+            "rscale": float(os.environ.get("SIGNOFF_RSCALE", "1")),
+            "cscale": float(os.environ.get("SIGNOFF_CSCALE", "1")),
+            "wire": float(os.environ.get("SIGNOFF_WIRE", "1")),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"sign-off environment incomplete: {error}") from None
+    if not setup["dir"].is_dir():
+        raise SpiceError(f"run folder {setup['dir']} does not exist")
+    return setup
+
+
+def includes(setup, parents=()):
+    """Include lines: the corner header, the leaf cells, then the parents from circuits/."""
+    lines = [f".include {setup['header']}", f".include {setup['netlist']}"]
+    for parent in parents:
+        lines.append(f".include {ROOT / 'circuits' / (parent + '.sp')}")
+    return "\n".join(lines)
+
+
+def _run(setup, name, text, marker):
+    folder = setup["dir"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or marker not in output:
+        raise SpiceError(f"ngspice run {name} failed or did not finish (exit {result.returncode}); see {log}")
+    for failure in FAILURE_MARKERS:
+        if failure in output:
+            raise SpiceError(f"ngspice run {name}: '{failure}' in {log}")
+    return output
+
+
+def transient(setup, name, body, vectors, stop, step="4p", parents=(), max_step=None,
+              options="method=trap reltol=1e-3", uic=True):
+    """One transient; returns {'time': ..., vector: ...}. Any failure raises.
+
+    Decks start with uic from their .ic lines by default, because the whole
+    lane has no operating point that ngspice can find.
+    """
+    data = setup["dir"] / f"{name}.data"
+    if data.exists():
+        data.unlink()
+    limit = f" {max_step}" if max_step else ""
+    start = " 0" + limit if max_step else ""
+    text = f"""* {name}
+{includes(setup, parents)}
+{body}
+.options {options}
+.control
+set wr_singlescale
+tran {step} {stop:.6g}{start}{' uic' if uic else ''}
+wrdata {data} {' '.join(vectors)}
+echo RUN_DONE
+quit
+.endc
+.end
+"""
+    _run(setup, name, text, "RUN_DONE")
+    return read_single(data, vectors)
+
+
+def operating_point(setup, name, body, prints, parents=()):
+    """An operating point; returns {expression: value} for each printed expression."""
+    lines = "\n".join(f"print {expression}" for expression in prints)
+    text = f"""* {name}
+{includes(setup, parents)}
+{body}
+.control
+op
+{lines}
+echo OP_DONE
+quit
+.endc
+.end
+"""
+    output = _run(setup, name, text, "OP_DONE")
+    values = {}
+    for line in output.splitlines():
+        if " = " not in line:
+            continue
+        key, _, value = line.partition(" = ")
+        key = key.strip()
+        for expression in prints:
+            if key == expression:
+                try:
+                    values[expression] = float(value.split()[0])
+                except (ValueError, IndexError):
+                    raise SpiceError(f"{name}: cannot read '{line.strip()}'") from None
+    missing = [expression for expression in prints if expression not in values]
+    if missing:
+        raise SpiceError(f"{name}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def read_single(path, vectors):
+    """wrdata with wr_singlescale: one time column, then one per vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != len(vectors) + 1 or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {len(vectors) + 1}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    waves = {"time": time[keep]}
+    for index, vector in enumerate(vectors):
+        waves[vector] = table[keep, index + 1]
+    return waves
+
+
+def cpu_seconds():
+    """CPU seconds of every finished child process, ngspice and Verilator alike."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,246 @@
+Real-number model and its interfaces
+====================================
+
+The logic is closed around SystemVerilog real-number models of the lane
+blocks, run in Verilator. Their parameters come from short ngspice transients
+of the transistor blocks at the corner being judged, written by
+``benches/characterise.py`` into one plain text file. This page fixes that
+file, the ports between the logic and the models, and the register map that
+the testbench uses. Times are in ps, voltages in mV.
+
+Time base
+---------
+
+One UI is 62.5 ps. ``clk_word`` runs at 1 GHz (16 UI) and ``clk_ser`` at
+2 GHz (8 UI), both rising together at every ``clk_word`` edge. The models
+work on a grid of UI/16 (3.90625 ps). Every sampled waveform in the parameter
+file starts at its launch edge and has 16 samples a UI.
+
+The launch of a data bit is the 50% crossing (vdd/2) at the driver input
+(``txd``), and the launch of a forwarded-clock rising edge is the rising
+50% crossing at the clock lane's driver input (``txk``). The clock lane sends
+a rising edge with every even bit, so clock and data leave edge-aligned.
+
+Parameter file
+--------------
+
+One line a parameter, ``name = v0 v1 ...``, separated by spaces. Lines that
+start with ``#`` are comments, and the first line says how the file was made.
+Every name below must be present, and the reader fails on a missing name, a
+short array or an unknown name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - values
+     - meaning
+   * - ``ui_ps``, ``step_ps``
+     - 1, 1
+     - 62.5 and 3.90625
+   * - ``tx_latency_ps``
+     - 1
+     - from the ``ck2`` rising edge that loads a half word into the serializer
+       (the bench clock's 50% crossing at the ``tx_clkbuf`` input) to the
+       launch of that half word's first bit
+   * - ``pulse_victim_mv``
+     - 192
+     - victim RX pad minus ``vmid``, in data sense, for one isolated 1 bit
+       less the level before it (the mean of an isolated 1 and the negated
+       isolated 0), from the launch, 12 UI
+   * - ``pulse_aggressor1_mv``, ``pulse_aggressor2_mv``
+     - 192 each
+     - crosstalk at the victim RX pad from a 1 UI full-swing pulse on the
+       aggressor's bench source (same source as the lane bench), from that
+       pulse's start, 12 UI
+   * - ``amp_curve_in_mv``
+     - N, rising
+     - DC input of the three amplifier stages, pad minus ``vmid``
+   * - ``amp_curve_out_mv``
+     - N
+     - DC output in data sense, ``vout(pad = vmid) - vout`` (the amplifier
+       inverts, so a positive pad gives a positive value here)
+   * - ``amp_pole_ps``
+     - 1
+     - time constant of the one pole that, after the curve, best fits the
+       amplifier's pulse
+   * - ``t_data_ps``
+     - 1
+     - from the launch of a rising data edge after at least 8 zeros to the
+       amplifier output crossing it causes (``ampout`` against ``ref``)
+   * - ``vref_tau_ps``
+     - 1
+     - time constant of ``rx_vref`` at this corner (R times C with their
+       spread)
+   * - ``t_clock_mean_ps``
+     - 64
+     - per code, the absolute delay from a clock launch to the mean of the
+       even sampler clock edge (``clk`` rising) and the following odd edge
+       (``clkb`` rising) that it causes; not taken modulo the clock period
+   * - ``t_clock_spacing_ps``
+     - 64
+     - per code, odd edge minus even edge, about one UI
+   * - ``rck2_delay_ps``
+     - 1
+     - from a ``clk`` rising edge to the ``rck2`` rising edge that
+       ``rx_clkdiv`` makes from it
+   * - ``ring_period_ps``
+     - 2
+     - period of the ring loop (before the divide-by-8 of ``ring_ctl``) at
+       codes 0 and 63
+   * - ``sampler_offset_sigma_mv``
+     - 1
+     - input-referred offset sigma of one sampler from its input pair's fins
+       (15 mV over the square root of the fins, times the square root of 2)
+   * - ``sampler_aperture_ps``
+     - 1
+     - width of the input window that decides the sampler
+   * - ``sampler_clk_to_q_ps``
+     - 1
+     - from ``clk`` rising to the ``qb`` crossing, 50 mV input
+   * - ``deser_latency_ps``
+     - 1
+     - from the sampler clock edge that decides the last bit of a word to the
+       first ``rck2`` rising edge at which that word is on ``q[7:0]``
+
+Model of one lane
+-----------------
+
+For physical lane ``p`` with skew ``s_p``, the victim RX pad is the sum of
+``(2b - 1)/2`` times the victim pulse over its own bits, plus the two
+crosstalk pulses over the bits of lanes ``p - 1`` and ``p + 1`` (the clock
+lane and the last lane have one neighbour, which is quiet when it is off).
+The sum passes through the amplifier curve, then the pole, and is delayed so
+that its crossing after a rising edge lands ``t_data_ps`` after the launch.
+``vref`` is the running mean of the output with ``vref_tau_ps``. The even
+sampler fires at ``launch + t_clock_mean - t_clock_spacing/2`` and the odd one
+at ``launch + t_clock_mean + t_clock_spacing/2``, and each decides the
+amplifier output at ``t - s_p`` against ``vref`` plus its offset. The output is
+interpolated between grid points at the exact instant. A decision is
+random (fixed seed) when the output changes sign, after the offset, inside
+the aperture window around that instant. Every even clock edge ``n`` with
+``n mod 4 = d`` (``d`` is the ``rx_clkdiv`` start phase) gives an ``rck2``
+rising edge ``rck2_delay_ps`` later, which is ``rx_lane_clk[p]``. A word is
+the 8 decisions of four consecutive even edges and their odd partners,
+grouped on the ``rck2`` edges, and is placed on ``rx_lane`` at the falling
+edge of ``rx_lane_clk[p]`` before the first rising edge that is no earlier
+than ``deser_latency_ps`` after its last decision, less a quarter of the
+``rck2`` period. The measured latency ends on the capturing edge itself, and
+the clock-path and deserialiser transients differ by a fraction of a ps, so
+the quarter period keeps the model on that edge.
+
+Drift after training is applied as a ratio ``r``: the ring period becomes
+``r`` times its value, and the clock path's excess over the data path,
+``t_clock_mean - t_data``, becomes ``r`` times its value.
+
+Logic ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - meaning
+   * - ``clk_word``, ``clk_ser``, ``rst_n``
+     - 1
+     - in
+     - 1 GHz word clock, 2 GHz serializer clock, asynchronous active-low reset
+   * - ``tx_data``, ``rx_data``
+     - 256
+     - in, out
+     - 16 logical lanes of 16 bits, lane ``i`` in bits ``16i +: 16``, bit 0
+       first on the wire
+   * - ``rx_valid``
+     - 1
+     - out
+     - ``rx_data`` carries user data
+   * - ``csr_addr``, ``csr_wdata``, ``csr_we``, ``csr_rdata``
+     - 8, 16, 1, 16
+     - in, in, in, out
+     - register port on ``clk_word``; ``csr_rdata`` is combinational from
+       ``csr_addr``
+   * - ``tx_lane``
+     - 136
+     - out
+     - 17 physical lanes of 8 bits on ``clk_ser``, lane ``p`` in bits
+       ``8p +: 8``, bit 0 first on the wire; the serializer samples them in the
+       middle of each ``clk_ser`` cycle
+   * - ``tx_zcode``, ``tx_clk_zcode``
+     - 3, 3
+     - out
+     - data lanes' and clock lane's driver codes (000 is off)
+   * - ``rx_lane``
+     - 136
+     - in
+     - 17 physical lanes of 8 bits, lane ``p`` in bits ``8p +: 8`` on the
+       rising edge of ``rx_lane_clk[p]``, bit 0 first received
+   * - ``rx_lane_clk``
+     - 17
+     - in
+     - each lane's ``rck2`` (2 GHz, mesochronous to ``clk_word``)
+   * - ``dly_code``
+     - 102
+     - out
+     - delay code of lane ``p`` in bits ``6p +: 6``
+   * - ``ring_en``, ``ring_code``, ``ring_clk``
+     - 1, 6, 1
+     - out, out, in
+     - replica ring enable and code, and its divided output
+   * - ``status``
+     - 16
+     - out
+     - the STATUS register
+
+Physical lanes are 0 to 16, and lane 16 is the spare. Logical lane ``i`` is
+on physical lane ``i`` below the failed lane ``f`` and on ``i + 1`` from ``f``
+up.
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+   * - 0x00
+     - CTRL
+     - [0] train: writing 1 starts training again (training also starts
+       after reset); [1] loopback: PRBS7 on every logical lane, checked on
+       the RX side; [2] scrambler off; [3] code override: lanes use
+       LANE_CODE as written; [4] tracking on (reset 1); [5] clear error counts
+   * - 0x01
+     - STATUS
+     - [0] done; [1] failed; [2] busy; [3] dead forwarded clock; [4] ring
+       fault; [5] framing not found; [6] more than one failed lane; [7]
+       retrain requested; [8] time-out; [15:12] sequencer state
+   * - 0x02
+     - REPAIR
+     - [4:0] failed physical lane (16 when none); [5] spare in use
+   * - 0x03
+     - ZCODE
+     - [2:0] data lanes' code when on (reset 111); [6:4] clock lane's code
+       (reset 111)
+   * - 0x04
+     - CODES_PER_UI
+     - measured codes per UI, unsigned 8.8
+   * - 0x05
+     - EXCESS_DELAY
+     - excess clock delay E in codes, unsigned 8.8, reset value the figure
+       at typical
+   * - 0x06, 0x07
+     - RING_COUNT0, RING_COUNT63
+     - ring counts over 1,024 word cycles at codes 0 and 63
+   * - 0x08
+     - TIMEOUT
+     - [15:0] time-out of a training step, in units of 64 word cycles
+   * - 0x10 to 0x20
+     - LANE_CODE
+     - per physical lane: [5:0] delay code; [9:6] bit slip; [11:10] word
+       delay; [12] lane failed; [13] lane asked for a retrain
+   * - 0x30 to 0x40
+     - LANE_ERRORS
+     - per physical lane, PRBS7 errors counted in loopback, saturating

@@ -1,0 +1,389 @@
+// Parameters of the lane models, their reader and the tables derived from them
+package khodie_model_pkg;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam int LANES = 17;
+  localparam int CODES = 64;
+  localparam int PULSE_TAPS = 192;
+  localparam int STEPS_PER_UI = 16;
+  localparam int STEPS_PER_CYCLE = 128;
+  localparam int BYTE_SPAN = 304;  // 7 UI of bit starts plus the 12 UI pulse
+  localparam int CURVE_MAX = 1024;
+  localparam int NAMES = 19;
+  localparam real UI_PS = 62.5;
+  localparam real STEP_PS = 3.90625;
+  localparam real CYCLE_PS = 500.0;
+
+  // rx_clkdiv actions at a clock edge
+  localparam int DIVIDER_NONE = 0;
+  localparam int DIVIDER_RISE = 1;
+  localparam int DIVIDER_FALL = 2;
+
+  // values from the file
+  real tx_latency_ps;
+  real pulse_mv [0:2][0:PULSE_TAPS-1];  // victim, aggressor 1, aggressor 2
+  int  curve_points;
+  real curve_in_mv [0:CURVE_MAX-1];
+  real curve_out_mv [0:CURVE_MAX-1];
+  real amp_pole_ps;
+  real t_data_ps;
+  real vref_tau_ps;
+  real t_clock_mean_ps [0:CODES-1];
+  real t_clock_spacing_ps [0:CODES-1];
+  real rck2_delay_ps;
+  real ring_period_ps [0:1];
+  real sampler_offset_sigma_mv;
+  real sampler_aperture_ps;
+  real sampler_clk_to_q_ps;
+  real deser_latency_ps;
+
+  // derived tables
+  real byte_response [0:262143];  // flat by source, byte and point; a power of two needs no index check
+  real curve_slope [0:CURVE_MAX-1];
+  real pole_alpha;
+  real vref_beta;
+
+  // set by link_model from its calibration chain
+  real amp_delay_ps = 0.0;
+  real eye_centre_ps = 0.0;
+  real eye_width_ps = 0.0;
+
+  // run settings
+  bit  loaded = 1'b0;
+  real drift_ratio = 1.0;
+  real delay_scale = 1.0;
+  real aperture_ps = 0.0;
+  bit  aperture_set = 1'b0;
+  int  timing_epoch = 0;
+
+  // Icarus reads "\r" in a string literal as a plain r, so the codes are numbers.
+  function automatic bit is_space(input byte character);
+    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+  endfunction
+
+  function automatic bit is_digit(input byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int position = 0;
+    int digits = 0;
+    int length = text.len();
+    if (position < length && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < length && is_digit(text[position])) begin
+      position++;
+      digits++;
+    end
+    if (position < length && text[position] == ".") begin
+      position++;
+      while (position < length && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 1'b0;
+    if (position < length && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      digits = 0;
+      if (position < length && (text[position] == "+" || text[position] == "-")) position++;
+      while (position < length && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+      if (digits == 0) return 1'b0;
+    end
+    return position == length;
+  endfunction
+
+  function automatic int name_index(input string name);
+    if (name == "ui_ps") return 0;
+    if (name == "step_ps") return 1;
+    if (name == "tx_latency_ps") return 2;
+    if (name == "pulse_victim_mv") return 3;
+    if (name == "pulse_aggressor1_mv") return 4;
+    if (name == "pulse_aggressor2_mv") return 5;
+    if (name == "amp_curve_in_mv") return 6;
+    if (name == "amp_curve_out_mv") return 7;
+    if (name == "amp_pole_ps") return 8;
+    if (name == "t_data_ps") return 9;
+    if (name == "vref_tau_ps") return 10;
+    if (name == "t_clock_mean_ps") return 11;
+    if (name == "t_clock_spacing_ps") return 12;
+    if (name == "rck2_delay_ps") return 13;
+    if (name == "ring_period_ps") return 14;
+    if (name == "sampler_offset_sigma_mv") return 15;
+    if (name == "sampler_aperture_ps") return 16;
+    if (name == "sampler_clk_to_q_ps") return 17;
+    if (name == "deser_latency_ps") return 18;
+    return -1;
+  endfunction
+
+  function automatic string index_name(input int index);
+    case (index)
+      0: return "ui_ps";
+      1: return "step_ps";
+      2: return "tx_latency_ps";
+      3: return "pulse_victim_mv";
+      4: return "pulse_aggressor1_mv";
+      5: return "pulse_aggressor2_mv";
+      6: return "amp_curve_in_mv";
+      7: return "amp_curve_out_mv";
+      8: return "amp_pole_ps";
+      9: return "t_data_ps";
+      10: return "vref_tau_ps";
+      11: return "t_clock_mean_ps";
+      12: return "t_clock_spacing_ps";
+      13: return "rck2_delay_ps";
+      14: return "ring_period_ps";
+      15: return "sampler_offset_sigma_mv";
+      16: return "sampler_aperture_ps";
+      17: return "sampler_clk_to_q_ps";
+      18: return "deser_latency_ps";
+      default: return "?";
+    endcase
+  endfunction
+
+  // values a name takes; the amplifier curve takes any count of at least 2
+  function automatic int expected_count(input int index);
+    case (index)
+      3, 4, 5: return PULSE_TAPS;
+      6, 7: return -1;
+      11, 12: return CODES;
+      14: return 2;
+      default: return 1;
+    endcase
+  endfunction
+
+  function automatic void check_positive(input string path, input string name, input real value);
+    if (!(value > 0.0)) $fatal(1, "model parameters %s: %s = %g must be positive", path, name, value);
+  endfunction
+
+  // One line a parameter, `name = v0 v1 ...`; a missing, repeated or unknown
+  // name, a wrong count or a value that is not a number is fatal.
+  task automatic load_param_file(input string path);
+    int fd;
+    int character;
+    int line_number;
+    int tokens;
+    bit comment;
+    bit line_end;
+    bit file_end;
+    string name;
+    string token;
+    int seen [0:NAMES-1];
+    int curve_in_count;
+    int curve_out_count;
+    real values [0:CURVE_MAX-1];
+    int count;
+    int index;
+    real ui_value;
+    real step_value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model parameters: cannot open '%s'", path);
+    for (int i = 0; i < NAMES; i++) seen[i] = 0;
+    curve_in_count = 0;
+    curve_out_count = 0;
+    ui_value = 0.0;
+    step_value = 0.0;
+    line_number = 1;
+    tokens = 0;
+    comment = 1'b0;
+    count = 0;
+    index = -1;
+    token = "";
+    file_end = 1'b0;
+
+    while (!file_end) begin
+      character = $fgetc(fd);
+      file_end = character == -1;
+      line_end = file_end || character == "\n";
+
+      // a token ends at white space or the end of the line
+      if ((line_end || is_space(character[7:0])) && token.len() > 0) begin
+        if (tokens == 0 && token[0] == "#") begin
+          comment = 1'b1;
+        end else if (!comment) begin
+          if (tokens == 0) begin
+            name = token;
+          end else if (tokens == 1) begin
+            if (token != "=") $fatal(1, "model parameters %s line %0d: expected 'name = values'", path, line_number);
+            index = name_index(name);
+            if (index < 0) $fatal(1, "model parameters %s line %0d: unknown name '%s'", path, line_number, name);
+            if (seen[index] != 0) $fatal(1, "model parameters %s line %0d: '%s' given twice", path, line_number, name);
+            seen[index] = 1;
+          end else begin
+            if (!is_number(token))
+              $fatal(1, "model parameters %s line %0d: '%s' value '%s' is not a number", path, line_number, name,
+                     token);
+            if (count >= CURVE_MAX)
+              $fatal(1, "model parameters %s line %0d: '%s' has more than %0d values", path, line_number, name,
+                     CURVE_MAX);
+            values[count] = token.atoreal();
+            count++;
+          end
+        end
+        tokens++;
+        token = "";
+      end else if (!line_end && !is_space(character[7:0])) begin
+        token = $sformatf("%s%c", token, character[7:0]);
+      end
+
+      if (line_end) begin
+        if (!comment && tokens > 0) begin
+          if (tokens < 2) $fatal(1, "model parameters %s line %0d: expected 'name = values'", path, line_number);
+          if (count == 0) $fatal(1, "model parameters %s line %0d: '%s' has no value", path, line_number, name);
+          if (expected_count(index) > 0 && count != expected_count(index))
+            $fatal(1, "model parameters %s line %0d: '%s' has %0d values, expected %0d", path, line_number, name,
+                   count, expected_count(index));
+          case (index)
+            0: ui_value = values[0];
+            1: step_value = values[0];
+            2: tx_latency_ps = values[0];
+            3, 4, 5: for (int i = 0; i < PULSE_TAPS; i++) pulse_mv[index - 3][i] = values[i];
+            6: begin
+              curve_in_count = count;
+              for (int i = 0; i < count; i++) curve_in_mv[i] = values[i];
+            end
+            7: begin
+              curve_out_count = count;
+              for (int i = 0; i < count; i++) curve_out_mv[i] = values[i];
+            end
+            8: amp_pole_ps = values[0];
+            9: t_data_ps = values[0];
+            10: vref_tau_ps = values[0];
+            11: for (int i = 0; i < CODES; i++) t_clock_mean_ps[i] = values[i];
+            12: for (int i = 0; i < CODES; i++) t_clock_spacing_ps[i] = values[i];
+            13: rck2_delay_ps = values[0];
+            14: for (int i = 0; i < 2; i++) ring_period_ps[i] = values[i];
+            15: sampler_offset_sigma_mv = values[0];
+            16: sampler_aperture_ps = values[0];
+            17: sampler_clk_to_q_ps = values[0];
+            18: deser_latency_ps = values[0];
+            default: ;
+          endcase
+        end
+        line_number++;
+        tokens = 0;
+        comment = 1'b0;
+        count = 0;
+        index = -1;
+      end
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < NAMES; i++)
+      if (seen[i] == 0) $fatal(1, "model parameters %s: '%s' is missing", path, index_name(i));
+
+    // The models run on a fixed grid of 16 steps a UI.
+    if (ui_value < UI_PS - 1e-6 || ui_value > UI_PS + 1e-6 || step_value < STEP_PS - 1e-9 ||
+        step_value > STEP_PS + 1e-9)
+      $fatal(1, "model parameters %s: ui_ps = %g and step_ps = %g, the models need 62.5 and 3.90625", path,
+             ui_value, step_value);
+    if (curve_in_count != curve_out_count || curve_in_count < 2)
+      $fatal(1, "model parameters %s: amplifier curve has %0d inputs and %0d outputs, needs equal counts of 2 or more",
+             path, curve_in_count, curve_out_count);
+    curve_points = curve_in_count;
+    for (int i = 1; i < curve_points; i++)
+      if (!(curve_in_mv[i] > curve_in_mv[i - 1]))
+        $fatal(1, "model parameters %s: amp_curve_in_mv is not rising at value %0d", path, i);
+    check_positive(path, "tx_latency_ps", tx_latency_ps);
+    check_positive(path, "amp_pole_ps", amp_pole_ps);
+    check_positive(path, "t_data_ps", t_data_ps);
+    check_positive(path, "vref_tau_ps", vref_tau_ps);
+    check_positive(path, "ring_period_ps[0]", ring_period_ps[0]);
+    check_positive(path, "ring_period_ps[1]", ring_period_ps[1]);
+    check_positive(path, "deser_latency_ps", deser_latency_ps);
+    for (int code = 0; code < CODES; code++) begin
+      check_positive(path, "t_clock_mean_ps", t_clock_mean_ps[code]);
+      check_positive(path, "t_clock_spacing_ps", t_clock_spacing_ps[code]);
+    end
+    if (rck2_delay_ps < 0.0 || sampler_offset_sigma_mv < 0.0 || sampler_aperture_ps < 0.0 ||
+        sampler_clk_to_q_ps < 0.0)
+      $fatal(1, "model parameters %s: a sampler or rck2 value is negative", path);
+
+    build_tables();
+    if (!aperture_set) aperture_ps = sampler_aperture_ps;
+    loaded = 1'b1;
+    timing_epoch++;
+  endtask
+
+  function automatic int byte_row(input int source, input logic [7:0] pattern);
+    return (source * 256 + int'(pattern)) * BYTE_SPAN;
+  endfunction
+
+  // Each byte's summed pulses, so that a lane adds three rows a source a cycle.
+  function automatic void build_tables();
+    real sum;
+    for (int source = 0; source < 3; source++)
+      for (int pattern = 0; pattern < 256; pattern++)
+        for (int point = 0; point < BYTE_SPAN; point++) begin
+          sum = 0.0;
+          for (int bit_index = 0; bit_index < 8; bit_index++) begin
+            int tap = point - STEPS_PER_UI * bit_index;
+            if (tap >= 0 && tap < PULSE_TAPS)
+              sum += (pattern[bit_index] ? 0.5 : -0.5) * pulse_mv[source][tap];
+          end
+          byte_response[byte_row(source, 8'(pattern)) + point] = sum;
+        end
+
+    for (int i = 0; i < curve_points - 1; i++)
+      curve_slope[i] = (curve_out_mv[i + 1] - curve_out_mv[i]) / (curve_in_mv[i + 1] - curve_in_mv[i]);
+    pole_alpha = 1.0 - $exp(-STEP_PS / amp_pole_ps);
+    vref_beta = 1.0 - $exp(-STEP_PS / vref_tau_ps);
+  endfunction
+
+  // clock path with drift and delay scale applied
+  function automatic real clock_mean_ps(input int code);
+    return t_data_ps + drift_ratio * ((t_clock_mean_ps[0] - t_data_ps) +
+                                      delay_scale * (t_clock_mean_ps[code] - t_clock_mean_ps[0]));
+  endfunction
+
+  function automatic real clock_spacing_ps(input int code);
+    return t_clock_spacing_ps[code];
+  endfunction
+
+  function automatic real ring_loop_ps(input int code);
+    return drift_ratio * (ring_period_ps[0] + delay_scale * (ring_period_ps[1] - ring_period_ps[0]) * code / 63.0);
+  endfunction
+
+  // phase difference wrapped into [-UI/2, UI/2)
+  function automatic real wrap_ui_ps(input real difference);
+    real turns;
+    turns = $floor(difference / UI_PS + 0.5);
+    return difference - turns * UI_PS;
+  endfunction
+
+  function automatic int unsigned xorshift(input int unsigned state);
+    int unsigned next;
+    next = state;
+    next = next ^ (next << 13);
+    next = next ^ (next >> 17);
+    next = next ^ (next << 5);
+    return next;
+  endfunction
+
+  function automatic int unsigned mix_seed(input int seed, input int lane, input int side);
+    int unsigned state;
+    state = (seed * 32'h9E3779B1) ^ (lane * 32'h85EBCA6B) ^ (side * 32'hC2B2AE35) ^ 32'h27D4EB2F;
+    state = (state ^ (state >> 16)) * 32'h85EBCA6B;
+    state = (state ^ (state >> 13)) * 32'hC2B2AE35;
+    state = state ^ (state >> 16);
+    return state == 0 ? 32'h1234567 : state;
+  endfunction
+
+  function automatic real uniform_open(input int unsigned state);
+    return ((state >> 8) + 0.5) / 16777216.0;
+  endfunction
+
+  // standard normal draw for a sampler, from its own stream
+  function automatic real normal_draw(input int seed, input int lane, input int side);
+    int unsigned state;
+    real radius;
+    state = mix_seed(seed, lane, side + 2);
+    radius = $sqrt(-2.0 * $ln(uniform_open(state)));
+    state = xorshift(state);
+    return radius * $cos(6.283185307179586 * uniform_open(state));
+  endfunction
+endpackage

@@ -1,0 +1,54 @@
+// Shared constants of the PHY logic
+package khodie_pkg;
+
+  localparam int SPARE_LANE = 16;
+
+  // training patterns; the framing word's 16 rotations all differ, and the
+  // marker and end words are neither rotations of it nor of each other
+  localparam logic [15:0] PREAMBLE_WORD = 16'hCCCC;
+  localparam logic [15:0] FRAME_WORD = 16'h5A9A;
+  localparam logic [15:0] MARK_WORD = 16'h11DD;
+  localparam logic [15:0] END_WORD = 16'h14EB;
+
+  localparam logic [5:0] RESET_CODE = 6'd32;
+
+  // Excess clock delay E at typical, unsigned 8.8 codes: 162.31 codes,
+  // (t_clock_mean_ps[0] - t_data_ps) / ((ring_period_ps[1] - ring_period_ps[0]) / 126)
+  // from tests/cases/params_tt.txt, that is (373.51 - 155.38) / 1.3439.
+  localparam logic [15:0] EXCESS_DELAY_RESET = 16'd41552;
+
+  localparam logic [15:0] TIMEOUT_RESET = 16'd64;
+
+  // sequencer states, as read in STATUS[15:12]
+  typedef enum logic [3:0] {
+    STATE_IDLE     = 4'd0,
+    STATE_CLOCK_ON = 4'd1,
+    STATE_QUIET    = 4'd2,
+    STATE_PREAMBLE = 4'd3,
+    STATE_SWEEP    = 4'd4,
+    STATE_REPAIR   = 4'd5,
+    STATE_RETRAIN  = 4'd6,
+    STATE_CENTRE   = 4'd7,
+    STATE_FRAMING  = 4'd8,
+    STATE_DONE     = 4'd9,
+    STATE_FAILED   = 4'd10
+  } train_state_t;
+
+  // what the TX word register carries
+  typedef enum logic [2:0] {
+    TX_IDLE     = 3'd0,
+    TX_PREAMBLE = 3'd1,
+    TX_PRBS     = 3'd2,
+    TX_FRAMING  = 3'd3,
+    TX_TRAFFIC  = 3'd4
+  } tx_mode_t;
+
+  function automatic logic [6:0] prbs_seed(input int lane);
+    prbs_seed = 7'((lane * 37) % 127 + 1);
+  endfunction
+
+  function automatic logic [22:0] scrambler_seed(input int lane);
+    scrambler_seed = 23'h7FFFFF ^ 23'(lane * 23'h01A2B3);
+  endfunction
+
+endpackage

@@ -1,0 +1,95 @@
+// Mesochronous FIFO of one RX lane, eight bytes (four words) deep. The lane
+// clock writes one byte an edge. A Gray copy of the write pointer is sampled on
+// the clk_ser falling edge a quarter word before each clk_word edge, so a
+// capture knows which bytes are at least 250 ps old at every later read, and
+// the read pointer then steps two bytes a cycle. The same samples tell whether
+// the lane clock runs.
+module lane_fifo (
+  input  logic        lane_clk,
+  input  logic [7:0]  lane_byte,
+  input  logic        clk_word,
+  input  logic        clk_ser,
+  input  logic        rst_n,
+  input  logic        capture,
+  input  logic [2:0]  depth,
+  output logic [15:0] word,
+  output logic        alive
+);
+
+  // lane clock reset: asserted with rst_n, released on the lane clock
+  logic [1:0] lane_reset;
+  logic       lane_rst_n;
+
+  always_ff @(posedge lane_clk or negedge rst_n)
+    if (!rst_n) lane_reset <= '0;
+    else lane_reset <= {lane_reset[0], 1'b1};
+
+  assign lane_rst_n = lane_reset[1];
+
+  // write side
+  logic [7:0] memory [8];
+  logic [2:0] write_pointer;
+  logic [2:0] write_gray;
+
+  always_ff @(posedge lane_clk or negedge lane_rst_n)
+    if (!lane_rst_n) begin
+      for (int i = 0; i < 8; i++) memory[i] <= '0;
+      write_pointer <= '0;
+      write_gray <= '0;
+    end else begin
+      memory[write_pointer] <= lane_byte;
+      write_pointer <= write_pointer + 3'd1;
+      write_gray <= (write_pointer + 3'd1) ^ ((write_pointer + 3'd1) >> 1);
+    end
+
+  // pointer samples: clk_ser falling edge, then two clk_word stages
+  logic [2:0] sample_fall;
+  logic [2:0] sample_first;
+  logic [2:0] sample_second;
+  logic [2:0] sample_last;
+  logic [2:0] sample_binary;
+
+  always_ff @(negedge clk_ser or negedge rst_n)
+    if (!rst_n) sample_fall <= '0;
+    else sample_fall <= write_gray;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      sample_first <= '0;
+      sample_second <= '0;
+      sample_last <= '0;
+    end else begin
+      sample_first <= sample_fall;
+      sample_second <= sample_first;
+      sample_last <= sample_second;
+    end
+
+  assign sample_binary = {sample_second[2],
+                          sample_second[2] ^ sample_second[1],
+                          sample_second[2] ^ sample_second[1] ^ sample_second[0]};
+
+  // read side: newest is the latest byte written 250 ps before the coming edge.
+  // sample_second holds the write count of two cycles ago, and the writer adds
+  // four bytes in those two cycles and two more by the next edge.
+  logic [2:0] newest;
+  logic [2:0] read_index;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) newest <= '0;
+    else if (capture) newest <= sample_binary + 3'd5;
+    else newest <= newest + 3'd2;
+
+  assign read_index = newest - depth;
+  assign word = {memory[read_index], memory[read_index - 3'd1]};
+
+  // lane clock monitor: no pointer change for 16 word cycles means no clock
+  logic [4:0] quiet_cycles;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) quiet_cycles <= 5'd16;
+    else if (sample_second != sample_last) quiet_cycles <= '0;
+    else if (quiet_cycles != 5'd16) quiet_cycles <= quiet_cycles + 5'd1;
+
+  assign alive = quiet_cycles != 5'd16;
+
+endmodule

@@ -1,0 +1,36 @@
+// Self-synchronising PRBS7 checker, 16 bits a cycle. A bit counts as an error
+// when it breaks x^7 + x^6 + 1 against the seven bits before it, or when those
+// seven bits are all zero, so a lane stuck at 0 fails as well as one stuck at 1.
+module prbs_check (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] word,
+  output logic [4:0]  errors
+);
+
+  logic [6:0]  history;
+  logic [22:0] sequence_bits;
+  logic [15:0] error_bits;
+  logic [4:0]  error_sum;
+
+  assign sequence_bits = {word, history};
+
+  always_comb begin
+    error_sum = '0;
+    for (int i = 0; i < 16; i++) begin
+      error_bits[i] = (sequence_bits[7 + i] ^ sequence_bits[i + 1] ^ sequence_bits[i])
+                    | (sequence_bits[i +: 7] == 7'd0);
+      error_sum = error_sum + 5'(error_bits[i]);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      errors <= '0;
+    end else begin
+      history <= word[15:9];
+      errors <= error_sum;
+    end
+
+endmodule

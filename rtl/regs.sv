@@ -1,0 +1,135 @@
+// Register block on clk_word; reads are combinational from csr_addr
+module regs
+  import khodie_pkg::*;
+(
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [7:0]   csr_addr,
+  input  logic [15:0]  csr_wdata,
+  input  logic         csr_we,
+  output logic [15:0]  csr_rdata,
+
+  output logic         train,
+  output logic         loopback,
+  output logic         scrambler_off,
+  output logic         override,
+  output logic         tracking,
+  output logic [2:0]   data_zcode,
+  output logic [2:0]   clock_zcode,
+  output logic [15:0]  excess_delay,
+  output logic [15:0]  timeout,
+  output logic         code_write,
+  output logic [4:0]   code_lane,
+  output logic [5:0]   code_value,
+
+  input  logic [15:0]  status,
+  input  logic [4:0]   failed_lane,
+  input  logic         spare_in_use,
+  input  logic [15:0]  codes_per_ui,
+  input  logic [10:0]  count0,
+  input  logic [10:0]  count63,
+  input  logic [101:0] lane_code,
+  input  logic [67:0]  slip,
+  input  logic [33:0]  word_delay,
+  input  logic [16:0]  lane_failed,
+  input  logic [16:0]  retrain_request,
+  input  logic [84:0]  errors,
+  input  logic         count_enable,
+  input  logic         clear_counts
+);
+
+  localparam logic [7:0] CTRL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h01;
+  localparam logic [7:0] REPAIR = 8'h02;
+  localparam logic [7:0] ZCODE = 8'h03;
+  localparam logic [7:0] CODES_PER_UI = 8'h04;
+  localparam logic [7:0] EXCESS_DELAY = 8'h05;
+  localparam logic [7:0] RING_COUNT0 = 8'h06;
+  localparam logic [7:0] RING_COUNT63 = 8'h07;
+  localparam logic [7:0] TIMEOUT = 8'h08;
+  localparam logic [7:0] LANE_CODE = 8'h10;
+  localparam logic [7:0] LANE_ERRORS = 8'h30;
+
+  logic        clear;
+  logic [15:0] lane_errors [17];
+  logic [4:0]  lane_index;
+
+  // LANE_CODE and LANE_ERRORS are 0x20 apart, so one offset serves both
+  assign lane_index = 5'(csr_addr - LANE_CODE);
+  assign code_write = csr_we && csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16;
+  assign code_lane = lane_index;
+  assign code_value = csr_wdata[5:0];
+
+  // writes
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      train <= 1'b0;
+      clear <= 1'b0;
+      loopback <= 1'b0;
+      scrambler_off <= 1'b0;
+      override <= 1'b0;
+      tracking <= 1'b1;
+      data_zcode <= 3'b111;
+      clock_zcode <= 3'b111;
+      excess_delay <= EXCESS_DELAY_RESET;
+      timeout <= TIMEOUT_RESET;
+    end else begin
+      train <= 1'b0;
+      clear <= 1'b0;
+      if (csr_we)
+        case (csr_addr)
+          CTRL: begin
+            train <= csr_wdata[0];
+            loopback <= csr_wdata[1];
+            scrambler_off <= csr_wdata[2];
+            override <= csr_wdata[3];
+            tracking <= csr_wdata[4];
+            clear <= csr_wdata[5];
+          end
+          ZCODE: begin
+            data_zcode <= csr_wdata[2:0];
+            clock_zcode <= csr_wdata[6:4];
+          end
+          EXCESS_DELAY: excess_delay <= csr_wdata;
+          TIMEOUT: timeout <= csr_wdata;
+          default: ;
+        endcase
+    end
+
+  // loopback error counts, saturating
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int lane = 0; lane < 17; lane++) lane_errors[lane] <= '0;
+    end else begin
+      for (int lane = 0; lane < 17; lane++)
+        if (clear || clear_counts) lane_errors[lane] <= '0;
+        else if (count_enable) begin
+          if (17'(lane_errors[lane]) + 17'(errors[5*lane +: 5]) > 17'hFFFF) lane_errors[lane] <= '1;
+          else lane_errors[lane] <= lane_errors[lane] + 16'(errors[5*lane +: 5]);
+        end
+    end
+
+  // reads
+  always_comb begin
+    csr_rdata = '0;
+    if (csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16)
+      csr_rdata = {2'b00, retrain_request[lane_index], lane_failed[lane_index],
+                   word_delay[2*lane_index +: 2], slip[4*lane_index +: 4], lane_code[6*lane_index +: 6]};
+    else if (csr_addr >= LANE_ERRORS && csr_addr <= LANE_ERRORS + 8'd16)
+      csr_rdata = lane_errors[lane_index];
+    else
+      case (csr_addr)
+        CTRL: csr_rdata = {10'd0, 1'b0, tracking, override, scrambler_off, loopback, 1'b0};
+        STATUS: csr_rdata = status;
+        REPAIR: csr_rdata = {10'd0, spare_in_use, failed_lane};
+        ZCODE: csr_rdata = {9'd0, clock_zcode, 1'b0, data_zcode};
+        CODES_PER_UI: csr_rdata = codes_per_ui;
+        EXCESS_DELAY: csr_rdata = excess_delay;
+        RING_COUNT0: csr_rdata = {5'd0, count0};
+        RING_COUNT63: csr_rdata = {5'd0, count63};
+        TIMEOUT: csr_rdata = timeout;
+        default: ;
+      endcase
+  end
+
+endmodule

@@ -1,0 +1,176 @@
+// Replica ring meter. ring_clk (the ring divided by 8) is synchronised into
+// clk_word and its rising edges are counted over 1,024 cycles. Training counts
+// at codes 0 and 63 and derives the codes per UI,
+// 62.5 ps / ((P63 - P0) / 126) with P = 128,000 ps / count, which is
+// 63 * n0 * n63 / (4 * (n0 - n63)) in 8.8. In traffic it counts at code 0
+// once every 4,096 cycles for the drift.
+module ring_meter (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ring_clk,
+  input  logic        start,
+  input  logic        track_enable,
+  output logic        ring_en,
+  output logic [5:0]  ring_code,
+  output logic        done,
+  output logic        fault,
+  output logic [10:0] count0,
+  output logic [10:0] count63,
+  output logic [15:0] codes_per_ui,
+  output logic [10:0] track_count,
+  output logic        track_valid
+);
+
+  localparam int SETTLE_CYCLES = 16;
+  localparam logic [10:0] MIN_COUNT = 11'd16;
+
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, MULTIPLY, DIVIDE} meter_state_t;
+
+  meter_state_t state;
+  logic         tracking;
+  logic [2:0]   ring_sync;
+  logic         ring_rise;
+  logic [10:0]  cycle;
+  logic [10:0]  edges;
+  logic [11:0]  interval;
+
+  logic [21:0]  product;
+  logic [21:0]  multiplicand;
+  logic [10:0]  multiplier;
+  logic [27:0]  dividend;
+  logic [12:0]  divisor;
+  logic [12:0]  remainder;
+  logic [13:0]  remainder_next;
+  logic [27:0]  numerator;
+
+  assign ring_rise = ring_sync[1] & ~ring_sync[2];
+  assign remainder_next = {remainder, dividend[27]};
+  assign numerator = {product, 6'd0} - 28'(product);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ring_sync <= '0;
+    else ring_sync <= {ring_sync[1:0], ring_clk};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      tracking <= 1'b0;
+      ring_en <= 1'b0;
+      ring_code <= '0;
+      cycle <= '0;
+      edges <= '0;
+      interval <= '0;
+      done <= 1'b0;
+      fault <= 1'b0;
+      count0 <= '0;
+      count63 <= '0;
+      codes_per_ui <= '0;
+      track_count <= '0;
+      track_valid <= 1'b0;
+      product <= '0;
+      multiplicand <= '0;
+      multiplier <= '0;
+      dividend <= '0;
+      divisor <= '0;
+      remainder <= '0;
+    end else begin
+      done <= 1'b0;
+      track_valid <= 1'b0;
+      interval <= track_enable ? interval + 12'd1 : '0;
+
+      if (start) begin
+        state <= SETTLE;
+        tracking <= 1'b0;
+        ring_en <= 1'b1;
+        ring_code <= 6'd0;
+        cycle <= '0;
+        fault <= 1'b0;
+      end else begin
+        case (state)
+          IDLE:
+            if (track_enable && interval == 12'hFFF) begin
+              state <= SETTLE;
+              tracking <= 1'b1;
+              ring_en <= 1'b1;
+              ring_code <= 6'd0;
+              cycle <= '0;
+            end
+
+          SETTLE: begin
+            cycle <= cycle + 11'd1;
+            if (cycle == 11'(SETTLE_CYCLES - 1)) begin
+              state <= COUNT;
+              cycle <= '0;
+              edges <= '0;
+            end
+          end
+
+          COUNT: begin
+            cycle <= cycle + 11'd1;
+            if (ring_rise && edges != '1) edges <= edges + 11'd1;
+            if (cycle == 11'd1023) begin
+              cycle <= '0;
+              if (tracking) begin
+                state <= IDLE;
+                ring_en <= 1'b0;
+                track_count <= edges;
+                track_valid <= 1'b1;
+              end else if (ring_code == 6'd0) begin
+                count0 <= edges;
+                ring_code <= 6'd63;
+                state <= SETTLE;
+              end else begin
+                count63 <= edges;
+                ring_en <= 1'b0;
+                ring_code <= 6'd0;
+                if (count0 < MIN_COUNT || edges < MIN_COUNT || edges >= count0) begin
+                  fault <= 1'b1;
+                  done <= 1'b1;
+                  state <= IDLE;
+                end else begin
+                  state <= MULTIPLY;
+                  product <= '0;
+                  multiplicand <= 22'(count0);
+                  multiplier <= edges;
+                  divisor <= {count0 - edges, 2'b00};
+                end
+              end
+            end
+          end
+
+          MULTIPLY: begin
+            if (multiplier[0]) product <= product + multiplicand;
+            multiplicand <= multiplicand << 1;
+            multiplier <= multiplier >> 1;
+            cycle <= cycle + 11'd1;
+            if (multiplier == '0) begin
+              state <= DIVIDE;
+              cycle <= '0;
+              dividend <= numerator;
+              remainder <= '0;
+            end
+          end
+
+          // restoring division; the quotient shifts in where the dividend shifts out
+          DIVIDE: begin
+            cycle <= cycle + 11'd1;
+            if (remainder_next >= 14'(divisor)) begin
+              remainder <= 13'(remainder_next - 14'(divisor));
+              dividend <= {dividend[26:0], 1'b1};
+            end else begin
+              remainder <= 13'(remainder_next);
+              dividend <= {dividend[26:0], 1'b0};
+            end
+            if (cycle == 11'd27) begin
+              state <= IDLE;
+              done <= 1'b1;
+              codes_per_ui <= dividend[26:15] != '0 ? 16'hFFFF : {dividend[14:0], remainder_next >= 14'(divisor)};
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+
+endmodule

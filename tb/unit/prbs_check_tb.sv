@@ -1,0 +1,119 @@
+// Unit bench: PRBS7 generator and self-synchronising checker against a bit-serial x^7 + x^6 + 1
+module prbs_check_tb;
+  localparam logic [6:0] SEED = 7'h5A;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [15:0] word = '0;
+  logic [15:0] generated;
+  logic [4:0]  errors;
+  int          checks = 0;
+  int          failures = 0;
+
+  prbs_gen #(.SEED(SEED)) u_gen (.clk, .rst_n, .enable(1'b1), .word(generated));
+  prbs_check u_check (.clk, .rst_n, .word, .errors);
+
+  always #500 clk = ~clk;
+
+  task automatic check(input string name, input bit pass);
+    checks++;
+    if (!pass) failures++;
+    $display("check_%s = %s", name, pass ? "pass" : "fail");
+  endtask
+
+  // serial reference: s[n] = s[n-6] ^ s[n-7]
+  logic [6:0] serial;
+
+  function automatic logic next_bit();
+    logic value;
+    value = serial[5] ^ serial[6];
+    serial = {serial[5:0], value};
+    return value;
+  endfunction
+
+  function automatic logic [15:0] serial_word();
+    logic [15:0] value;
+    for (int i = 0; i < 16; i++) value[i] = next_bit();
+    return value;
+  endfunction
+
+  // drive one word and return the errors the checker gives for it
+  task automatic send(input logic [15:0] value, output int counted);
+    @(negedge clk);
+    word = value;
+    @(posedge clk);
+    #1;
+    counted = errors;
+  endtask
+
+  int counted;
+  int total;
+  int mismatches;
+
+  initial begin
+    #1200 rst_n = 1'b1;
+    #100;
+
+    // generator: its first 32 words continue the seed as the serial register does
+    // the generator keeps the oldest bit in state[0], the serial register the newest
+    for (int j = 0; j < 7; j++) serial[j] = SEED[6 - j];
+    mismatches = 0;
+    for (int index = 0; index < 32; index++) begin
+      if (generated !== serial_word()) mismatches++;
+      @(negedge clk);
+    end
+    check("generator_matches_serial", mismatches == 0);
+
+    // clean PRBS7 from an arbitrary phase: errors only while the history fills
+    serial = 7'h13;
+    send(serial_word(), counted);
+    total = 0;
+    for (int index = 0; index < 64; index++) begin
+      send(serial_word(), counted);
+      total += counted;
+    end
+    check("clean_prbs_no_errors", total == 0);
+
+    // one flipped bit breaks three checks: its own and the two that look back at it
+    total = 0;
+    send(serial_word() ^ 16'h0100, counted);
+    total += counted;
+    send(serial_word(), counted);
+    total += counted;
+    send(serial_word(), counted);
+    total += counted;
+    check("single_error_counts_three", total == 3);
+
+    // all zeros: every bit counts, because the history holds only zeros
+    send(16'h0000, counted);
+    total = 0;
+    for (int index = 0; index < 8; index++) begin
+      send(16'h0000, counted);
+      total += counted;
+    end
+    check("all_zeros_count_every_bit", total == 8 * 16);
+
+    // all ones: every bit breaks the polynomial
+    send(16'hFFFF, counted);
+    total = 0;
+    for (int index = 0; index < 8; index++) begin
+      send(16'hFFFF, counted);
+      total += counted;
+    end
+    check("all_ones_count_every_bit", total == 8 * 16);
+
+    // back to PRBS7: clean again after the history refills
+    send(serial_word(), counted);
+    send(serial_word(), counted);
+    total = 0;
+    for (int index = 0; index < 16; index++) begin
+      send(serial_word(), counted);
+      total += counted;
+    end
+    check("recovers_after_fault", total == 0);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("end = prbs_check");
+    $finish;
+  end
+endmodule

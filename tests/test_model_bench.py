@@ -1,0 +1,99 @@
+"""Tests of the model bench's harness parsing and worst-case summary in benches/model.py."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model  # noqa: E402
+
+
+def harness_text(status="done", centre=0.04, repaired=1, latency=3.75, extra=""):
+    return f"""loading parameters
+status = {status}
+training_cycles = 5120
+codes_per_ui = 44.1
+lane_code_0 = 12
+centre_error_ui = {centre}
+dead_lane_repaired = {repaired}
+word_latency_cycles = {latency}
+{extra}"""
+
+
+def test_parse_reads_figures():
+    figures = model.parse_harness(harness_text(centre=0.07, latency=3.5))
+    assert figures["status"] == "done"
+    assert figures["centre_error_ui"] == pytest.approx(0.07)
+    assert figures["word_latency_cycles"] == pytest.approx(3.5)
+    assert figures["lane_code_0"] == 12
+
+
+def test_parse_rejects_missing_status():
+    with pytest.raises(model.BenchError):
+        model.parse_harness("centre_error_ui = 0.1\n")
+
+
+def test_parse_rejects_unknown_status():
+    with pytest.raises(model.BenchError):
+        model.parse_harness(harness_text(status="maybe"))
+
+
+def test_parse_rejects_garbled_required_figure():
+    with pytest.raises(model.BenchError):
+        model.parse_harness(harness_text(centre="nan-ish"))
+
+
+def test_parse_rejects_done_without_figures():
+    with pytest.raises(model.BenchError):
+        model.parse_harness("status = done\ncodes_per_ui = 44\n")
+
+
+def test_parse_accepts_failed_without_figures():
+    figures = model.parse_harness("status = failed\nfailure = dead forwarded clock\n")
+    assert figures["status"] == "failed"
+    assert figures["failure"] == "dead forwarded clock"
+
+
+def runs_with(values):
+    return {name: model.parse_harness(harness_text(**value)) for name, value in values.items()}
+
+
+def test_summary_takes_worst_in_either_order():
+    for first, second in ((0.02, 0.09), (0.09, 0.02)):
+        runs = runs_with({"clkdiv0_fifo0": {"centre": first, "latency": 3.25},
+                          "clkdiv1_fifo0": {"centre": second, "latency": 3.75}})
+        summary, failed = model.summarise(runs)
+        assert summary["centre_error_ui"] == pytest.approx(0.09)
+        assert summary["word_latency_cycles"] == pytest.approx(3.75)
+        assert failed == []
+
+
+def test_summary_repair_needs_every_run():
+    runs = runs_with({"clkdiv0_fifo0": {"repaired": 1}, "offset30": {"repaired": 0}})
+    summary, _ = model.summarise(runs)
+    assert summary["dead_lane_repaired"] == 0
+
+
+def test_failed_training_counts_as_worst_and_hides_latency():
+    runs = runs_with({"clkdiv0_fifo0": {"centre": 0.03}})
+    runs["offset30"] = model.parse_harness("status = failed\n")
+    summary, failed = model.summarise(runs)
+    assert failed == ["offset30"]
+    assert summary["centre_error_ui"] == pytest.approx(model.FAILED_CENTRE_ERROR_UI)
+    assert summary["dead_lane_repaired"] == 0
+    assert "word_latency_cycles" not in summary
+
+
+def test_summary_needs_nominal():
+    runs = runs_with({"clkdiv1_fifo1": {}})
+    with pytest.raises(model.BenchError):
+        model.summarise(runs)
+
+
+def test_trainings_cover_every_phase():
+    names = [name for name, _ in model.TRAININGS]
+    assert len(names) == 9
+    assert model.NOMINAL in names
+    assert {f"clkdiv{d}_fifo{f}" for d in range(4) for f in range(2)} <= set(names)

@@ -3,6 +3,8 @@
 khodielane is a die-to-die PHY slice in the UCIe style. Each single-ended lane runs 16 Gb/s NRZ over a 12 mm organic package trace and is sampled by a half-rate 8 GHz forwarded clock. A module has 16 data lanes, a spare and a clock lane. One data lane and the clock path are designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V, as hand-written ngspice subcircuits in `circuits/`.
 
 ```
+ tx_data (16 lanes x 16 bits at 1 GHz) -> khodie_logic: scrambler, lane_map, tx_gearbox -> tx_lane (17 x 8 bits at 2 GHz)
+                                                                                                   |
  TX words (8 bits at 2 GHz) -> tx_serializer (8:1, seven tx_mux2) -> tx_driver (3 SST segments, z[2:0]) -> pad
                                                                                                            |
                                                         channel: 12 mm coupled RLGC, victim + 2 aggressors
@@ -14,7 +16,12 @@ khodielane is a die-to-die PHY slice in the UCIe style. Each single-ended lane r
                       rx_sampler even (clk rising), rx_sampler odd (clkb rising) <- out, outb ----+
                                      |                                                            |
                       rx_deser: two 1:4 latch trees -> q[7:0] at 2 GHz <- ck4, ck2 <- rx_clkdiv <-+
+                                     |
+ rx_lane (17 x 8 bits on rx_lane_clk) -> khodie_logic: lane_fifo, rx_gearbox with bit slip, descrambler -> rx_data
+ dly_ring (a dly_line closed through ring_ctl) -> ring_clk -> ring_meter, deskew and train_seq -> dly_code (17 x 6 bits)
 ```
+
+The logic in `rtl/` serves all 17 lanes and trains them: it measures the delay codes per UI on the replica ring, sweeps every lane's code against PRBS7, centres each lane in its eye, moves a failed lane to the spare, frames the words and then scrambles user data. Nothing in silicon gives it a delay table. Around it, the real-number models in `model/` stand for every analog block of all 17 lanes, with parameters that `benches/characterise.py` measures on the transistor blocks at the corner being judged (`doc/model.rst`). The training sequence and the registers are described in `doc/training.rst`.
 
 The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in place of a feedback resistor, so its gain and damping follow device ratios rather than resistor spread. The two resistive stages carry a series input resistor, so their gain is a resistor ratio. Over every corner, resistor spread of ±20% and both wire loads the gain stays within 2.1 dB.
 
