@@ -29,7 +29,7 @@ First review
      - A self-synchronising PRBS7 checker counts no error on an all-zero stream, so a dead lane or a dead forwarded clock passes training.
      - fatal
      - The checker counts errors while its register holds all zeros, and a toggle counter watches each lane clock.
-     - Open: the logic is not built yet.
+     - ``tb/unit/prbs_check_tb.sv`` (all zeros and all ones count every bit, clean PRBS7 none). Logic bench cases ``nominal`` (lane stuck at 0 repaired), ``stuck_one``, ``two_dead`` (flagged failure within the time-out) and ``dead_clock`` (flag raised, never done), and ``lane_repair`` at every corner with the model's dead lane stuck at 0. The planted fault ``fault_logic`` removes the all-zero rule and the logic bench must fail.
    * - R4
      - With the driver on at the operating point the DC-coupled amplifier starts at a rail, and ``vref`` is still 130 to 235 mV off after a 32-bit preamble.
      - fatal
@@ -44,12 +44,12 @@ First review
      - Locking PRBS on every lane before deskew fails the lanes that sample in the crossing at the reset code.
      - serious
      - No lock step; deskew discards the bits in flight at each code and fails a lane only when no code passes.
-     - Open: the logic is not built yet.
+     - Logic bench case ``crossing`` (two lanes in the crossing at the reset code and a dead lane: every lane within 0.1 UI, the dead lane on the spare) and ``deskew_centring`` at every corner.
    * - R7
      - The word latency reaches 5 cycles with the RX frame closing 7 UI late.
      - serious
      - The serializer loads its first half straight from the TX word register, and the budget carries the frame offset and a 1-cycle FIFO.
-     - Open: ``latency_words`` needs the model bench.
+     - ``latency_words`` at every corner: the model bench trains once for each ``rx_clkdiv`` start phase with both FIFO pointer phases and takes the worst lane. Logic bench case ``phases`` prints the worst word latency.
    * - R8
      - Ideal switched capacitors spread the delay line 2.4 times from ff to ss, and a binary carry breaks the step or monotonicity.
      - serious
@@ -59,7 +59,7 @@ First review
      - The timing budget was spent outside the eye, where the eye rows already spend it.
      - serious
      - The budget is spent inside the eye: the amplifier aims at 0.7 UI at slow, and the code centres within one step.
-     - Open: the model bench run with offsets at 30 mV and a 10 ps aperture is not built yet.
+     - The model bench trains with every sampler offset at plus or minus 30 mV and a 10 ps aperture at every corner, inside ``deskew_centring`` and ``lane_repair``; logic bench case ``offset``. The transistor lane with the worst mismatch seed is not run yet.
    * - R10
      - The CI estimate left out the second wave of lane runs and the fault reruns.
      - serious
@@ -94,27 +94,107 @@ These cases came from a second reading of the plan and the specification. None w
      - User data with long runs (20 ns of zero words) drags ``vref`` to the received level and ``vmid`` off mid-rail, so the zeros are read as ones. PRBS7 never runs longer than 7 bits, so no row sees it.
      - fatal
      - Scramble each lane's user data with a long polynomial and descramble after the RX gearbox. The logic must never send unscrambled user data on a DC-coupled lane.
-     - Open: the logic is not built yet. A logic case with constant words and a lane run with the longest scrambled run are planned with it.
+     - Logic side closed: every lane scrambles with x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1 from its own seed, and the logic bench's ``nominal`` case receives 20 ns of all-zero and all-one words equal to what was sent (``tb/unit/scrambler_tb.sv`` holds the scrambler to a bit-serial reference). Open: the lane run with the longest scrambled run (``long_runs``).
    * - S2
      - No training step finds the word boundary. A lane whose ``rx_clkdiv`` starts one cycle late is framed 2 bits off, and the self-synchronising checker passes at every offset.
      - serious
      - After deskew and repair, send a framing word on every lane, set the bit slip over 16 bits and align the lanes.
-     - Open: the logic is not built yet. The logic bench must compare ``rx_data`` with ``tx_data`` for mixed divider and FIFO phases.
+     - Logic bench case ``phases`` (every ``rx_clkdiv`` start phase with both FIFO pointer phases, user data compared), and the model bench's nine trainings at every corner.
    * - S3
      - Deskew wraps over one UI of codes taken from the model's delay table, which silicon does not have. A fixed count errs by 0.1 to 0.14 UI.
      - serious
      - Measure codes per UI on chip (a replica ``dly_line`` closed into a ring, counted against ``clk_word``) and give the logic only that measurement.
-     - Open: the replica ring and the logic are not built yet.
+     - ``dly_ring`` (a ``dly_line`` instance closed through ``ring_ctl``) and ``ring_meter``. The model bench prints the codes per UI from the counts at every corner (46.33 at tt against 46.51 from the ring periods), and logic bench case ``delay_scale`` runs the line and ring at 0.905 and 1.086 times their delay with no table given to the logic.
    * - S4
      - Supply or temperature drift after training moves the clock path (1 to 3 UI of inverter delay) by 3 to 9 ps against a 1 ps margin at slow.
      - serious
      - Correct the codes during traffic from a replica delay measured against ``clk_word``, and state the drift that remains.
-     - Open: needs the logic and a lane run with codes trained at the other supply and temperature limit.
+     - Logic side: ``deskew`` moves each code by (E + c) times r in traffic, and logic bench case ``drift`` holds an 8% slower ring within 0.1 UI. Open: the drift bench at ss_hot and ff_cold and the transistor drift run.
    * - S5
      - Mismatch in ``clk_buf`` and the clock lane's first stage skews the clock duty cycle by up to 5.8 ps between even and odd edges, beyond the timing margin.
      - serious
      - Add duty-cycle correction or trim to ``clk_buf``, budget what remains, and make the mismatch bench fail on it.
      - Open: the mismatch bench is not built yet, and ``clk_buf`` has no trim.
+
+Third review
+------------
+
+This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A corrector that senses ``clk_buf``'s output leaves the sampler spacing up to 24 ps off at code 63 at ss_hot, wire = 2, because the line stretches or shrinks the pulse at every loaded stage.
+     - serious
+     - ``clk_dcc`` senses the means of ``clk`` and ``clkb`` at the sampler pins and trims ``clk_buf``.
+     - Open: ``clk_dcc`` is not built yet.
+   * - T2
+     - A sparse scrambler (x^23 + x^18 + 1) sends a 200-bit stretch at 15% ones after idle words, which drags ``vref`` to 0.76 of the step.
+     - serious
+     - The dense x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1.
+     - Logic side: ``rtl/scrambler.sv`` and ``tb/unit/scrambler_tb.sv``; the logic bench sends constant words. Open: the ``long_runs`` lane run.
+   * - T3
+     - Tracking by E times r alone leaves a lane at code 63 0.18 UI off at ss, and a centre near an end clamps or slips a bit in traffic.
+     - serious
+     - (E + c) times r, centres placed for headroom, a retrain request at an end.
+     - ``tb/unit/deskew_tb.sv`` (drift targets and requests) and logic bench case ``drift``. Open: the drift bench and its transistor run.
+   * - T4
+     - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
+     - serious
+     - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
+     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and about 166 s with four runs in parallel, over its 120 s budget, which stays in ``signoff/pending``.
+   * - T5
+     - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
+     - serious
+     - ``clk`` and ``clkb`` stay static with no forwarded clock.
+     - Logic side: logic bench case ``dead_clock``. Open: ``clk_dcc`` and its transistor transient.
+   * - T6
+     - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
+     - serious
+     - ``tx_clk_zcode`` with its own register; the clock lane turns on first.
+     - Logic bench cases ``nominal`` (trains to done) and ``dead_clock`` (still flagged).
+   * - T7
+     - The parameter file, the ring divider and the count window were undefined.
+     - serious
+     - ``doc/model.rst`` fixes the file; ``ring_ctl`` divides by 8 and ``ring_meter`` counts over 1,024 word cycles; the sampler model interpolates at the exact instant.
+     - The model bench's codes per UI at every corner; ``model_sampling_phase`` is open until the lane bench compares with the model.
+   * - T8
+     - The start phases, FIFO phases and offsets were run only at typical.
+     - serious
+     - The model bench trains nine times at every corner and reports the worst.
+     - ``latency_words`` and ``deskew_centring`` at every corner.
+   * - T9
+     - A leaf ring with its own copy of the line would go on measuring the old line after any change to ``dly_line``.
+     - serious
+     - ``dly_ring`` is a parent of ``dly_line`` and the leaf ``ring_ctl``.
+     - The characterisation compares the ring's per-code delay with the clock path's (within 0.6% at tt and 0.6 to 2.4% at the other corners, 4.6% at ss_hot).
+   * - T10
+     - Code sweeps at two periods a code never see a settled corrector.
+     - serious
+     - The clock path is characterised by the mean of each code's even and odd edges.
+     - Used by the characterisation. The settled spacing at held codes waits for ``clk_dcc``; until then the spacing comes from the sweep.
+   * - T11
+     - The CPU table summed to 12,700 s with the cheapest fault reruns.
+     - serious
+     - Budgets rebalanced to about 12,000 s under a ceiling of 13,000.
+     - CI prints each bench's CPU seconds and the sum.
+   * - T12
+     - Nothing said what the drift row does with lanes that ask for a retrain.
+     - serious
+     - The drift bench retrains them and counts the requests.
+     - Logic bench case ``drift`` retrains any lane that asks. Open: the drift bench.
+   * - T13
+     - The planted faults all waited for the last step.
+     - minor
+     - Each fault comes with the part it tests.
+     - ``fault_logic`` comes with the logic. The amplifier, model-row and layout faults are not built yet.
 
 Changes to the plan
 -------------------
@@ -133,3 +213,9 @@ Changes to the plan
      - 40 pF left a 46.7 mV move at ss_hot, and a pMOS decap's internal nodes kick ``vmid`` when a deck starts from set voltages.
    * - ``rx_amp_in`` and ``rx_amp_out`` have a series input resistor
      - The gain of each resistive stage becomes the ratio of two resistors, so ``rscale`` cancels and the gain spread is 2.1 dB.
+   * - The ring is measured beside the first deskew sweep, not before it
+     - Measured first, training took 5,703 word cycles and 3.4 CPU seconds a model run. The sweep's pass maps are kept and folded once the codes per UI are known, and training takes about 3,400 cycles.
+   * - The divided ring runs at 244 to 464 MHz, not 250 to 420 MHz
+     - The line alone takes 251 ps a pass at tt, so code 63 divides to 244 MHz. The meter's synchroniser needs under half of ``clk_word``, which every corner keeps.
+   * - The characterisation sweeps codes 0 to 7, then 56 down to 8
+     - At ss_hot the thermometer enables settle for up to 100 ps, so two periods a code left no clean edge.
