@@ -149,7 +149,7 @@ This reading came after the first lane was built, against the revised plan and t
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and about 166 s with four runs in parallel, over its 120 s budget, which stays in ``signoff/pending``.
+     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and 156 to 171 s in the whole sign-off run, over its 120 s budget, which stays in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
