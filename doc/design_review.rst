@@ -119,7 +119,7 @@ These cases came from a second reading of the plan and the specification. None w
 Third review
 ------------
 
-This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it.
+This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit c6b3f20 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ This reading came after the first lane was built, against the revised plan and t
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and 156 to 171 s in the whole sign-off run, over its 120 s budget, which stays in ``signoff/pending``.
+     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and 163 to 173 s in the whole sign-off run, over its 120 s budget, which stays in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious

@@ -85,7 +85,7 @@ Sequence
      -
 
 State 0 is idle, which the sequencer only passes through after reset. With a
-dead lane on the spare, the whole training takes about 3,400 cycles: about 45
+dead lane on the spare, the whole training takes about 3,400 cycles in the model at tt: about 45
 until the preamble ends, 1,600 for the sweep of all lanes, 1,600 for the spare,
 83 for the centres and 60 to 200 for framing. The ring's 2,080 cycles end inside
 the spare's sweep. Without a repair, the centres wait for the ring and training

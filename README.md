@@ -27,25 +27,44 @@ The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in pla
 
 ## Results
 
-Every figure below is from the schematic (ngspice, ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads) and comes from one run: `bash .ci/run` on a clean clone of commit 45ef045, which ran `signoff run signoff/khodielane.toml` whole. Nothing here comes from a model, because the real-number models are not built yet. The lane figures are from 256 compared PRBS7 bits per run, with both aggressors running PRBS7 of other seeds. Such a short run proves no low error rate.
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit c6b3f20, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,666 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the model bench measured on the schematic at the same corner and wire load. The lane figures are from 256 compared PRBS7 bits per run, with both aggressors running PRBS7 of other seeds. Such a short run proves no low error rate.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, wire 1 / 2 (`lane`) | 0 | 0 / 0 | 0 / no value | 0 / 0 | 0 / 0 | 0 / 0 |
-| bits compared (`lane`) | at least 254 | 256 | 256 / no value | 256 | 256 | 256 |
-| eye height at the amplifier output, wire 1 / 2 (`lane`) | at least 120 mV at ss | 441 / 431 mV | 340 mV / no value | 408 / 406 mV | 458 / 456 mV | 397 / 396 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.82 UI / no value | 0.85 / 0.82 UI | 0.91 / 0.90 UI | 0.91 / 0.88 UI |
-| latency, pad to sampler output, wire 1 / 2 (`lane`) | at most 150 ps at ss | 82.8 / 80.8 ps | 83.1 ps / no value | 85.2 / 90.2 ps | 75.8 / 76.4 ps | 75.4 / 84.7 ps |
-| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | at most 0.7 pJ/bit at tt | 0.184 / 0.186 pJ/bit | | | | |
-| mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
-| gain peaking (`amp_ac`) | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
-| delay line range, wire 1 / 2 (`delay_line`) | at least 70 ps at ff | | 95.7 / 91.6 ps | 85.6 / 84.6 ps | 80.0 / 80.1 ps | 89.7 / 89.8 ps |
-| largest delay step, wire 1 / 2 (`delay_line`) | at most 3 ps at ss | | 1.78 / 1.74 ps | 1.69 / 1.62 ps | 1.65 / 1.64 ps | 1.76 / 1.72 ps |
-| smallest delay step, wire 1 / 2 (`delay_line`) | at least 0 at ss | | 1.18 / 1.22 ps | 1.18 / 1.18 ps | 0.82 / 0.75 ps | 0.87 / 0.82 ps |
+| row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / no value | 0 / 0 | 0 / 0 | 0 / 0 |
+| bits compared (`lane`) | schematic | at least 254 | 256 | 256 / no value | 256 | 256 | 256 |
+| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 441 / 431 mV | 340 mV / no value | 408 / 406 mV | 458 / 456 mV | 397 / 396 mV |
+| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.82 UI / no value | 0.85 / 0.82 UI | 0.91 / 0.90 UI | 0.91 / 0.88 UI |
+| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 82.8 / 80.8 ps | 83.1 ps / no value | 85.2 / 90.2 ps | 75.8 / 76.4 ps | 75.4 / 84.7 ps |
+| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.184 / 0.186 pJ/bit | | | | |
+| mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | schematic | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
+| gain peaking (`amp_ac`) | schematic | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
+| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | | | | 80.0 / 80.1 ps | 89.7 / 89.8 ps |
+| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | | 1.78 / 1.74 ps | 1.69 / 1.62 ps | | |
+| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | | 1.18 / 1.22 ps | 1.18 / 1.18 ps | | |
+| word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / no value | 4 / 4 | 4 / 4 | 4 / 4 |
+| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.028 / 0.027 UI | 0.032 UI / no value | 0.044 / 0.037 UI | 0.032 / 0.032 UI | 0.029 / 0.025 UI |
+| dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / no value | 1 / 1 | 1 / 1 | 1 / 1 |
+| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.3 / 46.4 | 39.8 / no value | 44.5 / 44.8 | 48.3 / 48.3 | 43.4 / 43.2 |
 
-The gain over all 30 runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.5 mV at the first compared bit and a `vmid` wander of 21.5 mV (26 to 27 mV at ss). One lane run costs 640 to 860 CPU seconds and one delay-line run 120 to 160 CPU seconds, against plan budgets of 400 s and 30 s.
+The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.5 mV at the first compared bit and a `vmid` wander of 21.5 mV (26 to 27 mV at ss).
 
-"No value" marks the ss_hot lane run at wire = 2, where the forwarded clock dies in the delay line from code 41 up during the clock-path transient, so the bench stops before its PRBS run. That failure is not fixed yet, and its five rows stand in `signoff/pending`. So do the rows whose benches are not built yet (the real-number models, the logic and its flow, the mismatch bench), and every cell and planted fault not built yet.
+The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The word latency is 4.0 cycles in every training, exactly at its limit.
+
+The logic bench (`logic`, model with the committed typical parameters) ran its 10 cases and five unit benches with no failed check, and the Icarus reset test left no output unknown after reset. The planted logic fault (`fault_logic`, the PRBS7 checker without its all-zero rule) made the logic bench fail, as it must.
+
+| bench | runs | CPU seconds |
+|---|---|---|
+| lane | 10 | 7,885 (742 to 997 a run) |
+| model | 10 | 1,626 (163 to 173 a run, 116 s of wall time in the failing ss_hot wire-2 run) |
+| delay_line | 8 | 1,023 |
+| logic | 1 | 56 |
+| amp_ac | 30 | 5 |
+| sum | 59 | 10,595 |
+
+A model run spends about 150 s characterising the blocks, 75 s of it in the clock-path transient, and about 14 s in its nine trainings, against a budget of 120 s a run. The two-core run is not recorded.
+
+"No value" marks the ss_hot runs at wire = 2, where the forwarded clock dies in the delay line. The lane bench loses it from code 41 up in its clock-path transient, and the characterisation of the model bench from code 56 of its sweep, so neither bench gets to its figures. That failure is not fixed yet, and the rows that need those runs stand in `signoff/pending`. So do the rows whose benches are not built yet (the comparison of the model with the transistor lane, the mismatch bench and the logic's flow), and every cell and planted fault not built yet.
 
 ## Running it
 
