@@ -2,7 +2,7 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean
+.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap
 
 all: test build signoff
 
@@ -66,3 +66,11 @@ lock:
 
 clean:
 	rm -rf build spec
+
+# crossed corners, outside CI: amp_ac, delay_line and model beyond the locked corners
+crossed: build
+	python3 benches/crossed.py
+
+# small-signal capacitance of the rx_term decap at vmid
+decap:
+	python3 benches/decap.py tt ss_hot ss_cold ff_cold ff_hot

@@ -11,7 +11,7 @@ Nrep_p vmid vmid vdd vdd pmos_lvt l=21n nfin=80 $ 1:1 like rx_amp_in, so vmid si
 * The decap ties to vss alone so that the lane bench can start its transient
 * from set node voltages. A pMOS decap's internal nodes start at 0 V and kick
 * vmid toward vdd on the first step.
-Ndec_n vss vmid vss vss nmos_lvt l=21n nfin=1440000 $ same gate area as the n+p decap measured at 66 to 78 pF; vmid wanders 21 to 27 mV over PRBS7 in the lane runs
+Ndec_n vss vmid vss vss nmos_lvt l=21n nfin=1440000 $ 63 pF at vmid at ss_hot and ss_cold, 75 pF at tt (make decap); vmid wanders 21 to 27 mV over PRBS7 in the lane runs
 
 Cvmid vmid vss {0.15f*wire + 0.03f*160} $ wire, diffusion 160 fins
 
