@@ -177,7 +177,9 @@ Decap of rx_term
 of one idle ``rx_term`` at each locked corner and then runs an AC analysis of
 the ``Ndec_n`` device alone, its gate driven at ``vmid`` and at offsets from
 it. The small-signal capacitance at 100 MHz, in pF, is below. The 1 GHz and
-8 GHz points agree within 0.01 pF.
+8 GHz points agree within 0.01 pF. A hand run at ss_cold that ramped the gate
+by 0.2 V in 10 ns and took the capacitance as current over slope agreed
+within 0.1 pF at ``vmid`` and 30 mV either side.
 
 .. list-table::
    :header-rows: 1
