@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Lane bench: picks the delay code from block transients, then runs PRBS7 through the transistor lane."""
+"""Transistor lane deck and its measurements; benches/model.py --lane runs it at the model's code."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -30,11 +31,14 @@ WORD_SAMPLE = 250e-12
 PREAMBLE_BITS = 32
 COMPARED_BITS = 256
 TAIL_BITS = 32
-START_WORDS = 2
+
+# The last compared bit is on q[7:0] about 1 ns after its launch at tt, well
+# inside the 2 ns of tail bits, so the run stops this long after the tail.
+STOP_MARGIN = 0.5e-9
 
 PARENTS = ["tx_serializer", "tx_driver", "rx_deser", "lane"]
-SEEDS = {"victim": 0x7F, "aggressor1": 0x35, "aggressor2": 0x5A}
-
+SEEDS = {"victim": 0x7F, "aggressor1": 0x35, "aggressor2": 0x5A,
+         "clock_aggressor1": 0x4B, "clock_aggressor2": 0x26}
 
 class BenchError(Exception):
     pass
@@ -43,7 +47,8 @@ class BenchError(Exception):
 def run_spice(setup, name, body, vectors, stop, step="4p"):
     """Run one transient from the deck's .ic start and return its waveforms; any failure raises."""
     # the stop time keeps the four digits that the lane runs so far were made with
-    return spice.transient(setup, name, body, vectors, float(f"{stop:.4g}"), step=step, parents=PARENTS)
+    return spice.transient(setup, name, body, vectors, float(f"{stop:.4g}"), step=step, parents=PARENTS,
+                           save_only=True)
 
 
 # Bench sources
@@ -80,6 +85,12 @@ def clock_sources(vdd, nodes="ck{f}_in"):
 # The bench clocks' rising edges (ck2, ck4, ck8 together) fall at CLOCK_ORIGIN + k * 500 ps.
 CLOCK_ORIGIN = 100e-12
 
+# The clock lane's driver turns on at CLOCK_ON and runs at least CLOCK_LEAD
+# before the first compared bit leaves, because the duty-cycle corrector
+# needs 5 ns to settle from the clock's start. The data lane idles meanwhile.
+CLOCK_ON = CLOCK_ORIGIN + 200e-12
+CLOCK_LEAD = 5e-9
+
 
 def word_sources(stream, vdd):
     """Serializer inputs d0..d7: word j holds stream bits 8j..8j+7, d0 first."""
@@ -93,6 +104,10 @@ def word_sources(stream, vdd):
 def launch_time(bit_index):
     """Nominal instant the stream bit leaves the serializer."""
     return CLOCK_ORIGIN + WORD_SETUP + SERIALIZER_LATENCY + bit_index * UI
+
+
+# idle data words ahead of the preamble
+START_WORDS = math.ceil((CLOCK_ON + CLOCK_LEAD - launch_time(PREAMBLE_BITS)) / WORD)
 
 
 def step_source(name, node, low, high, instant):
@@ -156,180 +171,6 @@ def initial_conditions(prefix, levels, instances):
     return "\n".join(lines)
 
 
-# Clock path: T_clock for all 64 codes in one transient
-
-CODE_HOLD = 3 * 2 * UI
-CODE_START = 1.5e-9
-
-
-def clock_path_deck(vdd, rest):
-    # the code counts up every three clock periods
-    code_lines = []
-    for bit in range(6):
-        levels = [(code >> bit) & 1 for code in range(64)]
-        code_lines.append(pwl_bits(f"c{bit}", f"c{bit}", levels, CODE_START, vdd, ui=CODE_HOLD))
-    # the driver turns on with the first clock edge, so the line starts balanced
-    # and the clock lane's mid-rail does not have to recover
-    body = f"""
-{supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rxk', 'vdd_ck', 'vdd_rx'])}
-{clock_sources(vdd)}
-{chr(10).join(code_lines)}
-{step_source('z', 'z', 0, vdd, CLOCK_ORIGIN + 200e-12)}
-Xtxclk ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in ck2 ck2b ck4 ck4b ck8 ck8b vdd_tx 0 tx_clkbuf
-Xmuxk vdd_txk 0 ck8 ck8b txk vdd_txk 0 tx_mux2
-Xdrvk txk z z z padk_tx vdd_txk 0 tx_driver
-Xpadk_tx padk_tx 0 pad
-Xchk padk_tx padk_rx quiet1 quiet1o quiet2 quiet2o 0 channel
-Rquiet1 quiet1 0 50
-Rquiet1o quiet1o 0 50
-Rquiet2 quiet2 0 50
-Rquiet2o quiet2o 0 50
-Xpadk_rx padk_rx 0 pad
-Xtermk padk_rx vmidk vdd_rxk 0 rx_term
-Xampk1 padk_rx ampk1 vdd_rxk 0 rx_amp_in
-Xampk2 ampk1 ampk2 vdd_rxk 0 rx_amp_mid
-Xampk3 ampk2 ampk vdd_rxk 0 rx_amp_out
-Xcbuf ampk ckbuf vdd_ck 0 clk_buf
-Xdly ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck 0 dly_line
-Xdiv clk rck4 rck2 0 vdd_ck 0 rx_clkdiv
-Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
-Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
-{initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                    {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
-"""
-    stop = CODE_START + 64 * CODE_HOLD + 50e-12
-    return body, ["v(txk)", "v(clk)", "v(clkb)"], stop
-
-
-def clock_times(waves, vdd):
-    """Even (clk rising) and odd (clkb rising) edge times for each code, absolute.
-
-    The last edge of each code's window is taken, after two periods to settle.
-    """
-    time = waves["time"]
-    half = vdd / 2
-    even_edges = measure.crossings(time, waves["v(clk)"], half, "rise")
-    odd_edges = measure.crossings(time, waves["v(clkb)"], half, "rise")
-    even, odd = [], []
-    for code in range(64):
-        start = CODE_START + code * CODE_HOLD
-        stop = start + CODE_HOLD
-        for edges, result in ((even_edges, even), (odd_edges, odd)):
-            inside = edges[(edges > start) & (edges <= stop)]
-            if inside.size == 0:
-                raise MeasureError(f"no clock edge for code {code}")
-            result.append(inside[-1])
-    return np.array(even), np.array(odd)
-
-
-def clock_delays(times, launch_phase):
-    """T_clock(code) from the clock launch, unwrapped by continuity over the codes.
-
-    Edges repeat every 2 UI, so the first code's delay is taken in [0, 2 UI)
-    and each later code differs from its neighbour by less than 1 UI.
-    """
-    period = 2 * UI
-    phases = (times - launch_phase) % period
-    delays = np.unwrap(phases / period * 2 * np.pi) / (2 * np.pi) * period
-    return delays
-
-
-# Data path: T_data and the pulse response's eye centre
-
-def pulse_stream():
-    block = [0] * 15 + [1] + [0] * 16 + [1] * 15 + [0] + [1] * 16
-    return np.concatenate([patterns.balanced(PREAMBLE_BITS), block, block, [0] * 8])
-
-
-def data_path_deck(vdd, stream, rest):
-    z_on = launch_time(START_WORDS * 8) - 30e-12
-    padded = np.concatenate([[0] * (START_WORDS * 8), stream])
-    padded = np.concatenate([padded, [0] * (-len(padded) % 8)])
-    body = f"""
-{supplies(vdd, ['vdd_tx', 'vdd_rx'])}
-{clock_sources(vdd)}
-{word_sources(padded, vdd)}
-{step_source('z', 'z', 0, vdd, z_on)}
-Vmidrail midrail 0 {vdd / 2}
-Xtxclk ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in ck2 ck2b ck4 ck4b ck8 ck8b vdd_tx 0 tx_clkbuf
-Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b txd vdd_tx 0 tx_serializer
-Xdrv txd z z z pad_tx vdd_tx 0 tx_driver
-Xpad_tx pad_tx 0 pad
-Xch pad_tx pad_rx a1 a1o a2 a2o 0 channel
-Ra1 a1 midrail 50
-Ra1o a1o midrail 50
-Ra2 a2 midrail 50
-Ra2o a2o midrail 50
-Xpad_rx pad_rx 0 pad
-Xterm pad_rx vmid vdd_rx 0 rx_term
-Xamp1 pad_rx amp1 vdd_rx 0 rx_amp_in
-Xamp2 amp1 amp2 vdd_rx 0 rx_amp_mid
-Xamp3 amp2 ampout vdd_rx 0 rx_amp_out
-Xvref ampout ref vdd_rx 0 rx_vref
-Xeven ampout ref 0 qe qeb vdd_rx 0 rx_sampler
-Xodd ampout ref 0 qo qob vdd_rx 0 rx_sampler
-{initial_conditions("", {**dict.fromkeys(["pad_tx", "pad_rx", "vmid", "amp1", "amp2", "ampout", "ref"], rest),
-                         **dict.fromkeys(["a1", "a1o", "a2", "a2o"], vdd / 2)},
-                    {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}})}
-"""
-    stop = launch_time(len(padded)) + 400e-12
-    return body, ["v(txd)", "v(pad_rx)", "v(ampout)", "v(ref)", "v(vmid)"], stop
-
-
-def pulse_response(waves, stream, vdd):
-    """Eye centre (absolute time modulo UI), T_data and the pulse shape.
-
-    The lone 1 in a zero block and the lone 0 in a one block are each taken
-    against the level before them; the amplifier inverts, so ref - ampout is
-    used. Their average is the pulse response.
-    """
-    time = waves["time"]
-    signal = waves["v(ref)"] - waves["v(ampout)"]
-    offset = START_WORDS * 8
-    lone_ones = [i for i in range(1, len(stream) - 1) if stream[i] == 1 and stream[i - 1] == 0 and stream[i + 1] == 0]
-    lone_zeros = [i for i in range(1, len(stream) - 1) if stream[i] == 0 and stream[i - 1] == 1 and stream[i + 1] == 1]
-    if not lone_ones or not lone_zeros:
-        raise MeasureError("pulse pattern has no lone bits")
-
-    dt = 0.5e-12
-    span = np.arange(0, 10 * UI, dt)
-    shapes = []
-    for index, sign in [(i, 1) for i in lone_ones] + [(i, -1) for i in lone_zeros]:
-        launch = launch_time(offset + index)
-        before = np.interp(launch - np.arange(1, 6) * UI, time, signal).mean()
-        shapes.append(sign * (np.interp(launch + span, time, signal) - before))
-    pulse = np.mean(shapes, axis=0)
-    centre, opening = measure.pulse_centre(pulse, dt, UI)
-
-    # T_data from the launch crossing to the amplifier crossing of each edge
-    launches = measure.crossings(time, waves["v(txd)"], vdd / 2, "both")
-    arrivals = measure.crossings(time, waves["v(ampout)"], waves["v(ref)"], "both")
-    start = launch_time(offset + PREAMBLE_BITS)
-    delays = []
-    for instant in launches[launches > start]:
-        later = arrivals[arrivals > instant]
-        if later.size:
-            delays.append(later[0] - instant)
-    if not delays:
-        raise MeasureError("no data edge reached the amplifier output")
-    return {
-        "centre_abs": launch_time(0) + centre,
-        "t_data": float(np.median(delays)),
-        "opening": opening,
-        "pulse": pulse,
-        "dt": dt,
-    }
-
-
-def choose_code(even, odd, centre_abs):
-    """Code whose even and odd clock edges land nearest the eye centre, modulo UI."""
-    error_even = measure.wrap(even - centre_abs, UI)
-    error_odd = measure.wrap(odd - centre_abs, UI)
-    cost = np.maximum(np.abs(error_even), np.abs(error_odd))
-    code = int(np.argmin(cost))
-    return code, float(error_even[code]), float(error_odd[code])
-
-
 # Whole lane
 
 def lane_stream():
@@ -339,43 +180,53 @@ def lane_stream():
     return stream, sent
 
 
-def lane_deck(vdd, code, stream, rest):
+def aggressor_bits(name, count):
+    """An aggressor's bits under the whole stream: idle words, then PRBS7 from the first preamble bit."""
+    first = START_WORDS * 8
+    return np.concatenate([np.zeros(first, dtype=int), patterns.prbs7(count - first, SEEDS[name])])
+
+
+def lane_deck(vdd, code, stream, rest, clock_levels=None):
+    """The whole lane at one delay code; clock_levels sets start voltages on clock-path nodes of the lane."""
     first = START_WORDS * 8
     z_on = launch_time(first) - 30e-12
     count = len(stream)
     aggressors = []
-    for name, node in (("aggressor1", "a1in"), ("aggressor2", "a2in")):
-        bits = np.concatenate([[0] * first, patterns.prbs7(count - first, SEEDS[name])])
+    for name, node in (("aggressor1", "a1in"), ("aggressor2", "a2in"),
+                       ("clock_aggressor1", "ka1in"), ("clock_aggressor2", "ka2in")):
+        bits = aggressor_bits(name, count)
         aggressors.append(pwl_bits(name, node, bits[first:], launch_time(first), vdd, idle=vdd / 2))
+    lines = ["a1in", "a1out", "a2in", "a2out", "ka1in", "ka1out", "ka2in", "ka2out"]
+    pads = "\n".join(f"Xpad_{node} {node} 0 pad" for node in lines)
+    ends = "\n".join(f"R{node} {node} midrail 50" for node in lines if node.endswith("out"))
+    lane_levels = dict.fromkeys(["pad_tx", "pad_rx", "vmid", "amp1", "amp2", "ampout", "ref",
+                                 "padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest)
+    lane_levels.update(clock_levels or {})
     body = f"""
 {supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rx', 'vdd_rxk', 'vdd_ck'])}
 {clock_sources(vdd)}
 {word_sources(stream, vdd)}
 {step_source('z', 'z', 0, vdd, z_on)}
-{step_source('zk', 'zk', 0, vdd, CLOCK_ORIGIN + 200e-12)}
+{step_source('zk', 'zk', 0, vdd, CLOCK_ON)}
 {step_source('rst', 'rst', vdd, 0, 1000e-12)}
 {code_sources(code, vdd)}
 {chr(10).join(aggressors)}
 Vmidrail midrail 0 {vdd / 2}
-Xpad_a1 a1in 0 pad
-Xpad_a1o a1out 0 pad
-Xpad_a2 a2in 0 pad
-Xpad_a2o a2out 0 pad
-Ra1o a1out midrail 50
-Ra2o a2out midrail 50
+{pads}
+{ends}
 Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in z z z zk zk zk
-+ c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
++ c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out ka1in ka1out ka2in ka2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
 + vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck 0 lane
-{initial_conditions("", dict.fromkeys(["a1in", "a1out", "a2in", "a2out"], vdd / 2), {})}
-{initial_conditions("xlane.", dict.fromkeys(["pad_tx", "pad_rx", "vmid", "amp1", "amp2", "ampout", "ref",
-                                             "padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                    {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}, "xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
+{initial_conditions("", dict.fromkeys(lines, vdd / 2), {})}
+{initial_conditions("xlane.", lane_levels,
+                    {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2},
+                     "xchk": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}})}
 """
     vectors = ["v(rck2)"] + [f"v(q{bit})" for bit in range(8)] + [
         "v(xlane.pad_rx)", "v(xlane.vmid)", "v(xlane.ampout)", "v(xlane.ref)",
         "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.qeb)", "v(xlane.qob)",
         "i(vvdd_tx)", "i(vvdd_txk)", "i(vvdd_rx)", "i(vvdd_rxk)", "i(vvdd_ck)"]
-    stop = launch_time(count) + 1.5e-9
+    stop = launch_time(count) + STOP_MARGIN
     return body, vectors, stop
 
 
@@ -394,23 +245,23 @@ def received_words(waves, vdd):
 
 
 def bit_grid(time, signal, stream_bits, window):
-    """Phase and index of a waveform's bit grid, found from its crossings and the bits it carries.
+    """Start of stream_bits[0] on a waveform and the bits it carries wrongly; see measure.bit_grid."""
+    return measure.bit_grid(time, signal, stream_bits, window, UI, COMPARED_BITS)
 
-    Returns `first`, the start of stream_bits[0] on this waveform.
-    """
-    edges = measure.crossings(time, signal, 0.0, "both")
-    edges = edges[(edges > window[0]) & (edges < window[1])]
-    if edges.size < 16:
-        raise MeasureError("too few crossings to find the bit grid")
-    phase = measure.phase_mod(edges, UI)
-    count = int((window[1] - window[0]) / UI)
-    base = window[0] - (window[0] - phase) % UI
-    instants = base + (np.arange(count) + 0.5) * UI
-    decisions = measure.decide(time, signal, 0.0, instants)
-    shift, errors, compared = measure.align_bits(stream_bits, decisions, COMPARED_BITS)
-    if errors > COMPARED_BITS // 4:
-        raise MeasureError(f"waveform does not carry the pattern ({errors} of {compared} differ)")
-    return base + shift * UI, errors
+
+def first_sent():
+    """Launch of the first compared bit."""
+    return launch_time(START_WORDS * 8 + PREAMBLE_BITS)
+
+
+def amplifier_eye(time, difference, sent, launch):
+    """Eye of the compared bits on an amplifier output whose first compared bit leaves at `launch`."""
+    return measure.amplifier_eye(time, difference, sent, (launch, time[-1] - 200e-12), UI, COMPARED_BITS)
+
+
+def transistor_eye(waves, sent):
+    # the amplifier inverts
+    return amplifier_eye(waves["time"], waves["v(xlane.ref)"] - waves["v(xlane.ampout)"], sent, first_sent())
 
 
 def lane_figures(waves, vdd, stream, sent):
@@ -424,13 +275,11 @@ def lane_figures(waves, vdd, stream, sent):
     figures["bits_compared"] = compared
 
     # eye at the amplifier output, data sense (the amplifier inverts)
-    first_sent = launch_time(START_WORDS * 8 + PREAMBLE_BITS)
-    window = (first_sent, time[-1] - 200e-12)
-    difference = waves["v(xlane.ref)"] - waves["v(xlane.ampout)"]
-    amp_first, _ = bit_grid(time, difference, sent, window)
-    height, width, _ = measure.eye_opening(time, difference, sent[:COMPARED_BITS], amp_first, UI)
-    figures["eye_height_mv"] = height * 1e3
-    figures["eye_width_ui"] = width
+    window = (first_sent(), time[-1] - 200e-12)
+    eye = transistor_eye(waves, sent)
+    amp_first = eye["first"]
+    figures["eye_height_mv"] = eye["height"] * 1e3
+    figures["eye_width_ui"] = eye["width"]
 
     # vref and vmid over the compared bits
     span = (time >= amp_first) & (time <= amp_first + COMPARED_BITS * UI)
@@ -446,7 +295,7 @@ def lane_figures(waves, vdd, stream, sent):
 
     # energy over the compared bits at the transmitter
     weights = {"vdd_tx": 1.0, "vdd_rx": 1.0, "vdd_ck": 1.0, "vdd_txk": 1 / 16, "vdd_rxk": 1 / 16}
-    start, stop = first_sent, first_sent + COMPARED_BITS * UI
+    start, stop = first_sent(), first_sent() + COMPARED_BITS * UI
     total = 0.0
     for name, weight in weights.items():
         joules = measure.energy(time, waves[f"i(v{name})"], vdd, start, stop)
@@ -486,51 +335,78 @@ def latency(waves, vdd, sent, pad_first, amp_first):
     return max(values)
 
 
-def main():
-    setup = spice.corner_setup()
-    vdd = setup["vdd"]
-    rest = trip_point(setup)
-    print(f"rest_level_v = {rest:.4f}")
-
-    # clock path, all codes
-    body, vectors, stop = clock_path_deck(vdd, rest)
-    waves = run_spice(setup, "clock_path", body, vectors, stop)
-    even, odd = clock_times(waves, vdd)
-    launches = measure.crossings(waves["time"], waves["v(txk)"], vdd / 2, "rise")
-    launch_phase = measure.phase_mod(launches[launches > CODE_START], 2 * UI)
-    t_clock_even = clock_delays(even, launch_phase)
-    t_clock_odd = clock_delays(odd, launch_phase)
-    np.savetxt(setup["dir"] / "t_clock.txt", np.column_stack([np.arange(64), t_clock_even * 1e12, t_clock_odd * 1e12]),
-               header="code t_clock_even_ps t_clock_odd_ps (modulo 125 ps, from the clock launch)", fmt="%.3f")
-
-    # data path, pulse response
-    stream = pulse_stream()
-    body, vectors, stop = data_path_deck(vdd, stream, rest)
-    waves = run_spice(setup, "data_path", body, vectors, stop)
-    pulse = pulse_response(waves, stream, vdd)
-    code, error_even, error_odd = choose_code(even, odd, pulse["centre_abs"])
-    print(f"t_data_ps = {pulse['t_data'] * 1e12:.2f}")
-    print(f"t_clock_even_code_ps = {t_clock_even[code] * 1e12:.2f}")
-    print(f"t_clock_odd_code_ps = {t_clock_odd[code] * 1e12:.2f}")
-    print(f"delay_code = {code}")
-    print(f"centring_error_even_ps = {error_even * 1e12:.2f}")
-    print(f"centring_error_odd_ps = {error_odd * 1e12:.2f}")
-    sys.stdout.flush()
-
-    # whole lane, PRBS7
-    stream, sent = lane_stream()
-    body, vectors, stop = lane_deck(vdd, code, stream, rest)
-    waves = run_spice(setup, "lane", body, vectors, stop)
-    figures = lane_figures(waves, vdd, stream, sent)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print("supplies integrated: vdd_tx, vdd_rx, vdd_ck in full; vdd_txk, vdd_rxk (clock lane) at 1/16")
-    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
-if __name__ == "__main__":
+# The model's own amplifier output on the same pattern
+
+def model_patterns(stream):
+    """Pattern file for the model's playback: each stream word with the aggressors' words under it.
+
+    Bytes are hex with bit 0 first on the wire, as tx_lane carries them. The
+    swings are 0 in the idle words, where the data driver is off and the
+    aggressors rest at mid-rail, and 1 (code 111) from the preamble on.
+    """
+    count = len(stream)
+    if count % 8:
+        raise BenchError("the stream is not a whole number of words")
+    sources = [np.asarray(stream, dtype=int), aggressor_bits("aggressor1", count), aggressor_bits("aggressor2", count)]
+    weights = 1 << np.arange(8)
+    lines = ["# victim aggressor1 aggressor2 (hex, bit 0 first), then their swings"]
+    for word in range(count // 8):
+        values = [int(np.dot(bits[8 * word:8 * word + 8], weights)) for bits in sources]
+        swing = 1.0 if word >= START_WORDS else 0.0
+        lines.append(" ".join(f"{value:02x}" for value in values) + f" {swing:.1f} {swing:.1f} {swing:.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_model_dump(path):
+    """The model's playback dump as {'time': s, 'difference': V}, its output less vref in data sense."""
     try:
-        main()
-    except (BenchError, MeasureError, SpiceError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        rows = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+        table = np.loadtxt(rows, ndmin=2) if rows else np.zeros((0, 3))
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 3 or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected 3 columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    time = table[:, 0] * 1e-12
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {"time": time, "difference": (table[:, 1] - table[:, 2]) * 1e-3}
+
+
+def model_figures(waves, vdd, sent, model_waves, even_instant, odd_instant):
+    """The model's eye and sampling instants against the transistor lane's.
+
+    model_waves is the model's playback of the same stream, whose bit k
+    leaves at k UI, and even_instant and odd_instant are its sampling
+    instants after a clock launch at 0. sampling_error_ui is the worse of
+    measure.sampling_error for the even sampler (clk rising) and the odd one
+    (clkb rising), over the compared bits.
+    """
+    figures = {}
+    transistor = transistor_eye(waves, sent)
+    model = amplifier_eye(model_waves["time"], model_waves["difference"], sent, (START_WORDS * 8 + PREAMBLE_BITS) * UI)
+    if transistor["height"] <= 0 or transistor["width"] <= 0:
+        raise MeasureError("the transistor eye is closed, so the model has nothing to be compared with")
+    figures["model_eye_height_mv"] = model["height"] * 1e3
+    figures["model_eye_width_ui"] = model["width"]
+    figures["eye_height_error_pct"] = abs(model["height"] - transistor["height"]) / transistor["height"] * 100
+    figures["eye_width_error_pct"] = abs(model["width"] - transistor["width"]) / transistor["width"] * 100
+
+    time = waves["time"]
+    first = transistor["first"]
+    errors = []
+    for name, clock, instant in (("even", "v(xlane.clk)", even_instant), ("odd", "v(xlane.clkb)", odd_instant)):
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rise")
+        edges = edges[(edges >= first) & (edges < first + COMPARED_BITS * UI)]
+        if edges.size < COMPARED_BITS // 4:
+            raise MeasureError(f"only {edges.size} {name} sampler clock edges over the compared bits")
+        error = measure.sampling_error(edges, first, instant, model["first"], UI)
+        centring = measure.wrap(measure.phase_mod(edges, UI, origin=first) - transistor["phase"], UI)
+        figures[f"sampling_error_{name}_ps"] = error * 1e12
+        figures[f"centring_error_{name}_ps"] = float(centring) * 1e12
+        errors.append(abs(error))
+    figures["sampling_error_ui"] = max(errors) / UI
+    return figures

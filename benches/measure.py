@@ -220,6 +220,57 @@ def eye_opening(time, diff, bits, first, ui, steps=125):
     return height, width, phases[best]
 
 
+def bit_grid(time, signal, bits, window, ui, compare):
+    """Start of bits[0] on a waveform that carries them, and how many of bits[:compare] it carries wrongly.
+
+    The grid's phase is the circular mean of the waveform's crossings of 0
+    inside `window`, and its index is the shift at which the decisions in
+    the middle of each bit match bits[:compare] best. A waveform that gets
+    more than a quarter of them wrong does not carry the pattern, and raises.
+    """
+    edges = crossings(time, signal, 0.0, "both")
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if edges.size < 16:
+        raise MeasureError("too few crossings to find the bit grid")
+    phase = phase_mod(edges, ui)
+    count = int((window[1] - window[0]) / ui)
+    base = window[0] - (window[0] - phase) % ui
+    instants = base + (np.arange(count) + 0.5) * ui
+    decisions = decide(time, signal, 0.0, instants)
+    shift, errors, compared = align_bits(bits, decisions, compare)
+    if errors > compare // 4:
+        raise MeasureError(f"waveform does not carry the pattern ({errors} of {compared} differ)")
+    return base + shift * ui, errors
+
+
+def amplifier_eye(time, difference, bits, window, ui, compare):
+    """Eye of bits[:compare] on `difference` (output less vref, data sense) on its own bit grid.
+
+    Returns a dict: first (start of bits[0]), errors, height, width (UI) and
+    phase (of the largest opening, from the start of a bit).
+    """
+    first, errors = bit_grid(time, difference, bits, window, ui, compare)
+    height, width, phase = eye_opening(time, difference, np.asarray(bits)[:compare], first, ui)
+    return {"first": first, "errors": errors, "height": height, "width": width, "phase": phase}
+
+
+def sampling_error(edges, first, instant, model_first, ui):
+    """Sampler clock crossings against a model's sampling instant, each taken on its own bit grid.
+
+    `edges` are one sampler's clock crossings on the transistor lane and
+    `first` the start of a bit on its amplifier output. `instant` is the
+    model's sampling instant for that sampler and `model_first` the start of
+    a bit on the model's amplifier output, in the model's time. The mean
+    phase of the crossings within the bit less the model's phase within its
+    bit, wrapped into [-ui/2, ui/2), is returned; positive means the
+    transistor samples later in the bit than the model.
+    """
+    _finite("the grid starts and the model's instant", np.array([first, instant, model_first]))
+    transistor_phase = phase_mod(edges, ui, origin=first)
+    model_phase = (instant - model_first) % ui
+    return float(wrap(transistor_phase - model_phase, ui))
+
+
 def pulse_centre(pulse, dt, ui):
     """Sampling phase that maximises the worst-case eye of a pulse response.
 

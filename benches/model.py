@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""Model bench: characterise the blocks at this corner, then train the logic on the real-number model."""
+"""Model bench: characterise the blocks at this corner, then train the logic on the real-number model.
 
+With --lane (the lane bench) it trains once, then runs the transistor lane at lane 0's code.
+"""
+
+import argparse
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import lane  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -29,6 +34,7 @@ NOMINAL = "clkdiv0_fifo0"
 FAILED_CENTRE_ERROR_UI = 0.5
 
 REQUIRED = ("status", "centre_error_ui", "dead_lane_repaired", "word_latency_cycles", "codes_per_ui")
+PLAYBACK = ("play_code", "play_even_ps", "play_odd_ps")
 
 
 class BenchError(Exception):
@@ -103,14 +109,7 @@ def run_harness(setup, params, name, plusargs):
     return parse_harness(text)
 
 
-def main():
-    if not HARNESS.exists():
-        raise BenchError(f"{HARNESS} is missing; run 'make build' before the bench")
-    setup = spice.corner_setup()
-    params = characterise.characterise(setup)
-    print(f"characterisation_cpu_s = {spice.cpu_seconds():.1f}")
-    sys.stdout.flush()
-
+def train_all(setup, params):
     runs = {}
     for name, plusargs in TRAININGS:
         runs[name] = run_harness(setup, params, name, plusargs)
@@ -122,8 +121,8 @@ def main():
     nominal = runs[NOMINAL]
     if nominal["status"] == "done":
         print(f"codes_per_ui = {nominal['codes_per_ui']:.3f}")
-        for lane in range(17):
-            key = f"lane_code_{lane}"
+        for lane_index in range(17):
+            key = f"lane_code_{lane_index}"
             if key in nominal:
                 print(f"{key} = {int(nominal[key])}")
     summary, failed = summarise(runs)
@@ -131,6 +130,84 @@ def main():
         print(f"# training {name} did not finish: {runs[name].get('failure', 'no reason printed')}")
     for name, value in summary.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def playback(setup, params, stream):
+    """The nominal training, then the lane's pattern through lane 0's model at the code it trained to.
+
+    Returns the harness figures and the model's amplifier output.
+    """
+    pattern_path = setup["dir"] / "lane_patterns.txt"
+    dump_path = setup["dir"] / "lane_model_amp.txt"
+    pattern_path.write_text(lane.model_patterns(stream))
+    if dump_path.exists():
+        dump_path.unlink()
+    plusargs = dict(TRAININGS)[NOMINAL] + [f"+play_patterns={pattern_path}", f"+play_dump={dump_path}"]
+    figures = run_harness(setup, params, "lane", plusargs)
+    if figures["status"] != "done":
+        raise BenchError(f"the nominal training did not finish: {figures.get('failure', 'no reason printed')}")
+    missing = [name for name in PLAYBACK if not isinstance(figures.get(name), float)]
+    if missing:
+        raise BenchError(f"harness printed no {', '.join(missing)}")
+    if int(figures["play_code"]) != figures["lane_code_0"]:
+        raise BenchError(f"playback at code {figures['play_code']:g}, lane 0 trained to {figures['lane_code_0']:g}")
+    return figures, lane.read_model_dump(dump_path)
+
+
+def lane_bench(setup, params, report):
+    vdd = setup["vdd"]
+    rest = report["rest_level_v"]
+    values = characterise.read_params(params)
+    parts = {"characterisation": spice.cpu_seconds()}
+    print(f"rest_level_v = {rest:.4f}")
+    print(f"t_data_ps = {values['t_data_ps']:.2f}")
+    sys.stdout.flush()
+
+    # model: nominal training and lane 0's amplifier output on the lane's pattern
+    stream, sent = lane.lane_stream()
+    before = spice.cpu_seconds()
+    trained, model_waves = playback(setup, params, stream)
+    parts["training"] = spice.cpu_seconds() - before
+    code = int(trained["play_code"])
+    print(f"codes_per_ui = {trained['codes_per_ui']:.3f}")
+    print(f"model_centre_error_ui = {trained['centre_error_ui']:.4f}")
+    print(f"t_clock_even_code_ps = {trained['play_even_ps']:.2f}")
+    print(f"t_clock_odd_code_ps = {trained['play_odd_ps']:.2f}")
+    print(f"delay_code = {code}")
+    sys.stdout.flush()
+
+    # transistor lane at the model's code
+    before = spice.cpu_seconds()
+    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest)
+    waves = lane.run_spice(setup, "lane", body, vectors, stop)
+    parts["prbs"] = spice.cpu_seconds() - before
+    figures = lane.lane_figures(waves, vdd, stream, sent)
+    figures.update(lane.model_figures(waves, vdd, sent, model_waves, trained["play_even_ps"] * 1e-12,
+                                      trained["play_odd_ps"] * 1e-12))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print("supplies integrated: vdd_tx, vdd_rx, vdd_ck in full; vdd_txk, vdd_rxk (clock lane) at 1/16")
+    for name, seconds in parts.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    for name in ("cpu_data_path_s", "cpu_clock_s"):
+        print(f"characterisation_{name} = {report[name]:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lane", action="store_true", help="train once, then run the transistor lane")
+    arguments = parser.parse_args()
+    if not HARNESS.exists():
+        raise BenchError(f"{HARNESS} is missing; run 'make build' before the bench")
+    setup = spice.corner_setup()
+    report = {}
+    params = characterise.characterise(setup, report)
+    if arguments.lane:
+        lane_bench(setup, params, report)
+    else:
+        print(f"characterisation_cpu_s = {spice.cpu_seconds():.1f}")
+        sys.stdout.flush()
+        train_all(setup, params)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
@@ -138,5 +215,5 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, MeasureError, spice.SpiceError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{'lane' if '--lane' in sys.argv else 'model'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,8 @@
 * rx_clkdiv). Every net here is a block output, and the driving block
 * carries its wire and diffusion load.
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in
-+ z0 z1 z2 zk0 zk1 zk2 c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
++ z0 z1 z2 zk0 zk1 zk2 c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out ka1in ka1out ka2in ka2out
++ q0 q1 q2 q3 q4 q5 q6 q7 rck2
 + vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck vss
 
 * TX clocks and data
@@ -39,12 +40,8 @@ Xmuxk vdd_txk vss ck8 ck8b txk vdd_txk vss tx_mux2
 Xdrvk txk zk0 zk1 zk2 padk_tx vdd_txk vss tx_driver
 Xpadk_tx padk_tx vss pad
 
-* clock lane package, neighbours quiet and terminated
-Xchk padk_tx padk_rx quiet1 quiet1o quiet2 quiet2o vss channel
-Rquiet1 quiet1 vss {50*rscale}
-Rquiet1o quiet1o vss {50*rscale}
-Rquiet2 quiet2 vss {50*rscale}
-Rquiet2o quiet2o vss {50*rscale}
+* clock lane package between two data lanes, which the bench drives
+Xchk padk_tx padk_rx ka1in ka1out ka2in ka2out vss channel
 Xpadk_rx padk_rx vss pad
 
 * clock lane RX and this lane's clock path

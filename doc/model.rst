@@ -133,6 +133,45 @@ Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,
 ``t_clock_mean - t_data``, becomes ``r`` times its value.
 
+Comparison with the transistor lane
+-----------------------------------
+
+The lane bench (``benches/model.py --lane``) characterises the blocks, trains
+the logic once on the model (``rx_clkdiv`` phase 0, FIFO phase 0), and runs
+the transistor lane at the code that the logic gave lane 0. The transistor
+deck carries PRBS7 (seed 0x7F) on the data lane after idle words and a 32-bit
+balanced preamble. Both neighbours of the data lane carry PRBS7 with seeds
+0x35 and 0x5A, and both neighbours of the clock lane carry seeds 0x4B and
+0x26, each from the first preamble bit. The clock lane starts at least 5 ns
+before the first compared bit leaves.
+
+The harness plays the same victim words and the same two aggressor patterns,
+aligned bit for bit, through lane 0's channel and amplifier model and dumps
+the output and ``vref``. Bit 0 of the stream leaves at 0 ps in the dump, so
+the model's clock launches fall at every even bit. The same code reads both
+eyes over the 256 compared bits (``measure.amplifier_eye``). It places each
+waveform's own bit grid at the circular mean of its crossings of ``vref``,
+finds where the compared bits start on it, and takes the eye's height and
+width there. ``eye_height_error_pct`` and ``eye_width_error_pct`` are the
+model's figure less the transistor's, as a magnitude in percent of the
+transistor's.
+
+``sampling_error_ui`` compares the sampling instants on the data's own bit
+grids (``measure.sampling_error``). For the even sampler, the transistor's
+phase is the circular mean, modulo one UI, of every ``clk`` rising crossing of
+vdd/2 over the compared bits, taken from the start of the first compared bit
+on the transistor's amplifier output. The model's phase is its even sampling
+instant ``t_clock_mean - t_clock_spacing/2`` after a clock launch at 0 ps,
+taken modulo one UI from the start of the first compared bit on the model's
+amplifier output. This is the model's t_s = skew + T_clock(code, sampler) -
+T_data, placed against the same data reference. The odd sampler uses
+``clkb`` and ``t_clock_mean + t_clock_spacing/2``. Each difference, transistor
+less model, is wrapped into plus or minus half a UI, and the figure is the
+larger magnitude of the two, in UI. A positive ``sampling_error_even_ps`` means
+the transistor samples later in the bit than the model. The bench also prints
+``centring_error_even_ps`` and ``centring_error_odd_ps``, each transistor
+phase less the phase of the transistor eye's largest opening.
+
 Logic ports
 -----------
 

@@ -393,6 +393,65 @@ module link_model (
     seed_value = seed;
   endtask
 
+  // playback chain for the comparison with the transistor lane
+  channel_model u_play_channel ();
+  rx_amp_model u_play_amp ();
+
+  // Plays one word a line from pattern_path (victim, aggressor 1 and
+  // aggressor 2 bytes in hex, bit 0 first, then their three swings) through
+  // the lane's channel and amplifier, and writes the output and vref to
+  // dump_path as the lane's own dump does. Bit 0 of the first word leaves at
+  // 0 ps, so the lane's clock launches fall at every even bit slot.
+  // even_ps and odd_ps are the lane's sampling instants after a launch at
+  // this code, from the same clock path as the lane's samplers.
+  task play_patterns(input int lane, input int code, input string pattern_path, input string dump_path,
+                     output real even_ps, output real odd_ps);
+    int pattern_fd;
+    int dump_fd;
+    int words;
+    int fields;
+    string line;
+    logic [7:0] victim;
+    logic [7:0] aggressor1;
+    logic [7:0] aggressor2;
+    real victim_swing;
+    real aggressor1_swing;
+    real aggressor2_swing;
+
+    check_lane("play_patterns", lane);
+    if (code < 0 || code >= CODES) $fatal(1, "link_model play_patterns: code %0d out of range", code);
+    if (!loaded) $fatal(1, "link_model play_patterns: no parameters loaded");
+    pattern_fd = $fopen(pattern_path, "r");
+    if (pattern_fd == 0) $fatal(1, "link_model play_patterns: cannot open %s", pattern_path);
+    dump_fd = $fopen(dump_path, "w");
+    if (dump_fd == 0) $fatal(1, "link_model play_patterns: cannot write %s", dump_path);
+    $fdisplay(dump_fd, "# lane %0d amplifier output at code %0d: time_ps out_mv vref_mv", lane, code);
+
+    u_play_channel.reset();
+    u_play_amp.reset();
+    words = 0;
+    while ($fgets(line, pattern_fd)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      fields = $sscanf(line, "%h %h %h %f %f %f", victim, aggressor1, aggressor2, victim_swing, aggressor1_swing,
+                       aggressor2_swing);
+      if (fields != 6) $fatal(1, "link_model play_patterns: %s word %0d has %0d fields, not 6", pattern_path, words, fields);
+      u_play_channel.step(victim, victim_swing, aggressor1, aggressor1_swing, aggressor2, aggressor2_swing);
+      for (int point = 0; point < STEPS_PER_CYCLE; point++) begin
+        u_play_amp.push(u_play_channel.pad_mv[point]);
+        $fdisplay(dump_fd, "%0.4f %0.4f %0.4f",
+                  (words * STEPS_PER_CYCLE + point) * STEP_PS + amp_delay_ps + skew_setting_ps[lane],
+                  u_play_amp.out_at(words * STEPS_PER_CYCLE + point), u_play_amp.ref_at(words * STEPS_PER_CYCLE + point));
+      end
+      words++;
+    end
+    $fclose(pattern_fd);
+    $fclose(dump_fd);
+    if (words == 0) $fatal(1, "link_model play_patterns: %s holds no word", pattern_path);
+
+    even_ps = clock_mean_ps(code) - 0.5 * clock_spacing_ps(code);
+    odd_ps = clock_mean_ps(code) + 0.5 * clock_spacing_ps(code);
+  endtask
+
   function automatic real centre_error_ui(input int lane, input int code);
     real mean_ps;
     real spacing_ps;

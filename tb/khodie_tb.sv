@@ -628,6 +628,22 @@ module khodie_tb;
     return u_model.centre_error_ui(lane, lane_code[lane]);
   endfunction
 
+  // The lane bench's pattern through lane 0's model at the trained code. The
+  // sampling instants follow a clock launch at 0 ps, as the dump's time does.
+  task automatic play_lane_patterns();
+    string pattern_path;
+    string dump_path;
+    real   even_ps;
+    real   odd_ps;
+    if (!$value$plusargs("play_patterns=%s", pattern_path)) return;
+    if (!$value$plusargs("play_dump=%s", dump_path)) $fatal(1, "khodie_tb: +play_patterns needs +play_dump=FILE");
+    u_model.play_patterns(0, lane_code[0], pattern_path, dump_path, even_ps, odd_ps);
+    $display("play_code = %0d", lane_code[0]);
+    $display("play_even_ps = %0.4f", even_ps);
+    $display("play_odd_ps = %0.4f", odd_ps);
+    $display("play_amp_delay_ps = %0.4f", khodie_model_pkg::amp_delay_ps);
+  endtask
+
   // skews from the seed, sampler offsets and aperture from plusargs, then reset
   task automatic start_link();
     for (int lane = 1; lane < 17; lane++)
@@ -680,6 +696,7 @@ module khodie_tb;
       judge_round(round);
     end
     after_rounds();
+    play_lane_patterns();
     $display("checks = %0d", checks);
     $display("checks_failed = %0d", check_failures);
     $display("end = %s", case_name);

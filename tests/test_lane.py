@@ -57,177 +57,6 @@ def random_bits(count, seed):
     return np.random.default_rng(seed).integers(0, 2, count)
 
 
-# Clock path
-
-LAUNCH_PHASE = 40 * PS
-CLOCK_STOP = lane.CODE_START + 64 * lane.CODE_HOLD + 50 * PS
-T_CLOCK_EVEN = (30 + 3 * np.arange(64)) * PS
-T_CLOCK_ODD = T_CLOCK_EVEN + UI + 2 * PS
-
-
-def code_at(instant):
-    return int(np.clip((instant - lane.CODE_START) // lane.CODE_HOLD, 0, 63))
-
-
-def clock_path_waves(missing_code=None):
-    """clk and clkb whose delay from the launch follows the code counting up.
-
-    The two clocks have unequal duty cycles, so a falling edge taken for a
-    rising one shows in the answer.
-    """
-    time = np.arange(0.0, CLOCK_STOP, STEP)
-    launches = np.arange(0.0, CLOCK_STOP, PERIOD) + LAUNCH_PHASE
-    waves = {"time": time}
-    for name, delays, high in (("v(clk)", T_CLOCK_EVEN, 0.4 * PERIOD), ("v(clkb)", T_CLOCK_ODD, 0.6 * PERIOD)):
-        rises = np.array([launch + delays[code_at(launch)] for launch in launches])
-        if name == "v(clk)" and missing_code is not None:
-            start = lane.CODE_START + missing_code * lane.CODE_HOLD
-            rises = rises[(rises <= start) | (rises > start + lane.CODE_HOLD)]
-        waves[name] = clock(time, rises, high)
-    return waves
-
-
-def test_clock_times_per_code():
-    even, odd = lane.clock_times(clock_path_waves(), VDD)
-    starts = lane.CODE_START + np.arange(64) * lane.CODE_HOLD
-
-    assert even.shape == odd.shape == (64,)
-    assert np.all((even > starts) & (even <= starts + lane.CODE_HOLD))
-    assert np.allclose(lane.measure.wrap(even - LAUNCH_PHASE - T_CLOCK_EVEN, PERIOD), 0, atol=0.01 * PS)
-    assert np.allclose(lane.measure.wrap(odd - LAUNCH_PHASE - T_CLOCK_ODD, PERIOD), 0, atol=0.01 * PS)
-
-
-def test_clock_delays_unwrap():
-    even, odd = lane.clock_times(clock_path_waves(), VDD)
-
-    assert T_CLOCK_EVEN[-1] > PERIOD
-    assert np.allclose(lane.clock_delays(even, LAUNCH_PHASE), T_CLOCK_EVEN, rtol=0, atol=0.01 * PS)
-    assert np.allclose(lane.clock_delays(odd, LAUNCH_PHASE), T_CLOCK_ODD, rtol=0, atol=0.01 * PS)
-
-    # a launch phase one period later is the same phase
-    later = lane.clock_delays(even, LAUNCH_PHASE + PERIOD)
-    assert np.allclose(later, T_CLOCK_EVEN, rtol=0, atol=0.01 * PS)
-
-
-def test_clock_times_missing_edge():
-    with pytest.raises(MeasureError, match="code 17"):
-        lane.clock_times(clock_path_waves(missing_code=17), VDD)
-
-
-@pytest.mark.parametrize("change", ["swapped", "falling"])
-def test_clock_times_edge_sense(change):
-    waves = clock_path_waves()
-    if change == "swapped":
-        waves["v(clk)"], waves["v(clkb)"] = waves["v(clkb)"], waves["v(clk)"]
-    else:
-        waves["v(clk)"] = VDD - waves["v(clk)"]
-        waves["v(clkb)"] = VDD - waves["v(clkb)"]
-    even, odd = lane.clock_times(waves, VDD)
-    even_error = lane.measure.wrap(lane.clock_delays(even, LAUNCH_PHASE) - T_CLOCK_EVEN, PERIOD)
-    odd_error = lane.measure.wrap(lane.clock_delays(odd, LAUNCH_PHASE) - T_CLOCK_ODD, PERIOD)
-
-    assert np.all(np.abs(even_error) > 2 * PS)
-    assert np.all(np.abs(odd_error) > 2 * PS)
-
-
-# Code choice
-
-CENTRE = 2345.6 * PS
-
-
-def code_errors(seed=21):
-    """Edge errors from the eye centre that are poor at every code but three.
-
-    Code 41 is the best by the worse of its two errors. Code 12 has the best
-    even error and code 57 the best odd one.
-    """
-    rng = np.random.default_rng(seed)
-    even = rng.uniform(20, 31, 64) * rng.choice([-1, 1], 64) * PS
-    odd = rng.uniform(20, 31, 64) * rng.choice([-1, 1], 64) * PS
-    for code, even_error, odd_error in ((41, 4.0, -9.0), (12, 0.5, 13.0), (57, -10.0, 2.0)):
-        even[code], odd[code] = even_error * PS, odd_error * PS
-    whole = rng.integers(-3, 9, (2, 64)) * UI
-    return CENTRE + even + whole[0], CENTRE + odd + whole[1]
-
-
-def test_choose_code_worse_edge_decides():
-    even, odd = code_errors()
-    code, error_even, error_odd = lane.choose_code(even, odd, CENTRE)
-
-    assert code == 41
-    assert error_even == pytest.approx(4.0 * PS, abs=1e-3 * PS)
-    assert error_odd == pytest.approx(-9.0 * PS, abs=1e-3 * PS)
-
-
-def test_choose_code_reversed():
-    even, odd = code_errors()
-    code, error_even, error_odd = lane.choose_code(odd, even, CENTRE)
-
-    assert code == 41
-    assert error_even == pytest.approx(-9.0 * PS, abs=1e-3 * PS)
-    assert error_odd == pytest.approx(4.0 * PS, abs=1e-3 * PS)
-
-
-def test_choose_code_wraps_modulo_ui():
-    even, odd = code_errors()
-
-    # 60 ps late is 2.5 ps early on the next bit
-    even[5] = CENTRE + 60 * PS
-    odd[5] = CENTRE - 3 * UI - 61 * PS
-    code, error_even, error_odd = lane.choose_code(even, odd, CENTRE + 7 * UI)
-
-    assert code == 5
-    assert error_even == pytest.approx(-2.5 * PS, abs=1e-3 * PS)
-    assert error_odd == pytest.approx(1.5 * PS, abs=1e-3 * PS)
-
-
-# Pulse response
-
-PULSE_SWING = 0.06
-T_DATA = 150 * PS
-REST = 0.34
-
-
-def pulse_waves(stream):
-    """Data path with a triangular pulse of one UI half-width.
-
-    Each bit adds +-PULSE_SWING times the triangle, which peaks T_DATA + UI/2
-    after its launch. The step then crosses its midpoint T_DATA after the
-    launch, and the peak-distortion optimum is the peak itself.
-    """
-    padded = np.concatenate([np.zeros(lane.START_WORDS * 8), stream])
-    launches = lane.launch_time(np.arange(padded.size))
-    time = np.arange(0.0, launches[-1] + 400 * PS, 0.25 * PS)
-    peak = T_DATA + UI / 2
-    data = np.zeros_like(time)
-    for launch, bit in zip(launches, padded):
-        sign = 1 if bit == 1 else -1
-        data += sign * PULSE_SWING * np.maximum(0.0, 1 - np.abs(time - launch - peak) / UI)
-    txd = steps(time, launches, VDD * padded, 0.0)
-    return {"time": time, "v(txd)": txd, "v(ampout)": REST - data, "v(ref)": np.full_like(time, REST)}
-
-
-def test_pulse_response_known_pulse():
-    stream = lane.pulse_stream()
-    result = lane.pulse_response(pulse_waves(stream), stream, VDD)
-    peak = T_DATA + UI / 2
-
-    assert result["t_data"] == pytest.approx(T_DATA, abs=0.5 * PS)
-    assert result["centre_abs"] == pytest.approx(lane.launch_time(0) + peak, abs=1 * PS)
-    assert result["opening"] == pytest.approx(2 * PULSE_SWING, rel=0.02)
-
-    shape = result["pulse"]
-    assert np.argmax(shape) * result["dt"] == pytest.approx(peak, abs=1 * PS)
-    assert shape.max() == pytest.approx(2 * PULSE_SWING, rel=0.01)
-    assert np.abs(shape[:int((peak - UI) / result["dt"])]).max() < 1e-3 * PULSE_SWING
-
-
-def test_pulse_response_no_lone_bits():
-    stream = patterns.balanced(96)
-    with pytest.raises(MeasureError):
-        lane.pulse_response(pulse_waves(stream), stream, VDD)
-
-
 # Bit grid
 
 GRID_FIRST = 1234.5 * PS
@@ -309,6 +138,7 @@ def test_received_words_too_few_edges():
 
 # Whole lane
 
+REST = 0.34
 T_PAD = 70 * PS
 T_AMP = 160 * PS
 PAD_SWING = 0.05
@@ -319,13 +149,16 @@ RECEIVED_LEAD = 5
 CURRENTS = {"vdd_tx": 2e-3, "vdd_rx": 1e-3, "vdd_ck": 0.5e-3, "vdd_txk": 1.6e-3, "vdd_rxk": 3.2e-3}
 
 
-def lane_waves(stream, sent, clock_to_q=(25 * PS, 33 * PS), jitter=0.0, pad_early=0.0, flips=()):
+def lane_waves(stream, sent, clock_to_q=(25 * PS, 33 * PS), jitter=0.0, pad_early=0.0, flips=(), odd_late=0.0,
+               high=UI):
     """An ideal lane: the pad and the amplifier carry the stream T_PAD and T_AMP after launch.
 
     The samplers fire at the centre of each bit at the amplifier output, the
     word outputs carry the stream behind RECEIVED_LEAD bits, and the supplies
     draw constant currents. `jitter` moves the amplifier's edges early and
-    late on alternate bits, and `pad_early` moves the pad's even-bit edges.
+    late on alternate bits, `pad_early` moves the pad's even-bit edges, and
+    `odd_late` moves the odd sampler's clock and output; each clock is high
+    for `high`.
     """
     stream = np.asarray(stream, dtype=int)
     count = stream.size
@@ -351,8 +184,8 @@ def lane_waves(stream, sent, clock_to_q=(25 * PS, 33 * PS), jitter=0.0, pad_earl
     pairs = (("v(xlane.clk)", "v(xlane.qeb)"), ("v(xlane.clkb)", "v(xlane.qob)"))
     for parity, (clock_name, output) in enumerate(pairs):
         index = np.arange(parity, count, 2)
-        edges = launches[index] + T_AMP + UI / 2
-        waves[clock_name] = clock(time, edges, UI)
+        edges = launches[index] + T_AMP + UI / 2 + parity * odd_late
+        waves[clock_name] = clock(time, edges, high)
         waves[output] = steps(time, edges + clock_to_q[parity], VDD * (1 - stream[index]), VDD)
 
     # deserialiser words
@@ -593,3 +426,178 @@ def test_read_single_time_backwards(tmp_path):
     write_rows(path, [(0, 0.1, 0.1), (2e-12, 0.2, 0.2), (1e-12, 0.3, 0.3), (3e-12, 0.4, 0.4)])
     with pytest.raises(MeasureError):
         lane.read_single(path, VECTORS)
+
+
+# Deck structure
+
+def test_clock_lane_leads_first_compared_bit():
+    first = lane.launch_time(lane.START_WORDS * 8 + lane.PREAMBLE_BITS)
+
+    assert lane.first_sent() == first
+    assert first - lane.CLOCK_ON >= lane.CLOCK_LEAD
+    assert first - lane.CLOCK_ON < lane.CLOCK_LEAD + lane.WORD
+
+
+def test_lane_deck_drives_four_aggressors():
+    stream, _ = lane.lane_stream()
+    body, _, stop = lane.lane_deck(VDD, 37, stream, REST)
+    sources = [line.split()[0] for line in body.splitlines() if "pwl(" in line]
+
+    for name in ("aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"):
+        assert f"V{name}" in sources
+    seeds = [lane.SEEDS[name] for name in ("victim", "aggressor1", "aggressor2", "clock_aggressor1",
+                                           "clock_aggressor2")]
+    assert len(set(seeds)) == len(seeds)
+    assert "ka1in ka1out ka2in ka2out q0" in body
+    assert stop == pytest.approx(lane.launch_time(len(stream)) + lane.STOP_MARGIN)
+    for bit in range(6):
+        assert f"Vc{bit} c{bit}_src 0 {VDD * ((37 >> bit) & 1)}" in body
+
+
+def test_lane_deck_clock_levels():
+    stream, _ = lane.lane_stream()
+    plain, _, _ = lane.lane_deck(VDD, 0, stream, REST)
+    body, _, _ = lane.lane_deck(VDD, 0, stream, REST, clock_levels={"trim": 0.41})
+
+    assert ".ic v(xlane.trim)" not in plain
+    assert ".ic v(xlane.trim)=0.41000" in body
+    assert ".ic v(xlane.ampk)=0.34000" in body
+
+
+# Model playback
+
+def test_model_patterns_words():
+    stream, _ = lane.lane_stream()
+    lines = lane.model_patterns(stream).splitlines()
+    words = [line.split() for line in lines if not line.startswith("#")]
+    first = lane.START_WORDS
+
+    assert len(words) == len(stream) // 8
+    assert words[0] == ["00", "00", "00", "0.0", "0.0", "0.0"]
+    assert words[first - 1][3:] == ["0.0", "0.0", "0.0"]
+    assert words[first][3:] == ["1.0", "1.0", "1.0"]
+    # the preamble 1100 with bit 0 first is 0x33
+    assert words[first][0] == "33"
+    for index, word in enumerate(words):
+        victim = int(word[0], 16)
+        assert [(victim >> bit) & 1 for bit in range(8)] == list(stream[8 * index:8 * index + 8])
+    aggressor = patterns.prbs7(16, lane.SEEDS["aggressor1"])
+    assert int(words[first][1], 16) == int(np.dot(aggressor[:8], 1 << np.arange(8)))
+    assert int(words[first + 1][2], 16) == int(np.dot(patterns.prbs7(16, lane.SEEDS["aggressor2"])[8:],
+                                                      1 << np.arange(8)))
+
+
+def test_model_patterns_partial_word():
+    with pytest.raises(lane.BenchError):
+        lane.model_patterns(np.zeros(12, int))
+
+
+def test_read_model_dump_known(tmp_path):
+    path = tmp_path / "dump.txt"
+    path.write_text("# lane 0 amplifier output at code 3: time_ps out_mv vref_mv\n"
+                    "10.0 120.0 20.0\n13.90625 -80.0 -10.0\n")
+    waves = lane.read_model_dump(path)
+
+    assert np.allclose(waves["time"], [10.0 * PS, 13.90625 * PS], rtol=0, atol=1e-20)
+    assert np.allclose(waves["difference"], [0.1, -0.07])
+
+
+@pytest.mark.parametrize("text", [
+    "# header\n",
+    "1.0 2.0\n2.0 3.0\n",
+    "1.0 2.0 3.0\n1.0 2.0 3.0\n",
+    "1.0 2.0 3.0\n2.0 nan 3.0\n",
+    "1.0 2.0 3.0\n2.0 x 3.0\n",
+], ids=["empty", "two_columns", "time_stands", "nan", "word"])
+def test_read_model_dump_garbled(tmp_path, text):
+    path = tmp_path / "dump.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        lane.read_model_dump(path)
+
+
+def test_read_model_dump_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        lane.read_model_dump(tmp_path / "absent.txt")
+
+
+T_MODEL = 150 * PS
+
+
+def model_waves(stream, swing=AMP_SWING, jitter=0.0):
+    """The model's playback: the stream's bit k leaves at k UI and crosses T_MODEL later."""
+    stream = np.asarray(stream, dtype=int)
+    time = np.arange(0.0, (stream.size + 4) * UI, STEP)
+    shifts = np.where(np.arange(stream.size) % 2, jitter, -jitter)
+    return {"time": time, "difference": nrz(time, stream, T_MODEL, swing, shifts)}
+
+
+def model_instant(phase):
+    """A model sampling instant `phase` into a bit on the model's output, some UI after the launch."""
+    return T_MODEL + 3 * UI + phase
+
+
+@pytest.mark.parametrize("even_error, odd_error", [(20 * PS, -3 * PS), (-3 * PS, 20 * PS)])
+def test_model_figures_sampling_error(even_error, odd_error):
+    stream, sent = lane.lane_stream()
+    odd_late = 5 * PS
+    waves = lane_waves(stream, sent, odd_late=odd_late, high=UI - 12 * PS)
+    figures = lane.model_figures(waves, VDD, sent, model_waves(stream), model_instant(UI / 2 - even_error),
+                                 model_instant(UI / 2 + odd_late - odd_error))
+
+    assert figures["sampling_error_even_ps"] == pytest.approx(even_error * 1e12, abs=0.05)
+    assert figures["sampling_error_odd_ps"] == pytest.approx(odd_error * 1e12, abs=0.05)
+    assert figures["sampling_error_ui"] == pytest.approx(20 * PS / UI, abs=0.001)
+
+
+def test_model_figures_swapped_clocks():
+    stream, sent = lane.lane_stream()
+    waves = lane_waves(stream, sent, odd_late=5 * PS)
+    waves["v(xlane.clk)"], waves["v(xlane.clkb)"] = waves["v(xlane.clkb)"], waves["v(xlane.clk)"]
+    figures = lane.model_figures(waves, VDD, sent, model_waves(stream), model_instant(UI / 2),
+                                 model_instant(UI / 2 + 5 * PS))
+
+    assert figures["sampling_error_even_ps"] == pytest.approx(5, abs=0.05)
+    assert figures["sampling_error_odd_ps"] == pytest.approx(-5, abs=0.05)
+
+
+def test_model_figures_centring():
+    stream, sent = lane.lane_stream()
+    instants = model_instant(UI / 2), model_instant(UI / 2)
+    early = lane.model_figures(lane_waves(stream, sent, odd_late=-5 * PS), VDD, sent, model_waves(stream), *instants)
+    late = lane.model_figures(lane_waves(stream, sent, odd_late=-2 * PS), VDD, sent, model_waves(stream), *instants)
+
+    # the flat-topped ideal eye's best phase is where its ramp ends, so only differences are known
+    assert early["centring_error_odd_ps"] - early["centring_error_even_ps"] == pytest.approx(-5, abs=0.05)
+    assert late["centring_error_odd_ps"] - early["centring_error_odd_ps"] == pytest.approx(3, abs=0.05)
+    assert late["centring_error_even_ps"] == pytest.approx(early["centring_error_even_ps"], abs=0.05)
+
+
+@pytest.mark.parametrize("scale", [1.1, 0.8])
+def test_model_figures_eye_errors(scale):
+    stream, sent = lane.lane_stream()
+    waves = lane_waves(stream, sent)
+    jitter = 5 * PS
+    model = model_waves(stream, swing=scale * AMP_SWING, jitter=jitter)
+    figures = lane.model_figures(waves, VDD, sent, model, model_instant(UI / 2), model_instant(UI / 2))
+
+    assert figures["model_eye_height_mv"] == pytest.approx(2 * scale * AMP_SWING * 1e3, abs=0.01)
+    assert figures["eye_height_error_pct"] == pytest.approx(abs(scale - 1) * 100, abs=0.01)
+    assert figures["model_eye_width_ui"] == pytest.approx((UI - 2 * jitter) / UI, abs=1.5 / 125)
+    assert figures["eye_width_error_pct"] == pytest.approx(2 * jitter / UI * 100, abs=150 / 125)
+    assert figures["sampling_error_ui"] == pytest.approx(0, abs=0.005)
+
+
+def test_model_figures_model_without_pattern():
+    stream, sent = lane.lane_stream()
+    waves = lane_waves(stream, sent)
+    with pytest.raises(MeasureError):
+        lane.model_figures(waves, VDD, sent, model_waves(1 - stream), model_instant(0), model_instant(0))
+
+
+def test_model_figures_no_sampler_clock():
+    stream, sent = lane.lane_stream()
+    waves = lane_waves(stream, sent)
+    waves["v(xlane.clkb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        lane.model_figures(waves, VDD, sent, model_waves(stream), model_instant(0), model_instant(0))

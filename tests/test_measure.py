@@ -8,9 +8,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (MeasureError, align_bits, crossings, decide, edge_delay,
+from measure import (MeasureError, align_bits, amplifier_eye, crossings, decide, edge_delay,
                      energy, eye_opening, first_after, phase_mod, pulse_centre,
-                     read_wrdata, wrap)
+                     read_wrdata, sampling_error, wrap)
 
 PS = 1e-12
 UI = 62.5 * PS
@@ -460,3 +460,47 @@ def test_energy_garbled(start, stop, current):
     drawn = np.array([-1e-3, current, -1e-3])
     with pytest.raises(MeasureError):
         energy(time, drawn, VDD, start * PS, stop * PS)
+
+
+# Sampling instant against a model's
+
+@pytest.mark.parametrize("offset", [20 * PS, -20 * PS])
+def test_sampling_error_known_offset(offset):
+    first = 1000.0 * PS
+    edges = first + UI / 2 + 2 * UI * np.arange(40) + offset
+    model_first = 155.0 * PS
+    instant = model_first + 3 * UI + UI / 2
+
+    assert sampling_error(edges, first, instant, model_first, UI) == pytest.approx(offset, abs=1e-3 * PS)
+    # the answer swaps sign with the roles
+    assert sampling_error(instant + np.zeros(3), model_first, edges[0], first, UI) == pytest.approx(
+        -offset, abs=1e-3 * PS)
+
+
+def test_sampling_error_wraps():
+    edges = np.array([0.0, 2 * UI, 4 * UI]) + 0.9 * UI
+    error = sampling_error(edges, 0.0, 0.1 * UI, 0.0, UI)
+
+    assert error == pytest.approx(-0.2 * UI, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("edges, instant", [(np.array([]), 0.0), (np.array([1.0, np.nan]) * PS, 0.0),
+                                            (np.array([1.0]) * PS, np.nan)], ids=["no_edges", "nan_edge", "nan_model"])
+def test_sampling_error_garbled(edges, instant):
+    with pytest.raises(MeasureError):
+        sampling_error(edges, 0.0, instant, 0.0, UI)
+
+
+def test_amplifier_eye_on_its_grid():
+    bits = np.array([(k * 7 + k // 3) % 2 for k in range(64)])
+    first = 300.0 * PS
+    time = np.arange(0.0, first + 70 * UI, 0.5 * PS)
+    boundaries = first - 2 * UI + np.arange(bits.size + 2) * UI
+    levels = np.concatenate([[0, 1], bits]) * 0.2 - 0.1
+    signal = np.interp(time, np.repeat(boundaries, 2)[1:], np.repeat(levels, 2)[:-1])
+    eye = amplifier_eye(time, signal, bits, (first - 1.3 * UI, time[-1] - 200 * PS), UI, 60)
+
+    assert eye["first"] == pytest.approx(first, abs=0.25 * PS)
+    assert eye["errors"] == 0
+    assert eye["height"] == pytest.approx(0.2, abs=1e-6)
+    assert eye["width"] > 0.95

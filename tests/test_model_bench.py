@@ -97,3 +97,50 @@ def test_trainings_cover_every_phase():
     assert len(names) == 9
     assert model.NOMINAL in names
     assert {f"clkdiv{d}_fifo{f}" for d in range(4) for f in range(2)} <= set(names)
+
+
+# Lane mode
+
+PLAYED = "play_code = 12\nplay_even_ps = 374.54\nplay_odd_ps = 436.41\nplay_amp_delay_ps = 24.6\n"
+
+
+def fake_harness(text, dump=None):
+    def run(setup, params, name, plusargs):
+        if dump is not None:
+            path = next(argument.split("=", 1)[1] for argument in plusargs if argument.startswith("+play_dump="))
+            Path(path).write_text(dump)
+        return model.parse_harness(text)
+    return run
+
+
+DUMP = "# lane 0\n" + "".join(f"{index * 3.90625:.4f} {100 if index % 32 < 16 else -100} 0\n" for index in range(256))
+
+
+def test_playback_reads_code_and_dump(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run_harness", fake_harness(harness_text(extra=PLAYED), DUMP))
+    stream, _ = model.lane.lane_stream()
+    figures, waves = model.playback({"dir": tmp_path}, tmp_path / "params.txt", stream)
+
+    assert figures["play_code"] == 12
+    assert figures["play_odd_ps"] == pytest.approx(436.41)
+    assert waves["difference"][0] == pytest.approx(0.1)
+    assert (tmp_path / "lane_patterns.txt").read_text() == model.lane.model_patterns(stream)
+
+
+@pytest.mark.parametrize("text", [
+    harness_text(),
+    harness_text(extra=PLAYED.replace("play_code = 12", "play_code = 13")),
+    harness_text(status="failed", extra=PLAYED),
+], ids=["no_playback", "other_code", "training_failed"])
+def test_playback_rejects(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(model, "run_harness", fake_harness(text, DUMP))
+    stream, _ = model.lane.lane_stream()
+    with pytest.raises(model.BenchError):
+        model.playback({"dir": tmp_path}, tmp_path / "params.txt", stream)
+
+
+def test_playback_without_dump(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run_harness", fake_harness(harness_text(extra=PLAYED)))
+    stream, _ = model.lane.lane_stream()
+    with pytest.raises(model.MeasureError):
+        model.playback({"dir": tmp_path}, tmp_path / "params.txt", stream)

@@ -40,6 +40,8 @@ The run stops on a parameter file that is missing a name, has an unknown or repe
 
 `+model_amp_dump=FILE` writes one lane's amplifier output and `vref` on the grid, in simulation time, and `+model_amp_dump_lane=N` picks the lane (0 by default).
 
+`play_patterns` plays a list of words through a third channel and amplifier with a lane's amplifier delay and skew, and writes their output and `vref` with bit 0 of the first word leaving at 0 ps. Each line of the list holds the victim's and both aggressors' bytes (hex, bit 0 first) and their three swings. The task also returns the lane's even and odd sampling instants after a clock launch at 0 ps at the given code, from the same clock-path functions as the lane's samplers. After the `train` case, `+play_patterns=FILE +play_dump=FILE` makes the harness play the list for lane 0 at the code the logic trained it to. The lane bench uses this to compare the model with the transistor lane on the same pattern.
+
 ## Self-test
 
 `python3 tb/model_unit/run.py` builds `tb/model_unit/model_unit_tb.sv` in Verilator and Icarus and runs it on `tests/cases/params_tt.txt`, or on the file given with `--params`. A PRBS7 source per lane stands in for the logic, and a self-synchronising PRBS7 check per lane, which also counts bits taken while its register holds all zeros, stands in for the receiver.
