@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane deck and its measurements; benches/model.py --lane runs it at the model's code."""
+"""Transistor lane deck and its measurements, run by benches/model.py --lane at the model's code."""
 
 import math
 import sys

@@ -409,6 +409,7 @@ module link_model (
     int pattern_fd;
     int dump_fd;
     int words;
+    int grid;
     int fields;
     string line;
     logic [7:0] victim;
@@ -434,13 +435,14 @@ module link_model (
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       fields = $sscanf(line, "%h %h %h %f %f %f", victim, aggressor1, aggressor2, victim_swing, aggressor1_swing,
                        aggressor2_swing);
-      if (fields != 6) $fatal(1, "link_model play_patterns: %s word %0d has %0d fields, not 6", pattern_path, words, fields);
+      if (fields != 6)
+        $fatal(1, "link_model play_patterns: %s word %0d has %0d fields, not 6", pattern_path, words, fields);
       u_play_channel.step(victim, victim_swing, aggressor1, aggressor1_swing, aggressor2, aggressor2_swing);
       for (int point = 0; point < STEPS_PER_CYCLE; point++) begin
         u_play_amp.push(u_play_channel.pad_mv[point]);
-        $fdisplay(dump_fd, "%0.4f %0.4f %0.4f",
-                  (words * STEPS_PER_CYCLE + point) * STEP_PS + amp_delay_ps + skew_setting_ps[lane],
-                  u_play_amp.out_at(words * STEPS_PER_CYCLE + point), u_play_amp.ref_at(words * STEPS_PER_CYCLE + point));
+        grid = words * STEPS_PER_CYCLE + point;
+        $fdisplay(dump_fd, "%0.4f %0.4f %0.4f", grid * STEP_PS + amp_delay_ps + skew_setting_ps[lane],
+                  u_play_amp.out_at(grid), u_play_amp.ref_at(grid));
       end
       words++;
     end
