@@ -25,8 +25,8 @@ build/reset/reset_tb.vvp: rtl/files.f model/files.f $(RTL) $(MODEL) tb/reset_tb.
 	mkdir -p build/reset
 	iverilog -g2012 -o $@ -c rtl/files.f -c model/files.f tb/reset_tb.sv
 
-# the typical lane, transistor level
-lane:
+# the typical lane, transistor level, at the code the logic finds on the model
+lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 amp:

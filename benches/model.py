@@ -181,16 +181,20 @@ def lane_bench(setup, params, report):
     body, vectors, stop = lane.lane_deck(vdd, code, stream, rest)
     waves = lane.run_spice(setup, "lane", body, vectors, stop)
     parts["prbs"] = spice.cpu_seconds() - before
-    figures = lane.lane_figures(waves, vdd, stream, sent)
-    figures.update(lane.model_figures(waves, vdd, sent, model_waves, trained["play_even_ps"] * 1e-12,
-                                      trained["play_odd_ps"] * 1e-12))
-    for name, value in figures.items():
+    for name, value in lane.lane_figures(waves, vdd, stream, sent).items():
         print(f"{name} = {value:.4g}")
     print("supplies integrated: vdd_tx, vdd_rx, vdd_ck in full; vdd_txk, vdd_rxk (clock lane) at 1/16")
+    sys.stdout.flush()
+
+    # model against transistors
+    figures = lane.model_figures(waves, vdd, sent, model_waves, trained["play_even_ps"] * 1e-12,
+                                 trained["play_odd_ps"] * 1e-12)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     for name, seconds in parts.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    for name in ("cpu_data_path_s", "cpu_clock_s"):
-        print(f"characterisation_{name} = {report[name]:.1f}")
+    for part in ("data_path", "clock"):
+        print(f"cpu_characterisation_{part}_s = {report[f'cpu_{part}_s']:.1f}")
 
 
 def main():
