@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Transistor lane deck and its measurements, run by benches/model.py --lane at the model's code."""
 
 import math
@@ -12,7 +11,7 @@ import measure  # noqa: E402
 import patterns  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import SpiceError, cpu_seconds, read_single  # noqa: E402,F401
+from spice import read_single  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
