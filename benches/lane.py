@@ -39,6 +39,7 @@ PARENTS = ["tx_serializer", "tx_driver", "rx_deser", "lane"]
 SEEDS = {"victim": 0x7F, "aggressor1": 0x35, "aggressor2": 0x5A,
          "clock_aggressor1": 0x4B, "clock_aggressor2": 0x26}
 
+
 class BenchError(Exception):
     pass
 

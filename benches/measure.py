@@ -271,29 +271,6 @@ def sampling_error(edges, first, instant, model_first, ui):
     return float(wrap(transistor_phase - model_phase, ui))
 
 
-def pulse_centre(pulse, dt, ui):
-    """Sampling phase that maximises the worst-case eye of a pulse response.
-
-    `pulse` is sampled every `dt` seconds from its launch. The figure of merit
-    at phase t is p(t) - sum over k != 0 of |p(t + k ui)|, the peak-distortion
-    opening. Returns (time of the best phase from the launch, opening).
-    """
-    pulse = np.asarray(pulse, dtype=float)
-    per_ui = ui / dt
-    if per_ui < 4 or pulse.size < 3 * per_ui:
-        raise MeasureError("the pulse response is too short or too coarse")
-    _finite("the pulse response", pulse)
-    grid = np.arange(pulse.size) * dt
-    best_time, best_value = None, -np.inf
-    for start in np.arange(0.0, ui, dt):
-        cursors = np.interp(np.arange(start, grid[-1], ui), grid, pulse)
-        main = int(np.argmax(cursors))
-        value = cursors[main] - (np.abs(cursors).sum() - abs(cursors[main]))
-        if value > best_value:
-            best_time, best_value = start + main * ui, value
-    return best_time, best_value
-
-
 # Supplies
 
 def energy(time, current, volts, start, stop):

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, align_bits, amplifier_eye, crossings, decide, edge_delay,
-                     energy, eye_opening, first_after, phase_mod, pulse_centre,
+                     energy, eye_opening, first_after, phase_mod,
                      read_wrdata, sampling_error, wrap)
 
 PS = 1e-12
@@ -394,40 +394,6 @@ def test_eye_garbled(case):
         diff[len(diff) // 2] = np.nan
     with pytest.raises(MeasureError):
         eye_opening(time, diff, bits, first, UI)
-
-
-# pulse_centre
-
-STEP = 0.5 * PS
-GRID = np.arange(1000) * STEP
-
-
-def test_pulse_centre_postcursor():
-    centre = 99.5 * PS
-    pulse = triangle(GRID, centre, 1.0, UI) + triangle(GRID, centre + UI, 0.3, UI)
-    best, opening = pulse_centre(pulse, STEP, UI)
-
-    assert best == pytest.approx(centre, abs=STEP / 2)
-    assert opening == pytest.approx(0.7, abs=1e-6)
-
-
-@pytest.mark.parametrize("large, small", [(99.5, 224.5), (224.5, 99.5)])
-def test_pulse_centre_largest_cursor(large, small):
-    pulse = triangle(GRID, large * PS, 1.0, UI) + triangle(GRID, small * PS, 0.6, UI)
-    best, opening = pulse_centre(pulse, STEP, UI)
-
-    assert best == pytest.approx(large * PS, abs=STEP / 2)
-    assert opening == pytest.approx(0.4, abs=1e-6)
-
-
-@pytest.mark.parametrize("pulse, step", [
-    (np.ones(400), UI / 3),
-    (np.ones(200), STEP),
-    (np.full(1000, np.nan), STEP),
-], ids=["coarse", "short", "nan"])
-def test_pulse_centre_garbled(pulse, step):
-    with pytest.raises(MeasureError):
-        pulse_centre(pulse, step, UI)
 
 
 # energy
