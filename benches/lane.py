@@ -131,13 +131,15 @@ def channel_nodes():
     ports = {"vin", "vout", "a1in", "a1out", "a2in", "a2out", "vss"}
     for line in (ROOT / "circuits" / "channel.sp").read_text().splitlines():
         fields = line.split()
-        if not fields or fields[0][0] not in "RLC":
+        if not fields or fields[0][0] not in "RLCT":
             continue
-        for node in fields[1:3]:
+        # a T line has two terminal pairs, the second node of each being vss
+        ends = fields[1:5] if fields[0][0] == "T" else fields[1:3]
+        for node in ends:
             if node in ports:
                 continue
             for line_name in ("a1", "a2", "v"):
-                if node.startswith(line_name):
+                if node.startswith(line_name + "_"):
                     nodes[line_name].add(node)
                     break
             else:
@@ -146,11 +148,25 @@ def channel_nodes():
 
 
 def initial_conditions(prefix, levels, instances):
-    """.ic lines: levels maps a node to its voltage; instances maps a channel instance to its line levels."""
+    """.ic lines, and the rest levels of the channel's T lines as parameters.
+
+    levels maps a node to its voltage; instances maps a channel instance to
+    the levels of its three lines. The T lines ignore .ic and start from the
+    channel's rest_v, rest_a1 and rest_a2. A channel on the deck itself takes
+    them from channel_rest_*, so a deck holds one at most. A channel inside a
+    parent takes them from <instance>_rest_*, which the parent passes on.
+    """
     lines = [f".ic v({prefix}{node})={value:.5f}" for node, value in levels.items()]
+    if not prefix and len(instances) > 1:
+        raise BenchError(f"{len(instances)} channels on one deck, which has one set of channel_rest_* levels")
     inner = channel_nodes()
     for instance, line_levels in instances.items():
-        for line_name, value in line_levels.items():
+        if sorted(line_levels) != sorted(inner):
+            raise BenchError(f"channel {instance} needs the levels of v, a1 and a2, got {', '.join(line_levels)}")
+        owner = "channel" if not prefix else instance
+        for line_name in ("v", "a1", "a2"):
+            value = line_levels[line_name]
+            lines.append(f".param {owner}_rest_{line_name}={value:.5f}")
             for node in sorted(inner[line_name]):
                 lines.append(f".ic v({prefix}{instance}.{node})={value:.5f}")
     return "\n".join(lines)

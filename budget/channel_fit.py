@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coupled RLGC model of the 12 mm package trace, fitted to a lumped ladder for ngspice."""
+"""Coupled RLGC model of the 12 mm package trace, written for ngspice as lossless T lines between coupled pi sections."""
 
 import argparse
 import os
@@ -52,8 +52,20 @@ K_NEIGHBOUR = 0.08
 K_SECOND = 0.02
 C_NEIGHBOUR = 0.04
 
-# Ladder
-SECTIONS = 40
+# Sections
+# Each section is a lossless T line per line with DELAY_SHARE of the
+# section's pure delay, then a coupled pi section with the rest of the
+# inductance and capacitance, all of the loss and all of the coupling. The
+# delay is split over the sections because one T line ahead of a short ladder
+# puts the coupling in one place and misses both crosstalk checks. The lumped
+# loss leaves 0.09 dB of S21 error at 20 GHz with 16 sections.
+# A share above 0.896 leaves the pi section's inductance matrix indefinite.
+# At 0.88 each T line holds 4.3 ps, above the 4 ps step of the lane decks, so
+# no T line has to extrapolate its history over a step.
+SECTIONS = 16
+DELAY_SHARE = 0.88
+# at the default RELTOL a T line sets a breakpoint at every bend of its input
+T_LINE_REL = 10
 SKIN_BRANCHES = 4
 DIELECTRIC_BRANCHES = 3
 R_PORT = 50.0
@@ -155,8 +167,8 @@ def solve_r_dc():
 def fit_branches(r_dc):
     """Fit the skin and dielectric branches to the per-metre impedance and permittivity.
 
-    We fit these functions rather than the ladder's S21, because an S21 fit bends the
-    branches to cancel the ladder's own discretization error. The S21 of the ladder is
+    We fit these functions rather than the netlist's S21, because an S21 fit bends the
+    branches to cancel the sections' own discretization error. The S21 of the netlist is
     then held to FIT_DB and FIT_DEG by fit_error and by the ngspice check.
 
     Skin: r_dc + sum of r_k in parallel with L_k, each with corner f_k = r_k / (2 pi L_k).
@@ -206,36 +218,76 @@ def rounded(value):
     return float(f"{value:.4g}")
 
 
-def ladder_elements(fit):
-    """Element values of one pi section, rounded as they are written to the netlist.
+def t_line(fit):
+    """Characteristic impedance and delay of each section's lossless T line.
 
-    The shunt values are for an inner node. The two end nodes take half of every
-    shunt capacitor and twice the dielectric resistors.
+    The pure delay is the victim's high-frequency limit, from the inductance
+    and the fitted capacitance less the dielectric branches. The aggressors'
+    totals differ by less than 0.1%, so one T line serves all three lines.
+    """
+    l_matrix, c_ground, c_coupling = line_constants()
+    inductance = l_matrix[1, 1]
+    capacitance = fit["a0"] * c_ground[1] + c_coupling[1, 1]
+    dz = LENGTH / SECTIONS
+    return {"z0": rounded(np.sqrt(inductance / capacitance)),
+            "td": rounded(DELAY_SHARE * dz * np.sqrt(inductance * capacitance))}
+
+
+def ladder_elements(fit):
+    """Element values of one section, rounded as they are written to the netlist.
+
+    The pi section takes what the T line leaves of the line's inductance and
+    capacitance, and the whole of the mutual inductance and coupling
+    capacitance, so its coupling coefficients are K / (1 - DELAY_SHARE). Half
+    of the plain and coupling capacitance sits at each end of the series
+    branch, and the dielectric branches sit whole at its T line end.
     """
     l_matrix, c_ground, c_coupling = line_constants()
     dz = LENGTH / SECTIONS
+    line = t_line(fit)
+    t_inductance = line["z0"] * line["td"]
+    t_capacitance = line["td"] / line["z0"]
+
+    self_inductance = l_matrix[0, 0] * dz - t_inductance
+    mutual = l_matrix * dz - np.diag(np.diag(l_matrix)) * dz
+    residual = mutual + np.eye(3) * self_inductance
+    if self_inductance <= 0 or np.min(np.linalg.eigvalsh(residual)) <= 0:
+        raise ValueError(f"DELAY_SHARE {DELAY_SHARE} leaves the pi section no positive definite inductance")
     series = {
         "r": rounded(fit["r_dc"] * dz),
-        "l": rounded(l_matrix[0, 0] * dz),
+        "l": rounded(self_inductance),
         "skin": [(rounded(r * dz), rounded(r * dz / (2 * np.pi * corner))) for r, corner in fit["skin"]],
     }
+
     shunt = []
     for c_line in c_ground:
+        c_plain = fit["a0"] * c_line * dz - t_capacitance
+        if c_plain <= 0:
+            raise ValueError(f"DELAY_SHARE {DELAY_SHARE} leaves the pi section a negative capacitance")
         branches = []
         for a, corner in fit["dielectric"]:
             c = a * c_line * dz
             branches.append((rounded(1 / (2 * np.pi * corner * c)), rounded(c)))
-        shunt.append({"c": rounded(fit["a0"] * c_line * dz), "dielectric": branches})
+        shunt.append({"c": rounded(c_plain), "dielectric": branches})
     return {
+        "t_line": line,
         "series": series,
         "shunt": shunt,
-        "k": {(0, 1): K_NEIGHBOUR, (1, 2): K_NEIGHBOUR, (0, 2): K_SECOND},
+        "k": {(i, j): rounded(l_matrix[i, j] * dz / self_inductance) for i, j in ((0, 1), (1, 2), (0, 2))},
         "c_coupling": rounded(-c_coupling[0, 1] * dz),
     }
 
 
+def t_line_chain(f, z0, td):
+    """Chain matrix of three uncoupled lossless lines."""
+    angle = 2 * np.pi * column(f) * td
+    unit = np.eye(3)
+    return np.block([[np.cos(angle) * unit, 1j * z0 * np.sin(angle) * unit],
+                     [1j * np.sin(angle) / z0 * unit, np.cos(angle) * unit]])
+
+
 def ladder_chain(f, elements):
-    """Chain matrix of the lumped ladder, from the netlist's own element values."""
+    """Chain matrix of the whole channel, from the netlist's own element values."""
     s = 2j * np.pi * column(f)
     series, shunt = elements["series"], elements["shunt"]
 
@@ -245,22 +297,23 @@ def ladder_chain(f, elements):
         coupling[i, j] = coupling[j, i] = k
     z = np.eye(3) * z_self + s * series["l"] * coupling
 
-    y_ground = [line["c"] * s + sum(s * c / (1 + s * r * c) for r, c in line["dielectric"]) for line in shunt]
-    y = np.zeros(np.shape(f) + (3, 3), complex)
-    for i in range(3):
-        y[..., i, i] = y_ground[i][..., 0, 0]
     laplacian = np.array([[1.0, -1.0, 0.0], [-1.0, 2.0, -1.0], [0.0, -1.0, 1.0]])
-    y = y + s * elements["c_coupling"] * laplacian
+    plain = s * np.diag([line["c"] for line in shunt]) + s * elements["c_coupling"] * laplacian
+    dielectric = np.zeros(np.shape(f) + (3, 3), complex)
+    for i, line in enumerate(shunt):
+        dielectric[..., i, i] = sum(s * c / (1 + s * r * c) for r, c in line["dielectric"])[..., 0, 0]
 
     unit = np.broadcast_to(np.eye(3), z.shape)
     zero = np.zeros_like(z)
-    half_shunt = np.block([[unit, zero], [y / 2, unit]])
+    near_shunt = np.block([[unit, zero], [plain / 2 + dielectric, unit]])
+    far_shunt = np.block([[unit, zero], [plain / 2, unit]])
     series_step = np.block([[unit, z], [zero, unit]])
-    return np.linalg.matrix_power(half_shunt @ series_step @ half_shunt, SECTIONS)
+    delay = t_line_chain(f, elements["t_line"]["z0"], elements["t_line"]["td"])
+    return np.linalg.matrix_power(delay @ near_shunt @ series_step @ far_shunt, SECTIONS)
 
 
 def fit_error(elements, r_dc):
-    """Worst |S21| and phase error of the numpy ladder against the target, 0.1 to 20 GHz."""
+    """Worst |S21| and phase error of the numpy model against the target, 0.1 to 20 GHz."""
     f = np.linspace(0.1e9, F_FIT, 200)
     ratio = port_voltages(ladder_chain(f, elements))[1][:, 1, 1] / target_s21(f, r_dc)
     return np.max(np.abs(20 * np.log10(np.abs(ratio)))), np.max(np.abs(np.degrees(np.angle(ratio))))
@@ -274,47 +327,61 @@ def node(line, index):
     return f"{line}_{index}"
 
 
+def shunt_lines(elements, ends, dielectric):
+    """Shunt elements of every line at one end of a section; ends maps a line to (node, name)."""
+    out = []
+    for line, values in zip(LINES, elements["shunt"]):
+        here, name = ends[line]
+        out.append(f"C{name} {here} vss {rounded(values['c'] / 2):.4g}")
+        if dielectric:
+            for m, (r, c) in enumerate(values["dielectric"], 1):
+                out.append(f"R{name}d{m} {here} {name}d{m} {r:.4g}")
+                out.append(f"C{name}d{m} {name}d{m} vss {c:.4g}")
+    victim, _ = ends["v"]
+    for aggressor in ("a1", "a2"):
+        here, name = ends[aggressor]
+        out.append(f"Cv_{name} {victim} {here} {rounded(elements['c_coupling'] / 2):.4g}")
+    return out
+
+
 def netlist(elements, r_dc):
-    series, shunt = elements["series"], elements["shunt"]
+    series, line = elements["series"], elements["t_line"]
     out = [
         "* 12 mm coupled package trace",
         "* Generated by budget/channel_fit.py, do not edit by hand. Rerun it with --write.",
         "* The trace is off-die, so it has no wire loads and its elements take neither rscale nor cscale.",
-        f"* {SECTIONS} pi sections of {LENGTH / SECTIONS * 1e3:g} mm, victim v between aggressors a1 and a2, "
-        f"R_dc {r_dc * 1e-3:.3f} ohm/mm, {LOSS_DB:g} dB at 8 GHz",
-        ".subckt channel vin vout a1in a1out a2in a2out vss",
+        f"* {SECTIONS} sections of {LENGTH / SECTIONS * 1e3:g} mm, victim v between aggressors a1 and a2, "
+        f"R_dc {r_dc * 1e-3:.3f} ohm/mm, {LOSS_DB:g} dB at 8 GHz.",
+        f"* Each section is a lossless T line per line with {100 * DELAY_SHARE:g}% of its pure delay, then a",
+        "* coupled pi section with the rest of the inductance and capacitance, the loss and the coupling.",
+        "* rest_v, rest_a1 and rest_a2 are the rest levels of the lines. A transient from uic starts",
+        "* every T line there, and the benches set the other nodes with .ic.",
+        ".subckt channel vin vout a1in a1out a2in a2out vss rest_v={channel_rest_v} rest_a1={channel_rest_a1} "
+        "rest_a2={channel_rest_a2}",
     ]
-    for index in range(SECTIONS + 1):
-        out.append(f"* node {index}")
-        end = index in (0, SECTIONS)
-        share = 0.5 if end else 1.0
-        for line, values in zip(LINES, shunt):
-            here = node(line, index)
-            out.append(f"C{line}_{index} {here} vss {rounded(values['c'] * share):.4g}")
-            for m, (r, c) in enumerate(values["dielectric"], 1):
-                out.append(f"R{line}_{index}d{m} {here} {line}_{index}d{m} {rounded(r / share):.4g}")
-                out.append(f"C{line}_{index}d{m} {line}_{index}d{m} vss {rounded(c * share):.4g}")
-        for aggressor in ("a1", "a2"):
-            out.append(f"Cv_{aggressor}_{index} {node('v', index)} {node(aggressor, index)} "
-                       f"{rounded(elements['c_coupling'] * share):.4g}")
-        if index == SECTIONS:
-            break
-
+    for index in range(SECTIONS):
         section = index + 1
         out.append(f"* section {section}")
-        for line in LINES:
-            start, stop = node(line, index), node(line, section)
-            out.append(f"R{line}_{section} {start} {line}_{section}r {series['r']:.4g}")
-            out.append(f"L{line}_{section} {line}_{section}r {line}_{section}l {series['l']:.4g}")
-            previous = f"{line}_{section}l"
+        for name in LINES:
+            start = node(name, index)
+            rest = f"{{rest_{name}}}"
+            out.append(f"T{name}_{section} {start} vss {name}_{section}t vss z0={line['z0']:.4g} "
+                       f"td={line['td']:.4g} rel={T_LINE_REL:g} ic={rest},0,{rest},0")
+        out += shunt_lines(elements, {name: (f"{name}_{section}t", f"{name}_{section}t") for name in LINES}, True)
+        for name in LINES:
+            start, stop = f"{name}_{section}t", node(name, section)
+            out.append(f"R{name}_{section} {start} {name}_{section}r {series['r']:.4g}")
+            out.append(f"L{name}_{section} {name}_{section}r {name}_{section}l {series['l']:.4g}")
+            previous = f"{name}_{section}l"
             for k, (r, l) in enumerate(series["skin"], 1):
-                following = stop if k == len(series["skin"]) else f"{line}_{section}s{k}"
-                out.append(f"R{line}_{section}s{k} {previous} {following} {r:.4g}")
-                out.append(f"L{line}_{section}s{k} {previous} {following} {l:.4g}")
+                following = stop if k == len(series["skin"]) else f"{name}_{section}s{k}"
+                out.append(f"R{name}_{section}s{k} {previous} {following} {r:.4g}")
+                out.append(f"L{name}_{section}s{k} {previous} {following} {l:.4g}")
                 previous = following
         for (i, j), k in elements["k"].items():
             first, second = LINES[i], LINES[j]
             out.append(f"K{first}_{second}_{section} L{first}_{section} L{second}_{section} {k:g}")
+        out += shunt_lines(elements, {name: (node(name, section), f"{name}_{section}") for name in LINES}, False)
     out.append(".ends channel")
     return "\n".join(out) + "\n"
 
@@ -348,10 +415,10 @@ def check_deck(netlist_path):
 .include {netlist_path}
 Vthrough source 0 dc 0 ac 1 pulse(0 1 {PULSE_START:g} {EDGE:g} {EDGE:g} {UI - EDGE:g} 10n)
 Rsource source vin {R_PORT:g}
-Xthrough vin vout a1in a1out a2in a2out 0 channel
+Xthrough vin vout a1in a1out a2in a2out 0 channel rest_v=0 rest_a1=0 rest_a2=0
 Vcross xsource 0 dc 0 ac 1
 Rxsource xsource xa1in {R_PORT:g}
-Xcross xvin xvout xa1in xa1out xa2in xa2out 0 channel
+Xcross xvin xvout xa1in xa1out xa2in xa2out 0 channel rest_v=0 rest_a1=0 rest_a2=0
 {terminations}
 .control
 set wr_singlescale
@@ -478,7 +545,7 @@ def plot(sim, r_dc, path):
                                      ("FEXT", far[:, 1, 0], sim["fext"]),
                                      ("NEXT", near[:, 1, 0], sim["next"])):
         line, = response.plot(f / 1e9, db(target), label=f"{label} target")
-        response.plot(sim["f"] / 1e9, db(simulated), "--", color=line.get_color(), label=f"{label} ladder")
+        response.plot(sim["f"] / 1e9, db(simulated), "--", color=line.get_color(), label=f"{label} netlist")
     loss = -20 * np.log10(np.interp(F_NYQUIST, sim["f"], np.abs(sim["s21"])))
     response.plot(F_NYQUIST / 1e9, -loss, "ko")
     response.annotate(f"{loss:.2f} dB at 8 GHz", (F_NYQUIST / 1e9, -loss), (5, 8),
@@ -490,13 +557,13 @@ def plot(sim, r_dc, path):
     response.legend(fontsize=7, ncol=3, loc="lower left")
 
     pulse_axis.plot(1e12 * t[window], 1e3 * reference[window], label="target, FFT of S21")
-    pulse_axis.plot(1e12 * sim["t"], 1e3 * sim["pulse"], "--", label="ladder, ngspice")
+    pulse_axis.plot(1e12 * sim["t"], 1e3 * sim["pulse"], "--", label="netlist, ngspice")
     pulse_axis.set(xlabel="time (ps)", ylabel="far end (mV)", xlim=(0, 600))
     pulse_axis.set_title("62.5 ps pulse, 15 ps edges, 1 V source in 50 ohm", fontsize=9)
     pulse_axis.grid(True, alpha=0.3)
     pulse_axis.legend(fontsize=7)
 
-    figure.suptitle("12 mm coupled package trace, target RLGC line and its ngspice ladder (budget/channel_fit.py)",
+    figure.suptitle("12 mm coupled package trace, target RLGC line and its ngspice netlist (budget/channel_fit.py)",
                     fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -536,11 +603,13 @@ def main():
     print(f"r_dc_ohm_per_mm = {r_dc * 1e-3:.4f}")
     print(f"target_z0_ohm = {z0:.2f}")
     print(f"target_delay_ps = {delay * 1e12:.2f}")
+    print(f"t_line_z0_ohm = {elements['t_line']['z0']:.2f}")
+    print(f"t_line_delay_ps = {SECTIONS * elements['t_line']['td'] * 1e12:.2f}")
     print(f"fit_error_db = {error_db:.4f}")
     print(f"fit_error_deg = {error_deg:.3f}")
     misses = []
     if error_db > FIT_DB or error_deg > FIT_DEG:
-        misses.append(f"the numpy ladder misses the target by {error_db:.3f} dB, {error_deg:.2f} degrees")
+        misses.append(f"the numpy model misses the target by {error_db:.3f} dB, {error_deg:.2f} degrees")
 
     if args.write:
         path.write_text(text)

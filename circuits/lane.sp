@@ -19,8 +19,9 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b txd vdd_tx vss tx_serial
 Xdrv txd z0 z1 z2 pad_tx vdd_tx vss tx_driver
 Xpad_tx pad_tx vss pad
 
-* package
-Xch pad_tx pad_rx a1in a1out a2in a2out vss channel
+* package, its lines starting from the rest levels that the bench gives
+Xch pad_tx pad_rx a1in a1out a2in a2out vss channel rest_v={xch_rest_v} rest_a1={xch_rest_a1}
++ rest_a2={xch_rest_a2}
 Xpad_rx pad_rx vss pad
 
 * RX data
@@ -40,7 +41,8 @@ Xdrvk txk zk0 zk1 zk2 padk_tx vdd_txk vss tx_driver
 Xpadk_tx padk_tx vss pad
 
 * clock lane package, neighbours quiet and terminated
-Xchk padk_tx padk_rx quiet1 quiet1o quiet2 quiet2o vss channel
+Xchk padk_tx padk_rx quiet1 quiet1o quiet2 quiet2o vss channel rest_v={xchk_rest_v} rest_a1={xchk_rest_a1}
++ rest_a2={xchk_rest_a2}
 Rquiet1 quiet1 vss {50*rscale}
 Rquiet1o quiet1o vss {50*rscale}
 Rquiet2 quiet2 vss {50*rscale}

@@ -78,9 +78,10 @@ def check_fails(path, r_dc):
 
 GARBLES = {
     "truncated": lambda text: text[: len(text) // 2],
-    "value dropped": lambda text: re.sub(r"^(Lv_20 \S+ \S+) \S+$", r"\1", text, count=1, flags=re.M),
-    "value corrupted": lambda text: re.sub(r"^(Lv_20 \S+ \S+) \S+$", r"\1 9.754x-11", text, count=1, flags=re.M),
-    "node dropped": lambda text: re.sub(r"^(Cv_20) \S+ ", r"\1 ", text, count=1, flags=re.M),
+    "value dropped": lambda text: re.sub(r"^(Lv_8 \S+ \S+) \S+$", r"\1", text, count=1, flags=re.M),
+    "value corrupted": lambda text: re.sub(r"^(Lv_8 \S+ \S+) \S+$", r"\1 2.923x-11", text, count=1, flags=re.M),
+    "node dropped": lambda text: re.sub(r"^(Rv_8) \S+ ", r"\1 ", text, count=1, flags=re.M),
+    "T line delay dropped": lambda text: re.sub(r"^(Tv_8 .*) td=\S+", r"\1", text, count=1, flags=re.M),
 }
 
 
@@ -104,3 +105,84 @@ def test_doubled_resistance_is_caught(tmp_path, r_dc):
     assert figures["loss_db"] > 5.5
     assert any(miss.startswith("loss_db") for miss in misses)
     assert any(miss.startswith("pulse_peak_mv") for miss in misses)
+
+
+# Sections
+
+@pytest.fixture(scope="module")
+def elements(r_dc):
+    return channel_fit.ladder_elements(channel_fit.fit_branches(r_dc))
+
+
+def test_t_lines_and_sections_add_up_to_the_line(r_dc, elements):
+    fit = channel_fit.fit_branches(r_dc)
+    l_matrix, c_ground, c_coupling = channel_fit.line_constants()
+    dz = 12e-3 / channel_fit.SECTIONS
+    z0, td = elements["t_line"]["z0"], elements["t_line"]["td"]
+
+    assert z0 * td + elements["series"]["l"] == pytest.approx(l_matrix[1, 1] * dz, rel=1e-3)
+    assert td / z0 + elements["shunt"][1]["c"] == pytest.approx(fit["a0"] * c_ground[1] * dz, rel=1e-3)
+    pure = 12e-3 * np.sqrt(l_matrix[1, 1] * (fit["a0"] * c_ground[1] + c_coupling[1, 1]))
+    assert channel_fit.SECTIONS * td == pytest.approx(channel_fit.DELAY_SHARE * pure, rel=1e-3)
+    assert 66e-12 < channel_fit.SECTIONS * td < 70e-12
+
+
+def test_sections_keep_the_mutual_inductance(elements):
+    l_matrix, _, _ = channel_fit.line_constants()
+    dz = 12e-3 / channel_fit.SECTIONS
+    k = elements["k"]
+    assert k[(0, 1)] * elements["series"]["l"] == pytest.approx(0.08 * l_matrix[0, 0] * dz, rel=1e-3)
+    assert k[(0, 2)] * elements["series"]["l"] == pytest.approx(0.02 * l_matrix[0, 0] * dz, rel=1e-3)
+    assert k[(0, 1)] == k[(1, 2)] < 1
+
+
+def test_quarter_wave_t_line():
+    z0, td = 50.0, 5e-12
+    chain = channel_fit.t_line_chain(np.array([1 / (4 * td)]), z0, td)[0]
+    assert np.allclose(chain[:3, :3], 0, atol=1e-12)
+    assert np.allclose(chain[:3, 3:], 1j * z0 * np.eye(3))
+    assert np.allclose(chain[3:, :3], 1j / z0 * np.eye(3))
+
+
+def test_t_line_is_a_pure_delay_in_its_own_impedance():
+    z0, td = 50.0, 4e-12
+    f = np.array([1e9, 8e9, 20e9])
+    near, far = channel_fit.port_voltages(channel_fit.t_line_chain(f, z0, td))
+    assert np.allclose(far[:, 1, 1], np.exp(-2j * np.pi * f * td))
+    assert np.allclose(far[:, 1, 0], 0)
+
+
+@pytest.mark.parametrize("share", [0.9, 0.95])
+def test_too_large_delay_share_is_refused(monkeypatch, r_dc, share):
+    monkeypatch.setattr(channel_fit, "DELAY_SHARE", share)
+    with pytest.raises(ValueError, match="DELAY_SHARE"):
+        channel_fit.ladder_elements(channel_fit.fit_branches(r_dc))
+
+
+def test_netlist_t_lines_start_at_their_line_levels():
+    text = channel_fit.NETLIST.read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt channel"))
+    assert header.split()[2:9] == ["vin", "vout", "a1in", "a1out", "a2in", "a2out", "vss"]
+    assert {"rest_v={channel_rest_v}", "rest_a1={channel_rest_a1}", "rest_a2={channel_rest_a2}"} <= set(header.split())
+
+    t_lines = [line.split() for line in text.splitlines() if line.startswith("T")]
+    assert len(t_lines) == 3 * channel_fit.SECTIONS
+    for fields in t_lines:
+        line = fields[0][1:].split("_")[0]
+        assert fields[2] == fields[4] == "vss"
+        assert "rel=10" in fields
+        assert f"ic={{rest_{line}}},0,{{rest_{line}}},0" in fields
+    assert len({fields[6] for fields in t_lines}) == 1
+
+
+def test_doubled_t_line_delay_is_caught(tmp_path, r_dc):
+    def double(match):
+        return f"td={2 * float(match.group(1)):.4g}"
+
+    text = channel_fit.NETLIST.read_text()
+    slow = tmp_path / "channel.sp"
+    slow.write_text(re.sub(r"td=(\S+)", double, text))
+    figures, misses, _ = channel_fit.verify(slow, r_dc)
+    assert figures["pulse_delay_error_ps"] > 50
+    assert any(miss.startswith("pulse_delay_error_ps") for miss in misses)
+    assert any(miss.startswith("s21_error_deg") for miss in misses)

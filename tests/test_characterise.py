@@ -214,6 +214,12 @@ def test_deck_pulses_aggressors_in_turn():
     assert f"v(aggressor{len(char.AGGRESSOR_STARTS)}_src)" in vectors
 
 
+def test_deck_starts_the_channel_lines_at_their_levels():
+    lines = char.data_path_deck(VDD, 0.337)[0].splitlines()
+    assert ".param channel_rest_v=0.33700" in lines
+    assert ".param channel_rest_a1=0.35000" in lines and ".param channel_rest_a2=0.35000" in lines
+
+
 # Pulse extraction
 
 def test_pulse_after_removes_drift_and_level():

@@ -395,6 +395,12 @@ def test_clock_path_deck_loads_clk_and_checks_its_windows():
         cc.clock_path_deck(VDD, 0.34, lengths=cc.LENGTHS[:-1])
 
 
+def test_clock_path_deck_starts_the_channel_lines_at_their_levels():
+    lines = cc.clock_path_deck(VDD, 0.34)[0].splitlines()
+    assert ".param channel_rest_v=0.34000" in lines
+    assert ".param channel_rest_a1=0.00000" in lines and ".param channel_rest_a2=0.00000" in lines
+
+
 def test_ring_deck_starts_each_ring_stopped():
     body, vectors, _ = cc.ring_deck(VDD)
     assert "Xring63 en code63_0 code63_1 code63_2 code63_3 code63_4 code63_5 ring63 vdd_ring 0 dly_ring" in body

@@ -503,17 +503,20 @@ def channel_text():
 
 
 def test_channel_nodes_cover_every_node():
-    ports, inner = set(), set()
+    ports, inner, t_lines = set(), set(), 0
     for line in channel_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
-            ports = set(fields[2:])
+            ports = {field for field in fields[2:] if "=" not in field}
         elif fields and fields[0][0] in "RLC":
             inner.update(fields[1:3])
+        elif fields and fields[0][0] == "T":
+            inner.update(fields[1:5])
+            t_lines += 1
     inner -= ports
     nodes = lane.channel_nodes()
 
-    assert ports and inner
+    assert ports and inner and t_lines
     assert set().union(*nodes.values()) == inner
     assert sum(len(group) for group in nodes.values()) == len(inner)
     for line_name, group in nodes.items():
@@ -523,7 +526,7 @@ def test_channel_nodes_cover_every_node():
 
 def test_channel_nodes_garbled(tmp_path, monkeypatch):
     (tmp_path / "circuits").mkdir()
-    text = channel_text().replace("Ra1_1 a1in a1_1r", "Ra1_1 a1in b1_1r", 1)
+    text = channel_text().replace("Ra1_1 a1_1t a1_1r", "Ra1_1 a1_1t b1_1r", 1)
     assert "b1_1r" in text
     (tmp_path / "circuits" / "channel.sp").write_text(text)
     monkeypatch.setattr(lane, "ROOT", tmp_path)
@@ -531,12 +534,23 @@ def test_channel_nodes_garbled(tmp_path, monkeypatch):
         lane.channel_nodes()
 
 
+def test_channel_nodes_of_a_t_line(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    text = channel_text().replace("Tv_1 vin vss v_1t vss", "Tv_1 vin vss q_1t vss", 1)
+    assert "q_1t" in text
+    (tmp_path / "circuits" / "channel.sp").write_text(text)
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    with pytest.raises(lane.BenchError, match="q_1t"):
+        lane.channel_nodes()
+
+
 def test_initial_conditions():
     levels = {"pad_rx": 0.33712, "vmid": 0.3}
-    instances = {"xch": {"v": 0.3, "a1": 0.35, "a2": 0.35}, "xchk": {"v": 0.31}}
+    instances = {"xch": {"v": 0.3, "a1": 0.35, "a2": 0.36}, "xchk": {"v": 0.31, "a1": 0.0, "a2": 0.0}}
     lines = lane.initial_conditions("xlane.", levels, instances).splitlines()
     nodes = lane.channel_nodes()
-    expected_count = len(levels) + 2 * len(nodes["v"]) + len(nodes["a1"]) + len(nodes["a2"])
+    inner = len(nodes["v"]) + len(nodes["a1"]) + len(nodes["a2"])
+    expected_count = len(levels) + 2 * (inner + 3)
 
     assert len(lines) == expected_count
     assert len(set(lines)) == len(lines)
@@ -544,8 +558,43 @@ def test_initial_conditions():
     victim = sorted(nodes["v"])[0]
     assert f".ic v(xlane.xch.{victim})=0.30000" in lines
     assert f".ic v(xlane.xchk.{victim})=0.31000" in lines
-    assert f".ic v(xlane.xch.{sorted(nodes['a2'])[-1]})=0.35000" in lines
-    assert not any(line.startswith(".ic v(xlane.xchk.a") for line in lines)
+    assert f".ic v(xlane.xch.{sorted(nodes['a2'])[-1]})=0.36000" in lines
+    assert f".ic v(xlane.xchk.{sorted(nodes['a1'])[0]})=0.00000" in lines
+    parameters = [line for line in lines if line.startswith(".param")]
+    assert parameters == [".param xch_rest_v=0.30000", ".param xch_rest_a1=0.35000", ".param xch_rest_a2=0.36000",
+                          ".param xchk_rest_v=0.31000", ".param xchk_rest_a1=0.00000", ".param xchk_rest_a2=0.00000"]
+
+
+def test_initial_conditions_of_a_channel_on_the_deck():
+    lines = lane.initial_conditions("", {}, {"xch": {"v": 0.33, "a1": 0.35, "a2": 0.34}}).splitlines()
+    assert [line for line in lines if line.startswith(".param")] == [
+        ".param channel_rest_v=0.33000", ".param channel_rest_a1=0.35000", ".param channel_rest_a2=0.34000"]
+    assert lane.initial_conditions("", {"pad": 0.3}, {}) == ".ic v(pad)=0.30000"
+
+
+@pytest.mark.parametrize("instances", [
+    {"xch": {"v": 0.3, "a1": 0.35}},
+    {"xch": {"v": 0.3, "a1": 0.35, "a2": 0.35, "a3": 0.35}},
+    {"xch": {"v": 0.3, "a1": 0.35, "a2": 0.35}, "xchk": {"v": 0.3, "a1": 0.0, "a2": 0.0}},
+])
+def test_initial_conditions_refused(instances):
+    with pytest.raises(lane.BenchError):
+        lane.initial_conditions("", {}, instances)
+
+
+def test_decks_start_the_channel_lines_at_their_levels():
+    data = lane.data_path_deck(VDD, lane.pulse_stream(), 0.337)[0].splitlines()
+    clock = lane.clock_path_deck(VDD, 0.337)[0].splitlines()
+    whole = lane.lane_deck(VDD, 25, lane.lane_stream()[0], 0.337)[0].splitlines()
+    assert {".param channel_rest_v=0.33700", ".param channel_rest_a1=0.35000"} <= set(data)
+    assert {".param channel_rest_v=0.33700", ".param channel_rest_a2=0.00000"} <= set(clock)
+    assert {".param xch_rest_v=0.33700", ".param xch_rest_a1=0.35000", ".param xchk_rest_v=0.33700",
+            ".param xchk_rest_a2=0.00000"} <= set(whole)
+    assert not any(line.startswith(".param channel_rest") for line in whole)
+    lane_text = (ROOT / "circuits" / "lane.sp").read_text()
+    for instance in ("xch", "xchk"):
+        for line_name in ("v", "a1", "a2"):
+            assert f"rest_{line_name}={{{instance}_rest_{line_name}}}" in lane_text
 
 
 # Waveform files
