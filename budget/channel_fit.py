@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coupled RLGC model of the 12 mm package trace, written for ngspice as lossless T lines between coupled pi sections."""
+"""Coupled RLGC model of the 12 mm package trace, for ngspice as T lines between coupled pi sections."""
 
 import argparse
 import os

@@ -1,4 +1,4 @@
-"""The channel held at its rest levels from uic: nothing moves."""
+"""The channel held at its rest levels from uic."""
 
 import os
 import subprocess
@@ -18,9 +18,10 @@ PORTS = {"v": ("vin", "vout"), "a1": ("a1in", "a1out"), "a2": ("a2in", "a2out")}
 
 def rest_run(tmp_path, line_levels, started):
     """200 ps of the channel, each port in 50 ohm to its line's level; started gives the T lines' levels."""
-    probes = [f"{port}" for ports in PORTS.values() for port in ports]
+    probes = [port for ports in PORTS.values() for port in ports]
     inner = lane.channel_nodes()
-    probes += [f"xch.{sorted(inner[name])[index]}" for name in PORTS for index in (0, len(inner[name]) // 2, -1)]
+    probes += [f"xch.{node}" for name in PORTS for node in (f"{name}_1t", sorted(inner[name])[len(inner[name]) // 2],
+                                                            sorted(inner[name])[-1])]
     sources = []
     for name, ports in PORTS.items():
         sources.append(f"V{name} {name}_level 0 {line_levels[name]}")
@@ -46,7 +47,7 @@ def rest_run(tmp_path, line_levels, started):
     result = subprocess.run(["ngspice", "-b", "rest.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     log = result.stdout + result.stderr
-    assert result.returncode == 0 and "rest run finished" in log and "rror" not in log, log[-2000:]
+    assert result.returncode == 0 and "rest run finished" in log and "error" not in log.lower(), log[-2000:]
     table = np.loadtxt(tmp_path / "rest.txt", skiprows=1, ndmin=2)
     assert table.shape == (table.shape[0], len(probes) + 1) and table.shape[0] > 100
     assert table[-1, 0] == pytest.approx(200e-12)
