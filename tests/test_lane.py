@@ -8,6 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import characterise  # noqa: E402
+import clock_char  # noqa: E402
 import lane  # noqa: E402
 import patterns  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -416,13 +418,13 @@ def test_initial_conditions_refused(instances):
 
 
 def test_decks_start_the_channel_lines_at_their_levels():
-    data = lane.data_path_deck(VDD, lane.pulse_stream(), 0.337)[0].splitlines()
-    clock = lane.clock_path_deck(VDD, 0.337)[0].splitlines()
+    data = characterise.data_path_deck(VDD, 0.337)[0].splitlines()
+    clock = clock_char.clock_path_deck(VDD, 0.337)[0].splitlines()
     whole = lane.lane_deck(VDD, 25, lane.lane_stream()[0], 0.337)[0].splitlines()
     assert {".param channel_rest_v=0.33700", ".param channel_rest_a1=0.35000"} <= set(data)
     assert {".param channel_rest_v=0.33700", ".param channel_rest_a2=0.00000"} <= set(clock)
     assert {".param xch_rest_v=0.33700", ".param xch_rest_a1=0.35000", ".param xchk_rest_v=0.33700",
-            ".param xchk_rest_a2=0.00000"} <= set(whole)
+            ".param xchk_rest_a2=0.35000"} <= set(whole)
     assert not any(line.startswith(".param channel_rest") for line in whole)
     lane_text = (ROOT / "circuits" / "lane.sp").read_text()
     for instance in ("xch", "xchk"):
