@@ -94,8 +94,9 @@ Rclk source clkin 50
 {sources}
 
 * clock path
-Xbuf clkin ckbuf vdd_ck 0 clk_buf
+Xbuf clkin trim ckbuf vdd_ck 0 clk_buf
 Xdly ckbuf c0 c1 c2 c3 c4 c5 out outb vdd_ck 0 dly_line
+Xdcc out outb trim vdd_ck 0 clk_dcc
 
 * loads as in the lane: even sampler and divider on out, odd sampler on outb
 Vin sample_in 0 {vdd / 2 + 0.02:.4f}

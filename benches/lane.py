@@ -189,8 +189,9 @@ Xtermk padk_rx vmidk vdd_rxk 0 rx_term
 Xampk1 padk_rx ampk1 vdd_rxk 0 rx_amp_in
 Xampk2 ampk1 ampk2 vdd_rxk 0 rx_amp_mid
 Xampk3 ampk2 ampk vdd_rxk 0 rx_amp_out
-Xcbuf ampk ckbuf vdd_ck 0 clk_buf
+Xcbuf ampk trim ckbuf vdd_ck 0 clk_buf
 Xdly ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck 0 dly_line
+Xdcc clk clkb trim vdd_ck 0 clk_dcc
 Xdiv clk rck4 rck2 0 vdd_ck 0 rx_clkdiv
 Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler

@@ -179,8 +179,8 @@ Nbuffer_n split node16 vss vss nmos_lvt l=21n nfin=6 $ isolates node16, drives b
 Nbuffer_p split node16 vdd vdd pmos_lvt l=21n nfin=6 $ isolates node16, drives both halves of the splitter
 Nsplit_a_n phase_a split vss vss nmos_lvt l=21n nfin=3 $ delay close to the pass gate below
 Nsplit_a_p phase_a split vdd vdd pmos_lvt l=21n nfin=3 $ delay close to the pass gate below
-Nsplit_b_n split vdd phase_b vss nmos_lvt l=21n nfin=3 $ always-on pass gate matches the inverter delay
-Nsplit_b_p split vss phase_b vdd pmos_lvt l=21n nfin=3 $ always-on pass gate matches the inverter delay
+Nsplit_b_n split vdd phase_b vss nmos_lvt l=21n nfin=1 $ 1 fin slows the falling pass to the inverter's rising edge
+Nsplit_b_p split vss phase_b vdd pmos_lvt l=21n nfin=2 $ 2 fins match the inverter's falling edge
 Nkeep_a_n phase_b phase_a vss vss nmos_lvt l=21n nfin=1 $ weak cross-coupling pulls the phases into line
 Nkeep_a_p phase_b phase_a vdd vdd pmos_lvt l=21n nfin=1 $ weak cross-coupling pulls the phases into line
 Nkeep_b_n phase_a phase_b vss vss nmos_lvt l=21n nfin=1 $ weak cross-coupling pulls the phases into line
@@ -239,9 +239,9 @@ Cnode13 node13 vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 Cnode14 node14 vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 Cnode15 node15 vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 Cnode16 node16 vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
-Csplit split vss {0.15f*wire + 0.03f*18} $ wire, diffusion 18 fins
+Csplit split vss {0.15f*wire + 0.03f*15} $ wire, diffusion 15 fins
 Cphase_a phase_a vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
-Cphase_b phase_b vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
+Cphase_b phase_b vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 Cout out vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
 Coutb outb vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
 .ends dly_line

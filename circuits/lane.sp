@@ -52,7 +52,8 @@ Xtermk padk_rx vmidk vdd_rxk vss rx_term
 Xampk1 padk_rx ampk1 vdd_rxk vss rx_amp_in
 Xampk2 ampk1 ampk2 vdd_rxk vss rx_amp_mid
 Xampk3 ampk2 ampk vdd_rxk vss rx_amp_out
-Xcbuf ampk ckbuf vdd_ck vss clk_buf
+Xcbuf ampk trim ckbuf vdd_ck vss clk_buf
 Xdly ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck vss dly_line
+Xdcc clk clkb trim vdd_ck vss clk_dcc
 Xdiv clk rck4 rck2 rst vdd_ck vss rx_clkdiv
 .ends lane
