@@ -173,17 +173,35 @@ Z_ON = lane.CLOCK_ORIGIN + 30 * PS
 RESET_RELEASE = 600 * PS
 TAIL = 530 * PS
 
-# The binary steps come first, then the thermometer steps downwards. A
-# downward step switches off the segment just behind the one that the new
-# code's edges must pass clean, so a window need not hold an edge's whole
-# way down the line. Only the change from 7 to 56 switches the whole line,
-# and its window is longer.
-SWEEP = list(range(8)) + [8 * step for step in range(7, 0, -1)]
+# The sweep starts at code 56 and steps the thermometer segments down one at
+# a time to 0, then the binary steps follow. At ss_hot with wire = 2 the
+# corrector lags any faster change of load: a jump from 7 to 56 lost the clock
+# for 1 ns, and upward steps of 8 codes every 0.5 ns lost it at 48, because
+# the loaded line shrinks one phase of the clock faster than the trim follows.
+# Downward steps only ease the line. A downward step switches off the segment
+# just behind the one that the new code's edges must pass clean, so a window
+# need not hold an edge's whole way down the line.
+SWEEP = [8 * step for step in range(7, -1, -1)] + list(range(1, 8))
 
-# Window lengths, from the clean edges of runs with longer windows at tt and
-# ss_hot: code 0 until the clock path has settled, the binary steps, the
-# change to 56, and the thermometer steps
-LENGTHS = [1055 * PS] + [255 * PS] * 7 + [560 * PS] + [300 * PS] * 6
+# The duty-cycle corrector lags every code sweep, so the spacing is taken
+# only at the held codes 56 and 0, at the end of 5 ns windows, and drawn as a
+# straight line over the codes. The mean of the even and odd edges hardly
+# moves with the trim and comes from every code as it is. At ss_hot the
+# spacing still crept by 2.4 ps from the first to the third ns of a hold, so a
+# held code whose last edges still move by more than SETTLED_SPREAD fails.
+HELD = (0, 56)
+SETTLED_HOLD = 5000 * PS
+SETTLED_EDGES = 8
+SETTLED_SPREAD = 0.5 * PS
+
+# Window lengths, from the clean edges of runs at tt and ss_hot: code 56
+# until the clock path and the corrector have settled (the clock reaches clk
+# about 0.5 ns into the run), the downward thermometer steps, the held 0 and
+# the binary steps
+LENGTHS = [500 * PS + SETTLED_HOLD] + [300 * PS] * 6 + [SETTLED_HOLD] + [255 * PS] * 7
+
+# trim starts from a set voltage at mid-rail, as the other slow nodes do
+TRIM_START = 0.5
 
 
 def ck8_rise(cycle):
@@ -237,9 +255,17 @@ def clock_path_deck(vdd, rest, sweep=SWEEP, lengths=LENGTHS):
     stop = ck8_rise(skipped) + PERIOD + TAIL
     line_nets = [f"v(xdly.node{node})" for node in range(1, STAGES + 1)]
     enable_nets = sorted({f"v(xdly.{net})" for node in range(1, STAGES + 1) for net, _, _ in line_enables(node)})
+
+    # Only ck8 and ck8b reach the clock lane's mux. With ck2 and ck4 at rest
+    # the run costs 14% less, and no clock edge moved by more than 0.001 ps at tt.
+    clocks = lane.clock_sources(vdd).splitlines()
+    for index, line in enumerate(clocks):
+        name = line.split()[0]
+        if name in ("Vck2", "Vck2b", "Vck4", "Vck4b"):
+            clocks[index] = f"{name} {line.split()[1]} 0 {0.0 if name in ('Vck2', 'Vck4') else vdd}"
     body = f"""
 {lane.supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rxk', 'vdd_ck', 'vdd_rx'])}
-{lane.clock_sources(vdd)}
+{chr(10).join(clocks)}
 {code_lines(vdd, sweep, starts)}
 {clock_enable_line(vdd, skipped)}
 {lane.step_source('z', 'z', 0, vdd, Z_ON)}
@@ -265,10 +291,12 @@ Xdiv clk rck4 rck2 rst vdd_ck 0 rx_clkdiv
 Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {deser_clock_load('vdd_rx')}
-{lane.initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
+{lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
+                              "trim": TRIM_START * vdd},
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
-    vectors = (["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)"]
+    vectors = (["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
+                "v(trim)"]
                + line_nets + enable_nets)
     return body, vectors, stop
 
@@ -457,7 +485,7 @@ def output_state(edges, start, stop):
 def sweep_delays(waves, vdd, sweep, lengths):
     """Even and odd delays from the clock launch for each swept code, from its latest clean edges.
 
-    Also returns the ampk-to-clk delay of the first code's even edge.
+    Also returns the ampk-to-clk delay of code 0's even edge, which the receive decks run at.
     """
     crossings = Crossings(waves)
     state = LineState(waves, vdd)
@@ -468,7 +496,11 @@ def sweep_delays(waves, vdd, sweep, lengths):
     chosen, missing = {}, []
     for name, chain in (("clk", even_chain(vdd)), ("clkb", odd_chain(vdd))):
         for index, code in enumerate(sweep):
-            edges = clean_edges(chain, code, limit, vdd, crossings, state)
+            # An edge launched after its window can still meet loads equal to
+            # its code's, as from 7 to 8 an edge that passes the first segment
+            # ahead of the change sees code 0, but the corrector has moved on.
+            edges = [edge for edge in clean_edges(chain, code, limit, vdd, crossings, state)
+                     if edge[0] < starts[index + 1]]
             if edges:
                 chosen[name, code] = edges
                 continue
@@ -489,9 +521,22 @@ def sweep_delays(waves, vdd, sweep, lengths):
         if abs(drift) > SETTLE_LIMIT:
             raise ClockError(f"the clock path has not settled at code {sweep[0]}: {name} moved by "
                              f"{drift / PS:.2f} ps in one period")
-    launch, times = chosen["clk", sweep[0]][-1]
+    launch, times = chosen["clk", 0][-1]
     ampk_to_clk = times[0] - times[[vector for vector, _, _ in even_chain(vdd)].index("v(ampk)")]
-    return even, odd, ampk_to_clk
+    return even, odd, ampk_to_clk, chosen
+
+
+def check_held(chosen, held):
+    """Raises unless the last SETTLED_EDGES clean edges of each held code stay within SETTLED_SPREAD."""
+    for code in held:
+        for name in ("clk", "clkb"):
+            delays = np.array([times[0] - launch for launch, times in chosen[name, code][-SETTLED_EDGES:]])
+            if delays.size < SETTLED_EDGES:
+                raise ClockError(f"only {delays.size} clean {name} edges at held code {code}, "
+                                 f"{SETTLED_EDGES} needed")
+            if np.ptp(delays) > SETTLED_SPREAD:
+                raise ClockError(f"the corrector has not settled at code {code}: {name} moved by "
+                                 f"{np.ptp(delays) / PS:.2f} ps over its last {SETTLED_EDGES} edges")
 
 
 def gap_instant(edges, after):
@@ -523,17 +568,36 @@ def compose(thermometer, binary):
     return np.array([thermometer[code >> 3] + binary[code & 7] - binary[0] for code in range(CODES)])
 
 
-def clock_path_figures(waves, vdd, sweep=SWEEP, lengths=LENGTHS):
-    """T_clock mean and spacing for the 64 codes from one clock-path run, in s, with its checks."""
+def settled_line(held, spacings):
+    """Spacing for all 64 codes, straight between the held codes and along the end segments beyond them."""
+    held = np.asarray(held, dtype=float)
+    spacings = np.asarray(spacings, dtype=float)
+    if held.size < 2 or held.size != spacings.size or np.any(np.diff(held) <= 0):
+        raise ClockError("the settled spacing needs two or more held codes in rising order, one value each")
+    if not np.all(np.isfinite(spacings)):
+        raise ClockError("a settled spacing is not a number")
+    codes = np.arange(CODES, dtype=float)
+    segment = np.clip(np.searchsorted(held, codes, side="right") - 1, 0, held.size - 2)
+    slope = (spacings[segment + 1] - spacings[segment]) / (held[segment + 1] - held[segment])
+    return spacings[segment] + slope * (codes - held[segment])
+
+
+def clock_path_figures(waves, vdd, sweep=SWEEP, lengths=LENGTHS, held=HELD):
+    """T_clock mean and settled spacing for the 64 codes from one clock-path run, in s, with its checks."""
     thermometer = [8 * step for step in range(8)]
     binary = list(range(8))
     if sorted(sweep) != sorted(set(thermometer + binary)):
         raise ClockError("the sweep does not hold the eight thermometer and eight binary steps once each")
+    if not set(held) <= set(sweep):
+        raise ClockError(f"held codes {', '.join(str(code) for code in held if code not in sweep)} are not swept")
     require(waves, [vector for vector, _, _ in even_chain(vdd) + odd_chain(vdd)] + ["v(vmidk)"]
             + [f"v(xdly.{net})" for node in range(1, STAGES + 1) for net, _, _ in line_enables(node)])
-    even, odd, ampk_to_clk = sweep_delays(waves, vdd, sweep, lengths)
+    even, odd, ampk_to_clk, chosen = sweep_delays(waves, vdd, sweep, lengths)
+    check_held(chosen, held)
     t_even = compose([even[code] for code in thermometer], [even[code] for code in binary])
     t_odd = compose([odd[code] for code in thermometer], [odd[code] for code in binary])
+    held = sorted(held)
+    spacing = settled_line(held, [odd[code] - even[code] for code in held])
 
     last = sweep[-1]
     route = missing_edge_delay(waves, vdd, lengths)
@@ -542,7 +606,7 @@ def clock_path_figures(waves, vdd, sweep=SWEEP, lengths=LENGTHS):
                          f"delay ({route / PS:.1f} ps) disagree")
     return {
         "mean": (t_even + t_odd) / 2,
-        "spacing": t_odd - t_even,
+        "spacing": spacing,
         "route_difference": route - even[last],
         "ampk_to_clk": ampk_to_clk,
     }
@@ -669,6 +733,11 @@ def receive_deck(vdd, rest, points, deser):
     data = ("Vdat dat_src 0 pwl(" + " ".join(f"{time / PS:.3f}p {value:.5f}" for time, value in points)
             + f")\nRdat dat_src datin {lane.SOURCE_OHMS}")
     codes = "\n".join(f"Rc{bit} 0 c{bit} {lane.SOURCE_OHMS}" for bit in range(6))
+
+    # trim is held where the clock path's run starts it, and the corrector
+    # only loads clk and clkb. These decks time everything from clk, so
+    # clk_buf's duty cycle does not enter them.
+    trim = f"Vtrim trim_src 0 {TRIM_START * vdd:.4f}\nRtrim trim_src trim {lane.SOURCE_OHMS}"
     words = " ".join(f"q{bit}" for bit in range(8))
     load = f"Xdes qeb qob clk rck4 rck2 {words} vdd_rx 0 rx_deser" if deser else deser_clock_load("vdd_rx")
     return f"""
@@ -678,11 +747,12 @@ def receive_deck(vdd, rest, points, deser):
 Vref ref_src 0 {rest:.5f}
 Rref ref_src ref {lane.SOURCE_OHMS}
 {codes}
+{trim}
 {lane.step_source('rst', 'rst', vdd, 0, SAMPLE_ORIGIN)}
 Xamp datin ampout vdd_rx 0 rx_amp_out
 Xcbuf clkin trim ckbuf vdd_ck 0 clk_buf
 Xdly ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck 0 dly_line
-Xdcc clk clkb trim vdd_ck 0 clk_dcc
+Xdcc clk clkb dcc_trim vdd_ck 0 clk_dcc
 Xdiv clk rck4 rck2 rst vdd_ck 0 rx_clkdiv
 Xeven ampout ref clk qe qeb vdd_rx 0 rx_sampler
 Xodd ampout ref clkb qo qob vdd_rx 0 rx_sampler
@@ -874,6 +944,8 @@ def characterise_clock(setup, rest_level):
     body, vectors, stop = clock_path_deck(vdd, rest_level)
     path = clock_path_figures(run("clock_path", body, vectors, stop, CLOCK_STEP, CLOCK_PARENTS), vdd)
     notes["route_difference_ps"] = path["route_difference"] / PS
+    for code in HELD:
+        notes[f"settled_spacing_{code}_ps"] = path["spacing"][code] / PS
     delay = path["ampk_to_clk"]
 
     body, vectors, stop = ring_deck(vdd)

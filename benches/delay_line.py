@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay line bench: clk_buf and dly_line stepped through all 64 codes in one transient."""
+"""Delay line bench: the clock lane from a 50 ohm source through the replica amplifier, clk_buf and dly_line."""
 
 import sys
 from pathlib import Path
@@ -8,168 +8,314 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import clock_char  # noqa: E402
+import lane  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
-from measure import MeasureError, crossings  # noqa: E402
+from measure import MeasureError  # noqa: E402
 from spice import SpiceError, cpu_seconds  # noqa: E402
 
 PS = 1e-12
-PERIOD = 125 * PS
-EDGE = 15 * PS
+NS = 1e-9
+UI = lane.UI
+PERIOD = 2 * UI
+EDGE = lane.EDGE
 CODES = 64
+STAGES = clock_char.STAGES
 
-# Code windows. Every code change comes SETTLE before a falling edge of the
-# clock input, which launches the rising edge of out, so the first clean
-# edge of each window has HOLD - SETTLE to reach out. Codes 0 and 63 are held
-# longer because the odd edge is also taken there, half a period later.
-# SETTLE is more than half a period because the measured edge is slowed when
-# the edge ahead of it still saw the old code, by about 7 ps at ss_hot after
-# a jump from code 0 to 63.
-SETTLE = 80 * PS
-HOLD = 4 * PERIOD
-FIRST = 5 * PERIOD
-LAST = 5 * PERIOD
-CODE_EDGE = 10 * PS
+# Run plan
+#
+# The source rests at the termination's own mid-rail level, where an idle
+# driver leaves the line. ngspice finds no operating point with the replica
+# amplifier and clk_buf at their trip points, so the run starts from set
+# voltages on the slow nodes as the lane decks do. trim starts at vdd, where
+# the corrector's hold device keeps it while no clock runs, but the
+# corrector's own nodes start at 0 and pull it down to mid-rail until its
+# activity detector has charged, so the clock waits 3 ns for trim to return
+# (about 2 ns at tt). The clock then starts at code 0 and runs long enough for
+# the corrector to settle, steps through codes 1 to 63, holds code 63, and
+# stops for a last dead-clock span.
+DEAD_START = 3.0 * NS
+FIRST_HOLD = 6.0 * NS
+LAST_HOLD = 5.0 * NS
+DEAD_STOP = 3.0 * NS
 
-# Input clock: 200 mV around the self-biased level of an lvt inverter, the
-# low end of what the replica amplifier delivers at the slow corner.
-CENTRE = 0.48
-SWING = 0.2
+# Sweep windows. A binary step switches loads on the last two chain nodes
+# alone, so an edge already deep in the line still sees one code, and the
+# window holds two periods and the enables' settling. A thermometer step also
+# switches segment k on nodes 2k - 1 and 2k, so an edge must enter the line
+# after the step and pass the rest of it. The lengths come from the first
+# clean edges at ss_hot with wire = 2 (code 44 lost its even edge at 255 ps,
+# code 16 kept one at 427 ps of 430) and a period to spare.
+BINARY_WINDOW = 280 * PS
+FIRST_SEGMENT_WINDOW = 600 * PS
+SEGMENT_WINDOW_STEP = 30 * PS
 
-VECTORS = ["v(clkin)", "v(out)", "v(outb)", "i(vck)"]
+# Dead-clock count. Only full swings count, so a sampler clock resting near
+# mid-rail does not turn numerical noise into edges. The fast nodes settle
+# from their set voltages within about 200 ps at tt, and the last source
+# edge, half a UI ahead of the stop, reaches clk within about 510 ps at
+# ss_hot.
+SWING_LOW = 0.2
+SWING_HIGH = 0.8
+STARTUP = 0.4 * NS
+DRAIN = 0.6 * NS
+
+# Corrector figures. The spacing counts as settled once it stays within
+# SETTLE_BAND of its final value, a third of the 3 ps spacing budget. The
+# final value and the ripple come from the last SETTLED_SPAN of each hold.
+SETTLE_BAND = 1.0 * PS
+SETTLED_SPAN = 1.0 * NS
+
+LINE_NETS = [f"v(xdly.node{node})" for node in range(1, STAGES + 1)]
+ENABLE_NETS = sorted({f"v(xdly.{net})" for node in range(1, STAGES + 1)
+                      for net, _, _ in clock_char.line_enables(node)})
+PATH_NETS = ["v(srck)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
+             "v(trim)"]
+VECTORS = PATH_NETS + LINE_NETS + ENABLE_NETS + ["i(vvdd_ck)"]
 
 
 class BenchError(Exception):
     pass
 
 
-def code_start(code):
-    """Start of the window in which `code` is applied."""
-    if code == 0:
-        return 0.0
-    return FIRST + (code - 1) * HOLD
+# Timing of the run
+
+def window_lengths():
+    """Length of each code's window, codes 0 to 63 in order; code 0 includes the dead start."""
+    lengths = [DEAD_START + FIRST_HOLD]
+    for code in range(1, CODES):
+        if code % 8 == 0:
+            lengths.append(FIRST_SEGMENT_WINDOW - (code // 8 - 1) * SEGMENT_WINDOW_STEP)
+        else:
+            lengths.append(BINARY_WINDOW)
+    lengths[-1] += LAST_HOLD
+    return lengths
 
 
-def code_stop(code):
-    if code == CODES - 1:
-        return code_start(code) + LAST
-    return code_start(code + 1)
+def window_starts():
+    return clock_char.window_starts(window_lengths())
+
+
+def clock_start():
+    return DEAD_START
+
+
+def edge_count():
+    """Source edges from the clock start to the end of the last hold."""
+    return int(np.ceil((sum(window_lengths()) - clock_start()) / UI))
+
+
+def clock_stop():
+    """The source returns to its rest level at the first edge instant after the last hold."""
+    return clock_start() + edge_count() * UI
 
 
 def stop_time():
-    return code_stop(CODES - 1)
+    return clock_stop() + DEAD_STOP
+
+
+def sweep_window(code):
+    """(start, stop) in which an arrival counts for the sweep at `code`; code 63's stops before its hold."""
+    starts = window_starts()
+    start = starts[code]
+    if code == CODES - 1:
+        return start, start + BINARY_WINDOW
+    return start, starts[code + 1]
+
+
+def hold_window(code):
+    """The settled span at the end of a held code."""
+    if code == 0:
+        stop = window_starts()[1]
+    elif code == CODES - 1:
+        stop = clock_stop()
+    else:
+        raise BenchError(f"code {code} is not held")
+    return stop - SETTLED_SPAN, stop
 
 
 # Deck
 
-def code_source(bit, vdd):
-    points = [(0.0, 0.0)]
-    for code in range(1, CODES):
-        old = (code - 1) >> bit & 1
-        new = code >> bit & 1
-        if old != new:
-            instant = code_start(code)
-            points += [(instant - CODE_EDGE / 2, old * vdd), (instant + CODE_EDGE / 2, new * vdd)]
-    text = " ".join(f"{time / PS:.2f}p {level:.4f}" for time, level in points)
-    return f"Vc{bit} code{bit} 0 PWL({text})\nRc{bit} code{bit} c{bit} 1k"
+def source_line(vdd, rest):
+    """The ideal clock lane source: rest level, then a 0..vdd clock from clock_start() to clock_stop().
+
+    The source rises at clock_start() + n * PERIOD and falls half a period
+    later, so the line starts balanced and rising source edges launch the
+    even sampler clock edges.
+    """
+    half = EDGE / 2
+    points = [(0.0, rest)]
+    level, high = rest, True
+    for index in range(edge_count()):
+        instant = clock_start() + index * UI
+        target = vdd if high else 0.0
+        points += [(instant - half, level), (instant + half, target)]
+        level, high = target, not high
+    points += [(clock_stop() - half, level), (clock_stop() + half, rest)]
+    pairs = " ".join(f"{time / PS:.3f}p {value:.5f}" for time, value in points)
+    return f"Vsrck srck 0 pwl({pairs})\nRsrck srck padk_tx {lane.SOURCE_OHMS}"
 
 
-def deck_body(vdd):
-    low = (CENTRE - SWING / vdd / 2) * vdd
-    high = (CENTRE + SWING / vdd / 2) * vdd
-
-    # falling input crossings at FIRST + SETTLE + n * PERIOD
-    delay = (FIRST + SETTLE) % PERIOD - PERIOD / 2 - EDGE / 2
-    delay %= PERIOD
-    sources = "\n".join(code_source(bit, vdd) for bit in range(6))
+def deck_body(vdd, rest):
+    lengths = window_lengths()
     return f"""
-* supplies, clock path apart from its loads
-Vck vdd_ck 0 {vdd}
-Vload vdd_load 0 {vdd}
+* supplies, clock source, code and reset
+{lane.supplies(vdd, ['vdd_rxk', 'vdd_ck', 'vdd_rx'])}
+{source_line(vdd, rest)}
+{clock_char.code_lines(vdd, list(range(CODES)), clock_char.window_starts(lengths))}
+{lane.step_source('rst', 'rst', vdd, 0, clock_start())}
 
-* clock source behind 50 ohm
-Vclk source 0 PULSE({low:.4f} {high:.4f} {delay / PS:.3f}p {EDGE / PS:.1f}p {EDGE / PS:.1f}p {(PERIOD / 2 - EDGE) / PS:.3f}p {PERIOD / PS:.1f}p)
-Rclk source clkin 50
+* clock lane channel, quiet neighbours
+Xpadk_tx padk_tx 0 pad
+Xchk padk_tx padk_rx quiet1 quiet1o quiet2 quiet2o 0 channel
+Rquiet1 quiet1 0 {{50*rscale}}
+Rquiet1o quiet1o 0 {{50*rscale}}
+Rquiet2 quiet2 0 {{50*rscale}}
+Rquiet2o quiet2o 0 {{50*rscale}}
+Xpadk_rx padk_rx 0 pad
 
-* code inputs
-{sources}
+* replica amplifier
+Xtermk padk_rx vmidk vdd_rxk 0 rx_term
+Xampk1 padk_rx ampk1 vdd_rxk 0 rx_amp_in
+Xampk2 ampk1 ampk2 vdd_rxk 0 rx_amp_mid
+Xampk3 ampk2 ampk vdd_rxk 0 rx_amp_out
 
-* clock path
-Xbuf clkin trim ckbuf vdd_ck 0 clk_buf
-Xdly ckbuf c0 c1 c2 c3 c4 c5 out outb vdd_ck 0 dly_line
-Xdcc out outb trim vdd_ck 0 clk_dcc
+* clock path and corrector
+Xcbuf ampk trim ckbuf vdd_ck 0 clk_buf
+Xdly ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck 0 dly_line
+Xdcc clk clkb trim vdd_ck 0 clk_dcc
 
-* loads as in the lane: even sampler and divider on out, odd sampler on outb
-Vin sample_in 0 {vdd / 2 + 0.02:.4f}
-Vref sample_ref 0 {vdd / 2:.4f}
-Xeven sample_in sample_ref out qe qeb vdd_load 0 rx_sampler
-Xodd sample_in sample_ref outb qo qob vdd_load 0 rx_sampler
-Xdiv out ck4 ck2 rst vdd_load 0 rx_clkdiv
+* sampler clock loads as in the lane
+Xdiv clk rck4 rck2 rst vdd_ck 0 rx_clkdiv
+Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
+Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
+{clock_char.deser_clock_load('vdd_rx')}
 
-* The divider is held in reset through the operating point, which otherwise
-* has to find a state for its open latch loop and can fail to converge.
-Vrst rst 0 PWL(0 {vdd:.4f} 100p {vdd:.4f} 110p 0)
+{lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
+                              "trim": vdd},
+                         {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
 
 
-def run_spice(setup):
+def run_spice(setup, rest):
     # Trapezoidal steps of at most 2.5 ps moved the range by 0.15 ps and a
     # carry step by 0.03 ps against 1 ps steps, for half the CPU time.
-    return spice.transient(setup, "delay_line", deck_body(setup["vdd"]), VECTORS, stop_time(),
-                           step="1p", max_step="2.5p", uic=False)
+    return spice.transient(setup, "delay_line", deck_body(setup["vdd"], rest), VECTORS, stop_time(),
+                           step="1p", max_step="2.5p")
 
 
 def read_waves(path):
     return spice.read_single(path, VECTORS)
 
 
-# Measurement
+# Edge tracing
+#
+# Every sampler clock edge is traced node by node back to the source edge
+# that launched it, and kept only when no enable of the loads it passed was
+# switching or at another code's level.
 
-def inverting(time, clock, out, clock_level, out_level):
-    """True when out starts on the opposite side of its level from the clock input."""
-    return bool((clock[0] > clock_level) != (out[0] > out_level))
-
-
-def checked_pairs(launches, arrivals):
-    """Launch edge of every arrival edge, pairing them in order.
-
-    The run starts from its operating point, so the first arrival belongs to
-    the first launch. A code step moves the delay by a few ps, so a jump of a
-    quarter period between neighbouring edges means an edge was lost or added.
-    """
-    if arrivals.size == 0:
-        raise MeasureError("no output edge")
-    if arrivals.size > launches.size:
-        raise MeasureError(f"{arrivals.size} output edges from {launches.size} input edges")
-    paired = launches[: arrivals.size]
-    delays = arrivals - paired
-    if np.any(delays <= 0) or np.any(np.abs(np.diff(delays)) > PERIOD / 4):
-        raise MeasureError("output edges do not follow the input edges one for one")
-    return paired
+def source_chain(vdd, odd):
+    even = clock_char.even_chain(vdd)[:-1] + [("v(srck)", vdd / 2, "rise")]
+    if not odd:
+        return even
+    flip = {"rise": "fall", "fall": "rise"}
+    return [("v(clkb)", vdd / 2, "rise")] + [(vector, level, flip[sense]) for vector, level, sense in even[1:]]
 
 
-def window_delays(launches, arrivals, codes):
-    """Delay of the last arrival in each code window from its own launch."""
-    paired = checked_pairs(launches, arrivals)
-    delays = []
-    for code in codes:
-        start, stop = code_start(code), code_stop(code)
-        inside = np.nonzero((arrivals > start) & (arrivals <= stop))[0]
-        if inside.size == 0:
-            raise MeasureError(f"no output edge in the window of code {code}")
-        last = inside[-1]
-        if code > 0 and paired[last] < start + SETTLE / 2:
-            raise MeasureError(f"code {code}: the last edge was launched before the code settled")
-        delays.append(arrivals[last] - paired[last])
-    return np.array(delays)
+class LineChecks:
+    """Enable checks of traced edges, with every node's 10% and 90% crossings found once."""
+
+    def __init__(self, waves, vdd):
+        self.waves = waves
+        self.vdd = vdd
+        self.spans = {}
+        self.levels = {}
+
+    def busy(self, net):
+        if net not in self.spans:
+            self.spans[net] = clock_char.busy_spans(self.waves["time"], self.waves[f"v(xdly.{net})"], self.vdd)
+        return self.spans[net]
+
+    def span(self, vector, passage, sense):
+        key = (vector, sense)
+        if key not in self.levels:
+            low, high = (0.1, 0.9) if sense == "rise" else (0.9, 0.1)
+            time, value = self.waves["time"], self.waves[vector]
+            self.levels[key] = (measure.crossings(time, value, low * self.vdd, sense),
+                                measure.crossings(time, value, high * self.vdd, sense))
+        starts, ends = self.levels[key]
+        starts, ends = starts[starts <= passage], ends[ends >= passage]
+        if starts.size == 0 or ends.size == 0:
+            return None
+        return starts[-1], ends[0]
+
+    def clean(self, chain, times, code):
+        time = self.waves["time"]
+        for (vector, _, sense), instant in zip(chain, times):
+            if not vector.startswith("v(xdly.node"):
+                continue
+            node = int(vector[len("v(xdly.node"):-1])
+            span = self.span(vector, instant, sense)
+            if span is None:
+                return False
+            first, last = span
+            for net, kind, index in clock_char.line_enables(node):
+                level = np.interp(instant, time, self.waves[f"v(xdly.{net})"])
+                if abs(level - clock_char.enable_level(kind, index, code, self.vdd)) > self.vdd / 2:
+                    return False
+                if any(start - clock_char.GAP_AFTER < last and end + clock_char.GAP_BEFORE > first
+                       for start, end in self.busy(net)):
+                    return False
+        return True
 
 
-def check_rails(time, value, vdd, name, code=CODES - 1):
-    inside = (time > code_start(code)) & (time <= code_stop(code))
-    if not np.any(inside):
-        raise MeasureError(f"no samples of {name} in the window of code {code}")
-    if value[inside].max() < 0.9 * vdd or value[inside].min() > 0.1 * vdd:
-        raise MeasureError(f"{name} does not reach both rails at code {code} "
-                           f"({value[inside].min():.3f} to {value[inside].max():.3f} V)")
+def code_of(instant, starts):
+    """The code applied at `instant`: codes run 0 to 63 in order from `starts`."""
+    return int(np.searchsorted(starts, instant, side="right")) - 1
+
+
+def traced_edges(waves, vdd):
+    """{'even': [...], 'odd': [...]}: (arrival, launch, code) of every clean edge, in time order."""
+    crossings = clock_char.Crossings(waves)
+    checks = LineChecks(waves, vdd)
+    starts = np.array(window_starts())
+    found = {}
+    for name, odd in (("even", False), ("odd", True)):
+        chain = source_chain(vdd, odd)
+        edges = []
+        for arrival in crossings.get(*chain[0]):
+            try:
+                times = clock_char.trace(crossings, chain, arrival)
+            except MeasureError:
+                continue
+            code = code_of(arrival, starts)
+            if 0 <= code < CODES and checks.clean(chain, times, code):
+                edges.append((arrival, times[-1], code))
+        found[name] = edges
+    return found
+
+
+# Figures
+
+def sweep_delays(edges):
+    """Even and odd delays from the source edge at each code, from the latest clean edge of its sweep window."""
+    delays = {}
+    missing = []
+    for name in ("even", "odd"):
+        values = np.full(CODES, np.nan)
+        for code in range(CODES):
+            start, stop = sweep_window(code)
+            inside = [arrival - launch for arrival, launch, seen in edges[name]
+                      if seen == code and start < arrival <= stop]
+            if inside:
+                values[code] = inside[-1]
+            else:
+                missing.append(f"{name} {code}")
+        delays[name] = values
+    if missing:
+        raise MeasureError("no clean clock edge in the sweep window of " + ", ".join(missing))
+    return delays["even"], delays["odd"]
 
 
 def step_figures(delays):
@@ -184,47 +330,159 @@ def step_figures(delays):
     }
 
 
-def measure_run(waves, vdd):
-    """Figures of one run: the per-code delays of out and the odd edge at the ends."""
+def line_figures(even, odd):
+    """Range and steps of both sampler clocks, the worse of the two for each."""
+    first, second = step_figures(even), step_figures(odd)
+    return {
+        "range_ps": min(first["range_ps"], second["range_ps"]),
+        "step_max_ps": max(first["step_max_ps"], second["step_max_ps"]),
+        "step_min_ps": min(first["step_min_ps"], second["step_min_ps"]),
+    }
+
+
+def spacings(even, odd):
+    """Odd sampler clock minus even, per code: the odd edge is launched half a period after the even one."""
+    return UI + np.asarray(odd) - np.asarray(even)
+
+
+def composition_error(even, odd):
+    """Worst difference between the 64 measured T_clock means and those composed from 16 of them."""
+    mean = (np.asarray(even) + np.asarray(odd) + UI) / 2
+    if mean.size != CODES or not np.all(np.isfinite(mean)):
+        raise MeasureError(f"expected {CODES} finite clock means, got {mean.size}")
+    composed = clock_char.compose([mean[8 * step] for step in range(8)], [mean[step] for step in range(8)])
+    return float(np.max(np.abs(composed - mean)))
+
+
+def pair_spacings(edges, start, stop):
+    """(even arrival, spacing, even delay, odd delay) for every even edge in (start, stop] with its odd edge."""
+    odd = [(arrival, launch) for arrival, launch, _ in edges["odd"]]
+    odd_launches = np.array([launch for _, launch in odd])
+    pairs = []
+    for arrival, launch, _ in edges["even"]:
+        if not start < arrival <= stop:
+            continue
+        match = np.nonzero(np.abs(odd_launches - (launch + UI)) < PERIOD / 4)[0]
+        if match.size:
+            odd_arrival, odd_launch = odd[match[0]]
+            pairs.append((arrival, odd_arrival - arrival, arrival - launch, odd_arrival - odd_launch))
+    return pairs
+
+
+def hold_figures(edges, code):
+    """Settled spacing and ripple at a held code, from the pairs of its settled span."""
+    start, stop = hold_window(code)
+    pairs = pair_spacings(edges, start, stop)
+    if len(pairs) < 4:
+        raise MeasureError(f"only {len(pairs)} clean even and odd pairs in the settled span of code {code}")
+    _, spacing, even, odd = (np.array(column) for column in zip(*pairs))
+    return float(spacing.mean()), float(max(np.ptp(even), np.ptp(odd)))
+
+
+def settling_time(edges, final):
+    """From the clock start to the first even edge after which every spacing at code 0 stays within the band."""
+    start = clock_start()
+    stop = hold_window(0)[1]
+    pairs = pair_spacings(edges, start, stop)
+    if len(pairs) < 8:
+        raise MeasureError(f"only {len(pairs)} clean even and odd pairs while code 0 is held")
+    arrivals = np.array([pair[0] for pair in pairs])
+    outside = np.nonzero(np.abs(np.array([pair[1] for pair in pairs]) - final) > SETTLE_BAND)[0]
+    if outside.size == 0:
+        return float(arrivals[0] - start)
+    if outside[-1] == len(pairs) - 1:
+        raise MeasureError("the spacing at code 0 has not settled by the end of its hold")
+    return float(arrivals[outside[-1] + 1] - start)
+
+
+def full_swings(time, value, vdd, start, stop):
+    """Count of transitions from below SWING_LOW to above SWING_HIGH of vdd, or back, inside (start, stop)."""
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start / PS:.0f} to {stop / PS:.0f} ps")
+    value = np.asarray(value)[inside]
+    state = np.where(value < SWING_LOW * vdd, -1, np.where(value > SWING_HIGH * vdd, 1, 0))
+    settled = state[state != 0]
+    if settled.size == 0:
+        return 0
+    return int(np.count_nonzero(np.diff(settled) != 0))
+
+
+def dead_clock_edges(waves, vdd):
+    """Full swings of clk and clkb before the clock starts and after it stopped and drained."""
     time = waves["time"]
-    clock, out, outb = waves["v(clkin)"], waves["v(out)"], waves["v(outb)"]
-    clock_level = CENTRE * vdd
-    half = vdd / 2
+    spans = {"start": (STARTUP, clock_start()), "stop": (clock_stop() + DRAIN, time[-1])}
+    counts = {}
+    for name, (start, stop) in spans.items():
+        counts[name] = sum(full_swings(time, waves[vector], vdd, start, stop) for vector in ("v(clk)", "v(clkb)"))
+    return counts
 
-    check_rails(time, out, vdd, "out")
-    check_rails(time, outb, vdd, "outb")
 
-    # even: out rising, odd: outb rising, each from the input edge that launched it
-    flip = inverting(time, clock, out, clock_level, half)
-    even_launch = crossings(time, clock, clock_level, "fall" if flip else "rise")
-    odd_launch = crossings(time, clock, clock_level, "rise" if flip else "fall")
-    even_out = crossings(time, out, half, "rise")
-    odd_out = crossings(time, outb, half, "rise")
+def check_rails(time, value, vdd, name, code=CODES - 1):
+    start, stop = sweep_window(code)
+    inside = (time > start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples of {name} in the window of code {code}")
+    if value[inside].max() < 0.9 * vdd or value[inside].min() > 0.1 * vdd:
+        raise MeasureError(f"{name} does not reach both rails at code {code} "
+                           f"({value[inside].min():.3f} to {value[inside].max():.3f} V)")
 
-    even = window_delays(even_launch, even_out, range(CODES))
-    odd = window_delays(odd_launch, odd_out, (0, CODES - 1))
-    figures = step_figures(even)
-    figures["odd_offset_ps"] = (odd[0] - even[0]) / PS
-    figures["odd_offset_63_ps"] = (odd[1] - even[-1]) / PS
-    return figures, even
+
+def measure_run(waves, vdd):
+    """Figures of one run, and the per-code table (code, even delay, odd delay, spacing) in ps."""
+    missing = [vector for vector in ["time"] + VECTORS if vector not in waves]
+    if missing:
+        raise MeasureError("no waveform " + ", ".join(missing))
+    time = waves["time"]
+    check_rails(time, waves["v(clk)"], vdd, "clk")
+    check_rails(time, waves["v(clkb)"], vdd, "clkb")
+
+    edges = traced_edges(waves, vdd)
+    even, odd = sweep_delays(edges)
+    spacing = spacings(even, odd)
+    figures = line_figures(even, odd)
+    figures["odd_offset_ps"] = (spacing[0] - UI) / PS
+    figures["odd_offset_63_ps"] = (spacing[-1] - UI) / PS
+    figures["spacing_error_ps"] = float(np.max(np.abs(spacing - UI))) / PS
+
+    settled = {}
+    ripple = 0.0
+    for code in (0, CODES - 1):
+        settled[code], code_ripple = hold_figures(edges, code)
+        ripple = max(ripple, code_ripple)
+        figures[f"settled_spacing_{code}_ps"] = settled[code] / PS
+    figures["settled_spacing_error_ps"] = max(abs(value - UI) for value in settled.values()) / PS
+    figures["dcc_settle_ns"] = settling_time(edges, settled[0]) / NS
+    figures["dcc_ripple_ps"] = ripple / PS
+
+    figures["trim_at_start_v"] = float(np.interp(clock_start(), time, waves["v(trim)"]))
+    counts = dead_clock_edges(waves, vdd)
+    figures["dead_clock_edges_start"] = counts["start"]
+    figures["dead_clock_edges_stop"] = counts["stop"]
+    figures["dead_clock_edges"] = counts["start"] + counts["stop"]
+    figures["composition_error_ps"] = composition_error(even, odd) / PS
+
+    table = np.column_stack([np.arange(CODES), even / PS, odd / PS, spacing / PS])
+    return figures, table
 
 
 def supply_power(waves, vdd):
-    """Mean power of clk_buf and dly_line over the code windows."""
-    time, current = waves["time"], waves["i(vck)"]
-    inside = time > FIRST / 2
-    return -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    """Mean power of the clock path on vdd_ck (clk_buf, dly_line, clk_dcc, rx_clkdiv) over the sweep."""
+    time, current = waves["time"], waves["i(vvdd_ck)"]
+    start, stop = sweep_window(1)[0], sweep_window(CODES - 1)[1]
+    return measure.energy(time, current, vdd, start, stop) / (stop - start)
 
 
 def main():
     setup = spice.corner_setup()
     folder, vdd = setup["dir"], setup["vdd"]
-    waves = run_spice(setup)
-    figures, delays = measure_run(waves, vdd)
-    np.savetxt(folder / "delays.txt", np.column_stack([np.arange(CODES), delays / PS]),
-               header="code delay_ps (clock input to out rising)", fmt="%.3f")
+    rest = lane.trip_point(setup)
+    waves = run_spice(setup, rest)
+    figures, table = measure_run(waves, vdd)
+    np.savetxt(folder / "delays.txt", table, fmt=["%d", "%.3f", "%.3f", "%.3f"],
+               header="code even_delay_ps odd_delay_ps spacing_ps (source edge to clk and clkb rising, sweep)")
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"power_uw = {supply_power(waves, vdd) * 1e6:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -79,7 +79,10 @@ short array or an unknown name.
        (``clkb`` rising) that it causes; not taken modulo the clock period
    * - ``t_clock_spacing_ps``
      - 64
-     - per code, odd edge minus even edge, about one UI
+     - per code, odd edge minus even edge with the duty-cycle corrector
+       settled, about one UI; measured at codes 56 and 0 after 5 ns at each
+       and drawn as a straight line over the codes, because the corrector
+       lags a code sweep
    * - ``rck2_delay_ps``
      - 1
      - from a ``clk`` rising edge to the ``rck2`` rising edge that

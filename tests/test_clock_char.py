@@ -81,7 +81,14 @@ def ramping(instant, starts, sweep, node):
     return False
 
 
-def clock_path_waves(sweep=cc.SWEEP, lengths=cc.LENGTHS, dead=(), unsettled=False):
+def clock_path_waves(sweep=cc.SWEEP, lengths=cc.LENGTHS, dead=(), unsettled=False, lag=0.0, odd_error=None):
+    """Synthetic clock-path run.
+
+    `lag` delays the odd edges launched in the first ns of each window, as a
+    corrector that lags the sweep would, and `odd_error` of the launch time
+    delays every odd edge. clk rises with each even edge and falls with the
+    odd one, and clkb the other way.
+    """
     step = 0.5 * PS
     skipped = cc.skipped_cycle(lengths)
     end = cc.ck8_rise(skipped) + cc.PERIOD + cc.TAIL
@@ -114,12 +121,16 @@ def clock_path_waves(sweep=cc.SWEEP, lengths=cc.LENGTHS, dead=(), unsettled=Fals
                 name = f"v(xdly.node{node})"
                 events[name].append((instant, rising != inverted[name]))
             instant += OUT
+            window = np.searchsorted(starts, launch, side="right") - 1
+            if odd and launch - starts[max(window, 0)] < 1e-9:
+                instant += lag
+            if odd and odd_error is not None:
+                instant += odd_error(launch)
             if unsettled and cycle == 3:
                 instant += 3 * PS
-            output = "v(clkb)" if odd else "v(clk)"
             if code_at(instant, starts, sweep) not in dead:
-                events[output].append((instant, True))
-                events[output].append((instant + cc.UI / 2, False))
+                events["v(clk)"].append((instant, not odd))
+                events["v(clkb)"].append((instant, odd))
     waves["v(txk)"] = edge_train(time, launches, falls)
     for name in names:
         levels = [(instant, VDD if high else 0.0) for instant, high in events[name]]
@@ -173,16 +184,57 @@ def test_clock_path_lost_clock_is_named():
 
 
 def test_clock_path_unsettled_start_raises():
-    # cycle 3 launches the last clean code-0 edges, 3 ps later than the one before
+    # with a 1055 ps first window, cycle 3 launches the last clean code-0 edges, 3 ps later than the one before
+    lengths = [1055 * PS] + cc.LENGTHS[1:]
     with pytest.raises(MeasureError, match="not settled"):
-        cc.clock_path_figures(clock_path_waves(unsettled=True), VDD)
+        cc.clock_path_figures(clock_path_waves(lengths=lengths, unsettled=True), VDD, lengths=lengths)
 
 
-def test_clock_path_missing_vector_raises(path_waves):
-    broken = dict(path_waves)
-    del broken["v(xdly.node9)"]
-    with pytest.raises(MeasureError, match="node9"):
-        cc.clock_path_figures(broken, VDD)
+def test_clock_path_spacing_is_the_settled_one():
+    # odd edges early in every window come 2 ps late, as with a corrector that lags the sweep
+    figures = cc.clock_path_figures(clock_path_waves(lag=2 * PS), VDD)
+    settled = model_delay(0, odd=True) + cc.UI - model_delay(0)
+    assert figures["spacing"] == pytest.approx(np.full(cc.CODES, settled), abs=0.05 * PS)
+    lagging = (model_delay(5) + model_delay(5, odd=True) + cc.UI + 2 * PS) / 2
+    assert figures["mean"][5] == pytest.approx(lagging, abs=0.05 * PS)
+
+
+def test_settled_line_runs_through_the_held_codes():
+    line = cc.settled_line([0, 56], [61.0 * PS, 64.5 * PS])
+    assert line[0] == pytest.approx(61.0 * PS)
+    assert line[56] == pytest.approx(64.5 * PS)
+    assert line[28] == pytest.approx(62.75 * PS)
+    assert line[63] == pytest.approx((64.5 + 7 * 3.5 / 56) * PS)
+
+
+def test_settled_line_falls_as_well_as_rises():
+    line = cc.settled_line([0, 32, 56], [64.0 * PS, 62.0 * PS, 63.2 * PS])
+    assert line[16] == pytest.approx(63.0 * PS)
+    assert line[44] == pytest.approx(62.6 * PS)
+    assert line[60] == pytest.approx(63.4 * PS)
+
+
+@pytest.mark.parametrize("held, values", [([0], [62.5 * PS]), ([56, 0], [62.5 * PS, 63 * PS]),
+                                          ([0, 56], [62.5 * PS]), ([0, 56], [62.5 * PS, math.nan])])
+def test_settled_line_refuses_bad_input(held, values):
+    with pytest.raises(MeasureError):
+        cc.settled_line(held, values)
+
+
+def test_clock_path_unsettled_corrector_raises():
+    # odd edges drift by 0.1 ps a period over the last 1.5 ns of the code-56 window
+    end = sum(cc.LENGTHS[:cc.SWEEP.index(56) + 1])
+
+    def drifting(launch):
+        return 0.1 * PS * max(0.0, launch - (end - 1.5e-9)) / cc.PERIOD if launch < end else 0.0
+
+    with pytest.raises(MeasureError, match="not settled at code 56"):
+        cc.clock_path_figures(clock_path_waves(odd_error=drifting), VDD)
+
+
+def test_clock_path_held_codes_must_be_swept(path_waves):
+    with pytest.raises(MeasureError, match="not swept"):
+        cc.clock_path_figures(path_waves, VDD, held=(0, 63))
 
 
 def test_sweep_must_hold_every_step(path_waves):

@@ -1,5 +1,6 @@
-"""Tests of the per-code delay measurement in benches/delay_line.py."""
+"""Tests of the delay-line bench measurements in benches/delay_line.py."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,155 +9,284 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import clock_char as cc  # noqa: E402
 import delay_line as bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
+NS = 1e-9
 VDD = 0.7
-RAMP = 10 * PS
+RAMP = 6 * PS
+UI = bench.UI
 
 
-# Synthetic waveforms
+# Synthetic clock lane
+#
+# Every stage delay depends only on the enables of its own node, so the
+# composed delays equal the direct ones unless a test adds an error. An edge
+# that passes a node while its enables ramp is 5 ps late there, which a wrong
+# choice of edge would show.
 
-def code_at(instant):
-    for code in range(bench.CODES):
-        if instant <= bench.code_stop(code):
-            return code
-    return bench.CODES - 1
-
-
-def ramps(edges, start_high, low, high):
-    """Piecewise-linear waveform with a ramp centred on every edge time."""
-    level = high if start_high else low
-    points = [(0.0, level)]
-    for instant in sorted(edges):
-        other = low if level == high else high
-        points += [(instant - RAMP / 2, level), (instant + RAMP / 2, other)]
-        level = other
-    points.append((bench.stop_time(), level))
-    return np.array(points)
+FRONT = (5 * PS, 80 * PS, 40 * PS, 25 * PS)
+FRONT_NAMES = ("v(padk_tx)", "v(padk_rx)", "v(ampk)", "v(ckbuf)")
+OUT = 30 * PS
+ENABLE_DELAY = 5 * PS
+ENABLE_RAMP = 40 * PS
+ODD_EXTRA = 0.3 * PS
 
 
-def waveforms(even_delay, odd_delay, skip_code=None, weak_code=None, clip=(0.0, VDD)):
-    """Clock input and the line outputs for per-code delays of out and outb rising.
+def stage_delay(node, code, odd):
+    delay = 12 * PS + (ODD_EXTRA if odd else 0.0)
+    if node <= 14:
+        if (code >> 3) >= (node + 1) // 2:
+            delay += 2.5 * PS
+    else:
+        delay += sum(weight for bit, weight in enumerate((0.35 * PS, 0.7 * PS, 1.4 * PS)) if (code >> bit) & 1)
+    return delay
 
-    The line inverts, as the real one does: out rises after a falling input
-    edge and outb rises after a rising one.
-    """
-    centre = bench.CENTRE * VDD
-    low, high = centre - bench.SWING / 2, centre + bench.SWING / 2
-    period = bench.PERIOD
-    first_fall = (bench.FIRST + bench.SETTLE) % period + period
-    falls = np.arange(first_fall, bench.stop_time() - period, period)
-    rises = falls - period / 2
-    clock = ramps(np.concatenate([falls, rises]), False, low, high)
 
-    out_edges, outb_edges = [], []
-    for instant in falls:
-        code = code_at(instant)
-        if code != skip_code:
-            out_edges.append(instant + even_delay[code])
-            outb_edges.append(instant + odd_delay[code])
-    for instant in rises:
-        code = code_at(instant)
-        if code != skip_code:
-            out_edges.append(instant + even_delay[code])
-            outb_edges.append(instant + odd_delay[code])
-    out = ramps(out_edges, True, 0.0, VDD)
-    outb = ramps(outb_edges, False, 0.0, VDD)
+def model_delay(code, odd=False):
+    """Source edge to clk (even) or clkb (odd) with every stage at `code`."""
+    return sum(FRONT) + sum(stage_delay(node, code, odd) for node in range(1, bench.STAGES + 1)) + OUT
 
+
+def toggling(time, events, initial, ramp=RAMP):
+    corners, values, level = [time[0]], [initial], initial
+    for instant, target in sorted(events):
+        corners += [instant - ramp / 2, instant + ramp / 2]
+        values += [level, target]
+        level = target
+    corners.append(time[-1])
+    values.append(level)
+    return np.interp(time, corners, values)
+
+
+def code_at(instant, starts):
+    return int(min(max(np.searchsorted(starts, instant, side="right") - 1, 0), bench.CODES - 1))
+
+
+def ramping(instant, starts, node):
+    for code in range(1, bench.CODES):
+        start = starts[code]
+        if not start + ENABLE_DELAY - 2 * PS < instant < start + ENABLE_DELAY + ENABLE_RAMP + 2 * PS:
+            continue
+        if any(cc.enable_level(kind, index, code - 1, VDD) != cc.enable_level(kind, index, code, VDD)
+               for _, kind, index in cc.line_enables(node)):
+            return True
+    return False
+
+
+def lane_waves(odd_error=None, even_error=None, code_error=None, drop_code=None):
+    """Waveforms of a run; the error functions of the launch time move the odd or even output edge."""
     time = np.arange(0.0, bench.stop_time(), 0.5 * PS)
-    waves = {"time": time}
-    for name, points in (("v(clkin)", clock), ("v(out)", out), ("v(outb)", outb)):
-        waves[name] = np.interp(time, points[:, 0], points[:, 1])
-    if weak_code is not None:
-        inside = (time > bench.code_start(weak_code)) & (time <= bench.code_stop(weak_code))
-        waves["v(out)"][inside] = np.clip(waves["v(out)"][inside], *clip)
+    starts = bench.window_starts()
+    waves = {"time": time, "v(vmidk)": np.full(time.size, VDD / 2), "v(trim)": np.full(time.size, VDD / 2),
+             "i(vvdd_ck)": np.full(time.size, -300e-6)}
+
+    names = list(FRONT_NAMES) + [f"v(xdly.node{node})" for node in range(1, bench.STAGES + 1)]
+    inverted = {"v(ampk)": True, "v(ckbuf)": True}
+    inverted.update({f"v(xdly.node{node})": node % 2 == 0 for node in range(1, bench.STAGES + 1)})
+    events = {name: [] for name in names + ["v(clk)", "v(clkb)", "v(srck)"]}
+    count = bench.edge_count()
+    for index in range(count):
+        launch = bench.clock_start() + index * UI
+        odd = index % 2 == 1
+        rising = not odd
+        events["v(srck)"].append((launch, VDD if rising else 0.0))
+        instant = launch
+        for name, hop in zip(FRONT_NAMES, FRONT):
+            instant += hop
+            events[name].append((instant, rising != inverted.get(name, False)))
+        for node in range(1, bench.STAGES + 1):
+            code = code_at(instant, starts)
+            instant += stage_delay(node, code, odd) + (5 * PS if ramping(instant, starts, node) else 0.0)
+            name = f"v(xdly.node{node})"
+            events[name].append((instant, rising != inverted[name]))
+        instant += OUT
+        error = odd_error if odd else even_error
+        if error is not None:
+            instant += error(launch)
+        if code_error is not None:
+            instant += code_error(code_at(instant, starts))
+        if drop_code is not None and code_at(instant, starts) == drop_code:
+            continue
+        # clk rises on even edges and falls on odd ones, clkb the other way
+        events["v(clk)"].append((instant, VDD if not odd else 0.0))
+        events["v(clkb)"].append((instant, VDD if odd else 0.0))
+    events["v(srck)"].append((bench.clock_stop(), VDD / 2))
+
+    for name in names:
+        levels = [(instant, VDD if high else 0.0) for instant, high in events[name]]
+        values = toggling(time, levels, VDD - levels[0][1])
+        if name in ("v(padk_tx)", "v(padk_rx)", "v(ampk)"):
+            values = VDD / 2 + (values - VDD / 2) * 0.5
+        waves[name] = values
+    waves["v(srck)"] = toggling(time, events["v(srck)"], VDD / 2, 15 * PS)
+    for name, initial in (("v(clk)", 0.0), ("v(clkb)", VDD)):
+        waves[name] = toggling(time, events[name], initial)
+
+    for vector in bench.ENABLE_NETS:
+        net = vector[len("v(xdly."):-1]
+        kind, index = next((kind, index) for node in range(1, bench.STAGES + 1)
+                           for name, kind, index in cc.line_enables(node) if name == net)
+        levels = [(starts[code] + ENABLE_DELAY + ENABLE_RAMP / 2, cc.enable_level(kind, index, code, VDD))
+                  for code in range(1, bench.CODES)]
+        waves[vector] = toggling(time, levels, cc.enable_level(kind, index, 0, VDD), ENABLE_RAMP)
     return waves
 
 
-def linear_delays(step=1.5 * PS, first=160 * PS):
-    return first + step * np.arange(bench.CODES)
+@pytest.fixture(scope="module")
+def plain():
+    return bench.measure_run(lane_waves(), VDD)
 
 
 # Known answers
 
-def test_reads_known_delay_per_code():
-    even = linear_delays() + 0.2 * PS * np.sin(np.arange(bench.CODES))
-    odd = even + 3 * PS
-    figures, delays = bench.measure_run(waveforms(even, odd), VDD)
-    assert np.allclose(delays, even, atol=0.02 * PS)
-    assert figures["range_ps"] == pytest.approx((even[-1] - even[0]) / PS, abs=0.03)
-    assert figures["step_max_ps"] == pytest.approx(np.diff(even).max() / PS, abs=0.03)
-    assert figures["step_min_ps"] == pytest.approx(np.diff(even).min() / PS, abs=0.03)
+def test_delays_per_code(plain):
+    _, table = plain
+    even = np.array([model_delay(code) for code in range(bench.CODES)]) / PS
+    odd = np.array([model_delay(code, odd=True) for code in range(bench.CODES)]) / PS
+    assert table[:, 1] == pytest.approx(even, abs=0.05)
+    assert table[:, 2] == pytest.approx(odd, abs=0.05)
+    assert table[:, 3] == pytest.approx(UI / PS + odd - even, abs=0.05)
 
 
-def test_odd_offset_sign():
-    even = linear_delays()
-    figures, _ = bench.measure_run(waveforms(even, even + 3 * PS), VDD)
-    assert figures["odd_offset_ps"] == pytest.approx(3.0, abs=0.03)
-    assert figures["odd_offset_63_ps"] == pytest.approx(3.0, abs=0.03)
-    figures, _ = bench.measure_run(waveforms(even, even - 2 * PS), VDD)
-    assert figures["odd_offset_ps"] == pytest.approx(-2.0, abs=0.03)
+def test_line_figures_and_spacing(plain):
+    figures, _ = plain
+    even = np.array([model_delay(code) for code in range(bench.CODES)])
+    assert figures["range_ps"] == pytest.approx((even[-1] - even[0]) / PS, abs=0.05)
+    assert figures["step_max_ps"] == pytest.approx(np.diff(even).max() / PS, abs=0.05)
+    assert figures["step_min_ps"] == pytest.approx(np.diff(even).min() / PS, abs=0.05)
+    spacing_error = 16 * ODD_EXTRA / PS
+    assert figures["spacing_error_ps"] == pytest.approx(spacing_error, abs=0.05)
+    assert figures["odd_offset_ps"] == pytest.approx(spacing_error, abs=0.05)
+    assert figures["settled_spacing_0_ps"] == pytest.approx(UI / PS + spacing_error, abs=0.05)
+    assert figures["settled_spacing_63_ps"] == pytest.approx(UI / PS + spacing_error, abs=0.05)
+    assert figures["dcc_ripple_ps"] < 0.05
+    assert figures["composition_error_ps"] < 0.05
+    assert figures["dead_clock_edges"] == 0
 
 
-def test_long_delay_keeps_its_whole_periods():
-    # 330 ps is more than two clock periods; a modulo reading would give 80 ps
-    even = linear_delays(step=0.5 * PS, first=300 * PS)
-    _, delays = bench.measure_run(waveforms(even, even), VDD)
-    assert delays[0] == pytest.approx(300 * PS, abs=0.02 * PS)
-    assert delays[-1] == pytest.approx(331.5 * PS, abs=0.02 * PS)
+def test_spacing_sign():
+    # odd edges 8 ps early everywhere: the spacing comes out 3.2 ps short of one UI
+    figures, table = bench.measure_run(lane_waves(odd_error=lambda launch: -8 * PS), VDD)
+    assert figures["odd_offset_ps"] == pytest.approx(16 * ODD_EXTRA / PS - 8, abs=0.05)
+    assert figures["spacing_error_ps"] == pytest.approx(8 - 16 * ODD_EXTRA / PS, abs=0.05)
+    assert table[:, 3] == pytest.approx(UI / PS + 16 * ODD_EXTRA / PS - 8, abs=0.05)
 
 
-def test_delay_beyond_its_window_fails():
-    # from code 49 on, the last edge in a window left before the code changed
-    even = linear_delays(step=2.5 * PS, first=300 * PS)
-    assert even[-1] > bench.HOLD - bench.SETTLE
-    with pytest.raises(MeasureError, match="code 49: the last edge was launched before"):
-        bench.measure_run(waveforms(even, even), VDD)
+def test_settling_time_and_settled_spacing():
+    # odd edges start 8 ps late and the error decays with 1 ns from the clock start
+    def settling(launch):
+        return 8 * PS * math.exp(-(launch - bench.clock_start()) / NS)
+
+    figures, _ = bench.measure_run(lane_waves(odd_error=settling), VDD)
+    final = UI + model_delay(0, odd=True) - model_delay(0)
+    launch = bench.clock_start()
+    while settling(launch + UI) > bench.SETTLE_BAND + settling(bench.hold_window(0)[0]):
+        launch += bench.PERIOD
+    expected = launch + model_delay(0) - bench.clock_start()
+    assert figures["dcc_settle_ns"] == pytest.approx(expected / NS, abs=0.13)
+    assert figures["dcc_settle_ns"] == pytest.approx(2.08 + model_delay(0) / NS, abs=0.13)
+    assert figures["settled_spacing_0_ps"] == pytest.approx(final / PS, abs=0.05)
 
 
-# Worst steps, in both orders
+def test_drift_shows_in_the_ripple():
+    def drifting(launch):
+        return 0.6 * PS * (launch - bench.clock_start()) / NS
 
-@pytest.mark.parametrize("big, small", [(20, 40), (40, 20)])
-def test_unequal_steps(big, small):
-    steps = np.full(bench.CODES - 1, 1.5 * PS)
-    steps[big] = 2.9 * PS
-    steps[small] = -0.4 * PS
-    delays = 160 * PS + np.concatenate([[0.0], np.cumsum(steps)])
-    figures = bench.step_figures(delays)
+    figures, _ = bench.measure_run(lane_waves(odd_error=drifting), VDD)
+    assert figures["dcc_ripple_ps"] == pytest.approx(0.6 * 7 * 0.125, abs=0.03)
+
+
+def test_late_step_is_not_settled():
+    # odd edges jump 3 ps in the last 200 ps of the code-0 hold
+    late = bench.hold_window(0)[1] - 200 * PS - model_delay(0, odd=True)
+
+    def step(launch):
+        return 3 * PS if late < launch < bench.hold_window(0)[1] - model_delay(0, odd=True) else 0.0
+
+    with pytest.raises(MeasureError, match="not settled"):
+        bench.measure_run(lane_waves(odd_error=step), VDD)
+
+
+def test_ripple_is_the_edge_movement():
+    # even edges move by +-0.3 ps at 2 GHz during the code-63 hold
+    start = bench.hold_window(bench.CODES - 1)[0] - 2 * NS
+
+    def ripple(launch):
+        return 0.3 * PS * math.sin(2 * math.pi * 2e9 * launch) if launch > start else 0.0
+
+    figures, _ = bench.measure_run(lane_waves(even_error=ripple), VDD)
+    assert figures["dcc_ripple_ps"] == pytest.approx(0.6, abs=0.03)
+
+
+def test_composition_error():
+    # code 27 is 0.8 ps late on both edges, which no composition from codes 24 and 3 can give
+    figures, _ = bench.measure_run(lane_waves(code_error=lambda code: 0.8 * PS if code == 27 else 0.0), VDD)
+    assert figures["composition_error_ps"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_dead_clock_edges_after_the_stop():
+    waves = lane_waves()
+    time = waves["time"]
+    stop = bench.clock_stop() + bench.DRAIN
+    pulse = (time > stop + 300 * PS) & (time < stop + 400 * PS)
+    waves["v(clkb)"][pulse] = VDD - waves["v(clkb)"][-1]
+    figures, _ = bench.measure_run(waves, VDD)
+    assert figures["dead_clock_edges_stop"] == 2
+    assert figures["dead_clock_edges_start"] == 0
+    assert figures["dead_clock_edges"] == 2
+
+
+def test_full_swings_need_both_thresholds():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    noisy = VDD / 2 + 0.15 * np.sin(2 * math.pi * 5e9 * time)
+    assert bench.full_swings(time, noisy, VDD, 0.0, time[-1]) == 0
+    square = np.where(np.sin(2 * math.pi * 2e9 * time) > 0, VDD, 0.0)
+    assert bench.full_swings(time, square, VDD, 0.0, time[-1]) == 7
+    with pytest.raises(MeasureError):
+        bench.full_swings(time, square, VDD, 3 * NS, 4 * NS)
+
+
+@pytest.mark.parametrize("first, second", [((2.9, -0.4), (2.1, 0.3)), ((2.1, 0.3), (2.9, -0.4))])
+def test_line_figures_take_the_worse_clock(first, second):
+    def delays(step_max, step_min):
+        steps = np.full(bench.CODES - 1, 1.5 * PS)
+        steps[20], steps[40] = step_max * PS, step_min * PS
+        return 300 * PS + np.concatenate([[0.0], np.cumsum(steps)])
+
+    figures = bench.line_figures(delays(*first), delays(*second))
     assert figures["step_max_ps"] == pytest.approx(2.9)
     assert figures["step_min_ps"] == pytest.approx(-0.4)
-    measured, _ = bench.measure_run(waveforms(delays, delays), VDD)
-    assert measured["step_max_ps"] == pytest.approx(2.9, abs=0.03)
-    assert measured["step_min_ps"] == pytest.approx(-0.4, abs=0.03)
 
 
 # Failures
 
-def test_deleted_code_fails():
-    even = linear_delays()
+def test_swapped_outputs_do_not_pass(plain):
+    waves = lane_waves()
+    waves["v(clk)"], waves["v(clkb)"] = waves["v(clkb)"], waves["v(clk)"]
     with pytest.raises(MeasureError):
-        bench.measure_run(waveforms(even, even, skip_code=30), VDD)
+        bench.measure_run(waves, VDD)
+
+
+def test_lost_code_fails():
+    with pytest.raises(MeasureError, match="30"):
+        bench.measure_run(lane_waves(drop_code=30), VDD)
+
+
+def test_missing_vector_fails():
+    waves = lane_waves()
+    del waves["v(xdly.node9)"]
+    with pytest.raises(MeasureError, match="node9"):
+        bench.measure_run(waves, VDD)
 
 
 def test_short_delay_list_fails():
     with pytest.raises(MeasureError):
-        bench.step_figures(linear_delays()[:-1])
-
-
-def test_lost_edge_fails():
-    launches = np.arange(10) * bench.PERIOD + 100 * PS
-    arrivals = launches + 150 * PS
+        bench.step_figures(np.arange(bench.CODES - 1) * PS)
     with pytest.raises(MeasureError):
-        bench.checked_pairs(launches, np.delete(arrivals, 4))
-
-
-@pytest.mark.parametrize("clip", [(0.15, VDD), (0.0, 0.6)])
-def test_code_63_missing_a_rail_fails(clip):
-    even = linear_delays()
-    with pytest.raises(MeasureError, match="rails"):
-        bench.measure_run(waveforms(even, even, weak_code=bench.CODES - 1, clip=clip), VDD)
+        bench.composition_error(np.zeros(bench.CODES - 1), np.zeros(bench.CODES - 1))
 
 
 def test_missing_wrdata_fails(tmp_path):
@@ -166,9 +296,10 @@ def test_missing_wrdata_fails(tmp_path):
 
 def test_garbled_wrdata_fails(tmp_path):
     path = tmp_path / "garbled.data"
-    path.write_text("0 0.1 0 0.2 0 0.3 0 1e-6\n1e-12 0.1 1e-12 oops 1e-12 0.3 1e-12 1e-6\n")
+    columns = len(bench.VECTORS) + 1
+    path.write_text(" ".join(["0"] * columns) + "\n" + " ".join(["1e-12"] * (columns - 1) + ["oops"]) + "\n")
     with pytest.raises(MeasureError):
         bench.read_waves(path)
-    path.write_text("0 0.1 0 0.2 0 0.3\n")
+    path.write_text(" ".join(["0"] * (columns - 1)) + "\n")
     with pytest.raises(MeasureError):
         bench.read_waves(path)
