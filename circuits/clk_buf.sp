@@ -8,8 +8,8 @@
 * level, which keeps out at a rail while the clock lane has no clock.
 Rin in gate {2.5k*rscale}
 Rtrim trim gate {20k*rscale}
-Nstage1_n mid1 gate vss vss nmos_lvt l=21n nfin=2 $ light load on the replica amplifier
-Nstage1_p mid1 gate vdd vdd pmos_lvt l=21n nfin=2 $ equal fins for a mid-rail trip point
+Nstage1_n mid1 gate vss vss nmos_lvt l=21n nfin=3 $ a fin above the pMOS, so the settled trim sits near mid-rail
+Nstage1_p mid1 gate vdd vdd pmos_lvt l=21n nfin=2 $ light load on the replica amplifier
 
 Nstage2_n mid2 mid1 vss vss nmos_lvt l=21n nfin=3 $ gain stage, input still a partial swing
 Nstage2_p mid2 mid1 vdd vdd pmos_lvt l=21n nfin=3 $ equal fins for a mid-rail trip point
@@ -20,7 +20,7 @@ Nstage4_p out mid3 vdd vdd pmos_lvt l=21n nfin=8 $ sharp edge into the 5-fin del
 
 * wire loads
 Cgate gate vss {0.15f*wire + 0.03f*0} $ wire, diffusion 0 fins
-Cmid1 mid1 vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
+Cmid1 mid1 vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 Cmid2 mid2 vss {0.15f*wire + 0.03f*6} $ wire, diffusion 6 fins
 Cmid3 mid3 vss {0.15f*wire + 0.03f*10} $ wire, diffusion 10 fins
 Cout out vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
