@@ -29,16 +29,16 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * stage then drives trim into clk_buf's 22.5 kohm summing path, whose current
 * would otherwise take the integrator's gain below one. A higher mean of clk
 * lowers integ and drives trim up, which shortens the high time of clk.
-Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=4 $ twice the reference, 16 uA a side
-Ntail_on tail_on dead vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
-Nin_clkb diode mean_clkb tail vdd pmos_slvt l=21n nfin=2 $ slvt leaves the tail headroom above a 0.23 V input
-Nin_clk integ mean_clk tail vdd pmos_slvt l=21n nfin=2 $ matched to Nin_clkb
+Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=1 $ half the reference, 4 uA a side limits the slew after a clock stops
+Ntail_on tail_on parked vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
+Nin_clkb diode mean_clkb tail vdd pmos_lvt l=21n nfin=1 $ lvt at 4 uA lifts the tail to about 0.5 V, headroom for integ
+Nin_clk integ mean_clk tail vdd pmos_lvt l=21n nfin=1 $ matched to Nin_clkb
 Nload_diode diode diode load_diode vss nmos_slvt l=21n nfin=2 $ slvt keeps the stacked diode near 0.3 V, so the input pair stays saturated
 Nload_diode_s load_diode diode vss vss nmos_slvt l=21n nfin=2 $ two in series double the output resistance on integ
 Nload_integ integ diode load_integ vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode
 Nload_integ_s load_integ diode vss vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode_s
-Cint integ lead {60f*cscale}
-Rlead lead vdd {4k*rscale}
+Cint integ lead {35f*cscale}
+Rlead lead vdd {10k*rscale}
 
 * output stage
 Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=4 $ its trip point near the mirror voltage keeps the offset small
@@ -46,25 +46,37 @@ Ndrive_p trim pbias vdd vdd pmos_lvt l=21n nfin=4 $ 32 uA, so trim reaches 0.6 V
 
 * The clock swing at clk_buf's gate reaches trim through its 20 kohm summing
 * resistor, and with no capacitor trim rippled by 0.4 V peak to peak.
-Ctrim_hold trim vdd {20f*cscale}
+Ctrim_hold trim vdd {10f*cscale}
 
 * activity detector
 * Each clock edge kicks a node that rests at vss, and its rising kicks pull
 * live low. A static clock at any level, a rail or the middle, sends no kick,
 * so live rises through Rlive and dead goes high. Clive makes live count many
 * kicks, so one stray edge does not release a parked loop.
-Ckick_clk clk kick_clk {3f*cscale}
+Ckick_clk clk kick_clk {4f*cscale}
 Rkick_clk kick_clk vss {30k*rscale}
-Nkick_clk live kick_clk vss vss nmos_slvt l=21n nfin=2 $ slvt conducts on a 0.4 V kick at the slow corner
-Ckick_clkb clkb kick_clkb {3f*cscale}
+Nkick_clk live kick_clk vss vss nmos_slvt l=21n nfin=4 $ slvt conducts on a 0.4 V kick at the slow corner
+Ckick_clkb clkb kick_clkb {4f*cscale}
 Rkick_clkb kick_clkb vss {30k*rscale}
-Nkick_clkb live kick_clkb vss vss nmos_slvt l=21n nfin=2 $ as Nkick_clk
-Rlive vdd live {150k*rscale}
-Clive live vdd {20f*cscale}
+Nkick_clkb live kick_clkb vss vss nmos_slvt l=21n nfin=4 $ as Nkick_clk
+Rlive vdd live {75k*rscale}
+Clive live vdd {3f*cscale}
 Nalive_n alive live vss vss nmos_lvt l=21n nfin=2 $ low trip point, so only a running clock pulls live far enough
 Nalive_p alive live vdd vdd pmos_lvt l=21n nfin=1 $ as Nalive_n
-Ndead_n dead alive vss vss nmos_lvt l=21n nfin=1 $ static logic
-Ndead_p dead alive vdd vdd pmos_lvt l=21n nfin=1 $ static logic
+
+* A burst of edges, such as the line's first edges from a cold start, pulls
+* live low for a few hundred ps. dead therefore falls through a weak stack
+* onto Chold, so the park lets go only after about half a nanosecond of
+* running clock, and rises at once when the clock stops.
+Ndead_n dead alive dead_x vss nmos_lvt l=21n nfin=1 $ weak stack, slow release of the park
+Ndead_nx dead_x alive dead_y vss nmos_lvt l=21n nfin=1 $ as Ndead_n
+Ndead_ny dead_y alive vss vss nmos_lvt l=21n nfin=1 $ as Ndead_n
+Ndead_p dead alive vdd vdd pmos_lvt l=21n nfin=2 $ parks at once when the clock stops
+Chold dead vdd {15f*cscale}
+Nrun_n run dead vss vss nmos_lvt l=21n nfin=1 $ squares up the slow edge of dead
+Nrun_p run dead vdd vdd pmos_lvt l=21n nfin=1 $ as Nrun_n
+Nparked_n parked run vss vss nmos_lvt l=21n nfin=1 $ static logic
+Nparked_p parked run vdd vdd pmos_lvt l=21n nfin=1 $ static logic
 
 * park
 * Cint (through Rlead), Ctrim_hold and Clive return to vdd, so a deck that starts from zero
@@ -76,8 +88,8 @@ Ndead_p dead alive vdd vdd pmos_lvt l=21n nfin=1 $ static logic
 * because at ss_hot, wire = 2, code 63 the delay line passes a clock only for
 * trim between about 0.25 and 0.55 V, and a returning clock has to reach clk to
 * release the park. The loop then starts from the parked integ with no wind-up.
-Npark_n integ dead trim vss nmos_lvt l=21n nfin=4 $ closes the output stage on itself
-Npark_p integ alive trim vdd pmos_lvt l=21n nfin=4 $ as Npark_n, passes the upper half
+Npark_n integ parked trim vss nmos_lvt l=21n nfin=4 $ closes the output stage on itself
+Npark_p integ run trim vdd pmos_lvt l=21n nfin=4 $ as Npark_n, passes the upper half
 
 * wire loads
 Cwire_ripple_clk ripple_clk vss {0.15f*wire} $ wire, no diffusion
@@ -85,16 +97,20 @@ Cwire_ripple_clkb ripple_clkb vss {0.15f*wire} $ wire, no diffusion
 Cwire_clk mean_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_clkb mean_clkb vss {0.15f*wire} $ wire, no diffusion
 Cpbias pbias vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Ctail tail vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
-Cdiode diode vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
+Ctail tail vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
+Cdiode diode vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Cload_diode load_diode vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Cload_integ load_integ vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
-Cinteg integ vss {0.15f*wire + 0.03f*12} $ wire, diffusion 12 fins
+Cinteg integ vss {0.15f*wire + 0.03f*11} $ wire, diffusion 11 fins
 Ctrim trim vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
 Cwire_kick_clk kick_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_kick_clkb kick_clkb vss {0.15f*wire} $ wire, no diffusion
-Cwire_live live vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
+Cwire_live live vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
 Calive alive vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
-Cdead dead vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Ctail_on tail_on vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
+Cdead dead vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
+Cdead_x dead_x vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
+Cdead_y dead_y vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
+Crun run vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
+Cparked parked vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
+Ctail_on tail_on vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
 .ends clk_dcc
