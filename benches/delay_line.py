@@ -28,13 +28,11 @@ STAGES = clock_char.STAGES
 # The source rests at the termination's own mid-rail level, where an idle
 # driver leaves the line. ngspice finds no operating point with the replica
 # amplifier and clk_buf at their trip points, so the run starts from set
-# voltages on the slow nodes as the lane decks do. trim starts at vdd, where
-# the corrector's hold device keeps it while no clock runs, but the
-# corrector's own nodes start at 0 and pull it down to mid-rail until its
-# activity detector has charged, so the clock waits 3 ns for trim to return
-# (about 2 ns at tt). The clock then starts at code 0 and runs long enough for
-# the corrector to settle, steps through codes 1 to 63, holds code 63, and
-# stops for a last dead-clock span.
+# voltages on the slow nodes as the lane decks do. trim gets none, because
+# the corrector parks it by itself while no clock runs, and the clock waits
+# 3 ns so that the settling starts from that hold state. The clock then
+# starts at code 0 and runs long enough for the corrector to settle, steps
+# through codes 1 to 63, holds code 63, and stops for a last dead-clock span.
 DEAD_START = 3.0 * NS
 FIRST_HOLD = 6.0 * NS
 LAST_HOLD = 5.0 * NS
@@ -52,13 +50,13 @@ FIRST_SEGMENT_WINDOW = 600 * PS
 SEGMENT_WINDOW_STEP = 30 * PS
 
 # Dead-clock count. Only full swings count, so a sampler clock resting near
-# mid-rail does not turn numerical noise into edges. The fast nodes settle
-# from their set voltages within about 200 ps at tt, and the last source
+# mid-rail does not turn numerical noise into edges. The clock path settles
+# from its set voltages within about 600 ps at ff_cold, and the last source
 # edge, half a UI ahead of the stop, reaches clk within about 510 ps at
 # ss_hot.
 SWING_LOW = 0.2
 SWING_HIGH = 0.8
-STARTUP = 0.4 * NS
+STARTUP = 1.0 * NS
 DRAIN = 0.6 * NS
 
 # Corrector figures. The spacing counts as settled once it stays within
@@ -192,8 +190,7 @@ Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {clock_char.deser_clock_load('vdd_rx')}
 
-{lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                              "trim": vdd},
+{lane.initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
 
