@@ -3,9 +3,8 @@
 
 * trim, summed into the first stage's gate
 * The two resistors move the trip point seen from in by an eighth of trim's
-* distance from the stage's own trip point, linearly over the whole supply.
-* Trim at vdd puts the trip point about 45 mV below the amplifier's resting
-* level, which keeps out at a rail while the clock lane has no clock.
+* distance from the stage's own trip point, linearly over the whole supply:
+* at tt from 361 mV with trim at vss to 274 mV with trim at vdd.
 Rin in gate {2.5k*rscale}
 Rtrim trim gate {20k*rscale}
 Nstage1_n mid1 gate vss vss nmos_lvt l=21n nfin=3 $ a fin above the pMOS, so the settled trim sits near mid-rail

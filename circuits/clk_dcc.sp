@@ -29,11 +29,14 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * stage then drives trim into clk_buf's 22.5 kohm summing path, whose current
 * would otherwise take the integrator's gain below one. A higher mean of clk
 * lowers integ and drives trim up, which shortens the high time of clk.
+* Rlead in series with Cint adds a zero near 0.45 GHz. The loop's gain is
+* highest at ss_hot, wire = 2, code 63, where the loaded line amplifies the
+* duty error most, and without the zero the loop rang there.
 Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=1 $ half the reference, 4 uA a side limits the slew after a clock stops
 Ntail_on tail_on parked vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
 Nin_clkb diode mean_clkb tail vdd pmos_lvt l=21n nfin=1 $ lvt at 4 uA lifts the tail to about 0.5 V, headroom for integ
 Nin_clk integ mean_clk tail vdd pmos_lvt l=21n nfin=1 $ matched to Nin_clkb
-Nload_diode diode diode load_diode vss nmos_slvt l=21n nfin=2 $ slvt keeps the stacked diode near 0.3 V, so the input pair stays saturated
+Nload_diode diode diode load_diode vss nmos_slvt l=21n nfin=2 $ slvt keeps the stacked diode near 0.25 V, so the input pair stays saturated
 Nload_diode_s load_diode diode vss vss nmos_slvt l=21n nfin=2 $ two in series double the output resistance on integ
 Nload_integ integ diode load_integ vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode
 Nload_integ_s load_integ diode vss vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode_s
@@ -41,18 +44,18 @@ Cint integ lead {35f*cscale}
 Rlead lead vdd {10k*rscale}
 
 * output stage
-Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=4 $ its trip point near the mirror voltage keeps the offset small
+Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=4 $ lvt holds integ near 0.35 V, 0.15 V under the tail
 Ndrive_p trim pbias vdd vdd pmos_lvt l=21n nfin=4 $ 32 uA, so trim reaches 0.6 V against the 22.5 kohm summing path
 
 * The clock swing at clk_buf's gate reaches trim through its 20 kohm summing
-* resistor, and with no capacitor trim rippled by 0.4 V peak to peak.
+* resistor. With no capacitor trim rippled by 0.4 V peak to peak.
 Ctrim_hold trim vdd {10f*cscale}
 
 * activity detector
 * Each clock edge kicks a node that rests at vss, and its rising kicks pull
 * live low. A static clock at any level, a rail or the middle, sends no kick,
-* so live rises through Rlive and dead goes high. Clive makes live count many
-* kicks, so one stray edge does not release a parked loop.
+* so live rises through Rlive within about 0.2 ns of the last edge and dead
+* goes high.
 Ckick_clk clk kick_clk {4f*cscale}
 Rkick_clk kick_clk vss {30k*rscale}
 Nkick_clk live kick_clk vss vss nmos_slvt l=21n nfin=4 $ slvt conducts on a 0.4 V kick at the slow corner
@@ -66,28 +69,28 @@ Nalive_p alive live vdd vdd pmos_lvt l=21n nfin=1 $ as Nalive_n
 
 * A burst of edges, such as the line's first edges from a cold start, pulls
 * live low for a few hundred ps. dead therefore falls through a weak stack
-* onto Chold, so the park lets go only after about half a nanosecond of
+* onto Chold, so the park lets go only after about a nanosecond of
 * running clock, and rises at once when the clock stops.
 Ndead_n dead alive dead_x vss nmos_lvt l=21n nfin=1 $ weak stack, slow release of the park
 Ndead_nx dead_x alive dead_y vss nmos_lvt l=21n nfin=1 $ as Ndead_n
 Ndead_ny dead_y alive vss vss nmos_lvt l=21n nfin=1 $ as Ndead_n
 Ndead_p dead alive vdd vdd pmos_lvt l=21n nfin=2 $ parks at once when the clock stops
-Chold dead vdd {15f*cscale}
+Chold dead vdd {25f*cscale}
 Nrun_n run dead vss vss nmos_lvt l=21n nfin=1 $ squares up the slow edge of dead
 Nrun_p run dead vdd vdd pmos_lvt l=21n nfin=1 $ as Nrun_n
 Nparked_n parked run vss vss nmos_lvt l=21n nfin=1 $ static logic
 Nparked_p parked run vdd vdd pmos_lvt l=21n nfin=1 $ static logic
 
 * park
-* Cint (through Rlead), Ctrim_hold and Clive return to vdd, so a deck that starts from zero
-* node voltages starts parked, with trim at vdd and no clock edge.
 * With no clock the integrator's current is cut and integ is tied to trim, so
-* the output stage biases itself at its own trip point. Trim then sits about
-* 0.45 V, where clk_buf's trip point lies 30 to 40 mV below the resting
-* amplifier output and the lane clocks stay static. The park is not at a rail
+* the output stage biases itself at its own trip point. Trim then sits near
+* 0.35 V, where clk_buf's trip point lies about 20 mV below the resting
+* amplifier output, and the lane clocks stay static. The park is not at a rail
 * because at ss_hot, wire = 2, code 63 the delay line passes a clock only for
-* trim between about 0.25 and 0.55 V, and a returning clock has to reach clk to
-* release the park. The loop then starts from the parked integ with no wind-up.
+* trim between about 0.25 and 0.55 V, and a returning clock has to reach clk
+* to release the park. The loop then starts from the parked integ.
+* Cint, Ctrim_hold, Clive and Chold return to vdd, so a deck that starts from
+* zero node voltages starts parked.
 Npark_n integ parked trim vss nmos_lvt l=21n nfin=4 $ closes the output stage on itself
 Npark_p integ run trim vdd pmos_lvt l=21n nfin=4 $ as Npark_n, passes the upper half
 
