@@ -21,6 +21,21 @@ Bad values read silently
 Fitting S21 directly
    A second fit stage aimed at the ladder's S21 reached 0.02 dB but did not converge within its evaluation limit and pushed branches to unphysical values to cancel the discretisation error. It was dropped. The fit targets the per-metre impedance and permittivity, and the check holds the ladder's S21 to 0.1 dB and 2 degrees up to 20 GHz.
 
+One T line ahead of a short ladder
+   To save simulation time the pure delay was moved into a lossless T line (rel = 10) on each line, with the loss and the coupling in a ladder of 4 to 8 sections behind it. The fit then put the far-end crosstalk at 8 GHz at 20 to 70% of its target and the near-end crosstalk at 2.7 to 3.8 times its target, because the near-end crosstalk is the sum of backward waves from the whole length, each delayed by its own round trip, and coupling held in one place cannot make that sum. The delay is now split over 16 sections, each a T line carrying 88% of the section's delay followed by a coupled pi section, and both crosstalk figures land within 1.2% of their targets.
+
+S21 error from lumped loss between T lines
+   Each pi section's series resistance is a small mismatch on a 50 ohm line, and the reflections of periodic sections add up toward high frequency. The S21 error at 20 GHz was 0.32 dB with 8 sections, 0.14 dB with 12 and 0.09 dB with 16, nearly independent of the delay share. Sixteen sections meet the check's 0.1 dB.
+
+Delay share near one
+   The pi section keeps the whole mutual inductance against only the rest of the self inductance, so above a T-line share of 0.896 its inductance matrix is no longer positive definite, and above 0.918 the victim's ground capacitance turns negative. The share is 0.88, and the fit script refuses a share that breaks either condition.
+
+T lines start at 0 V under uic
+   ngspice's T element ignores ``.ic`` and starts from its own ``ic`` values, which default to 0. With the lines held at 0.337 V and 0.35 V, the channel's nodes moved by up to 0.35 V from t = 0. The channel now takes ``rest_v``, ``rest_a1`` and ``rest_a2`` and starts every T line at its line's level, and a rest run stays within 1e-14 V.
+
+A dropped node no longer caught
+   The channel check's case that drops a node used a 35.3 fF shunt of the 40-section ladder. In the new netlist the same kind of shunt is 1.86 fF, and losing it stays inside every tolerance. The case now drops a node of a series resistor, which opens the victim line.
+
 Receive amplifier
 -----------------
 
@@ -116,6 +131,12 @@ Simulation cost
 
 Clock lost in the delay line
    In the whole sign-off run, the lane's clock-path transient at ss_hot with wire = 2 lost the clock from code 41 up: ``clk`` stayed at vdd and ``clkb`` at 0 for every higher code. A rerun of that transient with the inner nodes probed shows the cause. The clock lane's replica amplifier has unequal edges at ss_hot, so its output is high for only 53 to 57 ps of the 125 ps period, and ``clk_buf`` passes this on at 55 ps. Inside the delay line the high pulses of the even nodes then shrink stage by stage where segments are switched in, from 54 ps at node 2 to 45 ps at node 8, 22 ps at node 12 and 16 ps at node 14 at code 41, and one code later they vanish. The delay-line bench feeds ``clk_buf`` from a 50% trapezoid, so it never sees this. It is not fixed yet. The fix needs a duty-cycle correction in the clock path (which the second review asks for as well) or a delay line whose loaded stages keep the pulse width, and the lane and delay-line benches at every corner afterwards. The five rows that need that run stand in ``signoff/pending``.
+
+Model eye wider than the schematic's
+   On the model's own code the model's eye is 4 to 16% wider than the schematic's at every corner run so far, while the heights agree within 4%. The schematic's amplifier output shows two crossing clusters 4 to 5 ps apart. The 8:1 serializer's last stage runs on the 8 GHz clock, whose duty cycle at the mux output is not 50% (high for 63.0 ps of 125 ps at tt and 64.8 ps at ss_hot), so even and odd bits leave with unequal widths, and the model's pulses average the rising and falling edges.
+
+Sampling instant later than the model's
+   The schematic's sampler clocks land 1.2 to 4.9 ps later in the bit than the model's sampling instant (0.026 to 0.078 UI). About 1 ps of it at tt is crosstalk into the clock lane, whose neighbours now carry PRBS7 in the lane deck while the clock-path characterisation keeps them quiet.
 
 Replica ring and clock-side characterisation
 --------------------------------------------
