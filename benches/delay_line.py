@@ -36,7 +36,7 @@ STAGES = clock_char.STAGES
 DEAD_START = 3.0 * NS
 FIRST_HOLD = 6.0 * NS
 LAST_HOLD = 5.0 * NS
-DEAD_STOP = 3.0 * NS
+DEAD_STOP = 5.0 * NS
 
 # Sweep windows. A binary step switches loads on the last two chain nodes
 # alone, so an edge already deep in the line still sees one code, and the
@@ -51,13 +51,16 @@ SEGMENT_WINDOW_STEP = 30 * PS
 
 # Dead-clock count. Only full swings count, so a sampler clock resting near
 # mid-rail does not turn numerical noise into edges. The clock path settles
-# from its set voltages within about 600 ps at ff_cold, and the last source
-# edge, half a UI ahead of the stop, reaches clk within about 510 ps at
-# ss_hot.
+# from its set voltages within about 600 ps at ff_cold. After the stop the
+# last source edge reaches clk within about 0.5 ns, and while the corrector
+# parks trim the line passes one or two more pulses, the last 1.0 to 2.0 ns
+# after the stop. The logic's dead-clock flag waits 16 word cycles, so the
+# lane clocks must be static well within that: the last edge may come up to
+# 3 ns after the stop, and the count runs from there for 2 ns.
 SWING_LOW = 0.2
 SWING_HIGH = 0.8
 STARTUP = 1.0 * NS
-DRAIN = 0.6 * NS
+DRAIN = 3.0 * NS
 
 # Corrector figures. The spacing counts as settled once it stays within
 # SETTLE_BAND of its final value, a third of the 3 ps spacing budget. The
@@ -405,6 +408,19 @@ def full_swings(time, value, vdd, start, stop):
     return int(np.count_nonzero(np.diff(settled) != 0))
 
 
+def last_swing(time, value, vdd, start, stop):
+    """Instant of the last full swing inside (start, stop), or start when there is none."""
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start / PS:.0f} to {stop / PS:.0f} ps")
+    instants = np.asarray(time)[inside]
+    value = np.asarray(value)[inside]
+    state = np.where(value < SWING_LOW * vdd, -1, np.where(value > SWING_HIGH * vdd, 1, 0))
+    settled = np.flatnonzero(state)
+    changes = settled[1:][np.diff(state[settled]) != 0]
+    return float(instants[changes[-1]]) if changes.size else float(start)
+
+
 def dead_clock_edges(waves, vdd):
     """Full swings of clk and clkb before the clock starts and after it stopped and drained."""
     time = waves["time"]
@@ -457,6 +473,8 @@ def measure_run(waves, vdd):
     figures["dead_clock_edges_start"] = counts["start"]
     figures["dead_clock_edges_stop"] = counts["stop"]
     figures["dead_clock_edges"] = counts["start"] + counts["stop"]
+    figures["dead_clock_last_edge_ns"] = max(last_swing(time, waves[vector], vdd, clock_stop(), time[-1])
+                                             for vector in ("v(clk)", "v(clkb)")) / NS - clock_stop() / NS
     figures["composition_error_ps"] = composition_error(even, odd) / PS
 
     table = np.column_stack([np.arange(CODES), even / PS, odd / PS, spacing / PS])

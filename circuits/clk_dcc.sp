@@ -44,7 +44,7 @@ Cint integ lead {35f*cscale}
 Rlead lead vdd {10k*rscale}
 
 * output stage
-Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=4 $ lvt holds integ near 0.35 V, 0.15 V under the tail
+Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=8 $ 8 fins take trim to 0.12 V at ss_hot with integ at its top; 4 fins ran out of range there
 Ndrive_p trim pbias vdd vdd pmos_lvt l=21n nfin=4 $ 32 uA, so trim reaches 0.6 V against the 22.5 kohm summing path
 
 * The clock swing at clk_buf's gate reaches trim through its 20 kohm summing
@@ -105,7 +105,7 @@ Cdiode diode vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Cload_diode load_diode vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Cload_integ load_integ vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Cinteg integ vss {0.15f*wire + 0.03f*11} $ wire, diffusion 11 fins
-Ctrim trim vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Ctrim trim vss {0.15f*wire + 0.03f*20} $ wire, diffusion 20 fins
 Cwire_kick_clk kick_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_kick_clkb kick_clkb vss {0.15f*wire} $ wire, no diffusion
 Cwire_live live vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins

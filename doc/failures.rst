@@ -87,6 +87,48 @@ Code settling in the bench
 Integration method
    Gear at 1 ps moved the delays by about 0.5 ps against a 0.5 ps run, while trapezoidal integration at 1 ps matched within 0.02 ps. The delay bench runs trapezoidal with steps of at most 2.5 ps, which moves the range by 0.15 ps.
 
+Duty-cycle corrector
+--------------------
+
+Miller integrator wound up
+   The first ``clk_dcc`` used a two-stage Miller integrator. At ss_hot, wire = 2, code 63, trim swung between 0.15 and 0.65 V with a period of about 2.5 ns, and the clock was lost and restarted, because the output stage slewed on 8 uA while the first stage wound up. The integrator now holds its state on a capacitor at a node with no DC load, and a separate common-source stage drives trim.
+
+Integrator gain lost in the trim resistor
+   With a 5-transistor integrator driving trim directly, ``clk_buf``'s 22.5 kohm summing path loaded its output, the DC gain fell to about one, and the means settled 25 to 36 mV apart (clk 6 to 12 ps longer high than clkb). The common-source output stage fixed it.
+
+Trim leg with flat ends
+   A trim device in series with ``clk_buf``'s first-stage pull-down moved the trip point only while trim was between about 0.2 and 0.45 V, so the loop slewed through the flat parts and crawled where the device was off. Trim is now summed into the stage's gate through 20 kohm against 2.5 kohm from the input, which is linear over the whole supply.
+
+Trim out of range at ss_hot
+   The delay-line bench, fed from an ideal 50% source, read the spacing 5.5 ps off one UI at ss_hot with wire = 2, while the lane's own clock driver gave 1.6 ps. The loop had not settled at all there: the means of clk and clkb stayed 56 mV apart with trim at 0.20 V, the lowest that the output stage's 4-fin pull-down reached with the integrating node at its top. A stronger summing path (12 kohm) gave 5.3 ps, and an 8-fin pull-down gave 2.2 ps over the sweep and 1.7 ps settled, with trim reaching 0.12 V.
+
+Equal means but the spacing 3 to 4 ps short
+   With the means of clk and clkb equal at tt, the spacing was 59 ps, because the split's pass gate passed the split node's falling edge 2 to 3.4 ps ahead of the inverter's rising edge. A loop on the means cannot see a skew between the two phases. The pass gate is now nMOS 1 fin and pMOS 2 fins, and the phases agree within 0.3 to 1.8 ps at tt and ss_hot.
+
+Ripple overdrove the input pair
+   With one RC section of 133 ps on each mean, the 8 GHz ripple was 90 mV between the two inputs, and the pair settled on the crossings of the two ripples rather than on the means. Two sections of about 70 ps each keep the ripple small with little delay in the loop. The clock swing at ``clk_buf``'s gate also reached trim through the summing resistor, 0.4 V peak to peak, and 10 fF on trim holds it to 35 to 110 mV, periodic with the clock, which moves the edges by 0.13 ps at most from cycle to cycle.
+
+Input pair in triode
+   Twice the pair or its tail sat within 0.05 V of the integrating node, and the means settled 25 to 40 mV apart. The pair is lvt pMOS at 4 uA a side now, which lifts the tail to about 0.54 V at tt with the integrating node near 0.35 V.
+
+Loop relaxed with the driver off
+   With the activity detector's time constant near 3 ns and a 32 uA integrator, the loop flipped ``clk_buf`` within about 0.2 ns of the last clock edge, each flip kicked the detector again, and at tt clk kept toggling for 6.7 ns after the driver was turned off (the case of the third review's T5). The detector now sees a stopped clock within about 0.2 ns, the integrator runs on 8 uA so it cannot flip ``clk_buf`` first, and the park closes the output stage on itself, which holds trim near 0.35 V where ``clk_buf``'s trip point lies 19 to 24 mV below the resting amplifier. After the stop the line still passes one or two pulses while trim parks, the last about 1.5 ns after the stop at ss_hot.
+
+Park released by the line's first edges
+   A deck that starts from zero node voltages sends a few edges down the line before the clock lane's driver is on. A fast release let the integrator wind up on the static clocks in the gap, and at tt the loop then needed 6 ns. The park now lets go after about a nanosecond of running clock and engages at once.
+
+Loop gain highest at ss_hot, wire = 2, code 63
+   There the loaded line turns a volt of trim into about 95 ps of spacing, against 20 ps at tt, and the loop rang for more than 5 ns while tt settled slowly. A 10 kohm resistor in series with the 35 fF integrating capacitor adds a zero near 0.45 GHz, and both ends settle within 5 ns.
+
+Held codes in the characterisation
+   The clock-path characterisation first held one code and estimated every other code's settled spacing from its swept spacing and the corrector's error signal. The delay-line bench found the estimate 1.8 ps low at tt, because the corrector did not settle to one mean difference. Holds of 3 ns were enough at tt, but at ss_hot with wire = 2 the spacing still crept by 2.4 ps from the first to the third ns. The characterisation now holds codes 56 and 0 for 5 ns each, and a held code whose last eight edges move by more than 0.5 ps fails the run. This is why the model bench costs more than its budget.
+
+Clock lost on the jump to code 56
+   At ss_hot with wire = 2 the characterisation's jump from code 7 to 56 stopped the clock for about 1 ns while the corrector still held the trim of code 7. The sweep now starts at code 56, held while the corrector settles, and steps the segments down, which only eases the line.
+
+Delay-line bench windows
+   The bench now sweeps every code through the replica amplifier. Upward thermometer steps switch a segment near the input, so an edge must enter the line after the step and pass the rest of it, and 300 ps windows gave no clean edge at codes 16, 24 and 32 at tt. Thermometer windows run from 600 ps at code 8 down to 420 ps at code 56, and binary windows are 280 ps because code 44 lost its even edge at 255 ps at ss_hot with wire = 2.
+
 Transmitter
 -----------
 

@@ -239,6 +239,29 @@ def test_dead_clock_edges_after_the_stop():
     assert figures["dead_clock_edges"] == 2
 
 
+def test_last_edge_after_the_stop():
+    waves = lane_waves()
+    time = waves["time"]
+    figures, _ = bench.measure_run(waves, VDD)
+    quiet = figures["dead_clock_last_edge_ns"]
+    assert 0.0 <= quiet < 1.0
+
+    # a late pulse on clkb, 1.3 to 1.4 ns after the stop, sets the figure at its falling edge
+    late = (time > bench.clock_stop() + 1300 * PS) & (time < bench.clock_stop() + 1400 * PS)
+    waves["v(clkb)"][late] = VDD - waves["v(clkb)"][-1]
+    figures, _ = bench.measure_run(waves, VDD)
+    assert figures["dead_clock_last_edge_ns"] == pytest.approx(1.4, abs=0.01)
+    assert figures["dead_clock_edges_stop"] == 0
+
+
+def test_last_swing_ignores_half_swings():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    half = VDD / 2 + 0.15 * np.sin(2 * math.pi * 5e9 * time)
+    assert bench.last_swing(time, half, VDD, 0.0, time[-1]) == 0.0
+    with pytest.raises(MeasureError):
+        bench.last_swing(time, half, VDD, 3 * NS, 4 * NS)
+
+
 def test_full_swings_need_both_thresholds():
     time = np.arange(0.0, 2 * NS, 1 * PS)
     noisy = VDD / 2 + 0.15 * np.sin(2 * math.pi * 5e9 * time)
