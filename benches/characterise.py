@@ -26,6 +26,7 @@ PARAMETERS = {
     "ui_ps": 1,
     "step_ps": 1,
     "tx_latency_ps": 1,
+    "tx_odd_shift_ps": 1,
     "pulse_victim_mv": PULSE_SAMPLES,
     "pulse_aggressor1_mv": PULSE_SAMPLES,
     "pulse_aggressor2_mv": PULSE_SAMPLES,
@@ -46,6 +47,7 @@ PARAMETERS = {
 CLOCK_NAMES = ("t_clock_mean_ps", "t_clock_spacing_ps", "rck2_delay_ps", "ring_period_ps",
                "sampler_offset_sigma_mv", "sampler_aperture_ps", "sampler_clk_to_q_ps", "deser_latency_ps")
 CONSTANTS = {"ui_ps": UI * 1e12, "step_ps": STEP * 1e12}
+ODD_SHIFT_LIMIT = UI / 4
 
 # Data-path pattern. The victim's isolated bits start words, so the
 # serializer latency is read on them. The pattern starts with the first word
@@ -189,6 +191,25 @@ def tx_latency(time, ck2, txd, vdd, words):
     return float(np.mean(delays)), np.array(delays)
 
 
+def tx_odd_shift(time, txd, vdd):
+    """(odd shift, rise less fall) at txd from the isolated 1 and the isolated 0, in s.
+
+    Both isolated bits are even bits, the ones the victim pulse is made of.
+    The odd shift is how much later than one UI after an even bit's launch
+    the odd bit that follows it leaves, so an even bit is one UI plus the
+    shift wide. Rise less fall is the delay of a rising launch less that of
+    a falling one, which lengthens the isolated 0 and shortens the isolated 1.
+    """
+    reach = UI / 2
+    one_rise = nearest_crossing(time, txd, vdd / 2, "rise", launch_nominal(ISOLATED_ONE), reach)
+    one_fall = nearest_crossing(time, txd, vdd / 2, "fall", launch_nominal(ISOLATED_ONE + 1), reach)
+    zero_fall = nearest_crossing(time, txd, vdd / 2, "fall", launch_nominal(ISOLATED_ZERO), reach)
+    zero_rise = nearest_crossing(time, txd, vdd / 2, "rise", launch_nominal(ISOLATED_ZERO + 1), reach)
+    one_width = one_fall - one_rise
+    zero_width = zero_rise - zero_fall
+    return (one_width + zero_width) / 2 - UI, (zero_width - one_width) / 2
+
+
 def pulse_after(time, signal, start, sign=1, samples=PULSE_SAMPLES):
     """`signal` less its level, on the UI/16 grid from `start`, times `sign`.
 
@@ -227,6 +248,7 @@ def data_figures(waves, vdd):
     time = waves["time"]
     pad = waves["v(pad_rx)"] - waves["v(vmid)"]
     latency, _ = tx_latency(time, waves["v(ck2_in)"], waves["v(txd)"], vdd, latency_words())
+    odd_shift, rise_less_fall = tx_odd_shift(time, waves["v(txd)"], vdd)
 
     one = nearest_crossing(time, waves["v(txd)"], vdd / 2, "rise", launch_nominal(ISOLATED_ONE), 1.5 * UI)
     zero = nearest_crossing(time, waves["v(txd)"], vdd / 2, "fall", launch_nominal(ISOLATED_ZERO), 1.5 * UI)
@@ -254,6 +276,8 @@ def data_figures(waves, vdd):
               for launch in (edge, one)]
     return {
         "tx_latency": latency,
+        "tx_odd_shift": odd_shift,
+        "tx_rise_less_fall": rise_less_fall,
         "pulse_victim": victim,
         "pulse_aggressor1": aggressors[0],
         "pulse_aggressor2": aggressors[1],
@@ -491,6 +515,9 @@ def check_params(params):
     for name, value in CONSTANTS.items():
         if abs(checked[name][0] - value) > 1e-6:
             raise ParameterError(f"{name} is {checked[name][0]}, not {value}")
+    if abs(checked["tx_odd_shift_ps"][0]) >= ODD_SHIFT_LIMIT * 1e12:
+        raise ParameterError(f"tx_odd_shift_ps is {checked['tx_odd_shift_ps'][0]}, "
+                             f"beyond a quarter UI ({ODD_SHIFT_LIMIT * 1e12:g} ps)")
     return checked
 
 
@@ -566,7 +593,8 @@ def characterise_data(setup, rest, report):
     out = (out_rest - waves["v(ampout)"]) * 1e3
     tau, delay, offset, residual = fit_pole(time, pad, out, curve_in, curve_out, figures["fit_window"])
     report.update({"amp_pole_delay_ps": delay * 1e12, "amp_pole_offset_mv": offset,
-                   "amp_pole_residual_mv": residual, "t_data_isolated_ps": figures["t_data_isolated"] * 1e12})
+                   "amp_pole_residual_mv": residual, "t_data_isolated_ps": figures["t_data_isolated"] * 1e12,
+                   "tx_rise_less_fall_ps": figures["tx_rise_less_fall"] * 1e12})
 
     scales = {"rscale": setup["rscale"], "cscale": setup["cscale"], "wire": setup["wire"]}
     try:
@@ -575,6 +603,7 @@ def characterise_data(setup, rest, report):
         raise MeasureError(f"cannot read the netlist: {error}") from None
     return {
         "tx_latency_ps": figures["tx_latency"] * 1e12,
+        "tx_odd_shift_ps": figures["tx_odd_shift"] * 1e12,
         "pulse_victim_mv": figures["pulse_victim"] * 1e3,
         "pulse_aggressor1_mv": figures["pulse_aggressor1"] * 1e3,
         "pulse_aggressor2_mv": figures["pulse_aggressor2"] * 1e3,

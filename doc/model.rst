@@ -43,6 +43,11 @@ short array or an unknown name.
      - from the ``ck2`` rising edge that loads a half word into the serializer
        (the bench clock's 50% crossing at the ``tx_clkbuf`` input) to the
        launch of that half word's first bit
+   * - ``tx_odd_shift_ps``
+     - 1
+     - how much later than one UI after an even bit's launch the odd bit
+       after it leaves ``txd``, from the isolated 1 and the isolated 0; an
+       even bit is one UI plus this wide and an odd bit one UI less it
    * - ``pulse_victim_mv``
      - 192
      - victim RX pad minus ``vmid``, in data sense, for one isolated 1 bit
@@ -128,6 +133,23 @@ than ``deser_latency_ps`` after its last decision, less a quarter of the
 ``rck2`` period. The measured latency ends on the capturing edge itself, and
 the clock-path and deserialiser transients differ by a fraction of a ps, so
 the quarter period keeps the model on that edge.
+
+The serializer's last 2:1 stage runs on the 8 GHz clock, whose duty cycle
+at ``tx_mux2`` is not 50%, so even and odd bits leave ``txd`` with unequal
+widths. Bit 0 of a word is even. The isolated 1 and the isolated 0 that make
+the victim pulse are both even bits, so the pulse belongs to a bit
+``62.5 + tx_odd_shift_ps`` wide, and ``tx_odd_shift_ps`` is the mean of their
+two widths less one UI. Even bits keep that pulse. For odd bits the model
+repeats the pulse at the even width into a step response, and takes the step
+less itself one odd width later, starting ``tx_odd_shift_ps`` after the odd
+bit's nominal launch. Neighbouring bits then meet at the same edge, so a run
+of ones stays flat. The odd pulse is interpolated from the UI/16 grid once,
+when the file is loaded, and the cycle's work is unchanged. The crosstalk
+pulses come from the bench's own sources, which keep equal bit widths, and
+are not shifted. Half the difference of the two widths is the rising launch's
+delay less the falling one's, which the characterisation writes as the note
+``tx_rise_less_fall_ps``. The model leaves it out. A shift of a quarter UI or
+more is refused by ``check_params`` and by the model's reader.
 
 Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,

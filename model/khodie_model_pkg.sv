@@ -10,7 +10,7 @@ package khodie_model_pkg;
   localparam int STEPS_PER_CYCLE = 128;
   localparam int BYTE_SPAN = 304;  // 7 UI of bit starts plus the 12 UI pulse
   localparam int CURVE_MAX = 1024;
-  localparam int NAMES = 19;
+  localparam int NAMES = 20;
   localparam real UI_PS = 62.5;
   localparam real STEP_PS = 3.90625;
   localparam real CYCLE_PS = 500.0;
@@ -22,6 +22,7 @@ package khodie_model_pkg;
 
   // values from the file
   real tx_latency_ps;
+  real tx_odd_shift_ps;
   real pulse_mv [0:2][0:PULSE_TAPS-1];  // victim, aggressor 1, aggressor 2
   int  curve_points;
   real curve_in_mv [0:CURVE_MAX-1];
@@ -40,6 +41,8 @@ package khodie_model_pkg;
 
   // derived tables
   real byte_response [0:262143];  // flat by source, byte and point; a power of two needs no index check
+  real victim_step_mv [0:PULSE_TAPS-1];
+  real victim_odd_mv [0:PULSE_TAPS-1];
   real curve_slope [0:CURVE_MAX-1];
   real pole_alpha;
   real vref_beta;
@@ -116,6 +119,7 @@ package khodie_model_pkg;
     if (name == "sampler_aperture_ps") return 16;
     if (name == "sampler_clk_to_q_ps") return 17;
     if (name == "deser_latency_ps") return 18;
+    if (name == "tx_odd_shift_ps") return 19;
     return -1;
   endfunction
 
@@ -140,6 +144,7 @@ package khodie_model_pkg;
       16: return "sampler_aperture_ps";
       17: return "sampler_clk_to_q_ps";
       18: return "deser_latency_ps";
+      19: return "tx_odd_shift_ps";
       default: return "?";
     endcase
   endfunction
@@ -261,6 +266,7 @@ package khodie_model_pkg;
             16: sampler_aperture_ps = values[0];
             17: sampler_clk_to_q_ps = values[0];
             18: deser_latency_ps = values[0];
+            19: tx_odd_shift_ps = values[0];
             default: ;
           endcase
         end
@@ -295,6 +301,8 @@ package khodie_model_pkg;
     check_positive(path, "ring_period_ps[0]", ring_period_ps[0]);
     check_positive(path, "ring_period_ps[1]", ring_period_ps[1]);
     check_positive(path, "deser_latency_ps", deser_latency_ps);
+    if (!(tx_odd_shift_ps > -UI_PS / 4.0 && tx_odd_shift_ps < UI_PS / 4.0))
+      $fatal(1, "model parameters %s: tx_odd_shift_ps = %g is beyond a quarter UI", path, tx_odd_shift_ps);
     for (int code = 0; code < CODES; code++) begin
       check_positive(path, "t_clock_mean_ps", t_clock_mean_ps[code]);
       check_positive(path, "t_clock_spacing_ps", t_clock_spacing_ps[code]);
@@ -313,9 +321,51 @@ package khodie_model_pkg;
     return (source * 256 + int'(pattern)) * BYTE_SPAN;
   endfunction
 
+  // The victim pulse (0) or its step (1) at `at_ps` from the launch, linear
+  // between grid points, with the pulse at 0 and the step settled past 12 UI
+  function automatic real victim_at(input int which, input real at_ps);
+    real position;
+    int below;
+    real low;
+    real high;
+    if (at_ps < 0.0) return 0.0;
+    position = at_ps / STEP_PS;
+    below = int'($floor(position));
+    if (position > PULSE_TAPS - 1) return which == 0 ? 0.0 : victim_step_mv[PULSE_TAPS - 1];
+    if (below == PULSE_TAPS - 1) return which == 0 ? pulse_mv[0][below] : victim_step_mv[below];
+    low = which == 0 ? pulse_mv[0][below] : victim_step_mv[below];
+    high = which == 0 ? pulse_mv[0][below + 1] : victim_step_mv[below + 1];
+    return low + (position - below) * (high - low);
+  endfunction
+
+  // The victim pulse was measured on even bits, which are UI plus the odd
+  // shift wide. Its step response is the sum of that pulse repeated at the
+  // even width, and an odd bit is that step less itself one odd width later,
+  // sampled from the nominal odd launch. Neighbouring bits then meet at the
+  // same edge, so long runs stay flat.
+  function automatic void build_victim_odd();
+    real even_ps = UI_PS + tx_odd_shift_ps;
+    real odd_ps = UI_PS - tx_odd_shift_ps;
+    real sum;
+    real at_ps;
+    for (int tap = 0; tap < PULSE_TAPS; tap++) begin
+      sum = 0.0;
+      for (int repeat_index = 0; repeat_index * even_ps <= tap * STEP_PS; repeat_index++)
+        sum += victim_at(0, tap * STEP_PS - repeat_index * even_ps);
+      victim_step_mv[tap] = sum;
+    end
+    for (int tap = 0; tap < PULSE_TAPS; tap++) begin
+      at_ps = tap * STEP_PS - tx_odd_shift_ps;
+      victim_odd_mv[tap] = victim_at(1, at_ps) - victim_at(1, at_ps - odd_ps);
+    end
+  endfunction
+
   // Each byte's summed pulses, so that a lane adds three rows a source a cycle.
+  // Odd victim bits take their own pulse; the crosstalk pulses come from the
+  // bench's even-edged sources and stay as measured.
   function automatic void build_tables();
     real sum;
+    build_victim_odd();
     for (int source = 0; source < 3; source++)
       for (int pattern = 0; pattern < 256; pattern++)
         for (int point = 0; point < BYTE_SPAN; point++) begin
@@ -323,7 +373,8 @@ package khodie_model_pkg;
           for (int bit_index = 0; bit_index < 8; bit_index++) begin
             int tap = point - STEPS_PER_UI * bit_index;
             if (tap >= 0 && tap < PULSE_TAPS)
-              sum += (pattern[bit_index] ? 0.5 : -0.5) * pulse_mv[source][tap];
+              sum += (pattern[bit_index] ? 0.5 : -0.5) *
+                     (source == 0 && bit_index % 2 == 1 ? victim_odd_mv[tap] : pulse_mv[source][tap]);
           end
           byte_response[byte_row(source, 8'(pattern)) + point] = sum;
         end
