@@ -26,7 +26,7 @@ PARAMETERS = {
     "ui_ps": 1,
     "step_ps": 1,
     "tx_latency_ps": 1,
-    "tx_odd_shift_ps": 1,
+    "tx_short_run_shift_ps": 1,
     "pulse_victim_mv": PULSE_SAMPLES,
     "pulse_aggressor1_mv": PULSE_SAMPLES,
     "pulse_aggressor2_mv": PULSE_SAMPLES,
@@ -47,7 +47,7 @@ PARAMETERS = {
 CLOCK_NAMES = ("t_clock_mean_ps", "t_clock_spacing_ps", "rck2_delay_ps", "ring_period_ps",
                "sampler_offset_sigma_mv", "sampler_aperture_ps", "sampler_clk_to_q_ps", "deser_latency_ps")
 CONSTANTS = {"ui_ps": UI * 1e12, "step_ps": STEP * 1e12}
-ODD_SHIFT_LIMIT = UI / 4
+SHORT_RUN_SHIFT_LIMIT = UI / 4
 
 # Data-path pattern. The victim's isolated bits start words, so the
 # serializer latency is read on them. The pattern starts with the first word
@@ -191,14 +191,15 @@ def tx_latency(time, ck2, txd, vdd, words):
     return float(np.mean(delays)), np.array(delays)
 
 
-def tx_odd_shift(time, txd, vdd):
-    """(odd shift, rise less fall) at txd from the isolated 1 and the isolated 0, in s.
+def tx_short_run_shift(time, txd, vdd):
+    """(short-run shift, rise less fall) at txd from the isolated 1 and the isolated 0, in s.
 
-    Both isolated bits are even bits, the ones the victim pulse is made of.
-    The odd shift is how much later than one UI after an even bit's launch
-    the odd bit that follows it leaves, so an even bit is one UI plus the
-    shift wide. Rise less fall is the delay of a rising launch less that of
-    a falling one, which lengthens the isolated 0 and shortens the isolated 1.
+    These are the bits the victim pulse is made of. Each opens with an edge
+    after a long run and closes with one after a one-bit run. The short-run
+    shift is how much later than one UI after the opening edge the closing
+    one leaves, so an isolated bit is one UI plus the shift wide. Rise less
+    fall is the delay of a rising launch less that of a falling one, which
+    lengthens the isolated 0 and shortens the isolated 1.
     """
     reach = UI / 2
     one_rise = nearest_crossing(time, txd, vdd / 2, "rise", launch_nominal(ISOLATED_ONE), reach)
@@ -248,7 +249,7 @@ def data_figures(waves, vdd):
     time = waves["time"]
     pad = waves["v(pad_rx)"] - waves["v(vmid)"]
     latency, _ = tx_latency(time, waves["v(ck2_in)"], waves["v(txd)"], vdd, latency_words())
-    odd_shift, rise_less_fall = tx_odd_shift(time, waves["v(txd)"], vdd)
+    short_run_shift, rise_less_fall = tx_short_run_shift(time, waves["v(txd)"], vdd)
 
     one = nearest_crossing(time, waves["v(txd)"], vdd / 2, "rise", launch_nominal(ISOLATED_ONE), 1.5 * UI)
     zero = nearest_crossing(time, waves["v(txd)"], vdd / 2, "fall", launch_nominal(ISOLATED_ZERO), 1.5 * UI)
@@ -276,7 +277,7 @@ def data_figures(waves, vdd):
               for launch in (edge, one)]
     return {
         "tx_latency": latency,
-        "tx_odd_shift": odd_shift,
+        "tx_short_run_shift": short_run_shift,
         "tx_rise_less_fall": rise_less_fall,
         "pulse_victim": victim,
         "pulse_aggressor1": aggressors[0],
@@ -515,9 +516,9 @@ def check_params(params):
     for name, value in CONSTANTS.items():
         if abs(checked[name][0] - value) > 1e-6:
             raise ParameterError(f"{name} is {checked[name][0]}, not {value}")
-    if abs(checked["tx_odd_shift_ps"][0]) >= ODD_SHIFT_LIMIT * 1e12:
-        raise ParameterError(f"tx_odd_shift_ps is {checked['tx_odd_shift_ps'][0]}, "
-                             f"beyond a quarter UI ({ODD_SHIFT_LIMIT * 1e12:g} ps)")
+    if abs(checked["tx_short_run_shift_ps"][0]) >= SHORT_RUN_SHIFT_LIMIT * 1e12:
+        raise ParameterError(f"tx_short_run_shift_ps is {checked['tx_short_run_shift_ps'][0]}, "
+                             f"beyond a quarter UI ({SHORT_RUN_SHIFT_LIMIT * 1e12:g} ps)")
     return checked
 
 
@@ -603,7 +604,7 @@ def characterise_data(setup, rest, report):
         raise MeasureError(f"cannot read the netlist: {error}") from None
     return {
         "tx_latency_ps": figures["tx_latency"] * 1e12,
-        "tx_odd_shift_ps": figures["tx_odd_shift"] * 1e12,
+        "tx_short_run_shift_ps": figures["tx_short_run_shift"] * 1e12,
         "pulse_victim_mv": figures["pulse_victim"] * 1e3,
         "pulse_aggressor1_mv": figures["pulse_aggressor1"] * 1e3,
         "pulse_aggressor2_mv": figures["pulse_aggressor2"] * 1e3,

@@ -161,7 +161,7 @@ def lane_bench(setup, params, report):
     parts = {"characterisation": spice.cpu_seconds()}
     print(f"rest_level_v = {rest:.4f}")
     print(f"t_data_ps = {values['t_data_ps']:.2f}")
-    print(f"tx_odd_shift_ps = {values['tx_odd_shift_ps']:.2f}")
+    print(f"tx_short_run_shift_ps = {values['tx_short_run_shift_ps']:.2f}")
     print(f"tx_rise_less_fall_ps = {report['tx_rise_less_fall_ps']:.2f}")
     sys.stdout.flush()
 

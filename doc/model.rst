@@ -43,11 +43,11 @@ short array or an unknown name.
      - from the ``ck2`` rising edge that loads a half word into the serializer
        (the bench clock's 50% crossing at the ``tx_clkbuf`` input) to the
        launch of that half word's first bit
-   * - ``tx_odd_shift_ps``
+   * - ``tx_short_run_shift_ps``
      - 1
-     - how much later than one UI after an even bit's launch the odd bit
-       after it leaves ``txd``, from the isolated 1 and the isolated 0; an
-       even bit is one UI plus this wide and an odd bit one UI less it
+     - how much later an edge that closes a one-bit run leaves ``txd`` than
+       one that closes a longer run, from the isolated 1 and the isolated 0;
+       an isolated bit is one UI plus this wide
    * - ``pulse_victim_mv``
      - 192
      - victim RX pad minus ``vmid``, in data sense, for one isolated 1 bit
@@ -134,22 +134,28 @@ than ``deser_latency_ps`` after its last decision, less a quarter of the
 the clock-path and deserialiser transients differ by a fraction of a ps, so
 the quarter period keeps the model on that edge.
 
-The serializer's last 2:1 stage runs on the 8 GHz clock, whose duty cycle
-at ``tx_mux2`` is not 50%, so even and odd bits leave ``txd`` with unequal
-widths. Bit 0 of a word is even. The isolated 1 and the isolated 0 that make
-the victim pulse are both even bits, so the pulse belongs to a bit
-``62.5 + tx_odd_shift_ps`` wide, and ``tx_odd_shift_ps`` is the mean of their
-two widths less one UI. Even bits keep that pulse. For odd bits the model
-repeats the pulse at the even width into a step response, and takes the step
-less itself one odd width later, starting ``tx_odd_shift_ps`` after the odd
-bit's nominal launch. Neighbouring bits then meet at the same edge, so a run
-of ones stays flat. The odd pulse is interpolated from the UI/16 grid once,
-when the file is loaded, and the cycle's work is unchanged. The crosstalk
-pulses come from the bench's own sources, which keep equal bit widths, and
-are not shifted. Half the difference of the two widths is the rising launch's
-delay less the falling one's, which the characterisation writes as the note
-``tx_rise_less_fall_ps``. The model leaves it out. A shift of a quarter UI or
-more is refused by ``check_params`` and by the model's reader.
+An edge that closes a one-bit run leaves the serializer early: at ``txd``
+the isolated 1 and the isolated 0 are each about 3 ps short of one UI at tt,
+while edges after runs of two or more bits sit on the grid. In the lane
+bench at tt with wire load 2, the transistor lane's amplifier output crosses
+6.3 ps earlier after a one-bit run than after a longer one over PRBS7, and the
+bit's parity moves the crossing by 0.2 ps. ``tx_short_run_shift_ps`` is the
+mean width of the isolated 1 and the isolated 0 less one UI.
+
+The victim pulse is measured on those isolated bits, so it belongs to a bit
+``62.5 + tx_short_run_shift_ps`` wide. The model repeats it at that width into
+a step response, and every bit adds the step less itself one UI later. An edge
+that closes a one-bit run adds, in the sense of the edge, the isolated pulse
+less a one-UI bit, placed one UI earlier, so an isolated bit gives back the
+measured pulse and a run of ones stays flat. Whether an edge closes a
+one-bit run depends on the two bits before it, so the victim's byte table has
+a row for each byte and the two bits before it. The rows are built once, when
+the file is loaded, and the cycle's work is unchanged. The crosstalk pulses
+come from the bench's own sources, which have no such shift, and are taken as
+measured. Half the difference of the two isolated widths is the rising
+launch's delay less the falling one's, which the characterisation writes as
+the note ``tx_rise_less_fall_ps``. The model leaves it out. A shift of a
+quarter UI or more is refused by ``check_params`` and by the model's reader.
 
 Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,

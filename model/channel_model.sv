@@ -8,17 +8,18 @@ module channel_model;
   localparam int ROWS = 9;
   localparam int TAIL_POINTS = BYTE_SPAN - 2 * STEPS_PER_CYCLE;
 
-  // last three bytes of each source, newest first
-  logic [7:0] history [0:2][0:2];
+  // last four bytes of each source, newest first; the fourth only gives the
+  // victim's third byte the two bits before it
+  logic [7:0] history [0:2][0:3];
   real        history_swing [0:2][0:2];
 
   real pad_mv [0:STEPS_PER_CYCLE-1];
 
   function automatic void reset();
     for (int source = 0; source < 3; source++)
-      for (int age = 0; age < 3; age++) begin
+      for (int age = 0; age < 4; age++) begin
         history[source][age] = 8'h00;
-        history_swing[source][age] = 0.0;
+        if (age < 3) history_swing[source][age] = 0.0;
       end
   endfunction
 
@@ -34,6 +35,7 @@ module channel_model;
     int unsigned start [0:ROWS-1];
     real sum;
     for (int source = 0; source < 3; source++) begin
+      history[source][3] = history[source][2];
       history[source][2] = history[source][1];
       history[source][1] = history[source][0];
       history_swing[source][2] = history_swing[source][1];
@@ -49,7 +51,8 @@ module channel_model;
     for (int source = 0; source < 3; source++)
       for (int age = 0; age < 3; age++) begin
         weight[3 * age + source] = history_swing[source][age];
-        start[3 * age + source] = byte_row(source, history[source][age]) + age * STEPS_PER_CYCLE;
+        start[3 * age + source] = byte_row(source, {history[source][age + 1][6], history[source][age + 1][7],
+                                                    history[source][age]}) + age * STEPS_PER_CYCLE;
       end
 
     // Unsigned counters compile to plain compares in Verilator.

@@ -22,7 +22,7 @@ package khodie_model_pkg;
 
   // values from the file
   real tx_latency_ps;
-  real tx_odd_shift_ps;
+  real tx_short_run_shift_ps;
   real pulse_mv [0:2][0:PULSE_TAPS-1];  // victim, aggressor 1, aggressor 2
   int  curve_points;
   real curve_in_mv [0:CURVE_MAX-1];
@@ -40,9 +40,10 @@ package khodie_model_pkg;
   real deser_latency_ps;
 
   // derived tables
-  real byte_response [0:262143];  // flat by source, byte and point; a power of two needs no index check
+  real byte_response [0:524287];  // flat by source, byte and point; a power of two needs no index check
   real victim_step_mv [0:PULSE_TAPS-1];
-  real victim_odd_mv [0:PULSE_TAPS-1];
+  real victim_unit_mv [0:PULSE_TAPS-1];
+  real victim_early_mv [0:PULSE_TAPS-1];
   real curve_slope [0:CURVE_MAX-1];
   real pole_alpha;
   real vref_beta;
@@ -119,7 +120,7 @@ package khodie_model_pkg;
     if (name == "sampler_aperture_ps") return 16;
     if (name == "sampler_clk_to_q_ps") return 17;
     if (name == "deser_latency_ps") return 18;
-    if (name == "tx_odd_shift_ps") return 19;
+    if (name == "tx_short_run_shift_ps") return 19;
     return -1;
   endfunction
 
@@ -144,7 +145,7 @@ package khodie_model_pkg;
       16: return "sampler_aperture_ps";
       17: return "sampler_clk_to_q_ps";
       18: return "deser_latency_ps";
-      19: return "tx_odd_shift_ps";
+      19: return "tx_short_run_shift_ps";
       default: return "?";
     endcase
   endfunction
@@ -266,7 +267,7 @@ package khodie_model_pkg;
             16: sampler_aperture_ps = values[0];
             17: sampler_clk_to_q_ps = values[0];
             18: deser_latency_ps = values[0];
-            19: tx_odd_shift_ps = values[0];
+            19: tx_short_run_shift_ps = values[0];
             default: ;
           endcase
         end
@@ -301,8 +302,8 @@ package khodie_model_pkg;
     check_positive(path, "ring_period_ps[0]", ring_period_ps[0]);
     check_positive(path, "ring_period_ps[1]", ring_period_ps[1]);
     check_positive(path, "deser_latency_ps", deser_latency_ps);
-    if (!(tx_odd_shift_ps > -UI_PS / 4.0 && tx_odd_shift_ps < UI_PS / 4.0))
-      $fatal(1, "model parameters %s: tx_odd_shift_ps = %g is beyond a quarter UI", path, tx_odd_shift_ps);
+    if (!(tx_short_run_shift_ps > -UI_PS / 4.0 && tx_short_run_shift_ps < UI_PS / 4.0))
+      $fatal(1, "model parameters %s: tx_short_run_shift_ps = %g is beyond a quarter UI", path, tx_short_run_shift_ps);
     for (int code = 0; code < CODES; code++) begin
       check_positive(path, "t_clock_mean_ps", t_clock_mean_ps[code]);
       check_positive(path, "t_clock_spacing_ps", t_clock_spacing_ps[code]);
@@ -317,8 +318,10 @@ package khodie_model_pkg;
     timing_epoch++;
   endtask
 
-  function automatic int byte_row(input int source, input logic [7:0] pattern);
-    return (source * 256 + int'(pattern)) * BYTE_SPAN;
+  // The victim's rows are indexed by the byte and the two bits before it
+  // (bit 8 the last, bit 9 the one before), the crosstalk rows by the byte.
+  function automatic int byte_row(input int source, input logic [9:0] pattern);
+    return source == 0 ? int'(pattern) * BYTE_SPAN : (1024 + (source - 1) * 256 + int'(pattern[7:0])) * BYTE_SPAN;
   endfunction
 
   // The victim pulse (0) or its step (1) at `at_ps` from the launch, linear
@@ -338,45 +341,64 @@ package khodie_model_pkg;
     return low + (position - below) * (high - low);
   endfunction
 
-  // The victim pulse was measured on even bits, which are UI plus the odd
-  // shift wide. Its step response is the sum of that pulse repeated at the
-  // even width, and an odd bit is that step less itself one odd width later,
-  // sampled from the nominal odd launch. Neighbouring bits then meet at the
-  // same edge, so long runs stay flat.
-  function automatic void build_victim_odd();
-    real even_ps = UI_PS + tx_odd_shift_ps;
-    real odd_ps = UI_PS - tx_odd_shift_ps;
+  // The victim pulse was measured on isolated bits, whose closing edge comes
+  // after a one-bit run and so leaves tx_short_run_shift_ps off the grid. The
+  // step response is that pulse repeated at the isolated bit's width, and a
+  // bit is the step less itself one UI later. An edge after a one-bit run
+  // adds what an isolated bit holds beyond a bit, one UI earlier, so that an
+  // isolated bit gives back the measured pulse exactly. The last UI, which an
+  // isolated bit never reaches, takes the moved step less the step instead.
+  function automatic void build_victim_pulses();
+    real isolated_ps = UI_PS + tx_short_run_shift_ps;
     real sum;
-    real at_ps;
     for (int tap = 0; tap < PULSE_TAPS; tap++) begin
       sum = 0.0;
-      for (int repeat_index = 0; repeat_index * even_ps <= tap * STEP_PS; repeat_index++)
-        sum += victim_at(0, tap * STEP_PS - repeat_index * even_ps);
+      for (int repeat_index = 0; repeat_index * isolated_ps <= tap * STEP_PS; repeat_index++)
+        sum += victim_at(0, tap * STEP_PS - repeat_index * isolated_ps);
       victim_step_mv[tap] = sum;
     end
-    for (int tap = 0; tap < PULSE_TAPS; tap++) begin
-      at_ps = tap * STEP_PS - tx_odd_shift_ps;
-      victim_odd_mv[tap] = victim_at(1, at_ps) - victim_at(1, at_ps - odd_ps);
-    end
+    for (int tap = 0; tap < PULSE_TAPS; tap++)
+      victim_unit_mv[tap] = victim_step_mv[tap] - (tap >= STEPS_PER_UI ? victim_step_mv[tap - STEPS_PER_UI] : 0.0);
+    for (int tap = 0; tap < PULSE_TAPS; tap++)
+      victim_early_mv[tap] = tap + STEPS_PER_UI < PULSE_TAPS ?
+                             victim_unit_mv[tap + STEPS_PER_UI] - pulse_mv[0][tap + STEPS_PER_UI] :
+                             victim_at(1, tap * STEP_PS - tx_short_run_shift_ps) - victim_step_mv[tap];
   endfunction
 
   // Each byte's summed pulses, so that a lane adds three rows a source a cycle.
-  // Odd victim bits take their own pulse; the crosstalk pulses come from the
-  // bench's even-edged sources and stay as measured.
+  // Victim rows add the moved edges that the two bits before the byte decide;
+  // the crosstalk pulses come from the bench's own sources and stay as measured.
   function automatic void build_tables();
     real sum;
-    build_victim_odd();
-    for (int source = 0; source < 3; source++)
+    bit bits [0:9];  // bits[k + 2] is bit k, so the two before the byte sit at 0 and 1
+    build_victim_pulses();
+    for (int pattern = 0; pattern < 1024; pattern++) begin
+      for (int bit_index = 0; bit_index < 8; bit_index++) bits[bit_index + 2] = pattern[bit_index];
+      bits[1] = pattern[8];
+      bits[0] = pattern[9];
+      for (int point = 0; point < BYTE_SPAN; point++) begin
+        sum = 0.0;
+        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+          int tap = point - STEPS_PER_UI * bit_index;
+          if (tap >= 0 && tap < PULSE_TAPS) begin
+            sum += (bits[bit_index + 2] ? 0.5 : -0.5) * victim_unit_mv[tap];
+            if (bits[bit_index + 2] != bits[bit_index + 1] && bits[bit_index + 1] != bits[bit_index])
+              sum += (bits[bit_index + 2] ? 1.0 : -1.0) * victim_early_mv[tap];
+          end
+        end
+        byte_response[byte_row(0, 10'(pattern)) + point] = sum;
+      end
+    end
+    for (int source = 1; source < 3; source++)
       for (int pattern = 0; pattern < 256; pattern++)
         for (int point = 0; point < BYTE_SPAN; point++) begin
           sum = 0.0;
           for (int bit_index = 0; bit_index < 8; bit_index++) begin
             int tap = point - STEPS_PER_UI * bit_index;
             if (tap >= 0 && tap < PULSE_TAPS)
-              sum += (pattern[bit_index] ? 0.5 : -0.5) *
-                     (source == 0 && bit_index % 2 == 1 ? victim_odd_mv[tap] : pulse_mv[source][tap]);
+              sum += (pattern[bit_index] ? 0.5 : -0.5) * pulse_mv[source][tap];
           end
-          byte_response[byte_row(source, 8'(pattern)) + point] = sum;
+          byte_response[byte_row(source, 10'(pattern)) + point] = sum;
         end
 
     for (int i = 0; i < curve_points - 1; i++)

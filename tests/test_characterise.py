@@ -56,24 +56,25 @@ def victim_pulse(time, start):
 
 LAUNCH_SHIFT = 3 * PS
 FALL_EXTRA = 2 * PS
-ODD_SHIFT = -2.5 * PS
+SHORT_RUN_SHIFT = -2.5 * PS
 T_DATA = 150 * PS
 T_ISOLATED = 146 * PS
 DRIFT = 1e-3 / UI
 AGGRESSOR_HEIGHTS = (0.012, -0.007)
 
 
-def data_path_waves(t_data=T_DATA, late_aggressor=None, odd_shift=ODD_SHIFT, fall_extra=FALL_EXTRA):
+def data_path_waves(t_data=T_DATA, late_aggressor=None, short_run_shift=SHORT_RUN_SHIFT, fall_extra=FALL_EXTRA):
     stop = char.launch_nominal(char.PATTERN_BITS) + 50 * PS
     time = np.arange(0.0, stop, STEP)
     stream = char.victim_stream()
 
     # txd: every bit launches LAUNCH_SHIFT after nominal, falling edges
-    # fall_extra later still and odd bits odd_shift later
+    # fall_extra later still, and edges after a one-bit run short_run_shift later
     instants, levels = [], []
     for bit in range(1, len(stream)):
         if stream[bit] != stream[bit - 1]:
-            extra = (0.0 if stream[bit] else fall_extra) + (odd_shift if bit % 2 else 0.0)
+            short = bit >= 2 and stream[bit - 1] != stream[bit - 2]
+            extra = (0.0 if stream[bit] else fall_extra) + (short_run_shift if short else 0.0)
             instants.append(lane.launch_time(bit) + LAUNCH_SHIFT + extra)
             levels.append(VDD * stream[bit])
     txd = ramps(time, instants, levels, 0.0)
@@ -121,7 +122,7 @@ def test_data_figures_known_answers():
     assert figures["tx_latency"] == pytest.approx(expected, abs=0.05 * PS)
     assert figures["t_data"] == pytest.approx(T_DATA, abs=0.05 * PS)
     assert figures["t_data_isolated"] == pytest.approx(T_ISOLATED, abs=0.05 * PS)
-    assert figures["tx_odd_shift"] == pytest.approx(ODD_SHIFT, abs=0.05 * PS)
+    assert figures["tx_short_run_shift"] == pytest.approx(SHORT_RUN_SHIFT, abs=0.05 * PS)
     assert figures["tx_rise_less_fall"] == pytest.approx(-FALL_EXTRA, abs=0.05 * PS)
 
     assert np.allclose(figures["pulse_victim"], victim_pulse(grid, 0.0), rtol=0, atol=0.2e-3)
@@ -150,30 +151,30 @@ def test_data_figures_amplifier_not_inverting():
         char.data_figures(waves, VDD)
 
 
-@pytest.mark.parametrize("odd_shift, fall_extra", [(4 * PS, 0.0), (-4 * PS, 0.0), (0.0, 3 * PS), (0.0, -3 * PS),
+@pytest.mark.parametrize("short_run_shift, fall_extra", [(4 * PS, 0.0), (-4 * PS, 0.0), (0.0, 3 * PS), (0.0, -3 * PS),
                                                     (1.5 * PS, -2 * PS)])
-def test_tx_odd_shift_sign_and_size(odd_shift, fall_extra):
-    waves, _, _ = data_path_waves(odd_shift=odd_shift, fall_extra=fall_extra)
-    shift, rise_less_fall = char.tx_odd_shift(waves["time"], waves["v(txd)"], VDD)
-    assert shift == pytest.approx(odd_shift, abs=0.05 * PS)
+def test_tx_short_run_shift_sign_and_size(short_run_shift, fall_extra):
+    waves, _, _ = data_path_waves(short_run_shift=short_run_shift, fall_extra=fall_extra)
+    shift, rise_less_fall = char.tx_short_run_shift(waves["time"], waves["v(txd)"], VDD)
+    assert shift == pytest.approx(short_run_shift, abs=0.05 * PS)
     assert rise_less_fall == pytest.approx(-fall_extra, abs=0.05 * PS)
 
 
-def test_tx_odd_shift_inverted_txd():
-    waves, _, _ = data_path_waves(odd_shift=4 * PS)
+def test_tx_short_run_shift_inverted_txd():
+    waves, _, _ = data_path_waves(short_run_shift=4 * PS)
     with pytest.raises(MeasureError):
-        char.tx_odd_shift(waves["time"], VDD - waves["v(txd)"], VDD)
+        char.tx_short_run_shift(waves["time"], VDD - waves["v(txd)"], VDD)
 
 
 @pytest.mark.parametrize("bit", [char.ISOLATED_ONE + 1, char.ISOLATED_ZERO + 1])
-def test_tx_odd_shift_missing_odd_edge(bit):
+def test_tx_short_run_shift_missing_closing_edge(bit):
     waves, _, _ = data_path_waves()
     time = waves["time"]
     start = lane.launch_time(bit) - UI / 2
     held = (time > start) & (time < start + 1.5 * UI)
     waves["v(txd)"][held] = np.interp(start, time, waves["v(txd)"])
     with pytest.raises(MeasureError):
-        char.tx_odd_shift(time, waves["v(txd)"], VDD)
+        char.tx_short_run_shift(time, waves["v(txd)"], VDD)
 
 
 def test_data_figures_missing_vector():
@@ -466,8 +467,8 @@ def test_params_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "short", "long", "nan", "inf", "text", "curve_order",
-                                    "curve_length", "step", "odd_shift_missing", "odd_shift_large",
-                                    "odd_shift_large_negative"])
+                                    "curve_length", "step", "shift_missing", "shift_large",
+                                    "shift_large_negative"])
 def test_write_params_refuses(tmp_path, change):
     params = full_params()
     if change == "missing":
@@ -488,12 +489,12 @@ def test_write_params_refuses(tmp_path, change):
         params["amp_curve_in_mv"] = params["amp_curve_in_mv"][::-1]
     elif change == "curve_length":
         params["amp_curve_out_mv"] = params["amp_curve_out_mv"][:-1]
-    elif change == "odd_shift_missing":
-        del params["tx_odd_shift_ps"]
-    elif change == "odd_shift_large":
-        params["tx_odd_shift_ps"] = 15.7
-    elif change == "odd_shift_large_negative":
-        params["tx_odd_shift_ps"] = -15.7
+    elif change == "shift_missing":
+        del params["tx_short_run_shift_ps"]
+    elif change == "shift_large":
+        params["tx_short_run_shift_ps"] = 15.7
+    elif change == "shift_large_negative":
+        params["tx_short_run_shift_ps"] = -15.7
     else:
         params["step_ps"] = 4.0
     with pytest.raises(char.ParameterError):

@@ -30,8 +30,8 @@ module model_unit_tb;
 
   always #250 clk_ser = ~clk_ser;
 
-  // A run of ones ripples by the victim pulse's width error at each odd bit.
-  // At tt 3 mV holds about 0.4 ps of it, and equal even and odd widths gave 15 mV.
+  // A run of ones ripples at every bit by the error in the victim pulse's
+  // width. At tt the isolated bit's pulse taken as one UI wide gave 15 mV.
   localparam real RUN_RIPPLE_MV = 3.0;
 
   // sources: PRBS7 from a seed per lane, or a constant word
@@ -151,27 +151,6 @@ module model_unit_tb;
     return curve_out_mv[curve_points - 1];
   endfunction
 
-  // the even victim pulse (0) or the odd one (1)
-  function automatic real victim_tap(input int which, input int tap);
-    return which == 0 ? pulse_mv[0][tap] : victim_odd_mv[tap];
-  endfunction
-
-  function automatic real pulse_peak(input int which);
-    real peak = victim_tap(which, 0);
-    for (int tap = 1; tap < PULSE_TAPS; tap++)
-      if (victim_tap(which, tap) > peak) peak = victim_tap(which, tap);
-    return peak;
-  endfunction
-
-  // first rising crossing of `level`, interpolated between grid points
-  function automatic real rising_crossing_ps(input int which, input real level);
-    for (int tap = 1; tap < PULSE_TAPS; tap++)
-      if (victim_tap(which, tap - 1) < level && victim_tap(which, tap) >= level)
-        return (tap - 1 + (level - victim_tap(which, tap - 1)) /
-                          (victim_tap(which, tap) - victim_tap(which, tap - 1))) * STEP_PS;
-    return -1.0e6;
-  endfunction
-
   // Channel, amplifier, sampler and clock path against values from the file.
   task automatic test_blocks();
     real base [0:STEPS_PER_CYCLE-1];
@@ -219,20 +198,22 @@ module model_unit_tb;
       expected = dut.u_eye_channel.pad_mv[i] - base[i];
       for (int bit_index = 0; bit_index < 8; bit_index++)
         if (i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index < PULSE_TAPS)
-          expected -= (bit_index == 7 ? 0.75 : 0.25) *
-                      (bit_index % 2 == 1 ? victim_odd_mv[i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index] :
-                                            pulse_mv[0][i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index]);
+          expected -= (bit_index == 7 ? 0.75 : 0.25) * victim_unit_mv[i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index];
+      // the new byte's first edge closes the one-bit run of bit 7
+      expected += victim_early_mv[i];
       if (expected < 0.0) expected = -expected;
       if (expected > worst) worst = expected;
     end
     $sformat(detail, "tail of a half-swing byte one cycle later, worst %g mV", worst);
     check("channel_history", worst < 1e-9, detail);
 
-    // odd victim bits: rising edge tx_odd_shift_ps after an even bit's, and a run of ones flat
-    target = 0.5 * pulse_peak(0);
-    expected = rising_crossing_ps(1, target) - rising_crossing_ps(0, target);
-    $sformat(detail, "odd pulse edge %g ps after the even one, file %g ps", expected, tx_odd_shift_ps);
-    check("channel_odd_edge", near(expected, tx_odd_shift_ps, 0.25), detail);
+    // An edge moved by the short-run shift adds the shift times the settled
+    // step as area, early edges positive.
+    expected = 0.0;
+    for (int i = 0; i < PULSE_TAPS; i++) expected += victim_early_mv[i] * STEP_PS;
+    target = -tx_short_run_shift_ps * victim_step_mv[PULSE_TAPS - 1];
+    $sformat(detail, "moved edge area %g mV ps, shift times step %g mV ps", expected, target);
+    check("channel_short_run_area", near(expected, target, 0.02 * (target < 0.0 ? -target : target) + 1e-6), detail);
     dut.u_eye_channel.reset();
     for (int cycle = 0; cycle < 3; cycle++) dut.u_eye_channel.step(8'hFF, 1.0, 8'h00, 0.0, 8'h00, 0.0);
     low = dut.u_eye_channel.pad_mv[0];
@@ -242,7 +223,7 @@ module model_unit_tb;
       if (dut.u_eye_channel.pad_mv[i] > worst) worst = dut.u_eye_channel.pad_mv[i];
     end
     $sformat(detail, "run of ones at %g mV, ripple %g mV", low, worst - low);
-    check("channel_odd_run", worst - low < RUN_RIPPLE_MV, detail);
+    check("channel_run_flat", worst - low < RUN_RIPPLE_MV, detail);
 
     // amplifier: settled level on the file's curve both ways, pole and vref time constants
     for (int sign = -1; sign <= 1; sign += 2) begin

@@ -117,10 +117,10 @@ def bad_parameter_files(good, folder):
         "curve_counts": (edited(drop_last_value("amp_curve_out_mv")), "amplifier curve has"),
         "grid": (edited(lambda line: "step_ps = 7.8125" if line.startswith("step_ps ") else line),
                  "the models need 62.5 and 3.90625"),
-        "odd_shift_missing": (edited(lambda line: None if line.startswith("tx_odd_shift_ps ") else line),
-                              "'tx_odd_shift_ps' is missing"),
-        "odd_shift_large": (edited(lambda line: "tx_odd_shift_ps = -16" if line.startswith("tx_odd_shift_ps ")
-                                   else line), "tx_odd_shift_ps = -16 is beyond a quarter UI"),
+        "shift_missing": (edited(lambda line: None if line.startswith("tx_short_run_shift_ps ") else line),
+                          "'tx_short_run_shift_ps' is missing"),
+        "shift_large": (edited(lambda line: "tx_short_run_shift_ps = -16" if line.startswith("tx_short_run_shift_ps ")
+                               else line), "tx_short_run_shift_ps = -16 is beyond a quarter UI"),
     }
     files = {}
     for name, (text, message) in cases.items():
@@ -132,10 +132,10 @@ def bad_parameter_files(good, folder):
 
 
 def ideal_parameter_file(good, path):
-    """The good file with a rectangular 1 UI pulse after 100 ps, even and odd bits of one width, no crosstalk, a
-    linear amplifier, a 0.1 ps pole and a vref slow enough to stay put."""
+    """The good file with a rectangular 1 UI pulse after 100 ps, every edge on the grid, no crosstalk, a linear
+    amplifier, a 0.1 ps pole and a vref slow enough to stay put."""
     replaced = {
-        "tx_odd_shift_ps": "0",
+        "tx_short_run_shift_ps": "0",
         "pulse_victim_mv": " ".join("300" if 26 <= tap < 42 else "0" for tap in range(192)),
         "pulse_aggressor1_mv": " ".join("0" for _ in range(192)),
         "pulse_aggressor2_mv": " ".join("0" for _ in range(192)),

@@ -4,7 +4,7 @@ These are the real-number models of the lane blocks that close the logic's loops
 
 ## How a lane runs
 
-Each transmitter takes its 8 bits at the falling edge of `clk_ser`, and bit k leaves at the rising edge that opened the cycle plus `tx_latency_ps` plus k UI. A driver with n of its three segments on swings 2n/(n + 3) of the code-111 swing, and with none on its line rests at `vmid`. Once a cycle, each lane adds the pulses of the new bytes at its pad on the UI/16 grid. The victim's pulse and the two crosstalk pulses come from a table of every byte's summed pulse, so a cycle costs three rows a source instead of a sum over taps. The victim's odd bits take their own pulse, built at load time from the file's even-bit pulse and `tx_odd_shift_ps`, so that even and odd bits leave with the serializer's unequal widths. The sum goes through the amplifier's curve (piecewise linear between the file's points, held at its ends), its pole and the `vref` running mean, into a ring buffer of 1,024 points.
+Each transmitter takes its 8 bits at the falling edge of `clk_ser`, and bit k leaves at the rising edge that opened the cycle plus `tx_latency_ps` plus k UI. A driver with n of its three segments on swings 2n/(n + 3) of the code-111 swing, and with none on its line rests at `vmid`. Once a cycle, each lane adds the pulses of the new bytes at its pad on the UI/16 grid. The victim's pulse and the two crosstalk pulses come from a table of every byte's summed pulse, so a cycle costs three rows a source instead of a sum over taps. An edge that closes a one-bit run leaves `tx_short_run_shift_ps` off the grid, so the victim's rows are indexed by the byte and the two bits before it, and the channel keeps a fourth byte of history for them. The sum goes through the amplifier's curve (piecewise linear between the file's points, held at its ends), its pole and the `vref` running mean, into a ring buffer of 1,024 points.
 
 The forwarded clock gives four edges a cycle while `tx_clk_zcode` is on. An edge is decided as soon as the buffer covers its aperture: each sampler interpolates the output less `vref` at its own instant, compares it with its offset, and decides at random when the sign changes inside the aperture. `rx_clkdiv` raises `rck2` at every fourth edge from its start phase. The rck2 edges and the words go into time-ordered queues that two processes play out in simulation time, so no event runs on the grid.
 
@@ -48,7 +48,7 @@ The run stops on a parameter file that is missing a name, has an unknown or repe
 
 | case | checks |
 |---|---|
-| blocks | an isolated bit against each pulse, a byte's tail one cycle later, the odd pulse's edge against `tx_odd_shift_ps` and a flat run of ones, the curve, the pole and `vref` time constants, sampler offsets and aperture, clock edges with drift and delay scale, and `centre_error_ui` against its own formula |
+| blocks | an isolated bit against each pulse, a byte's tail one cycle later, the area of a moved edge against `tx_short_run_shift_ps` times the settled step and a flat run of ones, the curve, the pole and `vref` time constants, sampler offsets and aperture, clock edges with drift and delay scale, and `centre_error_ui` against its own formula |
 | nominal | 7,000 word cycles on all lanes at their best codes, error-free, one `rck2` rise a cycle, no dropped word; its CPU time is the cost figure |
 | sweep | all 64 codes on two skewed lanes: the passing codes agree with `centre_error_ui`, and its best code sits in the middle of them |
 | stuck, dead, ring, phase, offset, zcode | stuck lanes, a dead and an absent forwarded clock, ring counts against the loop period, first `rck2` rises by phase and start delay, offsets of 30 and 600 mV, driver swing by code |
