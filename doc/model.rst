@@ -43,6 +43,11 @@ short array or an unknown name.
      - from the ``ck2`` rising edge that loads a half word into the serializer
        (the bench clock's 50% crossing at the ``tx_clkbuf`` input) to the
        launch of that half word's first bit
+   * - ``tx_short_run_shift_ps``
+     - 1
+     - how much later an edge that closes a one-bit run leaves ``txd`` than
+       one that closes a longer run, from the isolated 1 and the isolated 0;
+       an isolated bit is one UI plus this wide
    * - ``pulse_victim_mv``
      - 192
      - victim RX pad minus ``vmid``, in data sense, for one isolated 1 bit
@@ -131,6 +136,29 @@ than ``deser_latency_ps`` after its last decision, less a quarter of the
 ``rck2`` period. The measured latency ends on the capturing edge itself, and
 the clock-path and deserialiser transients differ by a fraction of a ps, so
 the quarter period keeps the model on that edge.
+
+An edge that closes a one-bit run leaves the serializer early: at ``txd``
+the isolated 1 and the isolated 0 are each about 3 ps short of one UI at tt,
+while edges after runs of two or more bits sit on the grid. In the lane
+bench at tt with wire load 2, the transistor lane's amplifier output crosses
+6.3 ps earlier after a one-bit run than after a longer one over PRBS7, and the
+bit's parity moves the crossing by 0.2 ps. ``tx_short_run_shift_ps`` is the
+mean width of the isolated 1 and the isolated 0 less one UI.
+
+The victim pulse is measured on those isolated bits, so it belongs to a bit
+``62.5 + tx_short_run_shift_ps`` wide. The model repeats it at that width into
+a step response, and every bit adds the step less itself one UI later. An edge
+that closes a one-bit run adds, in the sense of the edge, the isolated pulse
+less a one-UI bit, placed one UI earlier, so an isolated bit gives back the
+measured pulse and a run of ones stays flat. Whether an edge closes a
+one-bit run depends on the two bits before it, so the victim's byte table has
+a row for each byte and the two bits before it. The rows are built once, when
+the file is loaded, and the cycle's work is unchanged. The crosstalk pulses
+come from the bench's own sources, which have no such shift, and are taken as
+measured. Half the difference of the two isolated widths is the rising
+launch's delay less the falling one's, which the characterisation writes as
+the note ``tx_rise_less_fall_ps``. The model leaves it out. A shift of a
+quarter UI or more is refused by ``check_params`` and by the model's reader.
 
 Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,

@@ -30,6 +30,10 @@ module model_unit_tb;
 
   always #250 clk_ser = ~clk_ser;
 
+  // A run of ones ripples at every bit by the error in the victim pulse's
+  // width. At tt the isolated bit's pulse taken as one UI wide gave 15 mV.
+  localparam real RUN_RIPPLE_MV = 3.0;
+
   // sources: PRBS7 from a seed per lane, or a constant word
   logic [6:0] source_state [0:LANES-1];
   bit         source_constant [0:LANES-1];
@@ -194,12 +198,32 @@ module model_unit_tb;
       expected = dut.u_eye_channel.pad_mv[i] - base[i];
       for (int bit_index = 0; bit_index < 8; bit_index++)
         if (i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index < PULSE_TAPS)
-          expected -= (bit_index == 7 ? 0.75 : 0.25) * pulse_mv[0][i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index];
+          expected -= (bit_index == 7 ? 0.75 : 0.25) * victim_unit_mv[i + STEPS_PER_CYCLE - STEPS_PER_UI * bit_index];
+      // the new byte's first edge closes the one-bit run of bit 7
+      expected += victim_early_mv[i];
       if (expected < 0.0) expected = -expected;
       if (expected > worst) worst = expected;
     end
     $sformat(detail, "tail of a half-swing byte one cycle later, worst %g mV", worst);
     check("channel_history", worst < 1e-9, detail);
+
+    // An edge moved by the short-run shift adds the shift times the settled
+    // step as area, early edges positive.
+    expected = 0.0;
+    for (int i = 0; i < PULSE_TAPS; i++) expected += victim_early_mv[i] * STEP_PS;
+    target = -tx_short_run_shift_ps * victim_step_mv[PULSE_TAPS - 1];
+    $sformat(detail, "moved edge area %g mV ps, shift times step %g mV ps", expected, target);
+    check("channel_short_run_area", near(expected, target, 0.02 * (target < 0.0 ? -target : target) + 1e-6), detail);
+    dut.u_eye_channel.reset();
+    for (int cycle = 0; cycle < 3; cycle++) dut.u_eye_channel.step(8'hFF, 1.0, 8'h00, 0.0, 8'h00, 0.0);
+    low = dut.u_eye_channel.pad_mv[0];
+    worst = low;
+    for (int i = 0; i < STEPS_PER_CYCLE; i++) begin
+      if (dut.u_eye_channel.pad_mv[i] < low) low = dut.u_eye_channel.pad_mv[i];
+      if (dut.u_eye_channel.pad_mv[i] > worst) worst = dut.u_eye_channel.pad_mv[i];
+    end
+    $sformat(detail, "run of ones at %g mV, ripple %g mV", low, worst - low);
+    check("channel_run_flat", worst - low < RUN_RIPPLE_MV, detail);
 
     // amplifier: settled level on the file's curve both ways, pole and vref time constants
     for (int sign = -1; sign <= 1; sign += 2) begin
