@@ -27,19 +27,19 @@ class Crossing:
 
 
 # Each crossing starts from a locked corner and replaces some of its settings.
-# The delay_line blocks take neither rscale nor cscale, so that bench runs
-# only where supply or temperature differ from the locked corner. amp_ac
-# sweeps rscale itself, and the sign-off tool refuses cscale for its deck,
-# which reaches cscale only through Cpad and Cmean, so amp_ac runs only where
-# supply or temperature differ as well.
+# amp_ac sweeps rscale itself, and the sign-off tool refuses cscale for its
+# deck, which reaches cscale only through Cpad and Cmean, so amp_ac runs only
+# where supply or temperature differ. The delay_line bench carries the
+# termination, the replica amplifier and clk_dcc, whose resistors and
+# capacitors take rscale and cscale, so it runs at every crossing.
 CROSSINGS = [
     Crossing("ss_cold_r120_c90", "ss_cold", {"rscale": 1.2, "cscale": 0.9},
              "slow and cold with resistors high and capacitors low (60 ohm termination, slowest amplifier "
              "feedback poles, least pad capacitance)",
-             ("model",)),
+             ("delay_line", "model")),
     Crossing("ss_hot_r120_c110", "ss_hot", {"rscale": 1.2, "cscale": 1.1},
              "slow and hot with the largest RC, where the feedback, pad and vref poles are all at their slowest",
-             ("model",)),
+             ("delay_line", "model")),
     Crossing("ss_hot_735", "ss_hot", {"vdd": 0.735},
              "slow and hot at the high supply, the lowest amplifier gain of a scan over process, supply "
              "and temperature"),
@@ -51,7 +51,7 @@ CROSSINGS = [
     Crossing("ff_cold_r120_c110", "ff_cold", {"rscale": 1.2, "cscale": 1.1},
              "fast and cold with resistors and capacitors high, the largest vref time constant and the "
              "slowest passive poles against the fastest devices",
-             ("model",)),
+             ("delay_line", "model")),
 ]
 
 COMMAND_BENCHES = ("delay_line", "model")

@@ -31,7 +31,9 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * lowers integ and drives trim up, which shortens the high time of clk.
 * Rlead in series with Cint adds a zero near 0.45 GHz. The loop's gain is
 * highest at ss_hot, wire = 2, code 63, where the loaded line amplifies the
-* duty error most, and without the zero the loop rang there.
+* duty error most, and without the zero the loop rang there. Cint and Rlead
+* are scaled with the output stage's 8 fins, so the loop keeps the gain and
+* the zero it had with 4.
 Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=1 $ half the reference, 4 uA a side limits the slew after a clock stops
 Ntail_on tail_on parked vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
 Nin_clkb diode mean_clkb tail vdd pmos_lvt l=21n nfin=1 $ lvt at 4 uA lifts the tail to about 0.5 V, headroom for integ
@@ -40,8 +42,8 @@ Nload_diode diode diode load_diode vss nmos_slvt l=21n nfin=2 $ slvt keeps the s
 Nload_diode_s load_diode diode vss vss nmos_slvt l=21n nfin=2 $ two in series double the output resistance on integ
 Nload_integ integ diode load_integ vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode
 Nload_integ_s load_integ diode vss vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode_s
-Cint integ lead {35f*cscale}
-Rlead lead vdd {10k*rscale}
+Cint integ lead {70f*cscale}
+Rlead lead vdd {5k*rscale}
 
 * output stage
 Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=8 $ 8 fins take trim to 0.12 V at ss_hot with integ at its top; 4 fins ran out of range there

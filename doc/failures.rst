@@ -100,7 +100,7 @@ Trim leg with flat ends
    A trim device in series with ``clk_buf``'s first-stage pull-down moved the trip point only while trim was between about 0.2 and 0.45 V, so the loop slewed through the flat parts and crawled where the device was off. Trim is now summed into the stage's gate through 20 kohm against 2.5 kohm from the input, which is linear over the whole supply.
 
 Trim out of range at ss_hot
-   The delay-line bench, fed from an ideal 50% source, read the spacing 5.5 ps off one UI at ss_hot with wire = 2, while the lane's own clock driver gave 1.6 ps. The loop had not settled at all there: the means of clk and clkb stayed 56 mV apart with trim at 0.20 V, the lowest that the output stage's 4-fin pull-down reached with the integrating node at its top. A stronger summing path (12 kohm) gave 5.3 ps, and an 8-fin pull-down gave 2.2 ps over the sweep and 1.7 ps settled, with trim reaching 0.12 V.
+   The delay-line bench, fed from an ideal 50% source, read the spacing 5.5 ps off one UI at ss_hot with wire = 2, while the lane's own clock driver gave 1.6 ps. The loop had not settled at all there: the means of clk and clkb stayed 56 mV apart with trim at 0.20 V, the lowest that the output stage's 4-fin pull-down reached with the integrating node at its top. A stronger summing path (12 kohm) gave 5.3 ps, and an 8-fin pull-down gave 2.2 ps over the sweep and 1.7 ps settled, with trim reaching 0.12 V. The stronger output stage doubled the loop's gain, though, and the model bench's characterisation at ss_hot with wire = 2 then found the clock still moving by 0.57 ps over the last eight edges of its 5 ns hold at code 56. Doubling the integrating capacitor and halving its series resistor gave the loop back its old gain and zero, and that characterisation passes.
 
 Equal means but the spacing 3 to 4 ps short
    With the means of clk and clkb equal at tt, the spacing was 59 ps, because the split's pass gate passed the split node's falling edge 2 to 3.4 ps ahead of the inverter's rising edge. A loop on the means cannot see a skew between the two phases. The pass gate is now nMOS 1 fin and pMOS 2 fins, and the phases agree within 0.3 to 1.8 ps at tt and ss_hot.
@@ -172,7 +172,7 @@ Simulation cost
    The data-path transient took 297 CPU seconds at a 0.5 ps step. At a 2 ps step it took 105 s, and the eye centre, T_data and the pulse opening moved by 0 ps, 0.8 ps and 0.4%.
 
 Clock lost in the delay line
-   In the whole sign-off run, the lane's clock-path transient at ss_hot with wire = 2 lost the clock from code 41 up: ``clk`` stayed at vdd and ``clkb`` at 0 for every higher code. A rerun of that transient with the inner nodes probed shows the cause. The clock lane's replica amplifier has unequal edges at ss_hot, so its output is high for only 53 to 57 ps of the 125 ps period, and ``clk_buf`` passes this on at 55 ps. Inside the delay line the high pulses of the even nodes then shrink stage by stage where segments are switched in, from 54 ps at node 2 to 45 ps at node 8, 22 ps at node 12 and 16 ps at node 14 at code 41, and one code later they vanish. The delay-line bench feeds ``clk_buf`` from a 50% trapezoid, so it never sees this. It is not fixed yet. The fix needs a duty-cycle correction in the clock path (which the second review asks for as well) or a delay line whose loaded stages keep the pulse width, and the lane and delay-line benches at every corner afterwards. The five rows that need that run stand in ``signoff/pending``.
+   In the whole sign-off run, the lane's clock-path transient at ss_hot with wire = 2 lost the clock from code 41 up: ``clk`` stayed at vdd and ``clkb`` at 0 for every higher code. A rerun of that transient with the inner nodes probed shows the cause. The clock lane's replica amplifier has unequal edges at ss_hot, so its output is high for only 53 to 57 ps of the 125 ps period, and ``clk_buf`` passes this on at 55 ps. Inside the delay line the high pulses of the even nodes then shrink stage by stage where segments are switched in, from 54 ps at node 2 to 45 ps at node 8, 22 ps at node 12 and 16 ps at node 14 at code 41, and one code later they vanish. The delay-line bench feeds ``clk_buf`` from a 50% trapezoid, so it never sees this. The duty-cycle corrector ``clk_dcc`` fixed it (see Duty-cycle corrector): it trims ``clk_buf`` until the means of ``clk`` and ``clkb`` agree, so the line receives a long enough high pulse, and the clock now passes every code at ss_hot with wire = 2.
 
 Model eye wider than the schematic's
    On the model's own code the model's eye is 4 to 16% wider than the schematic's at every corner run so far, while the heights agree within 4%. The schematic's amplifier output shows two crossing clusters 4 to 5 ps apart. The 8:1 serializer's last stage runs on the 8 GHz clock, whose duty cycle at the mux output is not 50% (high for 63.0 ps of 125 ps at tt and 64.8 ps at ss_hot), so even and odd bits leave with unequal widths, and the model's pulses average the rising and falling edges.
