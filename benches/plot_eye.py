@@ -49,7 +49,7 @@ def main():
     figure.suptitle(f"Amplifier output eye, {folder.name}, {lane.COMPARED_BITS} PRBS7 bits (benches/plot_eye.py)",
                     fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":

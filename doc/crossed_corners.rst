@@ -61,22 +61,28 @@ sweep (72 AC runs). The gain ran from 9.49 dB (ss, 0.735 V, 110 C) to
 11.73 dB (ff, 0.665 V, 0 C), a spread of 2.24 dB against the 3 dB limit, and
 the peaking stayed under 0.04 dB.
 
-``delay_line`` runs only where supply or temperature change, because its
-blocks take neither rscale nor cscale. ``amp_ac`` sweeps rscale itself, and
-the tool refuses ``--at cscale`` for its deck, which reaches cscale only
-through the pad capacitor and the ``vref`` capacitor. A hand run of that deck
-at ff_cold and 0.665 V with cscale edited from 0.9 to 1.1 moved the gain by
-under 0.0001 dB and the peaking by under 0.005 dB, so ``amp_ac`` also runs
-only where supply or temperature change. ``model`` runs at every crossing.
+``amp_ac`` sweeps rscale itself, and the tool refuses ``--at cscale`` for its
+deck, which reaches cscale only through the pad capacitor and the ``vref``
+capacitor. A hand run of that deck at ff_cold and 0.665 V with cscale edited
+from 0.9 to 1.1 moved the gain by under 0.0001 dB and the peaking by under
+0.005 dB, so ``amp_ac`` runs only where supply or temperature change. The
+``delay_line`` bench carries the termination, the replica amplifier and
+``clk_dcc``, whose resistors and capacitors follow rscale and cscale, so it
+runs at every crossing, as ``model`` does.
 Every bench runs at wire 1 and 2.
 
 Results
 -------
 
-Worst figure over both wire loads, on the schematic. A dash means the bench
-does not run at that crossing. Peaking, range, step and monotonicity are
-printed at every crossing, though the specification sets them at the fast or
-slow corner alone.
+Worst figure over both wire loads, on the schematic, from ``make crossed``
+run on commit fac27a6 with the duty-cycle corrector in the clock path
+(``python3 benches/crossed.py --bench delay_line model``, two jobs). The
+``amp_ac`` figures are from the first pass, before the corrector, which left
+the amplifier unchanged. A dash means the bench does not run at that crossing,
+and "stopped" means that the model bench stopped in its characterisation.
+Peaking, range, step and monotonicity are printed at every crossing, though
+the specification sets them at the fast or slow corner alone. Bold figures
+miss the project's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +93,9 @@ slow corner alone.
      - Range (ps)
      - Step (ps)
      - Least step (ps)
+     - Spacing off 1 UI, sweep / settled (ps)
+     - Settling (ns)
+     - Dead-clock edges / last edge (ns)
      - Centring (UI)
      - Latency (cycles)
      - Repair
@@ -96,79 +105,118 @@ slow corner alone.
      - at least 70
      - at most 3
      - at least 0
+     - at most 3 / 3
+     - at most 5
+     - 0 / at most 3
      - at most 0.1
      - at most 4
      - 1
    * - ``ss_cold_r120_c90``
      - --
      - --
-     - --
-     - --
-     - --
-     - 0.049
-     - 4
-     - 1
+     - 86.3
+     - 2.59
+     - 0.92
+     - 1.21 / 0.43
+     - 3.02
+     - 0 / 1.71
+     - 0.049 (wire 1); wire 2 stopped
+     - 4 (wire 1)
+     - 1 (wire 1)
    * - ``ss_hot_r120_c110``
      - --
      - --
+     - 96.7
+     - 2.68
+     - 1.23
+     - 2.47 / 2.42
+     - 3.79
+     - 0 / 1.78
+     - stopped
      - --
      - --
-     - --
-     - 0.057 (wire 1); wire 2 failed
-     - 4 (wire 1)
-     - 1 (wire 1)
    * - ``ss_hot_735``
      - 9.49 to 10.13
      - 0.032
-     - 91.6
-     - 1.76
-     - 1.05
-     - 0.053
+     - 93.7
+     - 2.82
+     - 1.02
+     - 1.94 / 1.67
+     - 3.25
+     - 0 / 1.35
+     - 0.031
      - 4
      - 1
    * - ``ff_hot_665``
      - 10.03 to 10.48
      - 0.036
-     - 92.9
-     - 1.84
-     - 0.97
-     - 0.033
+     - 93.7
+     - 2.87
+     - 0.95
+     - 1.23 / 1.03
+     - 1.95
+     - 0 / 1.10
+     - 0.038
      - 4
      - 1
    * - ``ff_cold_665_r120_c110``
      - 11.27 to 11.73
      - 0.033
-     - 83.0
-     - 1.81
-     - 1.00
-     - 0.037
-     - 4
-     - 1
+     - 83.7
+     - 2.71
+     - 0.86
+     - 1.55 / 0.28
+     - 1.07
+     - **10** / **4.87**
+     - stopped
+     - --
+     - --
    * - ``ff_cold_r120_c110``
      - --
      - --
+     - 80.7
+     - 2.51
+     - 0.71
+     - 1.18 / 0.11
+     - 1.78
+     - **8** / **4.77**
+     - stopped
      - --
      - --
-     - --
-     - 0.031
-     - 4
-     - 1
 
-Every block works and every row is met at every crossing except one run. At
-``ss_hot_r120_c110`` with wire 2 the model bench stops in the clock-path
-characterisation, because the forwarded clock dies in the delay line from
-code 56. The locked ss_hot corner at wire 2 stops the same way (Design
-failures, Clock lost in the delay line), and the pulse widths at the line's
-input differ by under 1 ps between the two runs, so the passives play no part.
-Of the 125 ps period the clock is high for 64.8 ps at ``txk``, 67.6 ps at the
-receive pad about ``vmidk`` and 55.5 ps at the amplifier output about
-``vmidk``, and ``clk_buf`` passes 57 ps into the line. At tt the same points
-read 63.0, 64.6, 58.8 and 59.4 ps. The line then shrinks the high pulses
-further at wire 2. The remedy lies in the clock path, which is being changed,
-so the crossed set will be run again afterwards.
+The amplifier, the delay line and the duty-cycle corrector's spacing hold at
+every crossing, and the crossings that change only the supply pass every row.
+Every crossing with resistors at +20% fails somewhere in the clock path's
+corrector, whose bias current is set by a resistor. The locked ss and ff
+corners all take resistors at -20%, so at these crossings the corrector runs
+on about two thirds of the current it was checked with:
 
-A model run took 77 to 121 CPU s, a ``delay_line`` run 77 to 124 CPU s and an
-``amp_ac`` call about 1 s. The lane bench was not run at any crossing.
+- At ss_hot, ff_cold and ff_cold at 0.665 V, the model bench's characterisation
+  holds code 56 for 5 ns and finds ``clk`` still moving by 0.79 to 1.08 ps over
+  the last eight edges, against its 0.5 ps check, so the bench stops. The loop
+  rings at about 400 MHz there. Two changes were tried at ss_hot: a 3.3 kohm
+  lead resistor with the 70 fF integrating capacitor brought the movement to
+  0.50 and 0.54 ps, and a 100 fF capacitor with 5 kohm made it worse (2.1 and
+  4.8 ps). Neither is in the design.
+- At ff_cold and at ff_cold with 0.665 V, the parked loop does not keep the
+  lane clocks static: ``clk`` and ``clkb`` toggle about once a nanosecond until
+  the end of the 5 ns after the clock stops (8 to 10 edges after the first
+  3 ns), with trim parked at 0.29 V, where ``clk_buf``'s trip point lies at the
+  resting amplifier level rather than below it.
+- At ss_cold with resistors +20% and capacitors -10% and wire = 2, the sampler's
+  integration window measures 9.3 or 12.3 ps depending on the decisions before
+  it, which fails the characterisation's 3 ps consistency check. The sampler's
+  decisions are correct, so this is the characterisation refusing a spread, not
+  a block that stops working.
+
+These stand in ``signoff/pending`` under ``crossed_dcc_bias`` and
+``crossed_aperture``. A bias for ``clk_dcc`` that does not follow the ideal
+resistors is the likely fix. The first pass, before the corrector, found the
+clock lost in the delay line at ``ss_hot_r120_c110`` with wire 2, as at the
+locked ss_hot corner, and the corrector fixed that.
+
+A model run took 115 to 139 CPU s of characterisation and a ``delay_line`` run
+about 110 to 150 CPU s. The lane bench was not run at any crossing.
 
 Decap of rx_term
 ----------------

@@ -19,7 +19,7 @@ First review
      - The clock path (replica amplifier, ``clk_buf``, delay line) is one to three UI later than the data path, and this moves by 35 to 70 ps between corners. A model that samples at skew + D(code) lands 0.3 to 0.46 UI from the centre at some corner.
      - fatal
      - The sampling instant is skew + T_clock(code, sampler) - T_data, with T_clock measured at each sampler clock pin for all 64 codes and T_data at the amplifier output, both at the bench's own corner. The lane bench picks its code this way from the clock-path and data-path transients.
-     - ``prbs_typical`` and ``prbs_corners``: no bit error at any corner with the code picked this way. ``tests/test_measure.py`` (edge delay with a known 20 ps offset, swapped edges fail) and ``tests/test_lane.py`` (T_clock per code, T_data, code choice). ``model_sampling_phase`` is open until the model bench exists.
+     - ``prbs_typical`` and ``prbs_corners``: no bit error at any corner with the code picked this way. ``tests/test_measure.py`` (edge delay with a known 20 ps offset, swapped edges fail) and ``tests/test_lane.py`` (T_clock per code, T_data, code choice). ``model_sampling_phase``: the lane bench runs the transistor lane at the code that the logic picked on the model and compares its sampler clock crossings with the model's sampling instant, 0.010 to 0.042 UI over the ten runs of the CI run of commit fac27a6.
    * - R2
      - A delay line with one output leaves the odd sampler on an undelayed clock, so a lane with 0.4 UI of skew fails at every code.
      - fatal
@@ -64,12 +64,12 @@ First review
      - The CI estimate left out the second wave of lane runs and the fault reruns.
      - serious
      - Each block is characterised in one transient, and every bench prints its CPU seconds.
-     - Every lane and delay-line run prints ``cpu_s``, and CI prints each bench's CPU time. A lane run costs 640 to 860 s and a delay-line run 120 to 160 s, over the 400 s and 30 s of the plan, so a whole run takes about 45 minutes on eight cores. The two-core run is not recorded yet.
+     - Every bench prints ``cpu_s``, and CI prints each bench's CPU time and the sum. In the CI run of commit fac27a6 a lane run cost 440 to 561 s, a delay-line run 118 to 148 s and a model run 121 to 152 s, 7,676 s in all, and the sign-off run took 1,412 s on eight cores. The two-core run is not recorded yet.
    * - R11
      - The clock lane has no ``vref``, so a clock-path offset moves the even-to-odd spacing by 5.6 ps at 3 sigma.
      - minor
      - The mismatch bench prints the even-to-odd spacing error.
-     - Open: the mismatch bench is not built yet. The lane bench prints the spacing of the two sampler clocks from the clock-path transient.
+     - Open: the mismatch bench is not built yet. The delay-line bench prints the spacing of the two sampler clocks at every code without mismatch.
    * - R12
      - The TX clocks came straight from the bench, so no clock buffer energy was counted.
      - minor
@@ -119,7 +119,7 @@ These cases came from a second reading of the plan and the specification. None w
 Third review
 ------------
 
-This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit c6b3f20 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
+This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit fac27a6 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ This reading came after the first lane was built, against the revised plan and t
      - A corrector that senses ``clk_buf``'s output leaves the sampler spacing up to 24 ps off at code 63 at ss_hot, wire = 2, because the line stretches or shrinks the pulse at every loaded stage.
      - serious
      - ``clk_dcc`` senses the means of ``clk`` and ``clkb`` at the sampler pins and trims ``clk_buf``.
-     - Open: ``clk_dcc`` is not built yet.
+     - The delay-line bench, fed through the replica amplifier, prints the spacing at every code and settled at codes 0 and 63: within 2.64 ps of one UI over the sweep and 2.57 ps settled at every corner and wire load (ss_hot is the worst), and the clock passes every code at ss_hot with wire = 2, where the lane now carries PRBS7 with no error. Open: the spacing with mismatch (mismatch bench).
    * - T2
      - A sparse scrambler (x^23 + x^18 + 1) sends a 200-bit stretch at 15% ones after idle words, which drags ``vref`` to 0.76 of the step.
      - serious
@@ -149,12 +149,12 @@ This reading came after the first lane was built, against the revised plan and t
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - The model bench prints its CPU seconds. A run costs 124 s at tt alone and 163 to 173 s in the whole sign-off run, over its 120 s budget, which stays in ``signoff/pending``.
+     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 440 to 561 s against its 600 s. A model run costs 121 to 152 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
      - ``clk`` and ``clkb`` stay static with no forwarded clock.
-     - Logic side: logic bench case ``dead_clock``. Open: ``clk_dcc`` and its transistor transient.
+     - ``clk_dcc`` parks the loop with an activity detector. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, and counts no rail-to-rail edge of ``clk`` or ``clkb`` with no clock, nor from 3 ns after the stop, at any corner; the last edge after the stop comes 0.91 to 1.97 ns after it. Logic bench case ``dead_clock``. At one crossed corner outside the locked ones (ff_cold at 0.665 V with resistors +20% and capacitors +10%) the lane clocks kept toggling after the stop (``doc/crossed_corners.rst``).
    * - T6
      - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
      - serious
@@ -164,7 +164,7 @@ This reading came after the first lane was built, against the revised plan and t
      - The parameter file, the ring divider and the count window were undefined.
      - serious
      - ``doc/model.rst`` fixes the file; ``ring_ctl`` divides by 8 and ``ring_meter`` counts over 1,024 word cycles; the sampler model interpolates at the exact instant.
-     - The model bench's codes per UI at every corner; ``model_sampling_phase`` is open until the lane bench compares with the model.
+     - The model bench's codes per UI at every corner; ``model_sampling_phase`` at every corner and wire load (0.010 to 0.042 UI).
    * - T8
      - The start phases, FIFO phases and offsets were run only at typical.
      - serious
@@ -179,7 +179,7 @@ This reading came after the first lane was built, against the revised plan and t
      - Code sweeps at two periods a code never see a settled corrector.
      - serious
      - The clock path is characterised by the mean of each code's even and odd edges.
-     - Used by the characterisation. The settled spacing at held codes waits for ``clk_dcc``; until then the spacing comes from the sweep.
+     - The characterisation holds codes 56 and 0 for 5 ns each and takes the settled spacing from them, and the delay-line bench holds codes 0 and 63. A held code still moving by more than 0.5 ps fails the characterisation.
    * - T11
      - The CPU table summed to 12,700 s with the cheapest fault reruns.
      - serious
@@ -217,5 +217,15 @@ Changes to the plan
      - Measured first, training took 5,703 word cycles and 3.4 CPU seconds a model run. The sweep's pass maps are kept and folded once the codes per UI are known, and training takes about 3,400 cycles.
    * - The divided ring runs at 244 to 464 MHz, not 250 to 420 MHz
      - The line alone takes 251 ps a pass at tt, so code 63 divides to 244 MHz. The meter's synchroniser needs under half of ``clk_word``, which every corner keeps.
-   * - The characterisation sweeps codes 0 to 7, then 56 down to 8
-     - At ss_hot the thermometer enables settle for up to 100 ps, so two periods a code left no clean edge.
+   * - ``clk_dcc`` parks trim near mid-rail, not at a rail
+     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The parked output stage biases itself at its own trip point, where ``clk_buf``'s trip lies about 20 mV below the resting amplifier at the locked corners.
+   * - ``clk_buf``'s trim is summed into its first stage's gate through resistors
+     - A trim device in the stage's pull-down moved the trip point only over part of the supply. Summing through 20 kohm against 2.5 kohm from the input is linear over the whole supply.
+   * - The channel holds its pure delay in 16 T lines between coupled pi sections, not in one T line ahead of a short ladder
+     - Coupling held in one place missed the near-end crosstalk by a factor of 2.7 to 3.8, because that crosstalk is a sum of backward waves from the whole length.
+   * - The clock-path characterisation starts at code 56, held 5 ns, then steps the segments down, holds code 0 and runs the binary steps
+     - The corrector cannot settle again at every code, and an upward jump of segments stopped the clock at ss_hot with wire = 2 while the trim still held the last code's value. At ss_hot the thermometer enables settle for up to 100 ps, so each code keeps a window of 255 to 560 ps.
+   * - The lane bench drives the clock lane's neighbours with PRBS7
+     - In a module the clock lane sits between data lanes. Their crosstalk moved the sampler clocks by about 1 ps at tt.
+   * - The model shifts an edge that closes a one-bit run
+     - The serializer sends isolated bits 3 to 5 ps short of one UI, which split the schematic's crossings into two clusters and left the model's eye 8 to 16% too wide. The model now takes the shift from the characterisation (``tx_short_run_shift_ps``).

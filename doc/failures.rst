@@ -120,6 +120,9 @@ Park released by the line's first edges
 Loop gain highest at ss_hot, wire = 2, code 63
    There the loaded line turns a volt of trim into about 95 ps of spacing, against 20 ps at tt, and the loop rang for more than 5 ns while tt settled slowly. A 10 kohm resistor in series with the 35 fF integrating capacitor adds a zero near 0.45 GHz, and both ends settle within 5 ns.
 
+Corrector at resistors +20%
+   At the crossed corners with resistors at +20%, outside the locked ones, ``clk_dcc`` runs on about two thirds of the bias current of the locked ss and ff corners, because its reference is a resistor. The loop then rings at about 400 MHz after the characterisation's start at code 56 and still moves ``clk`` by 0.79 to 1.08 ps over the last eight edges of the 5 ns hold, and at ff_cold the parked output stage leaves ``clk_buf``'s trip point at the resting amplifier level, so the lane clocks toggle about once a nanosecond after the forwarded clock stops. A 3.3 kohm lead resistor brought the first to 0.50 and 0.54 ps at ss_hot, and a 100 fF integrating capacitor made it worse. Not fixed. A bias that does not follow the ideal resistors is the likely fix (``doc/crossed_corners.rst``).
+
 Held codes in the characterisation
    The clock-path characterisation first held one code and estimated every other code's settled spacing from its swept spacing and the corrector's error signal. The delay-line bench found the estimate 1.8 ps low at tt, because the corrector did not settle to one mean difference. Holds of 3 ns were enough at tt, but at ss_hot with wire = 2 the spacing still crept by 2.4 ps from the first to the third ns. The characterisation now holds codes 56 and 0 for 5 ns each, and a held code whose last eight edges move by more than 0.5 ps fails the run. This is why the model bench costs more than its budget.
 
@@ -175,16 +178,22 @@ Clock lost in the delay line
    In the whole sign-off run, the lane's clock-path transient at ss_hot with wire = 2 lost the clock from code 41 up: ``clk`` stayed at vdd and ``clkb`` at 0 for every higher code. A rerun of that transient with the inner nodes probed shows the cause. The clock lane's replica amplifier has unequal edges at ss_hot, so its output is high for only 53 to 57 ps of the 125 ps period, and ``clk_buf`` passes this on at 55 ps. Inside the delay line the high pulses of the even nodes then shrink stage by stage where segments are switched in, from 54 ps at node 2 to 45 ps at node 8, 22 ps at node 12 and 16 ps at node 14 at code 41, and one code later they vanish. The delay-line bench feeds ``clk_buf`` from a 50% trapezoid, so it never sees this. The duty-cycle corrector ``clk_dcc`` fixed it (see Duty-cycle corrector): it trims ``clk_buf`` until the means of ``clk`` and ``clkb`` agree, so the line receives a long enough high pulse, and the clock now passes every code at ss_hot with wire = 2.
 
 Model eye wider than the schematic's
-   On the model's own code the model's eye is 4 to 16% wider than the schematic's at every corner run so far, while the heights agree within 4%. The schematic's amplifier output shows two crossing clusters 4 to 5 ps apart. The 8:1 serializer's last stage runs on the 8 GHz clock, whose duty cycle at the mux output is not 50% (high for 63.0 ps of 125 ps at tt and 64.8 ps at ss_hot), so even and odd bits leave with unequal widths, and the model's pulses average the rising and falling edges.
+   On the model's own code the model's eye was 8 to 17% wider than the schematic's (0.952 UI against 0.880 UI at tt, 0.808 UI at ss_hot), while the heights agreed within 4%. The schematic's amplifier output shows two crossing clusters, split by the length of the run before the crossing: after a one-bit run it crosses 5 to 7 ps earlier, where the model gave 1 ps. At ``txd`` the serializer closes a one-bit run 3 to 4.6 ps early, and the model's pulse starts at ``txd``, so that was lost. The characterisation now writes ``tx_short_run_shift_ps`` from the isolated bits, the victim's byte table moves an edge that closes a one-bit run, and the width error is 0.9 to 5.9% over the ten runs.
+
+Even/odd model matched the width for the wrong reason
+   A first model that shifted every odd bit, taken for the half-rate clock's duty cycle, brought the width error to 2 to 6%, but the schematic's crossings show no parity split (0.2 ps) while the model then had one of 3 to 5 ps, and the model bench's centre error at tt, wire 2 rose from 0.027 to 0.043 UI. Grouping the schematic's crossings by parity, by place in the word and by the run before them showed that only the run matters.
+
+Model runs of ones rippled at every bit
+   With the tt pulse, a run of ones at the model's pad dipped by 15.4 mV at every bit, because the victim pulse is measured on isolated bits, which are 3 ps short of one UI, and was repeated every UI. The model now builds the step response from the pulse at its own width, and a bit is the step less itself one UI later. The ripple is 1.6 mV.
 
 Sampling instant later than the model's
-   The schematic's sampler clocks land 1.2 to 4.9 ps later in the bit than the model's sampling instant (0.026 to 0.078 UI). About 1 ps of it at tt is crosstalk into the clock lane, whose neighbours now carry PRBS7 in the lane deck while the clock-path characterisation keeps them quiet.
+   Before the short-run shift was in the model, the schematic's sampler clocks landed 1.2 to 4.9 ps later in the bit than the model's sampling instant (0.026 to 0.078 UI). About 1 ps of it at tt is crosstalk into the clock lane, whose neighbours carry PRBS7 in the lane deck while the clock-path characterisation keeps them quiet. With the shift the bit grid of the model moved as well, and the error is 0.010 to 0.042 UI over the ten runs.
 
 Replica ring and clock-side characterisation
 --------------------------------------------
 
 Sixteen codes at two periods each
-   The clock-path characterisation first stepped the 16 measured codes at two clock periods each. At ss_hot no edge was clean, because the thermometer enable nets take up to about 100 ps to settle and an edge spends two to four periods in the line. The codes now run 0 to 7, then 56 down to 8, in windows of 255, 560 and 300 ps, and every edge that is used is checked against the enable nets at each node it passes. Edges that arrived 10 to 21 ps after an enable settled were still 0.6 to 1 ps off, so an edge needs 35 ps of quiet enables ahead of it and 10 ps behind.
+   The clock-path characterisation first stepped the 16 measured codes at two clock periods each. At ss_hot no edge was clean, because the thermometer enable nets take up to about 100 ps to settle and an edge spends two to four periods in the line. The codes then ran 0 to 7, then 56 down to 8, in windows of 255, 560 and 300 ps (the corrector later moved the start to code 56, see Clock lost on the jump to code 56), and every edge that is used is checked against the enable nets at each node it passes. Edges that arrived 10 to 21 ps after an enable settled were still 0.6 to 1 ps off, so an edge needs 35 ps of quiet enables ahead of it and 10 ps behind.
 
 Enable kicks at ff_hot
    At ff_hot the chain edges kick the enable nets 15% past the rail, so every edge looked as if it met a switching enable. Only excursions between the rails count now.

@@ -12,6 +12,8 @@ khodielane is a die-to-die PHY slice in the UCIe style. Each single-ended lane r
  pad -> rx_term (50 ohm to vmid) -> rx_amp_in (R fb) -> rx_amp_mid (diode load) -> rx_amp_out (R fb) -> amp out
                                                                                        amp out -> rx_vref -> ref
  clock lane: tx_mux2 -> tx_driver -> channel -> rx_term -> replica amplifier -> clk_buf -> dly_line (6 bit)
+                                                                                 ^ trim             |
+                                                 clk_dcc (means of clk and clkb) +------------------+
                                                                                                   |
                       rx_sampler even (clk rising), rx_sampler odd (clkb rising) <- out, outb ----+
                                      |                                                            |
@@ -25,46 +27,59 @@ The logic in `rtl/` serves all 17 lanes and trains them: it measures the delay c
 
 The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in place of a feedback resistor, so its gain and damping follow device ratios rather than resistor spread. The two resistive stages carry a series input resistor, so their gain is a resistor ratio. Over every corner, resistor spread of ±20% and both wire loads the gain stays within 2.1 dB.
 
+The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop with `clk_buf`'s trip point about 20 mV below the amplifier's resting level, so `clk` and `clkb` stay static and the dead-clock flag can fire.
+
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit c6b3f20, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,666 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the model bench measured on the schematic at the same corner and wire load. The lane figures are from 256 compared PRBS7 bits per run, with both aggressors running PRBS7 of other seeds. Such a short run proves no low error rate.
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit fac27a6, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,412 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
 
 | row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / no value | 0 / 0 | 0 / 0 | 0 / 0 |
-| bits compared (`lane`) | schematic | at least 254 | 256 | 256 / no value | 256 | 256 | 256 |
-| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 441 / 431 mV | 340 mV / no value | 408 / 406 mV | 458 / 456 mV | 397 / 396 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.82 UI / no value | 0.85 / 0.82 UI | 0.91 / 0.90 UI | 0.91 / 0.88 UI |
-| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 82.8 / 80.8 ps | 83.1 ps / no value | 85.2 / 90.2 ps | 75.8 / 76.4 ps | 75.4 / 84.7 ps |
-| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.184 / 0.186 pJ/bit | | | | |
+| code picked for lane 0, wire 1 / 2 (`lane`) | model | | 20 / 50 | 17 / 38 | 33 / 13 | 53 / 40 | 38 / 26 |
+| PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
+| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 437 / 434 mV | 342 / 329 mV | 409 / 406 mV | 462 / 461 mV | 395 / 393 mV |
+| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.81 / 0.77 UI | 0.85 / 0.81 UI | 0.91 / 0.90 UI | 0.90 / 0.88 UI |
+| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.5 / 82.5 ps | 87.6 / 89.3 ps | 89.8 / 93.9 ps | 71.7 / 72.6 ps | 73.0 / 74.0 ps |
+| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit | | | | |
+| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 3.0 / 3.2% | 2.0 / 3.0% | 0.5 / 0.7% | 0.9 / 1.0% | 3.3 / 3.4% |
+| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 1.9% | 5.9 / 5.2% | 4.7 / 5.0% | 0.9 / 0.9% | 0.9 / 0.9% |
+| sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.014 / 0.012 UI | 0.032 / 0.020 UI | 0.042 / 0.018 UI | 0.012 / 0.011 UI | 0.010 / 0.012 UI |
 | mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | schematic | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
 | gain peaking (`amp_ac`) | schematic | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
-| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | | | | 80.0 / 80.1 ps | 89.7 / 89.8 ps |
-| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | | 1.78 / 1.74 ps | 1.69 / 1.62 ps | | |
-| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | | 1.18 / 1.22 ps | 1.18 / 1.18 ps | | |
-| word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / no value | 4 / 4 | 4 / 4 | 4 / 4 |
-| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.028 / 0.027 UI | 0.032 UI / no value | 0.044 / 0.037 UI | 0.032 / 0.032 UI | 0.029 / 0.025 UI |
-| dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / no value | 1 / 1 | 1 / 1 | 1 / 1 |
-| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.3 / 46.4 | 39.8 / no value | 44.5 / 44.8 | 48.3 / 48.3 | 43.4 / 43.2 |
+| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.2 / 84.1 ps | 96.9 / 94.9 ps | 86.3 / 85.9 ps | 80.6 / 80.9 ps | 90.3 / 90.4 ps |
+| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.59 / 2.37 ps | 2.73 / 2.58 ps | 2.55 / 2.38 ps | 2.67 / 2.54 ps | 2.75 / 2.67 ps |
+| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 0.95 / 0.96 ps | 1.17 / 1.19 ps | 1.01 / 0.94 ps | 0.91 / 0.93 ps | 1.05 / 0.98 ps |
+| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 1.18 / 1.24 ps | 2.64 / 2.38 ps | 1.06 / 0.99 ps | 0.93 / 1.12 ps | 1.17 / 1.11 ps |
+| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.21 / 0.06 ps | 2.57 / 2.47 ps | 0.38 / 0.25 ps | 0.14 / 0.03 ps | 0.84 / 0.77 ps |
+| corrector settling from its hold state, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 1.44 / 1.96 ns | 3.76 / 4.04 ns | 3.49 / 3.51 ns | 0.39 / 0.41 ns | 0.91 / 1.05 ns |
+| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.12 / 0.10 ps | 0.21 / 0.20 ps | 0.18 / 0.16 ps | 0.10 / 0.10 ps | 0.09 / 0.09 ps |
+| clock edges with no forwarded clock, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| clock stop to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.97 / 1.26 ns | 1.59 / 1.67 ns | 1.60 / 1.67 ns | 0.91 / 0.98 ns | 0.97 / 1.03 ns |
+| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.42 / 0.26 ps | 0.34 / 0.13 ps | 0.20 / 0.21 ps | 0.45 / 0.37 ps | 0.47 / 0.60 ps |
+| word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
+| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.030 / 0.026 UI | 0.038 / 0.048 UI | 0.030 / 0.029 UI | 0.034 / 0.040 UI | 0.030 / 0.026 UI |
+| dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 45.0 | 48.6 / 49.0 | 43.5 / 43.2 |
 
-The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.5 mV at the first compared bit and a `vmid` wander of 21.5 mV (26 to 27 mV at ss).
+The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.6 mV at the first compared bit and a `vmid` wander of 21.6 mV (26 to 27 mV at ss). The clock path draws 248 uW at tt on its own supply (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
 
-The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The word latency is 4.0 cycles in every training, exactly at its limit.
+The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The word latency is 4.0 cycles in every training, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits; `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both (tt wire 1 and ss_hot wire 2 of the same CI run, made by `benches/plot_eye.py`).
 
 The logic bench (`logic`, model with the committed typical parameters) ran its 10 cases and five unit benches with no failed check, and the Icarus reset test left no output unknown after reset. The planted logic fault (`fault_logic`, the PRBS7 checker without its all-zero rule) made the logic bench fail, as it must.
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| lane | 10 | 7,885 (742 to 997 a run) |
-| model | 10 | 1,626 (163 to 173 a run, 116 s of wall time in the failing ss_hot wire-2 run) |
-| delay_line | 8 | 1,023 |
-| logic | 1 | 56 |
-| amp_ac | 30 | 5 |
-| sum | 59 | 10,595 |
+| lane (characterisation, one training, model playback, transistor lane) | 10 | 4,977 (440 to 561 a run, 301 to 410 of it in the PRBS deck) |
+| model | 10 | 1,373 (121 to 152 a run) |
+| delay_line | 10 | 1,285 (118 to 148 a run) |
+| logic | 1 | 37 |
+| amp_ac | 30 | 3 |
+| sum | 61 | 7,676 |
 
-A model run spends about 150 s characterising the blocks, 75 s of it in the clock-path transient, and about 14 s in its nine trainings, against a budget of 120 s a run. The two-core run is not recorded.
+A model run spends 113 to 144 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run. The two-core run is not recorded.
 
-"No value" marks the ss_hot runs at wire = 2, where the forwarded clock dies in the delay line. The lane bench loses it from code 41 up in its clock-path transient, and the characterisation of the model bench from code 56 of its sweep, so neither bench gets to its figures. That failure is not fixed yet, and the rows that need those runs stand in `signoff/pending`. So do the rows whose benches are not built yet (the comparison of the model with the transistor lane, the mismatch bench and the logic's flow), and every cell and planted fault not built yet.
+The rows whose benches are not built yet (the mismatch bench and the logic's flow) stand in `signoff/pending`, with every cell and planted fault not built yet. The crossed corners, run once outside CI, are in `doc/crossed_corners.rst`.
 
 ## Running it
 
@@ -75,7 +90,7 @@ python3 -m pip install -r requirements.txt && make lane      # the typical trans
 make test                                                    # unit tests
 ```
 
-`make lane` runs `signoff sim signoff/khodielane.toml lane --corner tt`, which picks the delay code from the clock-path and data-path transients and then sends PRBS7 through the whole lane. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off.
+`make lane` builds the harness and runs `signoff sim signoff/khodielane.toml lane --corner tt`: the model bench's script characterises the blocks, trains the logic on the model, and sends PRBS7 through the whole transistor lane at the code that the logic picked for lane 0, then compares the lane's eye and sampling instant with the model's on the same bits. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, `make crossed` runs the `amp_ac`, `delay_line` and `model` benches at corners beyond the locked ones (`doc/crossed_corners.rst`), `make decap` measures the termination decap's capacitance, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off.
 
 The models' own self-test, `python3 tb/model_unit/run.py`, builds `link_model` alone in Verilator and Icarus and runs 25 cases on a parameter file. It takes several CPU minutes to build and is not part of CI.
 
