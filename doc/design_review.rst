@@ -149,7 +149,7 @@ This reading came after the first lane was built, against the revised plan and t
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 440 to 561 s against its 600 s. A model run costs 121 to 152 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
+     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 440 to 561 s against its 600 s (486 to 597 s in a second CI run of the same circuits). A model run costs 121 to 152 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious

@@ -77,7 +77,7 @@ The logic bench (`logic`, model with the committed typical parameters) ran its 1
 | amp_ac | 30 | 3 |
 | sum | 61 | 7,676 |
 
-A model run spends 113 to 144 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run. The two-core run is not recorded.
+A second CI run, on commit 65e9be2 (documents and the pending list only), gave the same figures to the last digit. Its CPU seconds were lane 5,242 (486 to 597 a run, so the ff_cold lane runs come within 1% of their 600 s budget on a busier machine), model 1,414, delay_line 1,138 and 7,833 in all, and its sign-off run took 1,145 s. A model run spends 113 to 144 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run. The two-core run is not recorded.
 
 The rows whose benches are not built yet (the mismatch bench and the logic's flow) stand in `signoff/pending`, with every cell and planted fault not built yet. The crossed corners, run once outside CI, are in `doc/crossed_corners.rst`.
 
