@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay line bench: the clock lane from a 50 ohm source through the replica amplifier, clk_buf and dly_line."""
+"""Delay line bench: the clock lane from its own driver through the replica amplifier, clk_buf and dly_line."""
 
 import sys
 from pathlib import Path
@@ -25,8 +25,8 @@ STAGES = clock_char.STAGES
 
 # Run plan
 #
-# The source rests at the termination's own mid-rail level, where an idle
-# driver leaves the line. ngspice finds no operating point with the replica
+# The clock lane's driver is off before the clock starts, so the line rests at
+# the termination's own mid-rail level. ngspice finds no operating point with the replica
 # amplifier and clk_buf at their trip points, so the run starts from set
 # voltages on the slow nodes as the lane decks do. trim gets none, because
 # the corrector parks it by itself while no clock runs, and the clock waits
@@ -52,7 +52,7 @@ SEGMENT_WINDOW_STEP = 30 * PS
 # Dead-clock count. Only full swings count, so a sampler clock resting near
 # mid-rail does not turn numerical noise into edges. The clock path settles
 # from its set voltages within about 600 ps at ff_cold. After the stop the
-# last source edge reaches clk within about 0.5 ns, and while the corrector
+# last mux edge reaches clk within about 0.5 ns, and while the corrector
 # parks trim the line passes one or two more pulses, the last 1.0 to 2.0 ns
 # after the stop. The logic's dead-clock flag waits 16 word cycles, so the
 # lane clocks must be static well within that: the last edge may come up to
@@ -71,7 +71,7 @@ SETTLED_SPAN = 1.0 * NS
 LINE_NETS = [f"v(xdly.node{node})" for node in range(1, STAGES + 1)]
 ENABLE_NETS = sorted({f"v(xdly.{net})" for node in range(1, STAGES + 1)
                       for net, _, _ in clock_char.line_enables(node)})
-PATH_NETS = ["v(srck)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
+PATH_NETS = ["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
              "v(trim)"]
 VECTORS = PATH_NETS + LINE_NETS + ENABLE_NETS + ["i(vvdd_ck)"]
 
@@ -108,7 +108,7 @@ def edge_count():
 
 
 def clock_stop():
-    """The source returns to its rest level at the first edge instant after the last hold."""
+    """The clock lane's driver turns off at the first UI instant after the last hold."""
     return clock_start() + edge_count() * UI
 
 
@@ -138,32 +138,38 @@ def hold_window(code):
 
 # Deck
 
-def source_line(vdd, rest):
-    """The ideal clock lane source: rest level, then a 0..vdd clock from clock_start() to clock_stop().
+def driver_lines(vdd):
+    """The clock lane's transmitter as in the lane: bench clocks, tx_clkbuf, tx_mux2 and tx_driver.
 
-    The source rises at clock_start() + n * PERIOD and falls half a period
-    later, so the line starts balanced and rising source edges launch the
-    even sampler clock edges.
+    The driver's code is 000 (every segment off) until clock_start(), 111
+    until clock_stop() and 000 again after, so the line idles at the
+    termination's mid-rail before and after the clock, as in the lane with
+    the clock lane's driver off. Only ck8 and ck8b reach the mux, so ck2 and
+    ck4 rest, as in the clock-path characterisation.
     """
+    clocks = lane.clock_sources(vdd).splitlines()
+    for index, line in enumerate(clocks):
+        name = line.split()[0]
+        if name in ("Vck2", "Vck2b", "Vck4", "Vck4b"):
+            clocks[index] = f"{name} {line.split()[1]} 0 {0.0 if name in ('Vck2', 'Vck4') else vdd}"
     half = EDGE / 2
-    points = [(0.0, rest)]
-    level, high = rest, True
-    for index in range(edge_count()):
-        instant = clock_start() + index * UI
-        target = vdd if high else 0.0
-        points += [(instant - half, level), (instant + half, target)]
-        level, high = target, not high
-    points += [(clock_stop() - half, level), (clock_stop() + half, rest)]
+    points = [(0.0, 0.0), (clock_start() - half, 0.0), (clock_start() + half, vdd),
+              (clock_stop() - half, vdd), (clock_stop() + half, 0.0)]
     pairs = " ".join(f"{time / PS:.3f}p {value:.5f}" for time, value in points)
-    return f"Vsrck srck 0 pwl({pairs})\nRsrck srck padk_tx {lane.SOURCE_OHMS}"
+    return "\n".join(clocks + [
+        f"Vzk zk_src 0 pwl({pairs})",
+        f"Rzk zk_src zk {lane.SOURCE_OHMS}",
+        "Xtxclk ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in ck2 ck2b ck4 ck4b ck8 ck8b vdd_tx 0 tx_clkbuf",
+        "Xmuxk vdd_txk 0 ck8 ck8b txk vdd_txk 0 tx_mux2",
+        "Xdrvk txk zk zk zk padk_tx vdd_txk 0 tx_driver"])
 
 
 def deck_body(vdd, rest):
     lengths = window_lengths()
     return f"""
-* supplies, clock source, code and reset
-{lane.supplies(vdd, ['vdd_rxk', 'vdd_ck', 'vdd_rx'])}
-{source_line(vdd, rest)}
+* supplies, clock lane transmitter, code and reset
+{lane.supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rxk', 'vdd_ck', 'vdd_rx'])}
+{driver_lines(vdd)}
 {clock_char.code_lines(vdd, list(range(CODES)), clock_char.window_starts(lengths))}
 {lane.step_source('rst', 'rst', vdd, 0, clock_start())}
 
@@ -202,7 +208,7 @@ def run_spice(setup, rest):
     # Trapezoidal steps of at most 2.5 ps moved the range by 0.15 ps and a
     # carry step by 0.03 ps against 1 ps steps, for half the CPU time.
     return spice.transient(setup, "delay_line", deck_body(setup["vdd"], rest), VECTORS, stop_time(),
-                           step="1p", max_step="2.5p")
+                           step="1p", max_step="2.5p", parents=["tx_driver"])
 
 
 def read_waves(path):
@@ -211,16 +217,12 @@ def read_waves(path):
 
 # Edge tracing
 #
-# Every sampler clock edge is traced node by node back to the source edge
+# Every sampler clock edge is traced node by node back to the mux edge
 # that launched it, and kept only when no enable of the loads it passed was
 # switching or at another code's level.
 
 def source_chain(vdd, odd):
-    even = clock_char.even_chain(vdd)[:-1] + [("v(srck)", vdd / 2, "rise")]
-    if not odd:
-        return even
-    flip = {"rise": "fall", "fall": "rise"}
-    return [("v(clkb)", vdd / 2, "rise")] + [(vector, level, flip[sense]) for vector, level, sense in even[1:]]
+    return clock_char.odd_chain(vdd) if odd else clock_char.even_chain(vdd)
 
 
 class LineChecks:
@@ -299,7 +301,7 @@ def traced_edges(waves, vdd):
 # Figures
 
 def sweep_delays(edges):
-    """Even and odd delays from the source edge at each code, from the latest clean edge of its sweep window."""
+    """Even and odd delays from the mux edge at each code, from the latest clean edge of its sweep window."""
     delays = {}
     missing = []
     for name in ("even", "odd"):
@@ -495,7 +497,7 @@ def main():
     waves = run_spice(setup, rest)
     figures, table = measure_run(waves, vdd)
     np.savetxt(folder / "delays.txt", table, fmt=["%d", "%.3f", "%.3f", "%.3f"],
-               header="code even_delay_ps odd_delay_ps spacing_ps (source edge to clk and clkb rising, sweep)")
+               header="code even_delay_ps odd_delay_ps spacing_ps (clock lane mux edge to clk and clkb rising, sweep)")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"power_uw = {supply_power(waves, vdd) * 1e6:.1f}")

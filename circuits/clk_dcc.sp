@@ -107,6 +107,7 @@ Cdiode diode vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Cload_diode load_diode vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Cload_integ load_integ vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Cinteg integ vss {0.15f*wire + 0.03f*11} $ wire, diffusion 11 fins
+Clead lead vss {0.15f*wire} $ wire, no diffusion
 Ctrim trim vss {0.15f*wire + 0.03f*20} $ wire, diffusion 20 fins
 Cwire_kick_clk kick_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_kick_clkb kick_clkb vss {0.15f*wire} $ wire, no diffusion

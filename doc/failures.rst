@@ -123,6 +123,9 @@ Loop gain highest at ss_hot, wire = 2, code 63
 Corrector at resistors +20%
    At the crossed corners with resistors at +20%, outside the locked ones, ``clk_dcc`` runs on about two thirds of the bias current of the locked ss and ff corners, because its reference is a resistor. The loop then rings at about 400 MHz after the characterisation's start at code 56 and still moves ``clk`` by 0.79 to 1.08 ps over the last eight edges of the 5 ns hold, and at ff_cold the parked output stage leaves ``clk_buf``'s trip point at the resting amplifier level, so the lane clocks toggle about once a nanosecond after the forwarded clock stops. A 3.3 kohm lead resistor brought the first to 0.50 and 0.54 ps at ss_hot, and a 100 fF integrating capacitor made it worse. Not fixed. A bias that does not follow the ideal resistors is the likely fix (``doc/crossed_corners.rst``).
 
+Delay-line bench fed from an ideal source
+   The delay-line bench first drove the clock lane's channel from an ideal 0..vdd clock behind 50 ohm. That skipped the clock lane's own ``tx_clkbuf``, ``tx_mux2`` and ``tx_driver``, whose clock leaves 0.5 to 2.3 ps longer high than low and which are the stage before the channel in the lane, and it did not turn a real driver off for the dead-clock spans. The bench now runs the transmitter from the bench clocks as the lane does, and switches the driver's code to 000 before the clock starts and after it stops.
+
 Held codes in the characterisation
    The clock-path characterisation first held one code and estimated every other code's settled spacing from its swept spacing and the corrector's error signal. The delay-line bench found the estimate 1.8 ps low at tt, because the corrector did not settle to one mean difference. Holds of 3 ns were enough at tt, but at ss_hot with wire = 2 the spacing still crept by 2.4 ps from the first to the third ns. The characterisation now holds codes 56 and 0 for 5 ns each, and a held code whose last eight edges move by more than 0.5 ps fails the run. This is why the model bench costs more than its budget.
 

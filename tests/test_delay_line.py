@@ -86,13 +86,13 @@ def lane_waves(odd_error=None, even_error=None, code_error=None, drop_code=None)
     names = list(FRONT_NAMES) + [f"v(xdly.node{node})" for node in range(1, bench.STAGES + 1)]
     inverted = {"v(ampk)": True, "v(ckbuf)": True}
     inverted.update({f"v(xdly.node{node})": node % 2 == 0 for node in range(1, bench.STAGES + 1)})
-    events = {name: [] for name in names + ["v(clk)", "v(clkb)", "v(srck)"]}
+    events = {name: [] for name in names + ["v(clk)", "v(clkb)", "v(txk)"]}
     count = bench.edge_count()
     for index in range(count):
         launch = bench.clock_start() + index * UI
         odd = index % 2 == 1
         rising = not odd
-        events["v(srck)"].append((launch, VDD if rising else 0.0))
+        events["v(txk)"].append((launch, VDD if rising else 0.0))
         instant = launch
         for name, hop in zip(FRONT_NAMES, FRONT):
             instant += hop
@@ -113,7 +113,7 @@ def lane_waves(odd_error=None, even_error=None, code_error=None, drop_code=None)
         # clk rises on even edges and falls on odd ones, clkb the other way
         events["v(clk)"].append((instant, VDD if not odd else 0.0))
         events["v(clkb)"].append((instant, VDD if odd else 0.0))
-    events["v(srck)"].append((bench.clock_stop(), VDD / 2))
+    events["v(txk)"].append((bench.clock_stop(), VDD / 2))
 
     for name in names:
         levels = [(instant, VDD if high else 0.0) for instant, high in events[name]]
@@ -121,7 +121,7 @@ def lane_waves(odd_error=None, even_error=None, code_error=None, drop_code=None)
         if name in ("v(padk_tx)", "v(padk_rx)", "v(ampk)"):
             values = VDD / 2 + (values - VDD / 2) * 0.5
         waves[name] = values
-    waves["v(srck)"] = toggling(time, events["v(srck)"], VDD / 2, 15 * PS)
+    waves["v(txk)"] = toggling(time, events["v(txk)"], VDD / 2, 15 * PS)
     for name, initial in (("v(clk)", 0.0), ("v(clkb)", VDD)):
         waves[name] = toggling(time, events[name], initial)
 
