@@ -78,7 +78,9 @@ Worst figure over both wire loads, on the schematic, from ``make crossed``
 run on commit fac27a6 with the duty-cycle corrector in the clock path
 (``python3 benches/crossed.py --bench delay_line model``, two jobs). The
 ``amp_ac`` figures are from the first pass, before the corrector, which left
-the amplifier unchanged. A dash means the bench does not run at that crossing,
+the amplifier unchanged. The ``delay_line`` runs here drove the clock lane's channel from an ideal
+50 ohm clock source; the bench has since been changed to run the clock lane's
+own transmitter, and the crossings were not run again with it. A dash means the bench does not run at that crossing,
 and "stopped" means that the model bench stopped in its characterisation.
 Peaking, range, step and monotonicity are printed at every crossing, though
 the specification sets them at the fast or slow corner alone. Bold figures

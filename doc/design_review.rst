@@ -19,7 +19,7 @@ First review
      - The clock path (replica amplifier, ``clk_buf``, delay line) is one to three UI later than the data path, and this moves by 35 to 70 ps between corners. A model that samples at skew + D(code) lands 0.3 to 0.46 UI from the centre at some corner.
      - fatal
      - The sampling instant is skew + T_clock(code, sampler) - T_data, with T_clock measured at each sampler clock pin for all 64 codes and T_data at the amplifier output, both at the bench's own corner. The lane bench picks its code this way from the clock-path and data-path transients.
-     - ``prbs_typical`` and ``prbs_corners``: no bit error at any corner with the code picked this way. ``tests/test_measure.py`` (edge delay with a known 20 ps offset, swapped edges fail) and ``tests/test_lane.py`` (T_clock per code, T_data, code choice). ``model_sampling_phase``: the lane bench runs the transistor lane at the code that the logic picked on the model and compares its sampler clock crossings with the model's sampling instant, 0.010 to 0.042 UI over the ten runs of the CI run of commit fac27a6.
+     - ``prbs_typical`` and ``prbs_corners``: no bit error at any corner with the code picked this way. ``tests/test_measure.py`` (edge delay with a known 20 ps offset, swapped edges fail) and ``tests/test_lane.py`` (T_clock per code, T_data, code choice). ``model_sampling_phase``: the lane bench runs the transistor lane at the code that the logic picked on the model and compares its sampler clock crossings with the model's sampling instant, 0.010 to 0.042 UI over the ten runs of the CI run of commit 9a55dd0.
    * - R2
      - A delay line with one output leaves the odd sampler on an undelayed clock, so a lane with 0.4 UI of skew fails at every code.
      - fatal
@@ -64,7 +64,7 @@ First review
      - The CI estimate left out the second wave of lane runs and the fault reruns.
      - serious
      - Each block is characterised in one transient, and every bench prints its CPU seconds.
-     - Every bench prints ``cpu_s``, and CI prints each bench's CPU time and the sum. In the CI run of commit fac27a6 a lane run cost 440 to 561 s, a delay-line run 118 to 148 s and a model run 121 to 152 s, 7,676 s in all, and the sign-off run took 1,412 s on eight cores. The two-core run is not recorded yet.
+     - Every bench prints ``cpu_s``, and CI prints each bench's CPU time and the sum. In the CI run of commit 9a55dd0 a lane run cost 388 to 562 s, a delay-line run 176 to 240 s and a model run 123 to 159 s, 8,385 s in all, and the sign-off run took 1,261 s on eight cores. The two-core run is not recorded yet.
    * - R11
      - The clock lane has no ``vref``, so a clock-path offset moves the even-to-odd spacing by 5.6 ps at 3 sigma.
      - minor
@@ -119,7 +119,7 @@ These cases came from a second reading of the plan and the specification. None w
 Third review
 ------------
 
-This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit fac27a6 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
+This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit 9a55dd0 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ This reading came after the first lane was built, against the revised plan and t
      - A corrector that senses ``clk_buf``'s output leaves the sampler spacing up to 24 ps off at code 63 at ss_hot, wire = 2, because the line stretches or shrinks the pulse at every loaded stage.
      - serious
      - ``clk_dcc`` senses the means of ``clk`` and ``clkb`` at the sampler pins and trims ``clk_buf``.
-     - The delay-line bench, fed through the replica amplifier, prints the spacing at every code and settled at codes 0 and 63: within 2.64 ps of one UI over the sweep and 2.57 ps settled at every corner and wire load (ss_hot is the worst), and the clock passes every code at ss_hot with wire = 2, where the lane now carries PRBS7 with no error. Open: the spacing with mismatch (mismatch bench).
+     - The delay-line bench, fed by the clock lane's own transmitter through the channel and the replica amplifier, prints the spacing at every code and settled at codes 0 and 63: within 2.99 ps of one UI over the sweep and 0.68 ps settled at every corner and wire load (ss_hot is the worst over the sweep), and the clock passes every code at ss_hot with wire = 2, where the lane now carries PRBS7 with no error. Open: the spacing with mismatch (mismatch bench).
    * - T2
      - A sparse scrambler (x^23 + x^18 + 1) sends a 200-bit stretch at 15% ones after idle words, which drags ``vref`` to 0.76 of the step.
      - serious
@@ -149,12 +149,12 @@ This reading came after the first lane was built, against the revised plan and t
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 440 to 561 s against its 600 s (486 to 597 s in a second CI run of the same circuits). A model run costs 121 to 152 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
+     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 388 to 597 s over three CI runs against its 600 s. A model run costs 121 to 159 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
      - ``clk`` and ``clkb`` stay static with no forwarded clock.
-     - ``clk_dcc`` parks the loop with an activity detector. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, and counts no rail-to-rail edge of ``clk`` or ``clkb`` with no clock, nor from 3 ns after the stop, at any corner; the last edge after the stop comes 0.91 to 1.97 ns after it. Logic bench case ``dead_clock``. At one crossed corner outside the locked ones (ff_cold at 0.665 V with resistors +20% and capacitors +10%) the lane clocks kept toggling after the stop (``doc/crossed_corners.rst``).
+     - ``clk_dcc`` parks the loop with an activity detector. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off. No rail-to-rail edge of ``clk`` or ``clkb`` comes before the clock starts at any corner. Open: at ff_cold and ff_hot one more change of state comes 3.2 to 5.0 ns after the driver turns off, as the replica amplifier's output drifts by about 12 mV with the line and ``vmidk`` and crosses the parked trip point, which sits only about 20 mV below the resting level (``dead_clock_static`` and ``dead_clock_release`` in ``signoff/pending``). Logic bench case ``dead_clock``. At one crossed corner outside the locked ones (ff_cold at 0.665 V with resistors +20% and capacitors +10%) the lane clocks kept toggling after the stop (``doc/crossed_corners.rst``).
    * - T6
      - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
      - serious

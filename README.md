@@ -31,34 +31,34 @@ The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dc
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit fac27a6, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,412 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 9a55dd0, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,261 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
 
 | row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | code picked for lane 0, wire 1 / 2 (`lane`) | model | | 20 / 50 | 17 / 38 | 33 / 13 | 53 / 40 | 38 / 26 |
 | PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
-| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 437 / 434 mV | 342 / 329 mV | 409 / 406 mV | 462 / 461 mV | 395 / 393 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.81 / 0.77 UI | 0.85 / 0.81 UI | 0.91 / 0.90 UI | 0.90 / 0.88 UI |
-| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.5 / 82.5 ps | 87.6 / 89.3 ps | 89.8 / 93.9 ps | 71.7 / 72.6 ps | 73.0 / 74.0 ps |
+| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 437 / 434 mV | 342 / 329 mV | 409 / 406 mV | 462 / 462 mV | 395 / 393 mV |
+| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.81 / 0.78 UI | 0.85 / 0.81 UI | 0.91 / 0.90 UI | 0.90 / 0.87 UI |
+| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.5 / 82.5 ps | 87.6 / 89.3 ps | 89.8 / 93.9 ps | 71.6 / 72.5 ps | 72.9 / 74.1 ps |
 | energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit | | | | |
-| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 3.0 / 3.2% | 2.0 / 3.0% | 0.5 / 0.7% | 0.9 / 1.0% | 3.3 / 3.4% |
-| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 1.9% | 5.9 / 5.2% | 4.7 / 5.0% | 0.9 / 0.9% | 0.9 / 0.9% |
+| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 3.0 / 3.1% | 2.0 / 3.0% | 0.5 / 0.7% | 0.9 / 1.0% | 3.4 / 3.4% |
+| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 1.9% | 5.9 / 4.1% | 4.7 / 5.0% | 0.9 / 0.9% | 0.9 / 1.8% |
 | sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.014 / 0.012 UI | 0.032 / 0.020 UI | 0.042 / 0.018 UI | 0.012 / 0.011 UI | 0.010 / 0.012 UI |
 | mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | schematic | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
 | gain peaking (`amp_ac`) | schematic | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
-| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.2 / 84.1 ps | 96.9 / 94.9 ps | 86.3 / 85.9 ps | 80.6 / 80.9 ps | 90.3 / 90.4 ps |
-| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.59 / 2.37 ps | 2.73 / 2.58 ps | 2.55 / 2.38 ps | 2.67 / 2.54 ps | 2.75 / 2.67 ps |
-| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 0.95 / 0.96 ps | 1.17 / 1.19 ps | 1.01 / 0.94 ps | 0.91 / 0.93 ps | 1.05 / 0.98 ps |
-| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 1.18 / 1.24 ps | 2.64 / 2.38 ps | 1.06 / 0.99 ps | 0.93 / 1.12 ps | 1.17 / 1.11 ps |
-| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.21 / 0.06 ps | 2.57 / 2.47 ps | 0.38 / 0.25 ps | 0.14 / 0.03 ps | 0.84 / 0.77 ps |
-| corrector settling from its hold state, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 1.44 / 1.96 ns | 3.76 / 4.04 ns | 3.49 / 3.51 ns | 0.39 / 0.41 ns | 0.91 / 1.05 ns |
-| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.12 / 0.10 ps | 0.21 / 0.20 ps | 0.18 / 0.16 ps | 0.10 / 0.10 ps | 0.09 / 0.09 ps |
-| clock edges with no forwarded clock, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| clock stop to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.97 / 1.26 ns | 1.59 / 1.67 ns | 1.60 / 1.67 ns | 0.91 / 0.98 ns | 0.97 / 1.03 ns |
-| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.42 / 0.26 ps | 0.34 / 0.13 ps | 0.20 / 0.21 ps | 0.45 / 0.37 ps | 0.47 / 0.60 ps |
+| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.1 / 84.0 ps | 97.0 / 94.9 ps | 86.3 / 85.8 ps | 80.5 / 81.2 ps | 90.3 / 90.2 ps |
+| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.49 / 2.67 ps | 2.80 / 2.60 ps | 2.55 / 2.42 ps | 2.47 / 2.44 ps | 2.74 / 2.74 ps |
+| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 1.00 / 0.99 ps | 1.24 / 1.21 ps | 1.02 / 1.00 ps | 0.90 / 0.87 ps | 1.07 / 1.00 ps |
+| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.93 / 0.71 ps | 2.99 / 2.80 ps | 0.67 / 0.73 ps | 1.50 / 1.42 ps | 1.49 / 1.27 ps |
+| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.22 / 0.28 ps | 0.56 / 0.43 ps | 0.21 / 0.68 ps | 0.09 / 0.15 ps | 0.55 / 0.42 ps |
+| corrector settling from its hold state, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 0.47 / 1.25 ns | 2.81 / 2.84 ns | 2.78 / 3.06 ns | 0.41 / 0.43 ns | 0.43 / 0.45 ns |
+| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.10 / 0.10 ps | 0.12 / 0.09 ps | 0.12 / 0.11 ps | 0.30 / 0.10 ps | 0.12 / 0.11 ps |
+| clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | **2 / 2** | **2 / 2** |
+| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 0.88 / 0.89 ns | 1.67 / 0.76 ns | 0.69 / 0.72 ns | **4.96 / 4.65 ns** | **3.18 / 3.19 ns** |
+| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.38 / 0.41 ps | 0.30 / 0.32 ps | 0.31 / 0.22 ps | 0.65 / 0.47 ps | 0.45 / 0.37 ps |
 | word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
-| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.030 / 0.026 UI | 0.038 / 0.048 UI | 0.030 / 0.029 UI | 0.034 / 0.040 UI | 0.030 / 0.026 UI |
+| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.030 / 0.021 UI | 0.038 / 0.048 UI | 0.030 / 0.029 UI | 0.034 / 0.040 UI | 0.030 / 0.026 UI |
 | dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 45.0 | 48.6 / 49.0 | 43.5 / 43.2 |
 
@@ -70,16 +70,16 @@ The logic bench (`logic`, model with the committed typical parameters) ran its 1
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| lane (characterisation, one training, model playback, transistor lane) | 10 | 4,977 (440 to 561 a run, 301 to 410 of it in the PRBS deck) |
-| model | 10 | 1,373 (121 to 152 a run) |
-| delay_line | 10 | 1,285 (118 to 148 a run) |
-| logic | 1 | 37 |
+| lane (characterisation, one training, model playback, transistor lane) | 10 | 4,746 (388 to 562 a run) |
+| model | 10 | 1,485 (123 to 159 a run) |
+| delay_line | 10 | 2,113 (176 to 240 a run) |
+| logic | 1 | 38 |
 | amp_ac | 30 | 3 |
-| sum | 61 | 7,676 |
+| sum | 61 | 8,385 |
 
-A second CI run, on commit 65e9be2 (documents and the pending list only), gave the same figures to the last digit. Its CPU seconds were lane 5,242 (486 to 597 a run, so the ff_cold lane runs come within 1% of their 600 s budget on a busier machine), model 1,414, delay_line 1,138 and 7,833 in all, and its sign-off run took 1,145 s. A model run spends 113 to 144 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run. The two-core run is not recorded.
+Two earlier CI runs of the same circuits, before the delay-line bench took the clock lane's own transmitter (commits fac27a6 and 65e9be2), gave the same lane and model figures, with lane runs of 440 to 597 CPU s, so the ff_cold lane runs came within 1% of their 600 s budget on the busiest run. A model run spends 115 to 149 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run, and the delay-line bench runs the clock lane's transmitter from the bench clocks for 24 ns, over the 150 s that the third review budgets. Both stand in `signoff/pending`. The two-core run is not recorded.
 
-The rows whose benches are not built yet (the mismatch bench and the logic's flow) stand in `signoff/pending`, with every cell and planted fault not built yet. The crossed corners, run once outside CI, are in `doc/crossed_corners.rst`.
+Bold figures miss a row. At ff_cold and ff_hot, 3.2 to 5.0 ns after the clock lane's driver turns off, `clk` and `clkb` change state once more: the replica amplifier's output drifts by about 12 mV as the line and `vmidk` settle, and crosses `clk_buf`'s trip point, which the parked corrector holds only about 20 mV below the resting level. The two dead-clock rows stand in `signoff/pending` with that cause. The rows whose benches are not built yet (the mismatch bench and the logic's flow) stand in `signoff/pending`, with every cell and planted fault not built yet. The crossed corners, run once outside CI, are in `doc/crossed_corners.rst`.
 
 ## Running it
 
