@@ -220,6 +220,31 @@ def eye_opening(time, diff, bits, first, ui, steps=125):
     return height, width, phases[best]
 
 
+def margin_scan(time, diff, bits, first, ui, steps=125):
+    """Distance from the threshold to the nearest trace at each phase of the bit.
+
+    Returns (phases, ones, zeros): the lowest one and the negated highest
+    zero at each phase from the start of a bit, both positive while the
+    sampler at that phase decides every bit right with no offset.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if bits.size < 8 or np.all(bits == bits[0]):
+        raise MeasureError("the scan needs at least 8 bits with both values")
+    if first < time[0] or first + bits.size * ui > time[-1]:
+        raise MeasureError("the bits reach outside the waveform")
+    _finite("the scanned waveform", diff)
+
+    phases = (np.arange(steps) + 0.5) / steps * ui
+    ones = np.empty(steps)
+    zeros = np.empty(steps)
+    high = bits == 1
+    for index, phase in enumerate(phases):
+        samples = np.interp(first + np.arange(bits.size) * ui + phase, time, diff)
+        ones[index] = samples[high].min()
+        zeros[index] = -samples[~high].max()
+    return phases, ones, zeros
+
+
 def bit_grid(time, signal, bits, window, ui, compare):
     """Start of bits[0] on a waveform that carries them, and how many of bits[:compare] it carries wrongly.
 

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, align_bits, amplifier_eye, crossings, decide, edge_delay,
-                     energy, eye_opening, first_after, phase_mod,
+                     energy, eye_opening, first_after, margin_scan, phase_mod,
                      read_wrdata, sampling_error, wrap)
 
 PS = 1e-12
@@ -394,6 +394,34 @@ def test_eye_garbled(case):
         diff[len(diff) // 2] = np.nan
     with pytest.raises(MeasureError):
         eye_opening(time, diff, bits, first, UI)
+
+
+# margin_scan
+
+def test_margin_offset_threshold():
+    bits = random_bits(200)
+    levels = np.where(bits, AMPLITUDE, -AMPLITUDE) - 0.03
+    time, diff = nrz(levels, 4 * PS, start=100 * PS)
+    phases, ones, zeros = margin_scan(time, diff, bits, 100 * PS, UI)
+    middle = np.argmin(np.abs(phases - UI / 2))
+
+    assert ones[middle] == pytest.approx(AMPLITUDE - 0.03, abs=1e-9)
+    assert zeros[middle] == pytest.approx(AMPLITUDE + 0.03, abs=1e-9)
+    assert ones[0] < ones[middle] and zeros[-1] < zeros[middle]
+
+
+@pytest.mark.parametrize("case", ["ones", "past_end", "nan"])
+def test_margin_garbled(case):
+    bits = random_bits(40)
+    time, diff = nrz(np.where(bits, AMPLITUDE, -AMPLITUDE), 4 * PS, start=100 * PS)
+    if case == "ones":
+        bits = np.ones(40, int)
+    elif case == "past_end":
+        bits = np.concatenate((bits, [0, 1, 0]))
+    else:
+        diff[len(diff) // 3] = np.nan
+    with pytest.raises(MeasureError):
+        margin_scan(time, diff, bits, 100 * PS, UI)
 
 
 # energy
