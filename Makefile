@@ -2,7 +2,7 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap
+.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap wire-share
 
 all: test build signoff
 
@@ -74,3 +74,8 @@ crossed: build
 # small-signal capacitance of the rx_term decap at vmid
 decap:
 	python3 benches/decap.py tt ss_hot ss_cold ff_cold ff_hot
+
+# wire loads doubled one group at a time on a wire = 1 run's data-path deck, outside CI
+WIRE_RUN ?= build/signoff/khodielane/spec/lane/ss_hot_wire_1
+wire-share:
+	python3 benches/wire_share.py $(WIRE_RUN) build/wire_share

@@ -38,10 +38,14 @@ Chold_b hold_b vss {0.15f*wire + 0.03f*6} $ wire, diffusion 6 fins
 Chold hold vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
 Ckeep_p keep_p vss {0.15f*wire + 0.03f*1} $ wire, diffusion 1 fins
 Ckeep_n keep_n vss {0.15f*wire + 0.03f*1} $ wire, diffusion 1 fins
+* The stack midpoints carry more wire than diffusion, and the charge left on
+* them depends on the bits before. Doubled, their wire spreads the receive
+* pad's edges by 2.7 ps at ss_hot (make wire-share), most of the 0.03 UI that
+* the slow eye loses at wire = 2.
 Cfirst_p first_p vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Cfirst_n first_n vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
 Csecond_p second_p vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Csecond_n second_n vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Cmix mix vss {0.15f*wire + 0.03f*10} $ wire, diffusion 10 fins
+Cmix mix vss {0.15f*wire + 0.03f*10} $ wire, diffusion 10 fins, doubled it makes every edge 2.1 ps later at ss_hot
 Cout out vss {0.15f*wire + 0.03f*7} $ wire, diffusion 7 fins
 .ends tx_mux2
