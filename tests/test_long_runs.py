@@ -320,3 +320,17 @@ def test_wander_from_rest():
     assert long_runs.wander(time, vmid, 0.33, 1e-9, 8e-9) == pytest.approx(0.08, abs=1e-4)
     with pytest.raises(MeasureError):
         long_runs.wander(time, vmid, 0.33, 1e-9, 12e-9)
+
+
+@pytest.mark.parametrize("deep_idle", [0, 1])
+def test_search_takes_the_worse_idle_polarity(monkeypatch, deep_idle):
+    spacer = alternating(300)
+    deep = np.concatenate([spacer, np.ones(200, dtype=int), [0, 1], spacer])
+    shallow = np.concatenate([spacer, np.ones(40, dtype=int), [0, 1], spacer])
+    streams = {deep_idle: deep, 1 - deep_idle: shallow}
+    monkeypatch.setattr(long_runs, "constant_stream", lambda seed, idle: streams[idle])
+    idle, found, bits = long_runs.search(1, linear_figures())
+    assert idle == deep_idle
+    assert found["index"] == 501
+    assert bits.size == long_runs.STRETCH_BITS
+    assert list(bits[-3:]) == [1, 0, 1]
