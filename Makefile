@@ -2,7 +2,8 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap
+.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap \
+	mismatch mismatch-lane
 
 all: test build signoff
 
@@ -40,6 +41,19 @@ model: build
 
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
+
+# sampler offset and clock spacing over the fixed mismatch seeds, typical corner
+mismatch:
+	signoff sim $(CONFIG) mismatch --corner tt
+
+# slow-corner transistor lane, wire = 2, with the worst mismatch seed's draws on both samplers;
+# SEED=N picks another seed
+MISMATCH_RUN := build/signoff/khodielane.sim.mismatch/spec/mismatch/tt
+mismatch-lane: build
+	@test -n "$(SEED)" || test -f $(MISMATCH_RUN)/worst_seed.txt || \
+		{ echo "no worst seed: run make mismatch first, or give SEED=N"; exit 1; }
+	signoff sim $(CONFIG) lane --corner ss_hot --at wire=2 --out build/mismatch_lane \
+		-D lane_options="--sampler-seed $(or $(SEED),$$(cat $(MISMATCH_RUN)/worst_seed.txt))"
 
 # typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
 TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt

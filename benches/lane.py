@@ -202,8 +202,12 @@ def aggressor_bits(name, count):
     return np.concatenate([np.zeros(first, dtype=int), patterns.prbs7(count - first, SEEDS[name])])
 
 
-def lane_deck(vdd, code, stream, rest, clock_levels=None):
-    """The whole lane at one delay code; clock_levels sets start voltages on clock-path nodes of the lane."""
+def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extra_cells=""):
+    """The whole lane at one delay code; clock_levels sets start voltages on clock-path nodes of the lane.
+
+    lane_cell and extra_cells put another parent of the lane on the deck,
+    such as one whose samplers carry mismatch, with the cells it needs.
+    """
     first = START_WORDS * 8
     z_on = launch_time(first) - 30e-12
     count = len(stream)
@@ -232,7 +236,8 @@ Vmidrail midrail 0 {vdd / 2}
 {ends}
 Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in z z z zk zk zk
 + c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out ka1in ka1out ka2in ka2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
-+ vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck 0 lane
++ vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck 0 {lane_cell}
+{extra_cells}
 {initial_conditions("", dict.fromkeys(lines, vdd / 2), {})}
 {initial_conditions("xlane.", lane_levels,
                     {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2},

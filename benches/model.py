@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import lane  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -154,7 +155,7 @@ def playback(setup, params, stream):
     return figures, lane.read_model_dump(dump_path)
 
 
-def lane_bench(setup, params, report):
+def lane_bench(setup, params, report, sampler_seed=None):
     vdd = setup["vdd"]
     rest = report["rest_level_v"]
     values = characterise.read_params(params)
@@ -180,7 +181,12 @@ def lane_bench(setup, params, report):
 
     # transistor lane at the model's code
     before = spice.cpu_seconds()
-    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest)
+    parent = {}
+    if sampler_seed is not None:
+        parent["lane_cell"], parent["extra_cells"] = mismatch.lane_with_samplers(
+            Path(setup["netlist"]).read_text(), sampler_seed)
+        print(f"sampler_seed = {sampler_seed}")
+    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest, **parent)
     waves = lane.run_spice(setup, "lane", body, vectors, stop)
     parts["prbs"] = spice.cpu_seconds() - before
     for name, value in lane.lane_figures(waves, vdd, stream, sent).items():
@@ -202,6 +208,8 @@ def lane_bench(setup, params, report):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lane", action="store_true", help="train once, then run the transistor lane")
+    parser.add_argument("--sampler-seed", type=int, default=None,
+                        help="with --lane, both samplers of the transistor lane carry this mismatch seed's draws")
     arguments = parser.parse_args()
     if not HARNESS.exists():
         raise BenchError(f"{HARNESS} is missing; run 'make build' before the bench")
@@ -209,7 +217,7 @@ def main():
     report = {}
     params = characterise.characterise(setup, report)
     if arguments.lane:
-        lane_bench(setup, params, report)
+        lane_bench(setup, params, report, arguments.sampler_seed)
     else:
         print(f"characterisation_cpu_s = {spice.cpu_seconds():.1f}")
         sys.stdout.flush()
