@@ -93,7 +93,7 @@ def delvtrand_values(cell_text):
 # high phase from the set-reset latch.
 
 # (half span, step) of each staircase; each span covers the step before it
-STAIRCASES = ((90 * MV, 10 * MV), (6 * MV, 1 * MV), (1 * MV, 0.25 * MV))
+STAIRCASES = ((60 * MV, 10 * MV), (6 * MV, 1 * MV), (1 * MV, 0.25 * MV))
 FIRST_RISE = 200 * PS
 READ_AFTER = 0.8 * UI
 SAMPLER_STEP = "1p"
@@ -235,8 +235,9 @@ def three_sigma(values):
 # At tt the corrector takes up most of a seed's offset within 1.5 ns but
 # leaves a tail of about 2 ns time constant, so the first code is held for
 # 5 ns. A later code starts from its nominal state with the corrector's
-# nodes moved as far as the seed moved them at the first code, which left
-# the spacing within 0.1 ps of its 5 ns value after 1 ns at seed 23. The
+# nodes moved as far as the seed moved them at the first code. At seed 23
+# that left the spacing within 0.1 ps of its 5 ns value after 1 ns, and a
+# 3.75 ns hold keeps every seed's drift over its last ns under 0.15 ps. The
 # nominal run holds each later code for 10 ns, because after 6 ns its
 # spacing was still 0.3 ps off and every seed started with that error.
 
@@ -249,6 +250,7 @@ SETTLED_DRIFT = 0.25 * PS
 PERIODIC_ERROR = 2 * MV
 SOURCE_STEP = 0.5 * PS
 HARMONICS = 8
+
 # Steps of at most 5 ps moved seed 23's spacing at 5 ns by 0.07 ps against
 # 2.5 ps, for two thirds of the CPU time; at 10 ps the run stopped on a time
 # step too small. The front run keeps 2.5 ps, because at 5 ps its last two
@@ -298,7 +300,7 @@ def code_source(vdd, codes, changes):
 
 
 def load_lines(vdd, rest):
-    return "\n".join([f"Vmidk vmidk 0 {rest:.5f}", f"Vrst rst 0 0"]
+    return "\n".join([f"Vmidk vmidk 0 {rest:.5f}", "Vrst rst 0 0"]
                      + [f"{name} {nodes} {cell}" for name, cell, nodes in LOADS]
                      + [clock_char.deser_clock_load("vdd_rx")])
 
