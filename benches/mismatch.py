@@ -96,6 +96,10 @@ def delvtrand_values(cell_text):
 STAIRCASES = ((60 * MV, 10 * MV), (6 * MV, 1 * MV), (1 * MV, 0.25 * MV))
 FIRST_RISE = 200 * PS
 READ_AFTER = 0.8 * UI
+
+# Steps of at most 4 ps gave the flips of six samplers within one 0.25 mV
+# step of those at 1 ps, for less than half the CPU time; at 8 ps the run
+# stopped on a time step too small.
 SAMPLER_STEP = "1p"
 SAMPLER_MAX_STEP = "4p"
 
