@@ -219,7 +219,7 @@ def sampler_offsets(setup, netlist, common):
 
 
 def three_sigma(values):
-    """Three times the standard deviation over the draws about zero mean, and the worst single value."""
+    """Three times the sample standard deviation of the draws, and the worst single value."""
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise MismatchError(f"need at least two finite values, got {values.size}")
