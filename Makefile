@@ -2,7 +2,8 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap
+.PHONY: all build lane amp delay model logic drift drift-lane params-tt channel channel-check test lint signoff lock \
+	clean crossed decap
 
 all: test build signoff
 
@@ -40,6 +41,17 @@ model: build
 
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
+
+drift: build
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+# transistor lane at ss_hot and ff_cold at lane 0's code after drift tracking, outside CI
+DRIFT_LANE_CORNERS := ss_hot ff_cold
+drift-lane: build
+	for corner in $(DRIFT_LANE_CORNERS); do \
+		KHODIE_DRIFT_LANE=1 signoff sim $(CONFIG) drift --corner $$corner -j 1 --out build/drift_lane/$$corner \
+			|| exit 1; \
+	done
 
 # typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
 TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt

@@ -176,13 +176,18 @@ RX checkers count into LANE_ERRORS from the second loopback word that arrives.
 Drift tracking
 --------------
 
-While CTRL[4] is set and CTRL[3] is not, the ring meter counts at code 0 once
+While CTRL[4] is set and CTRL[3] is not, the ring meter counts at code 63 once
 every 4,096 cycles. For each lane the deskew then computes
 
-   c' = (E + c) n / n0 - E
+   c' = (E + c) n / n63 - E
 
-with c the code from training, n0 the count at training and n the new count, in
-8.8 and rounded. The code moves towards c' by one code every 8 cycles, so the
+with c the code from training, n63 the count at code 63 at training and n the
+new count, in 8.8 and rounded. We count at code 63 rather than code 0 because
+the loaded ring follows the clock path more closely. From 0.70 V and 25 C to
+ff_cold the ring period falls by 7.3% at code 0 and by 6.2% at code 63, and
+the clock path's delay over the data path by 6.0%. Tracked with the code-0
+count, every lane ended 0.07 to 0.14 UI off its eye centre on the drift bench at
+ff_cold. At ss_hot the two counts rise by 12.8% and 13.0%. The code moves towards c' by one code every 8 cycles, so the
 sampling clock never jumps. When c' falls outside 0 to 63 the code stops at the
 end and the lane sets LANE_CODE[13] and STATUS[7] instead of slipping a bit; a
 new training clears the requests.

@@ -53,6 +53,18 @@ package khodie_model_pkg;
   real eye_centre_ps = 0.0;
   real eye_width_ps = 0.0;
 
+  // two parameter sets held for a blend, 0 the trained set and 1 the drifted set
+  localparam int HELD_SCALARS = 12;
+  real held_scalar [0:1][0:HELD_SCALARS-1];
+  real held_pulse_mv [0:1][0:2][0:PULSE_TAPS-1];
+  int  held_curve_points [0:1];
+  real held_curve_in_mv [0:1][0:CURVE_MAX-1];
+  real held_curve_out_mv [0:1][0:CURVE_MAX-1];
+  real held_clock_mean_ps [0:1][0:CODES-1];
+  real held_clock_spacing_ps [0:1][0:CODES-1];
+  bit  held [0:1];
+  real blend_fraction = 0.0;
+
   // run settings
   bit  loaded = 1'b0;
   real drift_ratio = 1.0;
@@ -405,6 +417,82 @@ package khodie_model_pkg;
       curve_slope[i] = (curve_out_mv[i + 1] - curve_out_mv[i]) / (curve_in_mv[i + 1] - curve_in_mv[i]);
     pole_alpha = 1.0 - $exp(-STEP_PS / amp_pole_ps);
     vref_beta = 1.0 - $exp(-STEP_PS / vref_tau_ps);
+  endfunction
+
+  function automatic real blend_value(input real first, input real second, input real fraction);
+    return (1.0 - fraction) * first + fraction * second;
+  endfunction
+
+  // Copies the loaded parameters into held set 0 or 1.
+  function automatic void hold_params(input int set);
+    if (set < 0 || set > 1) $fatal(1, "model parameters: held set %0d is not 0 or 1", set);
+    if (!loaded) $fatal(1, "model parameters: nothing loaded to hold");
+    held_scalar[set][0] = tx_latency_ps;
+    held_scalar[set][1] = tx_short_run_shift_ps;
+    held_scalar[set][2] = amp_pole_ps;
+    held_scalar[set][3] = t_data_ps;
+    held_scalar[set][4] = vref_tau_ps;
+    held_scalar[set][5] = rck2_delay_ps;
+    held_scalar[set][6] = ring_period_ps[0];
+    held_scalar[set][7] = ring_period_ps[1];
+    held_scalar[set][8] = sampler_offset_sigma_mv;
+    held_scalar[set][9] = sampler_aperture_ps;
+    held_scalar[set][10] = sampler_clk_to_q_ps;
+    held_scalar[set][11] = deser_latency_ps;
+    for (int source = 0; source < 3; source++)
+      for (int tap = 0; tap < PULSE_TAPS; tap++) held_pulse_mv[set][source][tap] = pulse_mv[source][tap];
+    held_curve_points[set] = curve_points;
+    for (int i = 0; i < curve_points; i++) begin
+      held_curve_in_mv[set][i] = curve_in_mv[i];
+      held_curve_out_mv[set][i] = curve_out_mv[i];
+    end
+    for (int code = 0; code < CODES; code++) begin
+      held_clock_mean_ps[set][code] = t_clock_mean_ps[code];
+      held_clock_spacing_ps[set][code] = t_clock_spacing_ps[code];
+    end
+    held[set] = 1'b1;
+  endfunction
+
+  // Sets every parameter to the held sets mixed by fraction (0 gives set 0,
+  // 1 gives set 1) and rebuilds the tables. The amplifier curves blend point
+  // by point, so both sets need the same number of points.
+  function automatic void blend_params(input real fraction);
+    real scalar [0:HELD_SCALARS-1];
+    if (!held[0] || !held[1]) $fatal(1, "model parameters: blend needs both held sets");
+    if (!(fraction >= 0.0 && fraction <= 1.0)) $fatal(1, "model parameters: blend fraction %g is not 0 to 1", fraction);
+    if (held_curve_points[0] != held_curve_points[1])
+      $fatal(1, "model parameters: the held amplifier curves have %0d and %0d points", held_curve_points[0],
+             held_curve_points[1]);
+    for (int i = 0; i < HELD_SCALARS; i++) scalar[i] = blend_value(held_scalar[0][i], held_scalar[1][i], fraction);
+    tx_latency_ps = scalar[0];
+    tx_short_run_shift_ps = scalar[1];
+    amp_pole_ps = scalar[2];
+    t_data_ps = scalar[3];
+    vref_tau_ps = scalar[4];
+    rck2_delay_ps = scalar[5];
+    ring_period_ps[0] = scalar[6];
+    ring_period_ps[1] = scalar[7];
+    sampler_offset_sigma_mv = scalar[8];
+    sampler_aperture_ps = scalar[9];
+    sampler_clk_to_q_ps = scalar[10];
+    deser_latency_ps = scalar[11];
+    for (int source = 0; source < 3; source++)
+      for (int tap = 0; tap < PULSE_TAPS; tap++)
+        pulse_mv[source][tap] = blend_value(held_pulse_mv[0][source][tap], held_pulse_mv[1][source][tap], fraction);
+    curve_points = held_curve_points[0];
+    for (int i = 0; i < curve_points; i++) begin
+      curve_in_mv[i] = blend_value(held_curve_in_mv[0][i], held_curve_in_mv[1][i], fraction);
+      curve_out_mv[i] = blend_value(held_curve_out_mv[0][i], held_curve_out_mv[1][i], fraction);
+    end
+    for (int code = 0; code < CODES; code++) begin
+      t_clock_mean_ps[code] = blend_value(held_clock_mean_ps[0][code], held_clock_mean_ps[1][code], fraction);
+      t_clock_spacing_ps[code] = blend_value(held_clock_spacing_ps[0][code], held_clock_spacing_ps[1][code],
+                                             fraction);
+    end
+    build_tables();
+    if (!aperture_set) aperture_ps = sampler_aperture_ps;
+    blend_fraction = fraction;
+    timing_epoch++;
   endfunction
 
   // clock path with drift and delay scale applied

@@ -388,6 +388,21 @@ module link_model (
     calibrate();
   endtask
 
+  // The trained set and the drifted set, held for set_blend; the trained set stays loaded.
+  task load_drift_params(input string trained_path, input string drifted_path);
+    default_settings();
+    load_param_file(drifted_path);
+    hold_params(1);
+    load_param_file(trained_path);
+    hold_params(0);
+    calibrate();
+  endtask
+
+  task set_blend(input real fraction);
+    blend_params(fraction);
+    calibrate();
+  endtask
+
   task set_seed(input int seed);
     default_settings();
     seed_value = seed;

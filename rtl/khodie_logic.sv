@@ -222,7 +222,7 @@ module khodie_logic
     .clk(clk_word), .rst_n(reset_n), .sweep_start, .sweep_lanes, .codes_per_ui, .override,
     .errors, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
     .track_enable(tracking && state == STATE_DONE), .track_valid, .track_count,
-    .train_count(count0), .excess_delay, .retrain_request, .code_write, .code_lane,
+    .train_count(count63), .excess_delay, .retrain_request, .code_write, .code_lane,
     .code_value, .lane_code, .dly_code);
 
   framing u_framing (

@@ -13,6 +13,10 @@ module khodie_tb;
   localparam real DRIFT_RATIO = 1.08;
   localparam int DRIFT_STEPS = 32;
   localparam int DRIFT_STEP_CYCLES = 256;
+  localparam int TRACK_LIMIT_CYCLES = 8192;
+  localparam int TRACK_SETTLE_CYCLES = 1024;
+  localparam int BLEND_STEP_CYCLES = 512;
+  localparam int BLEND_STEPS_PER_UPDATE = 4;
   localparam real CENTRE_LIMIT_UI = 0.1;
   localparam int LATENCY_LIMIT = 4;
 
@@ -88,6 +92,7 @@ module khodie_tb;
 
   // settings from plusargs
   string params_path;
+  string drift_params_path;
   string case_name;
   int    seed = 1;
   int    clkdiv_phase = 0;
@@ -219,6 +224,8 @@ module khodie_tb;
   bit           latency_every_lane = 1'b0;
   int           latency_common = -1;
   longint       data_errors = 0;
+  longint       lane_data_errors [16];
+  longint       requested_data_errors = 0;
   int           words_compared = 0;
 
   always @(posedge clk_word) tx_history[cycle % HISTORY] <= tx_data;
@@ -270,10 +277,17 @@ module khodie_tb;
     for (int edge_index = last_edge - 7; edge_index <= last_edge; edge_index++) compare_word(edge_index);
   endfunction
 
+  // errors by logical lane, and those on lanes already asking for a retrain
   function automatic void compare_word(input int edge_index);
+    int errors;
     words_compared++;
-    data_errors += $countones(rx_history[edge_index % HISTORY]
-                              ^ tx_history[(edge_index - latency_common) % HISTORY]);
+    for (int lane = 0; lane < 16; lane++) begin
+      errors = $countones(rx_history[edge_index % HISTORY][16*lane +: 16]
+                          ^ tx_history[(edge_index - latency_common) % HISTORY][16*lane +: 16]);
+      data_errors += errors;
+      lane_data_errors[lane] += errors;
+      if (u_logic.u_deskew.retrain_request[physical(lane)]) requested_data_errors += errors;
+    end
   endfunction
 
   task automatic start_checking();
@@ -282,8 +296,12 @@ module khodie_tb;
     latency_every_lane = 1'b0;
     latency_common = -1;
     data_errors = 0;
+    requested_data_errors = 0;
     words_compared = 0;
-    for (int lane = 0; lane < 16; lane++) latency_found[lane] = -1;
+    for (int lane = 0; lane < 16; lane++) begin
+      latency_found[lane] = -1;
+      lane_data_errors[lane] = 0;
+    end
     checking = 1'b1;
   endtask
 
@@ -327,6 +345,7 @@ module khodie_tb;
   logic [15:0] repair_value;
   int          failed_lane;
   int          lane_code [17];
+  bit          lane_request [17];
 
   task automatic read_lanes();
     logic [15:0] value;
@@ -335,6 +354,7 @@ module khodie_tb;
     for (int lane = 0; lane < 17; lane++) begin
       csr_read(LANE_CODE + 8'(lane), value);
       lane_code[lane] = int'(value[5:0]);
+      lane_request[lane] = value[13];
     end
   endtask
 
@@ -480,6 +500,18 @@ module khodie_tb;
         model_stuck(dead_lane, 0);
       end
       "drift", "loopback": model_stuck(dead_lane, 0);
+      "drift_corner": begin
+        if (!$value$plusargs("drift_params=%s", drift_params_path))
+          $fatal(1, "khodie_tb: case drift_corner needs +drift_params=FILE");
+        void'($value$plusargs("drift_steps=%d", drift_steps));
+        drift_updates = drift_steps;
+        void'($value$plusargs("drift_updates=%d", drift_updates));
+        if (drift_steps < 1 || drift_updates < 1 || drift_steps % drift_updates != 0
+            || drift_steps / drift_updates > BLEND_STEPS_PER_UPDATE)
+          $fatal(1, "khodie_tb: %0d drift steps over %0d tracking updates", drift_steps, drift_updates);
+        u_model.load_drift_params(params_path, drift_params_path);
+        model_stuck(dead_lane, 0);
+      end
       default: $fatal(1, "khodie_tb: unknown case %s", case_name);
     endcase
   endtask
@@ -539,6 +571,108 @@ module khodie_tb;
             && codes_per_ui_read < line_codes_per_ui(scale) + 1.0);
   endfunction
 
+  // tracking updates of the ring meter, seen at the falling edge
+  task automatic wait_track_update();
+    int waited;
+    waited = 0;
+    do begin
+      @(negedge clk_word);
+      waited++;
+      if (waited > TRACK_LIMIT_CYCLES) $fatal(1, "khodie_tb: no tracking update in %0d cycles", TRACK_LIMIT_CYCLES);
+    end while (!u_logic.u_ring_meter.track_valid);
+  endtask
+
+  // every logical lane's error once tracking has acted on the last update
+  int  drift_steps = 32;
+  int  drift_updates = 32;
+  real lane_residual [16];
+  int  request_step [16];
+  int  tracked_code [17];
+
+  task automatic sample_residuals(input int step);
+    real error;
+    wait_track_update();
+    wait_cycles(TRACK_SETTLE_CYCLES);
+    read_lanes();
+    for (int logical = 0; logical < 16; logical++) begin
+      error = centre_error_of(physical(logical));
+      if (lane_request[physical(logical)]) begin
+        if (request_step[logical] < 0) request_step[logical] = step;
+      end else if (error > lane_residual[logical]) lane_residual[logical] = error;
+    end
+    $display("drift_step_%0d_data_errors = %0d", step, data_errors);
+  endtask
+
+  // Trained on the first set, the model moves to the second in equal steps.
+  // The steps between two tracking updates come 512 cycles apart and all
+  // before the next count window opens, so every residual is taken after the
+  // logic has measured the ring at the blend it samples. Lanes asking for a
+  // retrain are retrained together by a full training.
+  task automatic drift_corner_phase();
+    int  requests;
+    int  first_cycle;
+    int  step;
+    real residual;
+    for (int logical = 0; logical < 16; logical++) begin
+      lane_residual[logical] = 0.0;
+      request_step[logical] = -1;
+    end
+    start_checking();
+    first_cycle = cycle;
+    sample_residuals(0);
+    step = 0;
+    for (int update = 1; update <= drift_updates; update++) begin
+      for (int part = 0; part < drift_steps / drift_updates; part++) begin
+        if (part > 0) wait_cycles(BLEND_STEP_CYCLES);
+        step++;
+        u_model.set_blend(real'(step) / real'(drift_steps));
+      end
+      sample_residuals(step);
+    end
+    stop_checking(cycle - first_cycle);
+    foreach (tracked_code[lane]) tracked_code[lane] = lane_code[lane];
+
+    requests = 0;
+    residual = 0.0;
+    for (int logical = 0; logical < 16; logical++) begin
+      if (request_step[logical] >= 0) requests++;
+      if (lane_residual[logical] > residual) residual = lane_residual[logical];
+      $display("drift_lane_%0d_residual_ui = %0.4f", logical, lane_residual[logical]);
+      $display("drift_lane_%0d_request_step = %0d", logical, request_step[logical]);
+      $display("drift_lane_%0d_code = %0d", logical, lane_code[physical(logical)]);
+      $display("drift_lane_%0d_final_error_ui = %0.4f", logical, centre_error_of(physical(logical)));
+      $display("drift_lane_%0d_data_errors = %0d", logical, lane_data_errors[logical]);
+    end
+    $display("drift_steps = %0d", drift_steps);
+    $display("drift_updates = %0d", drift_updates);
+    $display("drift_cycles = %0d", cycle - first_cycle);
+    $display("drift_codes_per_ui = %0.3f", codes_per_ui_read);
+    $display("drift_requests = %0d", requests);
+    $display("drift_residual_ui = %0.4f", residual);
+    $display("drift_words_compared = %0d", words_compared);
+    $display("drift_data_errors = %0d", data_errors);
+    $display("drift_data_errors_after_request = %0d", requested_data_errors);
+    check("drift_residual_within_0p1_ui", residual <= CENTRE_LIMIT_UI);
+    check("drift_tracked_traffic_clean", data_errors == requested_data_errors
+                                         && words_compared >= drift_updates * 4096);
+    check("drift_request_flag", (requests != 0) == status[RETRAIN]);
+    if (requests == 0) return;
+
+    csr_write(CTRL, CTRL_TRAIN | CTRL_TRACKING);
+    wait_cycles(2);
+    train_and_wait();
+    read_lanes();
+    centre_error = worst_centre_error();
+    $display("drift_retrained_status = %s", status_name());
+    $display("drift_retrained_centre_error_ui = %0.4f", centre_error);
+    for (int logical = 0; logical < 16; logical++)
+      $display("drift_retrained_lane_%0d_code = %0d", logical, lane_code[physical(logical)]);
+    user_data_phase();
+    $display("drift_retrained_data_errors = %0d", data_errors);
+    check("drift_retrained", status[DONE] && centre_error <= CENTRE_LIMIT_UI);
+    check("drift_retrained_traffic_clean", data_errors == 0 && words_compared >= 168);
+  endtask
+
   // drift tracking, loopback fault counting, failures that must hold
   task automatic after_rounds();
     int          requests;
@@ -587,6 +721,8 @@ module khodie_tb;
         end
       end
 
+      "drift_corner": drift_corner_phase();
+
       // loopback counts errors on the lane that breaks and on no other
       "loopback": begin
         lane = physical(3);
@@ -628,17 +764,20 @@ module khodie_tb;
     return u_model.centre_error_ui(lane, lane_code[lane]);
   endfunction
 
-  // The lane bench's pattern through lane 0's model at the trained code. The
+  // The lane bench's pattern through lane 0's model at the trained code, or
+  // after drift_corner at the code tracking left before any retrain. The
   // sampling instants follow a clock launch at 0 ps, as the dump's time does.
   task automatic play_lane_patterns();
     string pattern_path;
     string dump_path;
     real   even_ps;
     real   odd_ps;
+    int    code;
     if (!$value$plusargs("play_patterns=%s", pattern_path)) return;
     if (!$value$plusargs("play_dump=%s", dump_path)) $fatal(1, "khodie_tb: +play_patterns needs +play_dump=FILE");
-    u_model.play_patterns(0, lane_code[0], pattern_path, dump_path, even_ps, odd_ps);
-    $display("play_code = %0d", lane_code[0]);
+    code = case_name == "drift_corner" ? tracked_code[0] : lane_code[0];
+    u_model.play_patterns(0, code, pattern_path, dump_path, even_ps, odd_ps);
+    $display("play_code = %0d", code);
     $display("play_even_ps = %0.4f", even_ps);
     $display("play_odd_ps = %0.4f", odd_ps);
     $display("play_amp_delay_ps = %0.4f", khodie_model_pkg::amp_delay_ps);

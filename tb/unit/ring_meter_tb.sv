@@ -87,8 +87,8 @@ module ring_meter_tb;
     measure();
     check("fault_clears", !fault);
 
-    // tracking: code 0 once every 4,096 cycles, here with the loop 8% slower
-    period0_ps = 1.08 * 278.3;
+    // tracking: code 63 once every 4,096 cycles, here with the loop 8% slower
+    period63_ps = 1.08 * 457.1;
     track_enable = 1'b1;
     fork
       begin
@@ -100,8 +100,8 @@ module ring_meter_tb;
     disable fork;
     @(negedge clk);
     $display("track_count = %0d", track_count);
-    check("track_count", tracked && track_count >= expected_count(period0_ps) - 1
-                         && track_count <= expected_count(period0_ps) + 1);
+    check("track_count", tracked && track_count >= expected_count(period63_ps) - 1
+                         && track_count <= expected_count(period63_ps) + 1);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
