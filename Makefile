@@ -48,10 +48,12 @@ drift: build
 # transistor lane at ss_hot and ff_cold at lane 0's code after drift tracking, outside CI
 DRIFT_LANE_CORNERS := ss_hot ff_cold
 drift-lane: build
+	status=0; \
 	for corner in $(DRIFT_LANE_CORNERS); do \
 		KHODIE_DRIFT_LANE=1 signoff sim $(CONFIG) drift --corner $$corner -j 1 --out build/drift_lane/$$corner \
-			|| exit 1; \
-	done
+			|| status=1; \
+	done; \
+	exit $$status
 
 # typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
 TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt
