@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Drift bench: train on the model at 0.70 V and 25 C, then track and sample on the model at the corner.
-
-With KHODIE_DRIFT_LANE=1 in the environment it goes on to run the transistor
-lane at the corner with lane 0's tracked code (make drift-lane).
-"""
+"""Drift bench: train on the model at 0.70 V and 25 C, then track and sample on the model at the corner."""
 
 import math
 import os
@@ -35,6 +31,8 @@ REQUIRED = ("drift_steps", "drift_updates", "drift_cycles", "drift_requests", "d
             "drift_words_compared", "drift_data_errors", "drift_data_errors_after_request", "checks",
             "checks_failed")
 RETRAINED = ("drift_retrained_centre_error_ui", "drift_retrained_data_errors")
+# make drift-lane sets this, and the bench then runs the transistor lane at
+# the corner with lane 0's tracked code
 LANE_ENVIRONMENT = "KHODIE_DRIFT_LANE"
 
 

@@ -164,6 +164,17 @@ Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,
 ``t_clock_mean - t_data``, becomes ``r`` times its value.
 
+The drift bench moves the model between two characterisations instead. The
+harness loads the set made at 0.70 V and 25 C and the set made at the corner
+(same process, resistors, capacitors and wire load), and ``set_blend(f)`` puts
+every parameter at ``(1 - f)`` times the first plus ``f`` times the second:
+pulses, amplifier curve point by point, pole, ``vref`` time constant, data and
+clock times, clock spacing, ring periods and the transmitter, sampler and
+deserialiser figures. Both curves must have the same number of points. The
+byte table is rebuilt and the amplifier delay and eye centre are found again at
+every step, so ``centre_error_ui`` always measures against the eye of the blend
+in force.
+
 Comparison with the transistor lane
 -----------------------------------
 

@@ -31,8 +31,9 @@ The physical order is the clock lane, then lanes 0 to 16. Lane 0's first aggress
 | `set_skew_ps`, `set_stuck`, `set_clkdiv_phase` | 0 ps, not stuck, phase 0 |
 | `set_lane_clock_start_ps` | 0; the lane clocks start that long after the first forwarded edge would raise them |
 | `set_drift`, `set_delay_scale` | 1.0 |
+| `load_drift_params`, `set_blend` | no second set; `set_blend(f)` mixes the two held sets, 0 giving the trained one |
 
-`load_params`, `set_drift` and `set_delay_scale` wait in zero time for the calibration process, so they are called from a process, not from a function. A change of timing in traffic (a new file, drift or delay scale) can pull queued edges back in time. For four cycles after one, a lane holds such an event at the last queued time instead of stopping.
+`load_params`, `load_drift_params`, `set_drift`, `set_delay_scale` and `set_blend` wait in zero time for the calibration process, so they are called from a process, not from a function. A change of timing in traffic (a new file, drift, delay scale or blend) can pull queued edges back in time. For four cycles after one, a lane holds such an event at the last queued time instead of stopping.
 
 ## Checks inside the models
 
