@@ -279,7 +279,7 @@ module khodie_tb;
 
   // errors by logical lane, and those on lanes already asking for a retrain
   function automatic void compare_word(input int edge_index);
-    int errors;
+    longint errors;
     words_compared++;
     for (int lane = 0; lane < 16; lane++) begin
       errors = $countones(rx_history[edge_index % HISTORY][16*lane +: 16]
