@@ -127,13 +127,12 @@ def drift_figures(text):
         "lane0_tracked_code": int(figures["drift_lane_0_code"]),
         "harness_checks_failed": int(figures["checks_failed"]),
     }
-    if requests:
-        if figures.get("drift_retrained_status") != "done":
-            raise DriftError(f"the retrain ended {figures.get('drift_retrained_status', 'without a status')}")
-        result["retrained_centre_error_ui"] = number(figures, RETRAINED[0])
-        result["retrained_data_errors"] = int(number(figures, RETRAINED[1]))
-    elif any(name in figures for name in RETRAINED):
-        raise DriftError("the harness retrained with no request")
+
+    # the ramp always ends with a retrain, asked for or not
+    if figures.get("drift_retrained_status") != "done":
+        raise DriftError(f"the retrain ended {figures.get('drift_retrained_status', 'without a status')}")
+    result["retrained_centre_error_ui"] = number(figures, RETRAINED[0])
+    result["retrained_data_errors"] = int(number(figures, RETRAINED[1]))
     return result, residuals, requesting
 
 

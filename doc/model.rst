@@ -128,14 +128,70 @@ interpolated between grid points at the exact instant. A decision is
 random (fixed seed) when the output changes sign, after the offset, inside
 the aperture window around that instant. Every even clock edge ``n`` with
 ``n mod 4 = d`` (``d`` is the ``rx_clkdiv`` start phase) gives an ``rck2``
-rising edge ``rck2_delay_ps`` later, which is ``rx_lane_clk[p]``. A word is
-the 8 decisions of four consecutive even edges and their odd partners,
-grouped on the ``rck2`` edges, and is placed on ``rx_lane`` at the falling
-edge of ``rx_lane_clk[p]`` before the first rising edge that is no earlier
-than ``deser_latency_ps`` after its last decision, less a quarter of the
-``rck2`` period. The measured latency ends on the capturing edge itself, and
-the clock-path and deserialiser transients differ by a fraction of a ps, so
-the quarter period keeps the model on that edge.
+rising edge ``rck2_delay_ps`` later, which is ``rx_lane_clk[p]``.
+
+Word capture follows the sampler clock edges, as in ``rx_clkdiv`` and
+``rx_deser``, and no time deadline decides it. In the transistor
+deserialiser a word's last decision is the odd edge one UI after its last
+even edge, and the ``rck2`` rise that captures the word comes
+``deser_latency_ps`` after that decision. That rise is ``rck2_delay_ps``
+after a ``clk`` rising edge, so the capturing edge lies
+
+``m = round((62.5 + deser_latency_ps - rck2_delay_ps) / 125)``
+
+sampler clock periods after the word's last even edge. The reader computes
+``m`` whenever a set is loaded or blended, and stops when the quotient lies
+more than a quarter period from a whole number, because the two figures then
+do not describe one edge. A word is the 8 decisions of four consecutive even
+edges and their odd partners. The model groups them so that every word's
+last even edge comes ``m`` edges before an edge that raises ``rck2``, tags
+the word with that edge, and places it on ``rx_lane`` at the falling edge of
+``rx_lane_clk[p]`` before that rise. A code step moves the sampler edges and
+``rck2`` together, so it cannot move a word to another rise. A change of
+``m`` within a run stops the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter set
+     - ``rck2_delay_ps``
+     - ``deser_latency_ps``
+     - quotient
+     - ``m``
+   * - typical (``make params-tt``)
+     - 118.89
+     - 809.54
+     - 6.025
+     - 6
+   * - ss_hot, wire 1
+     - 137.39
+     - 830.80
+     - 6.047
+     - 6
+   * - ff_cold, wire 1
+     - 109.95
+     - 798.37
+     - 6.007
+     - 6
+   * - ss at 0.70 V and 25 C, wire 1
+     - 128.00
+     - 820.06
+     - 6.036
+     - 6
+   * - ff at 0.70 V and 25 C, wire 1
+     - 112.20
+     - 801.91
+     - 6.018
+     - 6
+
+With ``m = 6`` the capturing rise comes from the second even edge of the
+word after next. Earlier the model raised ``rck2`` at a word's first edge and
+took the first rise no earlier than ``deser_latency_ps`` less a quarter
+``rck2`` period after the word's last decision. That deadline fell 1 to 6 ps
+after a model rise, so a one-code step could move a word across it and drop
+the word, and it held every word three sampler clock periods (375 ps) longer
+than the transistor deserialiser does. The harness's word latency fell from 4 to 3
+``clk_word`` cycles with the change.
 
 An edge that closes a one-bit run leaves the serializer early: at ``txd``
 the isolated 1 and the isolated 0 are each about 3 ps short of one UI at tt,

@@ -22,9 +22,10 @@ module clk_path_model (
     odd_ps = launch_ps + mean + 0.5 * spacing;
   endtask
 
-  // Position of this edge in its word, 0 to 3.
-  function automatic int word_position();
-    return ((edges - phase) % 4 + 4) % 4;
+  // Position of this edge in its word, 0 to 3. The word's last edge comes
+  // capture_edges before an edge that raises rck2, as in rx_deser.
+  function automatic int word_position(input int capture_edges);
+    return ((edges - phase + capture_edges + 3) % 4 + 4) % 4;
   endfunction
 
   // What the divider does at this edge; even_real_ps is its even edge in
@@ -35,7 +36,7 @@ module clk_path_model (
     int position;
     if (phase < 0 || phase > 3) $fatal(1, "clk_path_model: rx_clkdiv phase %0d out of range", phase);
     if (edges == 0) enable_ps = even_real_ps + rck2_delay_ps + start_ps;
-    position = word_position();
+    position = ((edges - phase) % 4 + 4) % 4;
     action_ps = even_real_ps + rck2_delay_ps;
     action = position == 0 ? DIVIDER_RISE : position == 2 ? DIVIDER_FALL : DIVIDER_NONE;
     enabled = action_ps >= enable_ps - 0.001;

@@ -14,6 +14,7 @@ package khodie_model_pkg;
   localparam real UI_PS = 62.5;
   localparam real STEP_PS = 3.90625;
   localparam real CYCLE_PS = 500.0;
+  localparam real SAMPLER_PERIOD_PS = 125.0;
 
   // rx_clkdiv actions at a clock edge
   localparam int DIVIDER_NONE = 0;
@@ -52,6 +53,9 @@ package khodie_model_pkg;
   real amp_delay_ps = 0.0;
   real eye_centre_ps = 0.0;
   real eye_width_ps = 0.0;
+
+  // sampler clock periods from a word's last even edge to the edge that raises its capturing rck2
+  int  capture_edges = 0;
 
   // two parameter sets held for a blend, 0 the trained set and 1 the drifted set
   localparam int HELD_SCALARS = 12;
@@ -324,6 +328,7 @@ package khodie_model_pkg;
         sampler_clk_to_q_ps < 0.0)
       $fatal(1, "model parameters %s: a sampler or rck2 value is negative", path);
 
+    find_capture_edges(path);
     build_tables();
     if (!aperture_set) aperture_ps = sampler_aperture_ps;
     loaded = 1'b1;
@@ -419,6 +424,21 @@ package khodie_model_pkg;
     vref_beta = 1.0 - $exp(-STEP_PS / vref_tau_ps);
   endfunction
 
+  // rx_deser captures a word on the rck2 rise that comes deser_latency_ps
+  // after its last odd decision and rck2_delay_ps after a clk rising edge. Both
+  // figures come from one transient, so a residual past a quarter period means
+  // they do not describe one edge.
+  function automatic void find_capture_edges(input string source);
+    real periods;
+    int  whole;
+    periods = (UI_PS + deser_latency_ps - rck2_delay_ps) / SAMPLER_PERIOD_PS;
+    whole = int'(periods);
+    if (whole < 1 || periods - whole > 0.25 || whole - periods > 0.25)
+      $fatal(1, "model parameters %s: deser_latency_ps = %g and rck2_delay_ps = %g put the capture %0.3f %s", source,
+             deser_latency_ps, rck2_delay_ps, periods, "sampler periods after the word, not near a clk edge");
+    capture_edges = whole;
+  endfunction
+
   function automatic real blend_value(input real first, input real second, input real fraction);
     return (1.0 - fraction) * first + fraction * second;
   endfunction
@@ -476,6 +496,7 @@ package khodie_model_pkg;
     sampler_aperture_ps = scalar[9];
     sampler_clk_to_q_ps = scalar[10];
     deser_latency_ps = scalar[11];
+    find_capture_edges("blend");
     for (int source = 0; source < 3; source++)
       for (int tap = 0; tap < PULSE_TAPS; tap++)
         pulse_mv[source][tap] = blend_value(held_pulse_mv[0][source][tap], held_pulse_mv[1][source][tap], fraction);

@@ -66,6 +66,7 @@ module lane_model (
   real clock_on_since_ps = -1.0;
   int  epoch_seen = 0;
   int  grace_cycles = 0;
+  int  capture_edges_used = 0;
 
   // forwarded clock launches waiting for the amplifier output
   real edge_launch_ps [0:EDGE_DEPTH-1];
@@ -75,7 +76,7 @@ module lane_model (
   // words decided and waiting for their rck2 edge
   logic [7:0] assembling = 8'h00;
   logic [7:0] ready_word [0:WORD_DEPTH-1];
-  real        ready_deadline_ps [0:WORD_DEPTH-1];
+  int         ready_capture_edge [0:WORD_DEPTH-1];
   int         ready_head = 0;
   int         ready_tail = 0;
 
@@ -153,17 +154,20 @@ module lane_model (
     last_word_event_ps = when_ps;
   endfunction
 
-  // A rising rck2 edge takes the latest word whose deadline it meets, and
-  // that word goes onto rx_lane at the falling edge before it.
-  function automatic void rise(input real rise_ps, input bit enabled);
+  // The rck2 rise of clock edge rise_edge takes the word whose capture edge
+  // it is, and that word goes onto rx_lane at the falling edge before it.
+  function automatic void rise(input int rise_edge, input real rise_ps, input bit enabled);
     logic [7:0] value;
     bit found;
     real place_ps;
     found = 1'b0;
-    while (ready_head != ready_tail && ready_deadline_ps[ready_head % WORD_DEPTH] <= rise_ps) begin
-      if (found) words_dropped++;
-      value = ready_word[ready_head % WORD_DEPTH];
-      found = 1'b1;
+    while (ready_head != ready_tail && ready_capture_edge[ready_head % WORD_DEPTH] <= rise_edge) begin
+      if (ready_capture_edge[ready_head % WORD_DEPTH] == rise_edge) begin
+        value = ready_word[ready_head % WORD_DEPTH];
+        found = 1'b1;
+      end else begin
+        words_dropped++;
+      end
       ready_head++;
     end
     if (!enabled) return;
@@ -200,6 +204,7 @@ module lane_model (
     bit even_bit;
     bit odd_bit;
     int position;
+    int edge_index;
     int action;
     real action_ps;
     bit enabled;
@@ -219,24 +224,24 @@ module lane_model (
       odd_bit = u_odd.decide(centre_mv, low_mv, high_mv);
       last_q_ps = u_odd.q_time_ps(origin_ps + odd_ps);
 
+      if (capture_edges != capture_edges_used)
+        $fatal(1, "lane_model %0d: the deserialiser's capture moved from %0d to %0d sampler periods in a run",
+               lane_index, capture_edges_used, capture_edges);
+
       // bit 0 is the even decision of the word's first edge
-      position = u_clock.word_position();
+      edge_index = u_clock.edges;
+      position = u_clock.word_position(capture_edges);
       assembling[2 * position] = even_bit;
       assembling[2 * position + 1] = odd_bit;
       if (position == 3) begin
         if (ready_tail - ready_head >= WORD_DEPTH) $fatal(1, "lane_model %0d: word buffer full", lane_index);
-        // The measured latency ends on the capturing rck2 edge itself, and the
-        // clock and deserialiser transients differ by a fraction of a ps, so the
-        // word takes the first edge no earlier than a quarter period before it.
-        if (origin_ps + odd_ps + deser_latency_ps - 0.25 * CYCLE_PS <= last_rise_ps)
-          $fatal(1, "lane_model %0d: deser_latency_ps ends before the rck2 edge already sent", lane_index);
         ready_word[ready_tail % WORD_DEPTH] = assembling;
-        ready_deadline_ps[ready_tail % WORD_DEPTH] = origin_ps + odd_ps + deser_latency_ps - 0.25 * CYCLE_PS;
+        ready_capture_edge[ready_tail % WORD_DEPTH] = edge_index + capture_edges;
         ready_tail++;
       end
 
       u_clock.divide(origin_ps + even_ps, action, action_ps, enabled);
-      if (action == DIVIDER_RISE) rise(action_ps, enabled);
+      if (action == DIVIDER_RISE) rise(edge_index, action_ps, enabled);
       else if (action == DIVIDER_FALL) fall(action_ps, enabled);
     end
   endtask
@@ -251,6 +256,7 @@ module lane_model (
     if (cycles == 0) begin
       open_dump();
       u_amp.reset();
+      capture_edges_used = capture_edges;
       epoch_seen = timing_epoch;
     end
     if (timing_epoch != epoch_seen) begin

@@ -606,8 +606,9 @@ module khodie_tb;
   // Trained on the first set, the model moves to the second in equal steps.
   // The steps between two tracking updates come 512 cycles apart and all
   // before the next count window opens, so every residual is taken after the
-  // logic has measured the ring at the blend it samples. Lanes asking for a
-  // retrain are retrained together by a full training.
+  // logic has measured the ring at the blend it samples. The ramp ends with a
+  // scheduled full training whether or not a lane asks, so the retrained
+  // figure exists at every corner.
   task automatic drift_corner_phase();
     int  requests;
     int  first_cycle;
@@ -656,7 +657,6 @@ module khodie_tb;
     check("drift_tracked_traffic_clean", data_errors == requested_data_errors
                                          && words_compared >= drift_updates * 4096);
     check("drift_request_flag", (requests != 0) == status[RETRAIN]);
-    if (requests == 0) return;
 
     csr_write(CTRL, CTRL_TRAIN | CTRL_TRACKING);
     wait_cycles(2);

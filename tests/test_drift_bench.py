@@ -77,9 +77,8 @@ def harness_text(residuals=None, requests=(), retrained=0.03, drop=(), replace=N
               f"drift_requests = {len(requests)}", f"drift_residual_ui = {max(residuals):.4f}",
               "drift_words_compared = 33810", f"drift_data_errors = {errors}",
               f"drift_data_errors_after_request = {after_request}"]
-    if requests:
-        lines += ["drift_retrained_status = done", f"drift_retrained_centre_error_ui = {retrained}",
-                  "drift_retrained_data_errors = 0"]
+    lines += ["drift_retrained_status = done", f"drift_retrained_centre_error_ui = {retrained}",
+              "drift_retrained_data_errors = 0"]
     lines += ["checks = 9", "checks_failed = 0", f"end = {end}"]
     lines = [line for line in lines if line.split(" = ")[0] not in drop]
     if replace:
@@ -96,7 +95,7 @@ def test_figures_take_the_worst_lane():
     assert result["requests"] == 0 and requesting == []
     assert result["trained_centre_error_ui"] == pytest.approx(0.0312)
     assert result["lane0_trained_code"] == 21 and result["lane0_tracked_code"] == 30
-    assert "retrained_centre_error_ui" not in result
+    assert result["retrained_centre_error_ui"] == pytest.approx(0.03)
 
 
 def test_figures_with_requests_give_the_retrained_error():
@@ -147,8 +146,15 @@ def test_request_count_against_lanes_fails():
         drift.drift_figures(harness_text(replace=("drift_requests", "drift_requests = 1")))
 
 
-def test_requests_without_retrain_fail():
-    text = harness_text(requests=(5,), drop=("drift_retrained_centre_error_ui",))
+@pytest.mark.parametrize("requests", [(), (5,)])
+def test_missing_retrain_fails(requests):
+    text = harness_text(requests=requests, drop=("drift_retrained_centre_error_ui",))
+    with pytest.raises(drift.DriftError):
+        drift.drift_figures(text)
+
+
+def test_failed_retrain_fails():
+    text = harness_text(replace=("drift_retrained_status", "drift_retrained_status = failed"))
     with pytest.raises(drift.DriftError):
         drift.drift_figures(text)
 
@@ -200,7 +206,7 @@ def moved(params):
     second["amp_curve_out_mv"] = second["amp_curve_out_mv"] * 0.5
     second["amp_pole_ps"] = second["amp_pole_ps"] + 4.0
     second["vref_tau_ps"] = second["vref_tau_ps"] * 2.0
-    second["deser_latency_ps"] = second["deser_latency_ps"] - 50.0
+    second["deser_latency_ps"] = second["deser_latency_ps"] - 20.0
     return second
 
 
@@ -290,3 +296,25 @@ def test_missing_second_set_fails(blend_binary, tmp_path):
     result = run_blend(blend_binary, TYPICAL, tmp_path / "absent.txt", 0.5)
     assert result.returncode != 0
     assert "cannot open" in result.stdout + result.stderr
+
+
+# Capture edge of the deserialiser
+
+def capture_run(binary, folder, latency_shift):
+    params = characterise.read_params(TYPICAL)
+    params["deser_latency_ps"] = params["deser_latency_ps"] + latency_shift
+    path = characterise.write_params(folder / f"deser_{latency_shift:g}.txt", params, "typical set, deserialiser moved")
+    return run_blend(binary, path, path, 0.0)
+
+
+@pytest.mark.parametrize("latency_shift, edges", [(0.0, 6), (125.0, 7), (-250.0, 4)])
+def test_capture_edge_from_the_deserialiser_figures(blend_binary, tmp_path, latency_shift, edges):
+    result = capture_run(blend_binary, tmp_path, latency_shift)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert printed(result.stdout)["capture_edges"] == edges
+
+
+def test_capture_between_two_edges_fails(blend_binary, tmp_path):
+    result = capture_run(blend_binary, tmp_path, 60.0)
+    assert result.returncode != 0
+    assert "not near a clk edge" in result.stdout + result.stderr

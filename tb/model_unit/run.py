@@ -99,6 +99,10 @@ def bad_parameter_files(good, folder):
     def drop_last_value(prefix):
         return lambda line: line.rsplit(" ", 1)[0] if line.startswith(prefix + " ") else line
 
+    def half_period_later(name):
+        return lambda line: (f"{name} = {float(line.split('=')[1]) + 62.5:g}" if line.startswith(name + " ")
+                             else line)
+
     cases = {
         "missing": (edited(lambda line: None if line.startswith("t_data_ps ") else line),
                     "'t_data_ps' is missing"),
@@ -121,6 +125,7 @@ def bad_parameter_files(good, folder):
                           "'tx_short_run_shift_ps' is missing"),
         "shift_large": (edited(lambda line: "tx_short_run_shift_ps = -16" if line.startswith("tx_short_run_shift_ps ")
                                else line), "tx_short_run_shift_ps = -16 is beyond a quarter UI"),
+        "capture_between_edges": (edited(half_period_later("deser_latency_ps")), "not near a clk edge"),
     }
     files = {}
     for name, (text, message) in cases.items():

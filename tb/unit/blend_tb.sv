@@ -32,6 +32,7 @@ module blend_tb;
     $display("amp_pole_ps = %0.6f", amp_pole_ps);
     $display("vref_tau_ps = %0.6f", vref_tau_ps);
     $display("deser_latency_ps = %0.6f", deser_latency_ps);
+    $display("capture_edges = %0d", capture_edges);
     $display("pole_alpha = %0.9f", pole_alpha);
     $display("timing_epoch = %0d", timing_epoch);
     $finish;
