@@ -168,6 +168,11 @@ the word with that edge, and places it on ``rx_lane`` at the falling edge of
      - 830.80
      - 6.047
      - 6
+   * - ss_hot, wire 2
+     - 151.02
+     - 846.08
+     - 6.060
+     - 6
    * - ff_cold, wire 1
      - 109.95
      - 798.37
@@ -190,8 +195,9 @@ took the first rise no earlier than ``deser_latency_ps`` less a quarter
 ``rck2`` period after the word's last decision. That deadline fell 1 to 6 ps
 after a model rise, so a one-code step could move a word across it and drop
 the word, and it held every word three sampler clock periods (375 ps) longer
-than the transistor deserialiser does. The harness's word latency fell from 4 to 3
-``clk_word`` cycles with the change.
+than the transistor deserialiser does. With the change the harness's word
+latency fell from 4 to 3 ``clk_word`` cycles at most ``rx_clkdiv`` phases, and
+the worst phase still gives 4.
 
 An edge that closes a one-bit run leaves the serializer early: at ``txd``
 the isolated 1 and the isolated 0 are each about 3 ps short of one UI at tt,
