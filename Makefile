@@ -2,8 +2,8 @@
 CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
-.PHONY: all build lane amp delay model logic params-tt channel channel-check test lint signoff lock clean crossed decap \
-	mismatch mismatch-lane wire-share
+.PHONY: all build lane amp delay model logic drift drift-lane params-tt channel channel-check test lint \
+	signoff lock clean crossed decap mismatch mismatch-lane wire-share
 
 all: test build signoff
 
@@ -54,6 +54,19 @@ mismatch-lane: build
 		{ echo "no worst seed: run make mismatch first, or give SEED=N"; exit 1; }
 	signoff sim $(CONFIG) lane --corner ss_hot --at wire=2 --out build/mismatch_lane \
 		-D lane_options="--sampler-seed $(or $(SEED),$$(cat $(MISMATCH_RUN)/worst_seed.txt))"
+
+drift: build
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+# transistor lane at ss_hot and ff_cold at lane 0's code after drift tracking, outside CI
+DRIFT_LANE_CORNERS := ss_hot ff_cold
+drift-lane: build
+	status=0; \
+	for corner in $(DRIFT_LANE_CORNERS); do \
+		KHODIE_DRIFT_LANE=1 signoff sim $(CONFIG) drift --corner $$corner -j 1 --out build/drift_lane/$$corner \
+			|| status=1; \
+	done; \
+	exit $$status
 
 # typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
 TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt
