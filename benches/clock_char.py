@@ -183,14 +183,19 @@ TAIL = 530 * PS
 # need not hold an edge's whole way down the line.
 SWEEP = [8 * step for step in range(7, -1, -1)] + list(range(1, 8))
 
-# The duty-cycle corrector lags every code sweep, so the spacing is taken
-# only at the held codes 56 and 0, at the end of 5 ns windows, and drawn as a
+# The duty-cycle corrector lags every code sweep, so the spacing is taken only
+# at the held codes 56 and 0, at the end of 7 and 5 ns windows, and drawn as a
 # straight line over the codes. The mean of the even and odd edges hardly
 # moves with the trim and comes from every code as it is. At ss_hot the
 # spacing still crept by 2.4 ps from the first to the third ns of a hold, so a
-# held code whose last edges still move by more than SETTLED_SPREAD fails.
+# held code whose last edges still move by more than SETTLED_SPREAD fails. The
+# first hold runs 7 ns because the corrector starts from its park, near 0.45 V
+# of trim against about 0.32 V running at ss_cold, and at ss_cold, wire = 2,
+# its edges still moved by 1.1 ps over the last ns of a 5 ns hold and by just
+# over 0.5 ps over that of a 6 ns hold.
 HELD = (0, 56)
 SETTLED_HOLD = 5000 * PS
+FIRST_HOLD = 7000 * PS
 SETTLED_EDGES = 8
 SETTLED_SPREAD = 0.5 * PS
 
@@ -198,7 +203,7 @@ SETTLED_SPREAD = 0.5 * PS
 # until the clock path and the corrector have settled (the clock reaches clk
 # about 0.5 ns into the run), the downward thermometer steps, the held 0 and
 # the binary steps
-LENGTHS = [500 * PS + SETTLED_HOLD] + [300 * PS] * 6 + [SETTLED_HOLD] + [255 * PS] * 7
+LENGTHS = [500 * PS + FIRST_HOLD] + [300 * PS] * 6 + [SETTLED_HOLD] + [255 * PS] * 7
 
 # trim starts from a set voltage at mid-rail, as the other slow nodes do
 TRIM_START = 0.5

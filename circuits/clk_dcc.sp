@@ -8,46 +8,63 @@
 * Two RC sections of about 70 ps take the 8 GHz ripple down to a few mV
 * with little delay in the loop. With one section the ripple overdrove the
 * input pair, which then settled on the crossings of the two ripples rather
-* than on the means.
+* than on the means. The input pair's gates add about 1.2 fF to each second
+* section, so Cclk_mean and Cclkb_mean are smaller by as much.
 Rclk_in clk ripple_clk {40k*rscale}
 Rclk_down ripple_clk vss {80k*rscale}
 Cclk_ripple ripple_clk vss {2.6f*cscale}
 Rclk_mean ripple_clk mean_clk {40k*rscale}
-Cclk_mean mean_clk vss {1.6f*cscale}
+Cclk_mean mean_clk vss {0.4f*cscale}
 Rclkb_in clkb ripple_clkb {40k*rscale}
 Rclkb_down ripple_clkb vss {80k*rscale}
 Cclkb_ripple ripple_clkb vss {2.6f*cscale}
 Rclkb_mean ripple_clkb mean_clkb {40k*rscale}
-Cclkb_mean mean_clkb vss {1.6f*cscale}
+Cclkb_mean mean_clkb vss {0.4f*cscale}
 
 * bias
 Rbias pbias vss {25k*rscale}
 Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 
 * integrator
-* Cint holds the loop's state on integ, which carries no DC load. The output
-* stage then drives trim into clk_buf's 22.5 kohm summing path, whose current
-* would otherwise take the integrator's gain below one. A higher mean of clk
-* lowers integ and drives trim up, which shortens the high time of clk.
-* Rlead in series with Cint adds a zero near 0.45 GHz. The loop's gain is
-* highest at ss_hot, wire = 2, code 63, where the loaded line amplifies the
-* duty error most, and without the zero the loop rang there. Cint and Rlead
-* are scaled with the output stage's 8 fins, so the loop keeps the gain and
-* the zero it had with 4.
+* Cint holds the loop's state on integ, which carries no DC load while the
+* clock runs. The output stage then drives trim into clk_buf's 22.5 kohm
+* summing path and the 42 kohm park divider, whose current would otherwise
+* take the integrator's gain below one. A higher mean of clk lowers integ
+* and drives trim up, which shortens the high time of clk.
+* Rlead in series with Cint adds a zero near 0.23 GHz. The loop's gain is
+* highest at ss_hot, wire = 2, at the top codes, where the loaded line
+* amplifies the duty error most, and without the zero the loop rang there. The
+* 48-fin pair raised the integrator's gain, and with 5 kohm the loop rang at
+* code 56 at ss_hot. Cint scaled up and Rlead down together by 2 or 3, or the
+* tail current halved, left trim still coming down from the park at the end of
+* a 5 ns hold at ss_hot. The loop therefore keeps the higher gain
+* and damps it with 10 kohm. Cint and Rlead return to vss, so a deck that
+* starts from zero node voltages starts with integ low and trim high, which
+* holds clk_buf's trip point below the resting amplifier while the park
+* settles.
+* The loop corrects every offset ahead of the sampler clock pins except its
+* own. With one delvtrand sigma on one device at a time, settled at tt, the
+* pair and mirror below cost 0.49 ps of spacing at 1 sigma in all, so the
+* corrector's own offset stays near 1.5 ps at 3 sigma. The one-fin pair and
+* two-device mirror cost 2.2 ps at 1 sigma.
 Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=1 $ half the reference, 4 uA a side limits the slew after a clock stops
 Ntail_on tail_on parked vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
-Nin_clkb diode mean_clkb tail vdd pmos_lvt l=21n nfin=1 $ lvt at 4 uA lifts the tail to about 0.5 V, headroom for integ
-Nin_clk integ mean_clk tail vdd pmos_lvt l=21n nfin=1 $ matched to Nin_clkb
-Nload_diode diode diode load_diode vss nmos_slvt l=21n nfin=2 $ slvt keeps the stacked diode near 0.25 V, so the input pair stays saturated
-Nload_diode_s load_diode diode vss vss nmos_slvt l=21n nfin=2 $ two in series double the output resistance on integ
-Nload_integ integ diode load_integ vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode
-Nload_integ_s load_integ diode vss vss nmos_slvt l=21n nfin=2 $ matched to Nload_diode_s
+Nin_clkb diode mean_clkb tail vdd pmos_rvt l=21n nfin=48 $ 48 fins hold it to 0.26 ps of spacing at 1 sigma against 1.3 ps with one, rvt keeps the tail near 0.45 V
+Nin_clk integ mean_clk tail vdd pmos_rvt l=21n nfin=48 $ matched to Nin_clkb
+Nload_diode diode diode load_diode_1 vss nmos_slvt l=21n nfin=8 $ four in series spread the mirror's offset, 0.08 to 0.14 ps of spacing a device at 1 sigma
+Nload_diode_s1 load_diode_1 diode load_diode_2 vss nmos_slvt l=21n nfin=8 $ as Nload_diode
+Nload_diode_s2 load_diode_2 diode load_diode_3 vss nmos_slvt l=21n nfin=8 $ as Nload_diode
+Nload_diode_s3 load_diode_3 diode vss vss nmos_slvt l=21n nfin=8 $ as Nload_diode
+Nload_integ integ diode load_integ_1 vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
+Nload_integ_s1 load_integ_1 diode load_integ_2 vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
+Nload_integ_s2 load_integ_2 diode load_integ_3 vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
+Nload_integ_s3 load_integ_3 diode vss vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
 Cint integ lead {70f*cscale}
-Rlead lead vdd {5k*rscale}
+Rlead lead vss {10k*rscale}
 
 * output stage
 Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=8 $ 8 fins take trim to 0.12 V at ss_hot with integ at its top; 4 fins ran out of range there
-Ndrive_p trim pbias vdd vdd pmos_lvt l=21n nfin=4 $ 32 uA, so trim reaches 0.6 V against the 22.5 kohm summing path
+Ndrive_p trim pbias vdd vdd pmos_lvt l=21n nfin=4 $ 32 uA, so trim reaches 0.6 V against the summing path and the park divider
 
 * The clock swing at clk_buf's gate reaches trim through its 20 kohm summing
 * resistor. With no capacitor trim rippled by 0.4 V peak to peak.
@@ -84,17 +101,25 @@ Nparked_n parked run vss vss nmos_lvt l=21n nfin=1 $ static logic
 Nparked_p parked run vdd vdd pmos_lvt l=21n nfin=1 $ static logic
 
 * park
-* With no clock the integrator's current is cut and integ is tied to trim, so
-* the output stage biases itself at its own trip point. Trim then sits near
-* 0.35 V, where clk_buf's trip point lies about 20 mV below the resting
-* amplifier output, and the lane clocks stay static. The park is not at a rail
-* because at ss_hot, wire = 2, code 63 the delay line passes a clock only for
-* trim between about 0.25 and 0.55 V, and a returning clock has to reach clk
-* to release the park. The loop then starts from the parked integ.
-* Cint, Ctrim_hold, Clive and Chold return to vdd, so a deck that starts from
-* zero node voltages starts parked.
-Npark_n integ parked trim vss nmos_lvt l=21n nfin=4 $ closes the output stage on itself
-Npark_p integ run trim vdd pmos_lvt l=21n nfin=4 $ as Npark_n, passes the upper half
+* With no clock the integrator's current is cut and integ is tied to a tap
+* of trim, so the output stage biases itself with trim near 0.41 to 0.43 V
+* at ss_hot and 0.45 to 0.49 V at the other corners. When the driver turns
+* off, the replica amplifier starts 24 to 37 mV below its resting level,
+* because vmidk has drifted up with the clock, and climbs back over tens of
+* ns. The parked trip point of clk_buf lies below the amplifier within 2.3 ns
+* of the stop, and the climb only takes the amplifier further above it. A
+* park at about 0.31 V left the trip point inside the climb, and the lane
+* clocks changed state once more when the amplifier crossed it.
+* The park stays off the rails because at ss_hot, wire = 2, code 63 the delay
+* line passes a clock only for trim between about 0.25 and 0.55 V, and a
+* returning clock has to reach clk to release the park. The loop then starts
+* from the parked integ.
+* Ctrim_hold, Clive and Chold return to vdd, so a deck that starts from zero
+* node voltages starts parked.
+Npark_n integ parked park_tap vss nmos_lvt l=21n nfin=4 $ closes the output stage on itself through the tap
+Npark_p integ run park_tap vdd pmos_lvt l=21n nfin=4 $ as Npark_n, passes the upper half
+Rpark_upper trim park_tap {20k*rscale}
+Rpark_lower park_tap vss {22k*rscale}
 
 * wire loads
 Cwire_ripple_clk ripple_clk vss {0.15f*wire} $ wire, no diffusion
@@ -102,13 +127,18 @@ Cwire_ripple_clkb ripple_clkb vss {0.15f*wire} $ wire, no diffusion
 Cwire_clk mean_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_clkb mean_clkb vss {0.15f*wire} $ wire, no diffusion
 Cpbias pbias vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Ctail tail vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
-Cdiode diode vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
-Cload_diode load_diode vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
-Cload_integ load_integ vss {0.15f*wire + 0.03f*4} $ wire, diffusion 4 fins
-Cinteg integ vss {0.15f*wire + 0.03f*11} $ wire, diffusion 11 fins
+Ctail tail vss {0.15f*wire + 0.03f*97} $ wire, diffusion 97 fins
+Cdiode diode vss {0.15f*wire + 0.03f*56} $ wire, diffusion 56 fins
+Cload_diode_1 load_diode_1 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cload_diode_2 load_diode_2 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cload_diode_3 load_diode_3 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cload_integ_1 load_integ_1 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cload_integ_2 load_integ_2 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cload_integ_3 load_integ_3 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
+Cinteg integ vss {0.15f*wire + 0.03f*64} $ wire, diffusion 64 fins
 Clead lead vss {0.15f*wire} $ wire, no diffusion
-Ctrim trim vss {0.15f*wire + 0.03f*20} $ wire, diffusion 20 fins
+Ctrim trim vss {0.15f*wire + 0.03f*12} $ wire, diffusion 12 fins
+Cpark_tap park_tap vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
 Cwire_kick_clk kick_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_kick_clkb kick_clkb vss {0.15f*wire} $ wire, no diffusion
 Cwire_live live vss {0.15f*wire + 0.03f*8} $ wire, diffusion 8 fins
