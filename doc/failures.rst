@@ -253,4 +253,46 @@ Word latency on the edge
    The measured deserialiser latency ends on the ``rck2`` edge that captures the word, and the clock-path and deserialiser transients differ by a fraction of a ps. With the rule "the first edge at least that late", the model could take the next edge, half a word cycle later. It now takes the first edge no earlier than a quarter period before that instant.
 
 Drift as one step
-   The logic bench first applied the 8% slower ring in a single step, which moved every lane clock by about 17 ps at once. About half of the scrambled bits over the next 10,500 cycles were then in error (1,346,334 bit errors), although the tracked codes ended within 0.04 UI of their centres. The cause was not pinned down further. Supply and temperature never move in one step, so the case now ramps the drift in 32 steps over 8,192 cycles. The traffic is compared from the end of the ramp, over 10,500 cycles, and is clean. Bits received during the ramp are not compared.
+   The logic bench first applied the 8% slower ring in a single step, which moved every lane clock by about 17 ps at once. About half of the scrambled bits over the next 10,500 cycles were then in error (1,346,334 bit errors), although the tracked codes ended within 0.04 UI of their centres. The lane model placed each word by a time deadline that a step of the clock could carry across an ``rck2`` edge (see the next section), which is the likely cause. Supply and temperature never move in one step, so the case now ramps the drift in 32 steps over 8,192 cycles. The traffic is compared from the end of the ramp, over 10,500 cycles, and is clean. Bits received during the ramp are not compared.
+
+Long runs, mismatch and drift
+-----------------------------
+
+Long-run bench stopped at its training
+   The first ``long_runs`` run passed the parsed parameter set to the harness where it wants the path of ``params.txt``, and stopped after a whole characterisation (155 CPU s). The bench now passes the path.
+
+The vmid step depends on its hold time
+   A one-pole fit to ``vmid``'s step read a 206 mV fall and 4.06 ns with 20 ns holds, but 222 mV and 4.54 ns with 14 ns holds, because the replica inverter is not linear over a 200 mV move and a fit that stops at three time constants extrapolates the wrong level. The bench keeps 20 ns holds (18 to 24 CPU s).
+
+Long-run bench over its CPU budget
+   With 48 PRBS7 bits after the 300-bit stretch one run cost 667 CPU s on a loaded machine. The PRBS7 tail is 16 bits, which only shows that the lane recovers, and a run costs about 500 s.
+
+The worst bit is not after the longest run
+   The stream search first looked only at bits after long runs. A run drags ``vref`` toward its own level, which helps the opposite bit that follows it, and the amplifier's limiting hides most of the ``vmid`` move. The least margin falls on a bit of the stretch's majority level right after a single bit of the other level, so the search now takes every bit that follows a change of level. After the longest runs (22 bits) the estimate keeps 187 to 202 mV.
+
+Recorded clock source as a PWL
+   The mismatch bench first drove each seed's clock path from the recorded front-end period as a PWL with a point every 0.5 ps, and one 10 ns seed cost 548 CPU s, since ngspice sets a breakpoint at every point. The period is now its mean and eight harmonics as sine sources in series, which rebuild it within 0.3 mV, and the bench fails beyond 2 mV.
+
+Seed runs kicked from set voltages
+   Under ``uic`` every node without an ``.ic`` starts at 0 V, the supplies and the devices' internal nodes too, so ``trim`` read 1.01 V at the first point, the corrector parked for 0.9 ns and the line swallowed a ``clk`` pulse. The seed runs start from an operating point with every recorded node held (``.ic`` without ``uic``), and their first periods follow the recorded run within 0.05 V.
+
+Unresolved sampler decisions
+   A ramp of 0.1 mV steps stopped on ``q`` and ``qb`` at 0.25 and 0.68 V, since an input within tens of microvolts of the flip leaves the latch unresolved 50 ps after the clock. One unresolved decision between the low and the high ones is taken as the flip itself, and any other pattern fails the bench.
+
+Two runs of one bench
+   ``signoff sim`` started the mismatch bench twice, in run folders ``tt`` and ``tt_wire_1``, because the new row carried ``at = {wire = 1}`` and ``rx_offset`` none. The new row carries no ``at``, and both rows read one run.
+
+Mismatch bench over budget and slow to settle
+   Codes 63 and 0 held 5 ns each from their nominal states at 2.5 ps steps cost 968 CPU s, and the slowest seeds still moved by 0.4 ps in the last nanosecond. The corrector takes most of a seed's offset within 1.5 ns and leaves a tail of about 2 ns at tt. The seed runs step at up to 5 ps (seed 23 moved by 0.07 ps), and code 0 starts from its nominal state with the corrector moved as far as the seed moved it at code 63, held 3.75 ns. The nominal run holds code 0 for 10 ns, since a shorter hold left every seed 0.3 ps off. The front run keeps 2.5 ps steps, since at 5 ps its last two periods differed by 2.9 mV.
+
+Tracking from the code-0 ring overcorrects at ff_cold
+   Trained at 0.70 V and 25 C and drifted to ff_cold, every lane ended 0.07 to 0.14 UI off its centre. The ring period at code 0 falls by 7.3% over that move, while the clock path's delay over the data path falls by 6.0%, so (E + c) times the code-0 ratio moves the codes 3 to 5 codes too far. The period at code 63 falls by 6.2%, and the ring meter now counts at code 63 in traffic, with the deskew dividing by the training count at code 63. The worst residual became 0.090 UI at ff_cold and 0.046 UI at ss_hot (0.036 UI before). Tracking on the ratio of the codes per UI measured at both codes would leave about 0.05 UI, but needs a second count window and wider arithmetic, and is not built.
+
+Model dropped a word when a code stepped up
+   At ff_cold the drift bench's tracked lanes took 72 bit errors in two-word bursts, each right after a lane's code stepped up by one. The lane model placed a word on the first ``rck2`` rise no earlier than its last decision plus ``deser_latency_ps`` less a quarter of the ``rck2`` period, while it raised ``rck2`` one sampler clock period before the transistor deserialiser captures, so the deadline fell 1 to 6 ps from a model rise and a 1.3 ps code step carried a word across it. On silicon the sampler clocks and the divided clock come from the same ``clk`` and move together. The model now groups the decisions so that each word's last even edge comes a whole number of sampler clock periods before the ``clk`` edge whose ``rck2`` rise captures it, as ``rx_deser`` does, and that number, (62.5 + ``deser_latency_ps`` - ``rck2_delay_ps``) / 125, is 6.007 to 6.060 in every set characterised. The model stops when the quotient lies more than a quarter period from a whole number. The drift bench is then clean at both corners, and the model's word latency fell from 4 to 3 cycles in most phase trainings and stays at 4 in the worst.
+
+Harness cost of the drift ramp
+   One blend step for each of 32 tracking updates cost 47 CPU s in the harness. Four blend steps between eight updates gave the same residual (0.040 UI) in 11 s.
+
+Ring meter reads too few codes per UI at ss_hot
+   On the ss_hot sets the harness's check of the ring against the line's own table fails, 39.2 to 39.5 codes per UI against 40.7. The ring measures 1.584 ps a code and the clock path 1.535 ps. A transient of the line alone showed that the loads of the ring and of the clock lane make under 0.1% of difference, while the edge rate makes all of it: with edges 500 ps apart, as in the ring, the line gives 1.584 ps a code, and at 8 GHz 1.540 ps. Over 24 harness seeds at ss_hot the worst lane's centre error was 0.0300 UI against 0.0297 UI with a ring matched to the line, because the codes per UI enter only where a passing run wraps or a centre moves by one UI. Not fixed.
