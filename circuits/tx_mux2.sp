@@ -40,7 +40,7 @@ Ckeep_p keep_p vss {0.15f*wire + 0.03f*1} $ wire, diffusion 1 fins
 Ckeep_n keep_n vss {0.15f*wire + 0.03f*1} $ wire, diffusion 1 fins
 * The stack midpoints carry more wire than diffusion, and the charge left on
 * them depends on the bits before. Doubled, their wire spreads the receive
-* pad's edges by 2.7 ps at ss_hot (make wire-share), most of the 0.03 UI that
+* pad's edges by 2.7 ps at ss_hot (make wire-share), most of the 0.03 to 0.04 UI that
 * the slow eye loses at wire = 2.
 Cfirst_p first_p vss {0.15f*wire + 0.03f*3} $ wire, diffusion 3 fins
 Cfirst_n first_n vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins

@@ -34,12 +34,12 @@ First review
      - With the driver on at the operating point the DC-coupled amplifier starts at a rail, and ``vref`` is still 130 to 235 mV off after a 32-bit preamble.
      - fatal
      - ``tx_zcode`` is 000 at the operating point, 111 from the first preamble bit, and the run goes on 32 bits past the last compared bit.
-     - ``prbs_typical``; the lane bench prints ``vref_error_mv`` (9.5 mV at tt, 5 to 6 mV at ss).
+     - ``prbs_typical``; the lane bench prints ``vref_error_mv`` (9.3 to 9.6 mV at tt, 4.7 to 6.8 mV at ss, CI run of commit 30329ed).
    * - R5
      - The self-biased mid-rail has 55 ohm or more, so a 7-bit run at 3.5 mA moves it by over 100 mV without decap.
      - serious
      - ``rx_term`` carries an nMOS decap of 1.44 million fins, the gate area of an n+p decap measured at 66 to 78 pF (40 pF left 46.7 mV at ss_hot), with a 0.39 mA replica. The nMOS-only decap's capacitance was not measured on its own.
-     - The lane bench prints ``vmid_wander_mv`` (21.5 mV at tt, 26 to 27 mV at ss); ``eye_height_slow``.
+     - The lane bench prints ``vmid_wander_mv`` (21.6 to 21.7 mV at tt, 26.4 to 27.3 mV at ss, CI run of commit 30329ed); ``eye_height_slow``.
    * - R6
      - Locking PRBS on every lane before deskew fails the lanes that sample in the crossing at the reset code.
      - serious
@@ -59,22 +59,22 @@ First review
      - The timing budget was spent outside the eye, where the eye rows already spend it.
      - serious
      - The budget is spent inside the eye: the amplifier aims at 0.7 UI at slow, and the code centres within one step.
-     - The model bench trains with every sampler offset at plus or minus 30 mV and a 10 ps aperture at every corner, inside ``deskew_centring`` and ``lane_repair``; logic bench case ``offset``. The transistor lane with the worst mismatch seed is not run yet.
+     - The model bench trains with every sampler offset at plus or minus 30 mV and a 10 ps aperture at every corner, inside ``deskew_centring`` and ``lane_repair``; logic bench case ``offset``. ``make mismatch-lane`` runs the ss_hot, wire = 2 transistor lane with the mismatch bench's worst sampler seed on both samplers (see the README for its result). The margin scan across the bit at ss_hot, wire = 2 (``doc/plots/margin_ss_hot.png``, CI run of commit 30329ed) keeps at least 153 mV against ``vref`` over 10 ps around each sampler's clock, against a 30 mV offset.
    * - R10
      - The CI estimate left out the second wave of lane runs and the fault reruns.
      - serious
      - Each block is characterised in one transient, and every bench prints its CPU seconds.
-     - Every bench prints ``cpu_s``, and CI prints each bench's CPU time and the sum. In the CI run of commit 9a55dd0 a lane run cost 388 to 562 s, a delay-line run 176 to 240 s and a model run 123 to 159 s, 8,385 s in all, and the sign-off run took 1,261 s on eight cores. The two-core run is not recorded yet.
+     - Every bench prints ``cpu_s``, and CI prints each bench's CPU time and the sum. In the CI run of commit 30329ed, with eight runs at once on eight cores, a lane run cost 536 to 684 s, a delay-line run 245 to 284 s, a model run 174 to 221 s, ``long_runs`` 688 s, ``mismatch`` 783 s and a ``drift`` run 389 to 417 s, 13,118 s in all, and the sign-off run took 2,115 s. The same benches cost 20 to 50% less with two to five runs on the machine. Open: the sum is over the 13,000 s ceiling and the two-core run is not recorded (``cpu_sum``, ``two_core_run`` in ``signoff/pending``).
    * - R11
      - The clock lane has no ``vref``, so a clock-path offset moves the even-to-odd spacing by 5.6 ps at 3 sigma.
      - minor
      - The mismatch bench prints the even-to-odd spacing error.
-     - Open: the mismatch bench is not built yet. The delay-line bench prints the spacing of the two sampler clocks at every code without mismatch.
+     - The mismatch bench (30 fixed seeds at tt, ``delvtrand`` on every device of the replica amplifier, ``clk_buf``, ``clk_dcc`` and ``dly_line``) prints the even-to-odd spacing error over the seeds: 3.47 ps (mean plus 3 sigma, worse of codes 63 and 0) against the project's 4 ps row ``clock_spacing_mismatch``, and 3.25 ps at the worst seed, in the CI run of commit 30329ed. ``rx_offset`` reads 17.4 mV at 3 sigma (limit 30 mV).
    * - R12
      - The TX clocks came straight from the bench, so no clock buffer energy was counted.
      - minor
      - ``tx_clkbuf`` buffers the bench clocks inside the IP, on the TX supply.
-     - ``energy_typical`` (0.184 pJ/bit at tt); the lane bench prints the energy of each supply it integrates.
+     - ``energy_typical`` (0.187 and 0.192 pJ/bit at tt, wire 1 and 2, CI run of commit 30329ed); the lane bench prints the energy of each supply it integrates.
 
 Second review
 -------------
@@ -94,7 +94,7 @@ These cases came from a second reading of the plan and the specification. None w
      - User data with long runs (20 ns of zero words) drags ``vref`` to the received level and ``vmid`` off mid-rail, so the zeros are read as ones. PRBS7 never runs longer than 7 bits, so no row sees it.
      - fatal
      - Scramble each lane's user data with a long polynomial and descramble after the RX gearbox. The logic must never send unscrambled user data on a DC-coupled lane.
-     - Logic side closed: every lane scrambles with x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1 from its own seed, and the logic bench's ``nominal`` case receives 20 ns of all-zero and all-one words equal to what was sent (``tb/unit/scrambler_tb.sv`` holds the scrambler to a bit-serial reference). Open: the lane run with the longest scrambled run (``long_runs``).
+     - Every lane scrambles with x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1 from its own seed, and the logic bench's ``nominal`` case receives 20 ns of all-zero and all-one words equal to what was sent (``tb/unit/scrambler_tb.sv`` holds the scrambler to a bit-serial reference). The ``long_runs`` bench finds the worst bit of lane 0's scrambled idle stream over one whole period and runs the 300 bits that end there on the transistor lane at ss_hot, wire = 2: no error in 316 bits, 105.3 mV of sampler margin at that bit (project row at least 30 mV), ``vmid`` moved 77 mV and ``vref`` 113 mV there (CI run of commit 30329ed).
    * - S2
      - No training step finds the word boundary. A lane whose ``rx_clkdiv`` starts one cycle late is framed 2 bits off, and the self-synchronising checker passes at every offset.
      - serious
@@ -109,17 +109,17 @@ These cases came from a second reading of the plan and the specification. None w
      - Supply or temperature drift after training moves the clock path (1 to 3 UI of inverter delay) by 3 to 9 ps against a 1 ps margin at slow.
      - serious
      - Correct the codes during traffic from a replica delay measured against ``clk_word``, and state the drift that remains.
-     - Logic side: ``deskew`` moves each code by (E + c) times r in traffic, and logic bench case ``drift`` holds an 8% slower ring within 0.1 UI. Open: the drift bench at ss_hot and ff_cold and the transistor drift run.
+     - ``deskew`` moves each code by (E + c) times r in traffic, with the ring counted at code 63, and logic bench case ``drift`` holds an 8% slower ring within 0.1 UI. The ``drift`` bench trains on the model characterised at 0.70 V and 25 C, blends every table to the corner's and tracks: the worst lane stays within 0.048 UI at ss_hot and 0.089 UI at ff_cold with clean traffic (CI run of commit 30329ed). ``make drift-lane`` runs the transistor lane at the tracked code (see the README for its result).
    * - S5
      - Mismatch in ``clk_buf`` and the clock lane's first stage skews the clock duty cycle by up to 5.8 ps between even and odd edges, beyond the timing margin.
      - serious
      - Add duty-cycle correction or trim to ``clk_buf``, budget what remains, and make the mismatch bench fail on it.
-     - Open: the mismatch bench is not built yet, and ``clk_buf`` has no trim.
+     - ``clk_dcc`` trims ``clk_buf`` from the means of ``clk`` and ``clkb``. The mismatch bench reads 3.47 ps of spacing error at 3 sigma against 4 ps (CI run of commit 30329ed), with the corrector's input pair 48 fins a side.
 
 Third review
 ------------
 
-This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit 9a55dd0 (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
+This reading came after the first lane was built, against the revised plan and the measured figures. Nothing was simulated for it. The figures in the last column come from the CI run of commit 30329ed (``bash .ci/run`` on a clean clone, the whole sign-off run), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -134,27 +134,27 @@ This reading came after the first lane was built, against the revised plan and t
      - A corrector that senses ``clk_buf``'s output leaves the sampler spacing up to 24 ps off at code 63 at ss_hot, wire = 2, because the line stretches or shrinks the pulse at every loaded stage.
      - serious
      - ``clk_dcc`` senses the means of ``clk`` and ``clkb`` at the sampler pins and trims ``clk_buf``.
-     - The delay-line bench, fed by the clock lane's own transmitter through the channel and the replica amplifier, prints the spacing at every code and settled at codes 0 and 63: within 2.99 ps of one UI over the sweep and 0.68 ps settled at every corner and wire load (ss_hot is the worst over the sweep), and the clock passes every code at ss_hot with wire = 2, where the lane now carries PRBS7 with no error. Open: the spacing with mismatch (mismatch bench).
+     - The delay-line bench, fed by the clock lane's own transmitter through the channel and the replica amplifier, prints the spacing at every code and settled at codes 0 and 63: within 2.76 ps of one UI over the sweep and 0.75 ps settled at every corner and wire load (ss_hot is the worst over the sweep), and the clock passes every code at ss_hot with wire = 2, where the lane carries PRBS7 with no error. The mismatch bench reads 3.47 ps at 3 sigma with every clock-path block mismatched. Figures from the CI run of commit 30329ed.
    * - T2
      - A sparse scrambler (x^23 + x^18 + 1) sends a 200-bit stretch at 15% ones after idle words, which drags ``vref`` to 0.76 of the step.
      - serious
      - The dense x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1.
-     - Logic side: ``rtl/scrambler.sv`` and ``tb/unit/scrambler_tb.sv``; the logic bench sends constant words. Open: the ``long_runs`` lane run.
+     - ``rtl/scrambler.sv`` and ``tb/unit/scrambler_tb.sv``, the logic bench's constant words, and the ``long_runs`` bench (no error, 105.3 mV at the worst bit, see S1). The worst bit of the dense polynomial's stream is not after its longest run but after a single bit inside a zero-rich stretch, where ``vref`` has moved 0.55 of the way to the stretch's level.
    * - T3
      - Tracking by E times r alone leaves a lane at code 63 0.18 UI off at ss, and a centre near an end clamps or slips a bit in traffic.
      - serious
      - (E + c) times r, centres placed for headroom, a retrain request at an end.
-     - ``tb/unit/deskew_tb.sv`` (drift targets and requests) and logic bench case ``drift``. Open: the drift bench and its transistor run.
+     - ``tb/unit/deskew_tb.sv`` (drift targets and requests), logic bench case ``drift``, and the ``drift`` bench: residual 0.048 UI at ss_hot and 0.089 UI at ff_cold (row ``drift_residual``, at most 0.1 UI), CI run of commit 30329ed. Counting the ring at code 0 left ff_cold at 0.135 UI, and the ring meter now counts at code 63.
    * - T4
      - The model bench could not characterise in its budget with a 64-code sweep and a 100-bit pulse.
      - serious
      - Sixteen codes composed into 64, a pulse stream of 76 bits, each block in one transient.
-     - Every bench prints its CPU seconds. A lane run, with its characterisation, one training and the model's playback, costs 388 to 597 s over three CI runs against its 600 s. A model run costs 121 to 159 s, over its 120 s budget, because the clock-path characterisation now holds two codes for 5 ns each so that ``clk_dcc`` settles; that stays in ``signoff/pending``.
+     - Every bench prints its CPU seconds. In the CI run of commit 30329ed a lane run cost 536 to 684 s against its 600 s (``lane_cpu``) and a model run 174 to 221 s against 120 s (``model_cpu``), both in ``signoff/pending``.
    * - T5
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
      - ``clk`` and ``clkb`` stay static with no forwarded clock.
-     - ``clk_dcc`` parks the loop with an activity detector. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off. No rail-to-rail edge of ``clk`` or ``clkb`` comes before the clock starts at any corner. Open: at ff_cold and ff_hot one more change of state comes 3.2 to 5.0 ns after the driver turns off, as the replica amplifier's output drifts by about 12 mV with the line and ``vmidk`` and crosses the parked trip point, which sits only about 20 mV below the resting level (``dead_clock_static`` and ``dead_clock_release`` in ``signoff/pending``). Logic bench case ``dead_clock``. At one crossed corner outside the locked ones (ff_cold at 0.665 V with resistors +20% and capacitors +10%) the lane clocks kept toggling after the stop (``doc/crossed_corners.rst``).
+     - ``clk_dcc`` parks the loop with an activity detector and ties its integrator to a tap of ``trim``, which holds ``clk_buf``'s trip point below the replica amplifier as it climbs back after the clock stops. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off: no rail-to-rail edge of ``clk`` or ``clkb`` before the start or from 3 ns after the stop, and the last edge 1.0 to 2.2 ns after the stop, at every corner and wire load (CI run of commit 30329ed). Logic bench case ``dead_clock``.
    * - T6
      - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
      - serious
@@ -179,17 +179,17 @@ This reading came after the first lane was built, against the revised plan and t
      - Code sweeps at two periods a code never see a settled corrector.
      - serious
      - The clock path is characterised by the mean of each code's even and odd edges.
-     - The characterisation holds codes 56 and 0 for 5 ns each and takes the settled spacing from them, and the delay-line bench holds codes 0 and 63. A held code still moving by more than 0.5 ps fails the characterisation.
+     - The characterisation holds code 56 for 7 ns and code 0 for 5 ns and takes the settled spacing from them, and the delay-line bench holds codes 0 and 63. A held code still moving by more than 0.5 ps fails the characterisation.
    * - T11
      - The CPU table summed to 12,700 s with the cheapest fault reruns.
      - serious
      - Budgets rebalanced to about 12,000 s under a ceiling of 13,000.
-     - CI prints each bench's CPU seconds and the sum.
+     - CI prints each bench's CPU seconds and the sum: 13,118 s in the CI run of commit 30329ed on eight cores, over the 13,000 s ceiling (``cpu_sum`` in ``signoff/pending``).
    * - T12
      - Nothing said what the drift row does with lanes that ask for a retrain.
      - serious
      - The drift bench retrains them and counts the requests.
-     - Logic bench case ``drift`` retrains any lane that asks. Open: the drift bench.
+     - Logic bench case ``drift`` and the ``drift`` bench retrain when any lane asks. The bench counts the requests (5 at ss_hot, 4 at ff_cold), holds the residual of the lanes before they ask within 0.1 UI, always ends with a retrain and holds its centre error within 0.1 UI (0.026 and 0.036 UI), CI run of commit 30329ed.
    * - T13
      - The planted faults all waited for the last step.
      - minor
@@ -217,13 +217,13 @@ Changes to the plan
      - Measured first, training took 5,703 word cycles and 3.4 CPU seconds a model run. The sweep's pass maps are kept and folded once the codes per UI are known, and training takes about 3,400 cycles.
    * - The divided ring runs at 244 to 464 MHz, not 250 to 420 MHz
      - The line alone takes 251 ps a pass at tt, so code 63 divides to 244 MHz. The meter's synchroniser needs under half of ``clk_word``, which every corner keeps.
-   * - ``clk_dcc`` parks trim near mid-rail, not at a rail
-     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The parked output stage biases itself at its own trip point, where ``clk_buf``'s trip lies about 20 mV below the resting amplifier at the locked corners.
+   * - ``clk_dcc`` parks trim a little above mid-rail, not at a rail
+     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The park ties the integrator's node to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.43 to 0.49 V and ``clk_buf``'s trip point below the replica amplifier as it climbs back to rest after the clock stops.
    * - ``clk_buf``'s trim is summed into its first stage's gate through resistors
      - A trim device in the stage's pull-down moved the trip point only over part of the supply. Summing through 20 kohm against 2.5 kohm from the input is linear over the whole supply.
    * - The channel holds its pure delay in 16 T lines between coupled pi sections, not in one T line ahead of a short ladder
      - Coupling held in one place missed the near-end crosstalk by a factor of 2.7 to 3.8, because that crosstalk is a sum of backward waves from the whole length.
-   * - The clock-path characterisation starts at code 56, held 5 ns, then steps the segments down, holds code 0 and runs the binary steps
+   * - The clock-path characterisation starts at code 56, held 7 ns, then steps the segments down, holds code 0 and runs the binary steps
      - The corrector cannot settle again at every code, and an upward jump of segments stopped the clock at ss_hot with wire = 2 while the trim still held the last code's value. At ss_hot the thermometer enables settle for up to 100 ps, so each code keeps a window of 255 to 560 ps.
    * - The lane bench drives the clock lane's neighbours with PRBS7
      - In a module the clock lane sits between data lanes. Their crosstalk moved the sampler clocks by about 1 ps at tt.

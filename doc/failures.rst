@@ -135,6 +135,18 @@ Clock lost on the jump to code 56
 Delay-line bench windows
    The bench now sweeps every code through the replica amplifier. Upward thermometer steps switch a segment near the input, so an edge must enter the line after the step and pass the rest of it, and 300 ps windows gave no clean edge at codes 16, 24 and 32 at tt. Thermometer windows run from 600 ps at code 8 down to 420 ps at code 56, and binary windows are 280 ps because code 44 lost its even edge at 255 ps at ss_hot with wire = 2.
 
+Lane clocks toggled once after the stop at ff
+   With the transmitter-fed delay-line bench, ``clk`` and ``clkb`` changed state once more 3.2 to 5.0 ns after the clock lane's driver turned off at ff_cold and ff_hot. While the clock runs ``vmidk`` sits 7 to 14 mV above its resting level, so when the driver turns off the replica amplifier starts 24 to 37 mV below its own resting level and climbs back with a time constant of about 9 ns. The parked trim (0.30 to 0.32 V) put ``clk_buf``'s trip point inside that climb, 13 mV below the resting level at ff_cold. At ss_hot the climb crosses it too, about 8 ns after the stop, past the end of the run. The park now ties ``integ`` to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.43 to 0.49 V and puts the trip point below the amplifier within 2.3 ns of the stop at every corner.
+
+Park too slow from a cold start
+   With the tap, the park settles through the tap resistance onto the 70 fF integrating capacitor. With ``Cint`` and its lead returned to vdd, a deck starting from zero node voltages kicked ``integ`` high, trim fell to 0.05 V and the lane clocks changed state once 1.5 to 2 ns into the dead start. ``Cint`` and ``Rlead`` now return to vss, which leaves ``integ`` low and trim high at a cold start.
+
+Corrector's own offset
+   The loop removes every offset ahead of its sense point, but not its own. A sensitivity run at tt (one sigma of ``delvtrand`` on one device at a time, code 0, settled) gave 1.31 ps of spacing for each one-fin input device and 0.45 to 0.72 ps for each mirror device, 2.2 ps at 1 sigma and 6.6 ps at 3 sigma, and the mismatch bench read 9.42 ps (mean plus 3 sigma over 30 seeds) against 4 ps. The input pair is now 48 rvt fins a side and each mirror branch four 8-fin slvt devices in series (0.26 ps and 0.08 to 0.14 ps a device, 1.5 ps at 3 sigma), and the mismatch bench reads 3.47 ps.
+
+Larger pair left the characterisation unsettled
+   The 48-fin pair raises the integrator's gain, and with the 5 kohm lead the characterisation's hold at code 56 ended with ``clk`` still moving 3.05 ps over its last eight edges at ss_hot, wire = 2 (check 0.5 ps). With the tap park as well, no lead resistor and capacitor tried passed both slow corners in a 5 ns hold: 70 fF with 7 kohm (0.65 ps at ss_hot), 10 kohm (1.12 ps at ss_cold), 50 fF with 10 kohm (2.33 ps at ss_hot), 60 fF with 12 kohm (1.60 and 0.70 ps), and 70 fF with 10 kohm and a 15 fF hold capacitor (0.51 and 1.15 ps). Scaling ``Cint`` up and ``Rlead`` down by a guessed gain ratio (140 fF with 2.5 kohm, 210 fF with 1.7 kohm) or halving the tail current left trim still coming down from the park at the end of the hold (1.24, 0.57 and 1.70 ps at ss_hot), since the loop gain is small near the park and large near the running trim. The circuit keeps 70 fF with 10 kohm, and the characterisation holds code 56 for 7 ns, where ss_cold, the slowest, passes (0.50 ps after 6 ns). ``dcc_settling`` in the delay-line bench, at most 5 ns to within 1 ps, reads 4.3 ns at ss_cold.
+
 Transmitter
 -----------
 

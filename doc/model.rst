@@ -85,7 +85,7 @@ short array or an unknown name.
    * - ``t_clock_spacing_ps``
      - 64
      - per code, odd edge minus even edge with the duty-cycle corrector
-       settled, about one UI; measured at codes 56 and 0 after 5 ns at each
+       settled, about one UI; measured at codes 56 and 0 after 7 ns and 5 ns
        and drawn as a straight line over the codes, because the corrector
        lags a code sweep
    * - ``rck2_delay_ps``

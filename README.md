@@ -27,59 +27,90 @@ The logic in `rtl/` serves all 17 lanes and trains them: it measures the delay c
 
 The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in place of a feedback resistor, so its gain and damping follow device ratios rather than resistor spread. The two resistive stages carry a series input resistor, so their gain is a resistor ratio. Over every corner, resistor spread of ±20% and both wire loads the gain stays within 2.1 dB.
 
-The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop with `clk_buf`'s trip point about 20 mV below the amplifier's resting level, so `clk` and `clkb` stay static and the dead-clock flag can fire.
+The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop on a tap of `trim`, which holds `clk_buf`'s trip point below the replica amplifier as it climbs back to rest, so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 9a55dd0, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,261 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 30329ed, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 2,115 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
 
 | row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| code picked for lane 0, wire 1 / 2 (`lane`) | model | | 20 / 50 | 17 / 38 | 33 / 13 | 53 / 40 | 38 / 26 |
+| code picked for lane 0, wire 1 / 2 (`lane`) | model | | 20 / 50 | 17 / 38 | 33 / 12 | 53 / 40 | 38 / 25 |
 | PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
-| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 437 / 434 mV | 342 / 329 mV | 409 / 406 mV | 462 / 462 mV | 395 / 393 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.81 / 0.78 UI | 0.85 / 0.81 UI | 0.91 / 0.90 UI | 0.90 / 0.87 UI |
-| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.5 / 82.5 ps | 87.6 / 89.3 ps | 89.8 / 93.9 ps | 71.6 / 72.5 ps | 72.9 / 74.1 ps |
+| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 438 / 434 mV | 342 / 329 mV | 409 / 404 mV | 462 / 461 mV | 395 / 394 mV |
+| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.86 UI | 0.81 / 0.77 UI | 0.85 / 0.81 UI | 0.91 / 0.90 UI | 0.90 / 0.88 UI |
+| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.4 / 82.7 ps | 87.9 / 89.3 ps | 90.0 / 92.8 ps | 71.6 / 72.7 ps | 72.9 / 72.4 ps |
 | energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit | | | | |
-| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 3.0 / 3.1% | 2.0 / 3.0% | 0.5 / 0.7% | 0.9 / 1.0% | 3.4 / 3.4% |
-| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 1.9% | 5.9 / 4.1% | 4.7 / 5.0% | 0.9 / 0.9% | 0.9 / 1.8% |
-| sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.014 / 0.012 UI | 0.032 / 0.020 UI | 0.042 / 0.018 UI | 0.012 / 0.011 UI | 0.010 / 0.012 UI |
+| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 2.9 / 3.2% | 2.0 / 3.0% | 0.5 / 0.2% | 1.0 / 1.2% | 3.3 / 3.0% |
+| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 1.9% | 5.9 / 5.2% | 4.7 / 5.0% | 0.9 / 0.9% | 0.9 / 0.9% |
+| sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.011 / 0.010 UI | 0.031 / 0.017 UI | 0.040 / 0.017 UI | 0.009 / 0.008 UI | 0.008 / 0.012 UI |
 | mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | schematic | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
 | gain peaking (`amp_ac`) | schematic | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
-| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.1 / 84.0 ps | 97.0 / 94.9 ps | 86.3 / 85.8 ps | 80.5 / 81.2 ps | 90.3 / 90.2 ps |
-| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.49 / 2.67 ps | 2.80 / 2.60 ps | 2.55 / 2.42 ps | 2.47 / 2.44 ps | 2.74 / 2.74 ps |
-| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 1.00 / 0.99 ps | 1.24 / 1.21 ps | 1.02 / 1.00 ps | 0.90 / 0.87 ps | 1.07 / 1.00 ps |
-| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.93 / 0.71 ps | 2.99 / 2.80 ps | 0.67 / 0.73 ps | 1.50 / 1.42 ps | 1.49 / 1.27 ps |
-| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.22 / 0.28 ps | 0.56 / 0.43 ps | 0.21 / 0.68 ps | 0.09 / 0.15 ps | 0.55 / 0.42 ps |
-| corrector settling from its hold state, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 0.47 / 1.25 ns | 2.81 / 2.84 ns | 2.78 / 3.06 ns | 0.41 / 0.43 ns | 0.43 / 0.45 ns |
-| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.10 / 0.10 ps | 0.12 / 0.09 ps | 0.12 / 0.11 ps | 0.30 / 0.10 ps | 0.12 / 0.11 ps |
-| clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | **2 / 2** | **2 / 2** |
-| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 0.88 / 0.89 ns | 1.67 / 0.76 ns | 0.69 / 0.72 ns | **4.96 / 4.65 ns** | **3.18 / 3.19 ns** |
-| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.38 / 0.41 ps | 0.30 / 0.32 ps | 0.31 / 0.22 ps | 0.65 / 0.47 ps | 0.45 / 0.37 ps |
+| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.2 / 84.1 ps | 96.7 / 95.2 ps | 86.1 / 85.5 ps | 80.5 / 81.1 ps | 90.5 / 90.3 ps |
+| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.54 / 2.81 ps | 2.89 / 2.72 ps | 2.73 / 2.53 ps | 2.55 / 2.47 ps | 2.73 / 2.77 ps |
+| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 0.89 / 0.79 ps | 1.08 / 1.06 ps | 0.82 / 0.74 ps | 0.86 / 0.85 ps | 0.96 / 0.97 ps |
+| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 1.03 / 1.22 ps | 2.76 / 2.58 ps | 1.44 / 1.34 ps | 1.69 / 1.64 ps | 1.33 / 1.14 ps |
+| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.15 / 0.34 ps | 0.43 / 0.37 ps | 0.46 / 0.75 ps | 0.27 / 0.35 ps | 0.35 / 0.21 ps |
+| corrector settling from its park, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 2.97 / 3.12 ns | 4.06 / 4.09 ns | 4.28 / 4.31 ns | 1.17 / 1.18 ns | 1.19 / 1.33 ns |
+| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.13 / 0.13 ps | 0.23 / 0.20 ps | 0.26 / 0.27 ps | 0.30 / 0.11 ps | 0.11 / 0.10 ps |
+| clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.31 / 1.41 ns | 1.60 / 2.16 ns | 1.53 / 1.71 ns | 1.09 / 1.04 ns | 1.06 / 1.13 ns |
+| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.44 / 0.44 ps | 0.33 / 0.39 ps | 0.31 / 0.27 ps | 0.64 / 0.42 ps | 0.45 / 0.32 ps |
 | word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
-| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.030 / 0.021 UI | 0.038 / 0.048 UI | 0.030 / 0.029 UI | 0.034 / 0.040 UI | 0.030 / 0.026 UI |
+| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.026 / 0.024 UI | 0.035 / 0.048 UI | 0.023 / 0.028 UI | 0.036 / 0.038 UI | 0.031 / 0.025 UI |
 | dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 45.0 | 48.6 / 49.0 | 43.5 / 43.2 |
+| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 44.9 | 48.6 / 49.0 | 43.5 / 43.2 |
+| worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1) | model | at most 0.1 UI (own row) | | 0.048 UI | | 0.089 UI | |
+| lanes asking for a retrain, centre after the retrain (`drift`, wire 1) | model | at most 0.1 UI (own row) | | 5, 0.026 UI | | 4, 0.036 UI | |
+| scrambled data errors over the drift on lanes not asking (`drift`, wire 1) | model | 0 (own row) | | 0 in 38,622 words | | 0 in 38,622 words | |
+| bit errors over the worst scrambled stretch and PRBS7 after it (`long_runs`, wire 2) | schematic | 0 in at least 316 bits (own rows) | | 0 in 316 | | | |
+| sampler margin at the worst bit of the scrambled stream (`long_runs`, wire 2) | schematic | at least 30 mV (own row) | | 105.3 mV | | | |
+| decision offset at the sampler input, 3 sigma over 30 seeds (`mismatch`) | schematic | at most 30 mV | 17.4 mV | | | | |
+| even-to-odd spacing off one UI with clock-path mismatch, mean plus 3 sigma over 30 seeds (`mismatch`) | schematic | at most 4 ps (own row) | 3.47 ps | | | | |
 
-The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.6 mV at the first compared bit and a `vmid` wander of 21.6 mV (26 to 27 mV at ss). The clock path draws 248 uW at tt on its own supply (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
+The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.6 mV at the first compared bit and a `vmid` wander of 21.6 mV (26.4 to 27.3 mV at ss). The clock path draws 248 uW at tt on its own supply in the delay-line bench (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
 
-The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The word latency is 4.0 cycles in every training, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits; `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both (tt wire 1 and ss_hot wire 2 of the same CI run, made by `benches/plot_eye.py`).
+The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 153 mV within 5 ps of either sampler clock (all from the lane runs of this CI run, by `benches/plot_eye.py` and `benches/plot_margin.py`).
+
+The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 105.3 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
+
+The `mismatch` bench puts `delvtrand` on every device (15 mV over the square root of its fins, drawn per instance from a seeded generator) for 30 fixed seeds at tt. Each seed's even and odd sampler offsets come from staircase ramps of the sampler alone, and its clock spacing from the replica amplifier, `clk_buf`, `clk_dcc` and `dly_line` mismatched, driven by the clock lane's front end recorded once without mismatch, at code 63 held 5 ns and code 0. The worst sampler offset is 12.9 mV (seed 1), and the worst spacing 3.25 ps off one UI (seed 4, code 63).
+
+The `drift` bench characterises the blocks twice, at the corner and at the same process, resistor, capacitor and wire spread with 0.70 V and 25 C, trains the logic on the second set, then blends every table of the model to the corner's over 32 steps while the logic tracks from the ring, and compares scrambled traffic throughout. It always ends with a retrain.
 
 The logic bench (`logic`, model with the committed typical parameters) ran its 10 cases and five unit benches with no failed check, and the Icarus reset test left no output unknown after reset. The planted logic fault (`fault_logic`, the PRBS7 checker without its all-zero rule) made the logic bench fail, as it must.
 
-| bench | runs | CPU seconds |
+### Doubled wire loads
+
+Every margin row runs at wire 1 and wire 2, and each is met at both. The wire loads are 0.15 fF a net against diffusion of 0.03 fF a fin, so doubling them moves little: the slow eye loses 0.04 UI of width and up to 13 mV of height, and the latency moves by -0.5 to +3.3 ps. `make wire-share` runs the data-path deck of a wire = 1 lane run again with the wire load doubled in one group of nets at a time. On the ss_hot, wire 1 lane run of commit a8811f3's CI run, it put the width loss in `tx_mux2`: the wire on its stack midpoints spreads the receive pad's edges by 2.7 ps by the bits before them, and the wire on `mix`, `tx_clkbuf`'s clocks and `tx_segment`'s nets each delay every edge by about 2 ps. The receive amplifier's own wire moves its output by 0.4 ps. The nets and their costs are written beside the capacitors in `circuits/tx_mux2.sp`.
+
+### Runs outside CI
+
+Both were run once on the tree of commit 30329ed, after its CI run.
+
+| run | command | result |
 |---|---|---|
-| lane (characterisation, one training, model playback, transistor lane) | 10 | 4,746 (388 to 562 a run) |
-| model | 10 | 1,485 (123 to 159 a run) |
-| delay_line | 10 | 2,113 (176 to 240 a run) |
-| logic | 1 | 38 |
+| slow-corner lane with the worst mismatch seed on both samplers | `make mismatch-lane SEED=1` (ss_hot, wire 2) | 0 bit errors in 256, eye 329 mV and 0.77 UI, sampler clock 0.016 UI from the model's instant, at code 38 (seed 1, whose odd sampler has the worst offset, 12.9 mV) |
+| transistor lane at the code tracked after drift | `make drift-lane` (ss_hot and ff_cold, wire 1) | ss_hot: lane 0 trained at code 40 and tracked to 16, 0 bit errors in 256, eye 340 mV and 0.81 UI, 0.030 UI from the model's instant; ff_cold: trained at 42, tracked to 55, 0 errors in 256, eye 457 mV and 0.91 UI, 0.010 UI |
+
+### CPU
+
+| bench | runs | CPU seconds in the CI run of commit 30329ed |
+|---|---|---|
+| lane (characterisation, one training, model playback, transistor lane) | 10 | 6,150 (536 to 684 a run) |
+| delay_line | 10 | 2,672 (245 to 284 a run) |
+| model | 10 | 1,970 (174 to 221 a run) |
+| drift | 2 | 806 (389 and 417) |
+| mismatch | 1 | 783 |
+| long_runs | 1 | 688 |
+| logic | 1 | 46 |
 | amp_ac | 30 | 3 |
-| sum | 61 | 8,385 |
+| sum | 65 | 13,118 |
 
-Two earlier CI runs of the same circuits, before the delay-line bench took the clock lane's own transmitter (commits fac27a6 and 65e9be2), gave the same lane and model figures, with lane runs of 440 to 597 CPU s, so the ff_cold lane runs came within 1% of their 600 s budget on the busiest run. A model run spends 115 to 149 s characterising the blocks, most of it in the clock-path transient, which holds two codes for 5 ns each so that the corrector settles, against a budget of 120 s a run, and the delay-line bench runs the clock lane's transmitter from the bench clocks for 24 ns, over the 150 s that the third review budgets. Both stand in `signoff/pending`. The two-core run is not recorded.
+The sum is over the 13,000 s ceiling, and lane runs at tt, ff_cold and ff_hot are over their 600 s. Every bench ran eight at once on eight cores, and the same runs cost 20 to 50% less with two to five at once (`long_runs` 485 to 563 s, `mismatch` 600 s, `drift` 234 to 260 s, lane at ss_hot, wire 2, 473 s), but the two-core run that would settle the figure is not recorded. The clock-path characterisation in the lane, model and drift benches holds code 56 for 7 ns, since `clk_dcc` comes down from its park, and costs 151 to 170 s of each run. These figures stand in `signoff/pending` (`lane_cpu`, `cpu_sum`, `model_cpu`, `delay_line_cpu`, `mismatch_cpu`, `long_runs_cpu`, `drift_cpu`, `two_core_run`).
 
-Bold figures miss a row. At ff_cold and ff_hot, 3.2 to 5.0 ns after the clock lane's driver turns off, `clk` and `clkb` change state once more: the replica amplifier's output drifts by about 12 mV as the line and `vmidk` settle, and crosses `clk_buf`'s trip point, which the parked corrector holds only about 20 mV below the resting level. The two dead-clock rows stand in `signoff/pending` with that cause. The rows whose benches are not built yet (the mismatch bench and the logic's flow) stand in `signoff/pending`, with every cell and planted fault not built yet. The crossed corners, run once outside CI, are in `doc/crossed_corners.rst`.
+The rows whose benches are not built yet (the logic's flow) stand in `signoff/pending`, with the planted faults not built yet. The crossed corners, run once outside CI on commit fac27a6, are in `doc/crossed_corners.rst`; they predate the corrector's present input pair and park.
 
 ## Running it
 
@@ -90,7 +121,7 @@ python3 -m pip install -r requirements.txt && make lane      # the typical trans
 make test                                                    # unit tests
 ```
 
-`make lane` builds the harness and runs `signoff sim signoff/khodielane.toml lane --corner tt`: the model bench's script characterises the blocks, trains the logic on the model, and sends PRBS7 through the whole transistor lane at the code that the logic picked for lane 0, then compares the lane's eye and sampling instant with the model's on the same bits. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, `make crossed` runs the `amp_ac`, `delay_line` and `model` benches at corners beyond the locked ones (`doc/crossed_corners.rst`), `make decap` measures the termination decap's capacitance, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off.
+`make lane` builds the harness and runs `signoff sim signoff/khodielane.toml lane --corner tt`: the model bench's script characterises the blocks, trains the logic on the model, and sends PRBS7 through the whole transistor lane at the code that the logic picked for lane 0, then compares the lane's eye and sampling instant with the model's on the same bits. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, `make crossed` runs the `amp_ac`, `delay_line` and `model` benches at corners beyond the locked ones (`doc/crossed_corners.rst`), `make decap` measures the termination decap's capacitance, `make mismatch` runs the mismatch bench and `make mismatch-lane` the slow-corner lane with its worst sampler seed, `make drift` runs the drift bench at `CORNER` and `make drift-lane` the transistor lane at the tracked code, `make wire-share` splits the wire-load cost of a lane run by group of nets, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off.
 
 The models' own self-test, `python3 tb/model_unit/run.py`, builds `link_model` alone in Verilator and Icarus and runs 25 cases on a parameter file. It takes several CPU minutes to build and is not part of CI.
 
@@ -109,5 +140,5 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `tb/` | the harness of the logic around the model, the Icarus reset test, unit testbenches |
 | `budget/` | channel fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, the model and the training sequence, crossed corners, plots |
 | `tests/` | unit tests; `tests/cases/` holds the typical parameter set, `tests/faults/` the planted faults |
