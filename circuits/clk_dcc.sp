@@ -33,15 +33,11 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * and drives trim up, which shortens the high time of clk.
 * Rlead in series with Cint adds a zero near 0.23 GHz. The loop's gain is
 * highest at ss_hot, wire = 2, at the top codes, where the loaded line
-* amplifies the duty error most, and without the zero the loop rang there. The
-* 48-fin pair raised the integrator's gain, and with 5 kohm the loop rang at
-* code 56 at ss_hot. Cint scaled up and Rlead down together by 2 or 3, or the
-* tail current halved, left trim still coming down from the park at the end of
-* a 5 ns hold at ss_hot. The loop therefore keeps the higher gain
-* and damps it with 10 kohm. Cint and Rlead return to vss, so a deck that
-* starts from zero node voltages starts with integ low and trim high, which
-* holds clk_buf's trip point below the resting amplifier while the park
-* settles.
+* amplifies the duty error most, and without the zero the loop rang there.
+* The 48-fin pair raised the integrator's gain, and 10 kohm rather than 5 kohm
+* damps it. Cint and Rlead return to vss, so a deck that starts from zero
+* node voltages starts with integ low and trim high, which holds clk_buf's
+* trip point below the resting amplifier while the park settles.
 * The loop corrects every offset ahead of the sampler clock pins except its
 * own. With one delvtrand sigma on one device at a time, settled at tt, the
 * pair and mirror below cost 0.49 ps of spacing at 1 sigma in all, so the
