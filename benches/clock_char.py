@@ -205,8 +205,62 @@ SETTLED_SPREAD = 0.5 * PS
 # the binary steps
 LENGTHS = [500 * PS + FIRST_HOLD] + [300 * PS] * 6 + [SETTLED_HOLD] + [255 * PS] * 7
 
-# trim starts from a set voltage at mid-rail, as the other slow nodes do
+# the receive decks hold trim at mid-rail
 TRIM_START = 0.5
+
+
+# Corrector start
+#
+# A deck that starts clk_dcc from zero node voltages first has to charge Cint
+# through the park tie and then slew it, which cost 5 to 6 ns of every run.
+# The decks instead start every node of clk_dcc, and trim, at the parked
+# corrector's operating point: clk_buf's input at the rest level, clk and
+# clkb static at mid-rail. That is the state of a corrector whose clock has
+# been off for a while, so the loop still starts from its park and the
+# detector still releases it after about a nanosecond of running clock.
+
+def corrector_nodes(text):
+    """Internal nets of clk_dcc, from its subcircuit."""
+    ports, lines = subcircuit(text, "clk_dcc")
+    nets = set()
+    for line in lines:
+        _, nodes, _ = element_nodes(line)
+        nets.update(node for node in nodes if node not in ports and node != "0")
+    if not nets:
+        raise ClockError("clk_dcc has no internal nets")
+    return sorted(nets)
+
+
+def park_deck(vdd, rest, nodes):
+    body = f"""
+Vsupply vdd 0 {vdd}
+Vin in_src 0 {rest:.5f}
+Rin in_src in {lane.SOURCE_OHMS}
+Vclk clk_src 0 {vdd / 2:.5f}
+Rclk clk_src clk {lane.SOURCE_OHMS}
+Vclkb clkb_src 0 {vdd / 2:.5f}
+Rclkb clkb_src clkb {lane.SOURCE_OHMS}
+Xcbuf in trim ckbuf vdd 0 clk_buf
+Xdcc clk clkb trim vdd 0 clk_dcc
+"""
+    return body, ["v(trim)"] + [f"v(xdcc.{node})" for node in nodes]
+
+
+def park_state(setup, rest):
+    """{node: volts} of trim and every clk_dcc net, parked; raises unless the park holds."""
+    try:
+        text = Path(setup["netlist"]).read_text()
+    except OSError as error:
+        raise ClockError(f"cannot read the netlist: {error}") from None
+    vdd = setup["vdd"]
+    body, prints = park_deck(vdd, rest, corrector_nodes(text))
+    values = spice.operating_point(setup, "corrector_park", body, prints)
+    state = {expression[2:-1]: value for expression, value in values.items()}
+    if state.get("xdcc.parked", 0.0) < vdd / 2:
+        raise ClockError(f"the corrector is not parked at its operating point (parked at {state.get('xdcc.parked')} V)")
+    if not 0 < state["trim"] < vdd:
+        raise ClockError(f"parked trim {state['trim']:.3f} V lies outside the supply")
+    return state
 
 
 def ck8_rise(cycle):
@@ -252,7 +306,10 @@ def clock_enable_line(vdd, skipped):
     return f"Vkeep keep_src 0 pwl({pairs})\nRkeep keep_src keep {lane.SOURCE_OHMS}"
 
 
-def clock_path_deck(vdd, rest, sweep=SWEEP, lengths=LENGTHS):
+def clock_path_deck(vdd, rest, start, sweep=SWEEP, lengths=LENGTHS):
+    """The clock path deck; `start` maps trim and the xdcc nets to their start voltages (park_state)."""
+    if "trim" not in start or not any(node.startswith("xdcc.") for node in start):
+        raise ClockError("the clock path deck needs start voltages for trim and the clk_dcc nets")
     if len(sweep) != len(lengths):
         raise ClockError(f"{len(sweep)} sweep codes for {len(lengths)} windows")
     starts = window_starts(lengths)
@@ -297,7 +354,7 @@ Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {deser_clock_load('vdd_rx')}
 {lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                              "trim": TRIM_START * vdd},
+                              **start},
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
     vectors = (["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
@@ -946,7 +1003,12 @@ def characterise_clock(setup, rest_level):
         notes[f"cpu_{name}_s"] = spice.cpu_seconds() - before
         return waves
 
-    body, vectors, stop = clock_path_deck(vdd, rest_level)
+    before = spice.cpu_seconds()
+    start = park_state(setup, rest_level)
+    notes["cpu_corrector_park_s"] = spice.cpu_seconds() - before
+    notes["park_trim_v"] = start["trim"]
+    notes["park_integ_v"] = start["xdcc.integ"]
+    body, vectors, stop = clock_path_deck(vdd, rest_level, start)
     path = clock_path_figures(run("clock_path", body, vectors, stop, CLOCK_STEP, CLOCK_PARENTS), vdd)
     notes["route_difference_ps"] = path["route_difference"] / PS
     for code in HELD:

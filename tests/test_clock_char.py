@@ -12,8 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import clock_char as cc  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 VDD = 0.7
+PARK = {"trim": 0.466, "xdcc.integ": 0.244, "xdcc.lead": 0.0, "xdcc.parked": 0.7}
 RAMP = 6 * PS
 
 
@@ -439,18 +441,67 @@ def test_windows_and_the_skipped_cycle():
 
 
 def test_clock_path_deck_loads_clk_and_checks_its_windows():
-    body, vectors, stop = cc.clock_path_deck(VDD, 0.34)
+    body, vectors, stop = cc.clock_path_deck(VDD, 0.34, PARK)
     assert "Xmuxk keep 0 ck8" in body and "Ndeserload_clkb_p" in body
     assert "v(xdly.node16)" in vectors and "v(xdly.therm7b)" in vectors
     assert stop == pytest.approx(cc.ck8_rise(cc.skipped_cycle(cc.LENGTHS)) + cc.PERIOD + cc.TAIL)
     with pytest.raises(MeasureError, match="windows"):
-        cc.clock_path_deck(VDD, 0.34, lengths=cc.LENGTHS[:-1])
+        cc.clock_path_deck(VDD, 0.34, PARK, lengths=cc.LENGTHS[:-1])
 
 
 def test_clock_path_deck_starts_the_channel_lines_at_their_levels():
-    lines = cc.clock_path_deck(VDD, 0.34)[0].splitlines()
+    lines = cc.clock_path_deck(VDD, 0.34, PARK)[0].splitlines()
     assert ".param channel_rest_v=0.34000" in lines
     assert ".param channel_rest_a1=0.00000" in lines and ".param channel_rest_a2=0.00000" in lines
+
+
+def test_clock_path_deck_starts_the_corrector_at_its_park():
+    lines = cc.clock_path_deck(VDD, 0.34, PARK)[0].splitlines()
+    assert ".ic v(trim)=0.46600" in lines and ".ic v(xdcc.integ)=0.24400" in lines
+    assert ".ic v(xdcc.parked)=0.70000" in lines
+    with pytest.raises(MeasureError, match="start voltages"):
+        cc.clock_path_deck(VDD, 0.34, {"trim": 0.45})
+
+
+def test_corrector_nodes_are_the_inner_nets_of_clk_dcc():
+    nodes = cc.corrector_nodes((ROOT / "circuits" / "clk_dcc.sp").read_text())
+    assert {"integ", "lead", "mean_clk", "mean_clkb", "live", "dead", "parked", "park_tap"} <= set(nodes)
+    assert not {"clk", "clkb", "trim", "vdd", "vss", "0"} & set(nodes)
+    with pytest.raises(MeasureError):
+        cc.corrector_nodes(".subckt clk_dcc clk clkb trim vdd vss\n.ends clk_dcc\n")
+
+
+def test_park_deck_holds_the_clock_static_and_asks_for_every_net():
+    body, prints = cc.park_deck(VDD, 0.337, ["integ", "parked"])
+    assert "Xdcc clk clkb trim vdd 0 clk_dcc" in body and "Xcbuf in trim ckbuf vdd 0 clk_buf" in body
+    assert "Vin in_src 0 0.33700" in body and "Vclk clk_src 0 0.35000" in body
+    assert prints == ["v(trim)", "v(xdcc.integ)", "v(xdcc.parked)"]
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"v(trim)": 0.45, "v(xdcc.integ)": 0.24, "v(xdcc.parked)": 0.01}, "not parked"),
+    ({"v(trim)": 0.9, "v(xdcc.integ)": 0.24, "v(xdcc.parked)": 0.7}, "outside the supply"),
+])
+def test_park_state_refuses_a_loop_that_is_not_parked(monkeypatch, tmp_path, values, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "clk_dcc.sp").read_text())
+    monkeypatch.setattr(cc.spice, "operating_point", lambda setup, name, body, prints: values)
+    with pytest.raises(MeasureError, match=message):
+        cc.park_state({"netlist": str(netlist), "vdd": VDD}, 0.337)
+
+
+def test_park_state_reads_trim_and_the_corrector_nets(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "clk_dcc.sp").read_text())
+    monkeypatch.setattr(cc.spice, "operating_point",
+                        lambda setup, name, body, prints: {**dict.fromkeys(prints, 0.2), "v(xdcc.parked)": 0.69})
+    state = cc.park_state({"netlist": str(netlist), "vdd": VDD}, 0.337)
+    assert state["trim"] == 0.2 and state["xdcc.parked"] == 0.69 and "xdcc.integ" in state
+
+
+def test_park_state_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="netlist"):
+        cc.park_state({"netlist": str(tmp_path / "none.spice"), "vdd": VDD}, 0.337)
 
 
 def test_ring_deck_starts_each_ring_stopped():
@@ -620,6 +671,7 @@ def fake_runs(monkeypatch, path_waves, ring_span):
         return runs[name]
 
     monkeypatch.setattr(cc.spice, "transient", transient)
+    monkeypatch.setattr(cc, "park_state", lambda setup, rest: dict(PARK))
     return seen
 
 

@@ -419,7 +419,7 @@ def test_initial_conditions_refused(instances):
 
 def test_decks_start_the_channel_lines_at_their_levels():
     data = characterise.data_path_deck(VDD, 0.337)[0].splitlines()
-    clock = clock_char.clock_path_deck(VDD, 0.337)[0].splitlines()
+    clock = clock_char.clock_path_deck(VDD, 0.337, {"trim": 0.45, "xdcc.integ": 0.24})[0].splitlines()
     whole = lane.lane_deck(VDD, 25, lane.lane_stream()[0], 0.337)[0].splitlines()
     assert {".param channel_rest_v=0.33700", ".param channel_rest_a1=0.35000"} <= set(data)
     assert {".param channel_rest_v=0.33700", ".param channel_rest_a2=0.00000"} <= set(clock)
