@@ -184,17 +184,21 @@ TAIL = 530 * PS
 SWEEP = [8 * step for step in range(7, -1, -1)] + list(range(1, 8))
 
 # The duty-cycle corrector lags every code sweep, so the spacing is taken only
-# at the held codes 56 and 0, at the end of 7 and 5 ns windows, and drawn as a
+# at the held codes 56 and 0, at the end of 7 and 2.5 ns windows, and drawn as a
 # straight line over the codes. The mean of the even and odd edges hardly
-# moves with the trim and comes from every code as it is. At ss_hot the
-# spacing still crept by 2.4 ps from the first to the third ns of a hold, so a
-# held code whose last edges still move by more than SETTLED_SPREAD fails. The
-# first hold runs 7 ns because the corrector starts from its park, near 0.45 V
-# of trim against about 0.32 V running at ss_cold, and at ss_cold, wire = 2,
-# its edges still moved by 1.1 ps over the last ns of a 5 ns hold and by just
-# over 0.5 ps over that of a 6 ns hold.
+# moves with the trim and comes from every code as it is. A held code whose
+# last edges still move by more than SETTLED_SPREAD fails.
+# The first hold starts from the park, which lets go about 1.7 ns into the
+# run at the slow corners, and at ss_hot, wire = 2, the loop then rings with
+# a period near 1.5 ns: over the last ns of a 5.5 ns hold clk still moved by
+# 1.0 ps, and by 0.27 ps over that of a 7 ns hold. From zero start voltages
+# ss_cold, wire = 2, needed the same 7 ns, against 3.5 ns from the park state.
+# The hold at code 0 follows the thermometer steps down from a loop already
+# running, and after 2.5 ns its edges moved by at most 0.16 ps at tt, ss_cold
+# and ss_hot with wire = 2 and ff_cold, and its spacing stood within 0.16 ps
+# of that after 5 ns.
 HELD = (0, 56)
-SETTLED_HOLD = 5000 * PS
+SETTLED_HOLD = 2500 * PS
 FIRST_HOLD = 7000 * PS
 SETTLED_EDGES = 8
 SETTLED_SPREAD = 0.5 * PS
@@ -211,13 +215,15 @@ TRIM_START = 0.5
 
 # Corrector start
 #
-# A deck that starts clk_dcc from zero node voltages first has to charge Cint
-# through the park tie and then slew it, which cost 5 to 6 ns of every run.
-# The decks instead start every node of clk_dcc, and trim, at the parked
-# corrector's operating point: clk_buf's input at the rest level, clk and
-# clkb static at mid-rail. That is the state of a corrector whose clock has
-# been off for a while, so the loop still starts from its park and the
-# detector still releases it after about a nanosecond of running clock.
+# The decks start every net of clk_dcc, and trim, at the parked corrector's
+# operating point (clk_buf's input at the rest level, clk and clkb static at
+# mid-rail), the state of a corrector whose clock has been off for a while,
+# and vdd_ck at its level, so that the supply's step at the first point does
+# not kick trim, live and dead through the capacitors that return to it.
+# From zero start voltages Cint had to charge through the park tie first. No
+# deck can start the loop running: the detector parks within 0.2 ns without
+# clock edges, and the clock lane's first edge reaches clk 0.45 to 0.55 ns
+# into the run, so every run still begins with about a nanosecond of park.
 
 def corrector_nodes(text):
     """Internal nets of clk_dcc, from its subcircuit."""
@@ -354,7 +360,7 @@ Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {deser_clock_load('vdd_rx')}
 {lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                              **start},
+                              "vdd_ck": vdd, **start},
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
     vectors = (["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
@@ -999,7 +1005,9 @@ def characterise_clock(setup, rest_level):
     # every deck starts from set voltages
     def run(name, body, vectors, stop, step, parents):
         before = spice.cpu_seconds()
-        waves = spice.transient(setup, name, body, vectors, stop, step=step, max_step=step, parents=parents)
+        # ngspice keeps only the vectors read: 5% less CPU on the clock path, same edges
+        waves = spice.transient(setup, name, body, vectors, stop, step=step, max_step=step, parents=parents,
+                                save_only=True)
         notes[f"cpu_{name}_s"] = spice.cpu_seconds() - before
         return waves
 

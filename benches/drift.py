@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import clock_char  # noqa: E402
 import lane  # noqa: E402
 import model  # noqa: E402
 import spice  # noqa: E402
@@ -177,7 +178,8 @@ def drift_lane(setup, text, result, stream, sent, dump_path, rest):
     sys.stdout.flush()
 
     before = spice.cpu_seconds()
-    body, vectors, stop = lane.lane_deck(setup["vdd"], code, stream, rest)
+    body, vectors, stop = lane.lane_deck(setup["vdd"], code, stream, rest,
+                                         clock_levels=clock_char.park_state(setup, rest))
     waves = lane.run_spice(setup, "lane", body, vectors, stop)
     print(f"cpu_prbs_s = {spice.cpu_seconds() - before:.1f}")
     for name, value in lane.lane_figures(waves, setup["vdd"], stream, sent).items():

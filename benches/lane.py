@@ -87,9 +87,12 @@ CLOCK_ORIGIN = 100e-12
 
 # The clock lane's driver turns on at CLOCK_ON and runs at least CLOCK_LEAD
 # before the first compared bit leaves, because the duty-cycle corrector
-# needs 5 ns to settle from the clock's start. The data lane idles meanwhile.
+# settles from its park after the clock starts. Started at the park's
+# operating point, its spacing came within 1 ps of its final value 3.2 ns
+# after CLOCK_ON at ss_hot, wire = 2, where it rings. The data lane idles
+# meanwhile.
 CLOCK_ON = CLOCK_ORIGIN + 200e-12
-CLOCK_LEAD = 5e-9
+CLOCK_LEAD = 4e-9
 
 
 def word_sources(stream, vdd):
@@ -205,6 +208,9 @@ def aggressor_bits(name, count):
 def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extra_cells=""):
     """The whole lane at one delay code; clock_levels sets start voltages on clock-path nodes of the lane.
 
+    With clock_levels, vdd_ck starts at its level too, so that the
+    corrector's capacitors to vdd_ck keep the voltages set on them.
+
     lane_cell and extra_cells put another parent of the lane on the deck,
     such as one whose samplers carry mismatch, with the cells it needs.
     """
@@ -238,7 +244,7 @@ Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in z z z
 + c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out ka1in ka1out ka2in ka2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
 + vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck 0 {lane_cell}
 {extra_cells}
-{initial_conditions("", dict.fromkeys(lines, vdd / 2), {})}
+{initial_conditions("", {**dict.fromkeys(lines, vdd / 2), **({"vdd_ck": vdd} if clock_levels else {})}, {})}
 {initial_conditions("xlane.", lane_levels,
                     {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2},
                      "xchk": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}})}

@@ -12,6 +12,7 @@ from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import clock_char  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -455,7 +456,7 @@ def main():
     before = spice.cpu_seconds()
     stream, sent = long_run_stream(stretch_bits)
     compared = STRETCH_BITS + PRBS_BITS
-    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest)
+    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest, clock_levels=clock_char.park_state(setup, rest))
     waves = lane.run_spice(setup, "long_runs", body, vectors, stop)
     parts["lane"] = spice.cpu_seconds() - before
     for name, value in long_run_figures(waves, vdd, rest, sent, compared, STRETCH_BITS - 1).items():

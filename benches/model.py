@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import clock_char  # noqa: E402
 import lane  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
@@ -186,7 +187,8 @@ def lane_bench(setup, params, report, sampler_seed=None):
         parent["lane_cell"], parent["extra_cells"] = mismatch.lane_with_samplers(
             Path(setup["netlist"]).read_text(), sampler_seed)
         print(f"sampler_seed = {sampler_seed}")
-    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest, **parent)
+    start = clock_char.park_state(setup, rest)
+    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest, clock_levels=start, **parent)
     waves = lane.run_spice(setup, "lane", body, vectors, stop)
     parts["prbs"] = spice.cpu_seconds() - before
     for name, value in lane.lane_figures(waves, vdd, stream, sent).items():

@@ -510,9 +510,10 @@ def test_lane_deck_clock_levels():
     plain, _, _ = lane.lane_deck(VDD, 0, stream, REST)
     body, _, _ = lane.lane_deck(VDD, 0, stream, REST, clock_levels={"trim": 0.41})
 
-    assert ".ic v(xlane.trim)" not in plain
+    assert ".ic v(xlane.trim)" not in plain and ".ic v(vdd_ck)" not in plain
     assert ".ic v(xlane.trim)=0.41000" in body
     assert ".ic v(xlane.ampk)=0.34000" in body
+    assert ".ic v(vdd_ck)=0.70000" in body.splitlines()
 
 
 # Model playback
