@@ -28,15 +28,37 @@ STAGES = clock_char.STAGES
 # The clock lane's driver is off before the clock starts, so the line rests at
 # the termination's own mid-rail level. ngspice finds no operating point with the replica
 # amplifier and clk_buf at their trip points, so the run starts from set
-# voltages on the slow nodes as the lane decks do. trim gets none, because
-# the corrector parks it by itself while no clock runs, and the clock waits
-# 3 ns so that the settling starts from that hold state. The clock then
+# voltages on the slow nodes as the lane decks do: the line, the pads, vmidk
+# and the replica amplifier at the rest level, and trim and every net of
+# clk_dcc at the parked corrector's operating point (clock_char.park_state),
+# the state of a corrector whose clock has been off for a while. vdd_ck starts
+# at its level too, because the deck starts with uic: with vdd_ck from 0 V its
+# step would kick trim, live and dead up by a whole supply through Ctrim_hold,
+# Clive and Chold. A deck that started clk_dcc from zero node voltages had to
+# charge Cint through the park tie, and 3 ns of dead clock were not enough:
+# trim still moved by up to 12 mV a ns at the clock start (ff_cold), and at
+# ss_cold, wire 2, the corrector settled in 4.31 ns where it took 4.06 ns
+# after 8 ns of dead clock, its settled spacing at code 0 0.19 ps apart. From
+# the park it settles in 4.06 ns, within 0.01 ps of the 8 ns run's spacing.
+# The dead start then only has to show a static clock: the clock path
+# settles from its set voltages within about 600 ps at ff_cold, and the
+# count runs from STARTUP, so 2 ns leave a nanosecond to count. The clock then
 # starts at code 0 and runs long enough for the corrector to settle, steps
 # through codes 1 to 63, holds code 63, and stops for a last dead-clock span.
-DEAD_START = 3.0 * NS
+# After the sweep the spacing at code 63 settled to within 0.1 ps of its final
+# value within 1.2 ns at ss_cold, wire 2, and 1.7 ns at ss_hot, wire 2, where
+# it rings; it then drifts by under 0.03 ps a ns (ff_cold, wire 1). A 3 ns
+# hold keeps its settled span 1 ns clear of the ringing: against the last ns
+# of a 5 ns hold (runs of 7e56b94) the settled spacing at code 63 moved by
+# 0.01 ps at ss_cold, 0.02 ps at ss_hot, wire 2, and 0.05 ps at ff_cold,
+# wire 1, and its ripple by at most 0.04 ps. The dead stop covers the last edge
+# after the stop, 1.04 to 2.16 ns in CI, and the count from DRAIN for 1 ns:
+# from 2 ns after the stop ckbuf sat on its rail and the replica amplifier
+# only climbed further from clk_buf's parked trip point.
+DEAD_START = 2.0 * NS
 FIRST_HOLD = 6.0 * NS
-LAST_HOLD = 5.0 * NS
-DEAD_STOP = 5.0 * NS
+LAST_HOLD = 3.0 * NS
+DEAD_STOP = 4.0 * NS
 
 # Sweep windows. A binary step switches loads on the last two chain nodes
 # alone, so an edge already deep in the line still sees one code, and the
@@ -51,12 +73,13 @@ SEGMENT_WINDOW_STEP = 30 * PS
 
 # Dead-clock count. Only full swings count, so a sampler clock resting near
 # mid-rail does not turn numerical noise into edges. The clock path settles
-# from its set voltages within about 600 ps at ff_cold. After the stop the
-# last mux edge reaches clk within about 0.5 ns, and while the corrector
-# parks trim the line passes one or two more pulses, the last 1.0 to 2.0 ns
-# after the stop. The logic's dead-clock flag waits 16 word cycles, so the
-# lane clocks must be static well within that: the last edge may come up to
-# 3 ns after the stop, and the count runs from there for 2 ns.
+# from its set voltages within about 600 ps at ff_cold, so the count before
+# the start runs from STARTUP. After the stop the last mux edge reaches clk
+# within about 0.5 ns, and while the corrector parks trim the line passes one
+# or two more pulses, the last 1.0 to 2.2 ns after the stop. The logic's
+# dead-clock flag waits 16 word cycles, so the lane clocks must be static
+# well within that: the last edge may come up to 3 ns after the stop, and the
+# count runs from there to the end of the run.
 SWING_LOW = 0.2
 SWING_HIGH = 0.8
 STARTUP = 1.0 * NS
@@ -164,7 +187,26 @@ def driver_lines(vdd):
         "Xdrvk txk zk zk zk padk_tx vdd_txk 0 tx_driver"])
 
 
-def deck_body(vdd, rest):
+REST_NODES = ["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"]
+
+
+def start_voltages(vdd, rest, park):
+    """{node: volts} of the deck's .ic lines: the line and the replica amplifier at `rest`, trim and the clk_dcc
+    nets at `park` (clock_char.park_state), vdd_ck at vdd; raises on a park without them or off the supply."""
+    if "trim" not in park or not any(node.startswith("xdcc.") for node in park):
+        raise BenchError("the run needs the parked voltages of trim and the clk_dcc nets")
+    strays = [node for node in park if node != "trim" and not node.startswith("xdcc.")]
+    if strays:
+        raise BenchError(f"the park state holds nets outside the corrector: {', '.join(strays)}")
+    for node, value in park.items():
+        if not -0.05 * vdd <= value <= 1.05 * vdd:
+            raise BenchError(f"parked {node} at {value} V lies outside the supply")
+    if not 0 < rest < vdd:
+        raise BenchError(f"rest level {rest} V lies outside the supply")
+    return {**dict.fromkeys(REST_NODES, rest), **park, "vdd_ck": vdd}
+
+
+def deck_body(vdd, rest, park):
     lengths = window_lengths()
     return f"""
 * supplies, clock lane transmitter, code and reset
@@ -199,16 +241,15 @@ Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {clock_char.deser_clock_load('vdd_rx')}
 
-{lane.initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                         {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
+{lane.initial_conditions("", start_voltages(vdd, rest, park), {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
 
 
-def run_spice(setup, rest):
+def run_spice(setup, rest, park):
     # Trapezoidal steps of at most 2.5 ps moved the range by 0.15 ps and a
     # carry step by 0.03 ps against 1 ps steps, for half the CPU time.
-    return spice.transient(setup, "delay_line", deck_body(setup["vdd"], rest), VECTORS, stop_time(),
-                           step="1p", max_step="2.5p", parents=["tx_driver"])
+    return spice.transient(setup, "delay_line", deck_body(setup["vdd"], rest, park), VECTORS, stop_time(),
+                           step="1p", max_step="2.5p", parents=["tx_driver"], save_only=True)
 
 
 def read_waves(path):
@@ -494,7 +535,7 @@ def main():
     setup = spice.corner_setup()
     folder, vdd = setup["dir"], setup["vdd"]
     rest = lane.trip_point(setup)
-    waves = run_spice(setup, rest)
+    waves = run_spice(setup, rest, clock_char.park_state(setup, rest))
     figures, table = measure_run(waves, vdd)
     np.savetxt(folder / "delays.txt", table, fmt=["%d", "%.3f", "%.3f", "%.3f"],
                header="code even_delay_ps odd_delay_ps spacing_ps (clock lane mux edge to clk and clkb rising, sweep)")

@@ -87,6 +87,9 @@ Code settling in the bench
 Integration method
    Gear at 1 ps moved the delays by about 0.5 ps against a 0.5 ps run, while trapezoidal integration at 1 ps matched within 0.02 ps. The delay bench runs trapezoidal with steps of at most 2.5 ps, which moves the range by 0.15 ps.
 
+Bench clock without breakpoints
+   Each corner of the bench's pulse clocks is a breakpoint, after which ngspice cuts the step to a tenth, so the delay-line run takes about 500 time points a ns against 400 at its 2.5 ps limit. The same clock from a behavioural source, which sets no breakpoints, took 19% fewer time points and 14% fewer iterations over the first 6 ns at ss_cold, wire 2, but moved the clk and clkb edges by 0.1 to 0.2 ps against the pulse clock, as much as coarser steps would. The bench keeps the pulse clock. KLU in place of the sparse solver cost more CPU on the same deck, because the device loads take 85% of it.
+
 Duty-cycle corrector
 --------------------
 

@@ -284,6 +284,67 @@ def test_line_figures_take_the_worse_clock(first, second):
     assert figures["step_min_ps"] == pytest.approx(-0.4)
 
 
+
+# Run plan and start
+
+PARK = {"trim": 0.45, "xdcc.integ": 0.23, "xdcc.lead": 0.0, "xdcc.parked": VDD, "xdcc.live": VDD}
+
+
+def test_run_plan_keeps_the_spans_its_rows_count():
+    # a nanosecond of dead clock counted before the start and after the drain
+    assert bench.clock_start() - bench.STARTUP == pytest.approx(1 * NS)
+    assert bench.stop_time() - bench.clock_stop() - bench.DRAIN == pytest.approx(1 * NS)
+    # the settled span of code 63 starts 2 ns after the code, clear of the corrector's ringing
+    assert bench.hold_window(bench.CODES - 1)[0] - bench.window_starts()[-1] >= 2 * NS - 1 * PS
+    assert bench.hold_window(0) == pytest.approx((bench.clock_start() + 5 * NS, bench.clock_start() + 6 * NS))
+    # the clock runs whole UIs from its start
+    assert (bench.clock_stop() - bench.clock_start()) / UI == pytest.approx(bench.edge_count())
+
+
+def test_start_voltages_park_the_corrector():
+    levels = bench.start_voltages(VDD, 0.33, PARK)
+    assert {node: levels[node] for node in bench.REST_NODES} == dict.fromkeys(bench.REST_NODES, 0.33)
+    assert levels["trim"] == 0.45 and levels["xdcc.integ"] == 0.23 and levels["xdcc.parked"] == VDD
+    # vdd_ck starts at its level, so the supply's first step kicks no corrector node through its capacitors
+    assert levels["vdd_ck"] == VDD
+    assert len(levels) == len(bench.REST_NODES) + len(PARK) + 1
+
+
+@pytest.mark.parametrize("park, message", [
+    ({"xdcc.integ": 0.23, "xdcc.parked": VDD}, "trim"),
+    ({"trim": 0.45}, "clk_dcc"),
+    ({**PARK, "vmidk": 0.3}, "outside the corrector"),
+    ({**PARK, "xdcc.integ": 1.4}, "outside the supply"),
+    ({**PARK, "trim": -0.2}, "outside the supply"),
+])
+def test_start_voltages_refuse_a_garbled_park(park, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.start_voltages(VDD, 0.33, park)
+
+
+def test_start_voltages_refuse_a_rest_level_off_the_supply():
+    with pytest.raises(bench.BenchError, match="rest level"):
+        bench.start_voltages(VDD, 0.0, PARK)
+
+
+def test_deck_starts_parked_and_keeps_only_its_vectors(monkeypatch):
+    asked = {}
+
+    def transient(setup, name, body, vectors, stop, **options):
+        asked.update(body=body, vectors=vectors, stop=stop, **options)
+        return {}
+
+    monkeypatch.setattr(bench.spice, "transient", transient)
+    bench.run_spice({"vdd": VDD}, 0.33, PARK)
+    body = asked["body"]
+    assert ".ic v(trim)=0.45000" in body and ".ic v(xdcc.integ)=0.23000" in body
+    assert ".ic v(vdd_ck)=0.70000" in body and ".ic v(ampk)=0.33000" in body
+    assert asked["vectors"] == bench.VECTORS and asked["save_only"] is True
+    assert asked["stop"] == bench.stop_time() and asked["max_step"] == "2.5p"
+    with pytest.raises(bench.BenchError):
+        bench.run_spice({"vdd": VDD}, 0.33, {"trim": 0.45})
+
+
 # Failures
 
 def test_swapped_outputs_do_not_pass(plain):
