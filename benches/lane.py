@@ -88,9 +88,10 @@ CLOCK_ORIGIN = 100e-12
 # The clock lane's driver turns on at CLOCK_ON and runs at least CLOCK_LEAD
 # before the first compared bit leaves, because the duty-cycle corrector
 # settles from its park after the clock starts. Started at the park's
-# operating point, its spacing came within 1 ps of its final value 3.2 ns
-# after CLOCK_ON at ss_hot, wire = 2, where it rings. The data lane idles
-# meanwhile.
+# operating point, its spacing came within about 1 ps of its final value
+# 3.2 ns after CLOCK_ON at ss_hot, wire = 2 (code 38), and 4 ns after it at
+# ss_cold, wire = 2 (code 13), against a spread of about 1 ps from bit to bit
+# with the data. The data lane idles meanwhile.
 CLOCK_ON = CLOCK_ORIGIN + 200e-12
 CLOCK_LEAD = 4e-9
 
