@@ -238,17 +238,21 @@ def three_sigma(values):
 #
 # At tt the corrector takes up most of a seed's offset within 1.5 ns but
 # leaves a tail of about 2 ns time constant, so the first code is held for
-# 5 ns. A later code starts from its nominal state with the corrector's
-# nodes moved as far as the seed moved them at the first code. At seed 23
-# that left the spacing within 0.1 ps of its 5 ns value after 1 ns, and a
-# 3.75 ns hold keeps every seed's drift over its last ns under 0.15 ps. The
-# nominal run holds each later code for 10 ns, because after 6 ns its
-# spacing was still 0.3 ps off and every seed started with that error.
+# 5 ns. A 4.5 ns hold raised spacing_error_3sigma_ps over the 30 seeds by
+# 0.09 ps, a sixth of its margin. A later code starts from its nominal state
+# with the corrector's nodes moved as far as the seed moved them at the first
+# code. A 2.5 ns hold then kept every seed's drift over its last ns within
+# 0.12 ps, against 0.08 ps after 3.75 ns. The nominal run holds each later
+# code for 8 ns, when its spacing lay within 0.01 ps of its value at 10 ns.
+#
+# padk_rx still drifts at the end of the front run, by about 0.3 mV every
+# 0.5 ns, and the recorded source with it. A 4.5 ns lead moved seed 4's
+# spacing at code 63 by 0.35 ps, so the lead stays at 7 ns.
 
 CODES = (63, 0)
 FRONT_LEAD = 7 * NS
-HOLDS = {63: 40 * PERIOD, 0: 30 * PERIOD}
-NOMINAL_HOLD = 80 * PERIOD
+HOLDS = {63: 40 * PERIOD, 0: 20 * PERIOD}
+NOMINAL_HOLD = 64 * PERIOD
 SETTLED_SPAN = 1 * NS
 SETTLED_DRIFT = 0.25 * PS
 PERIODIC_ERROR = 2 * MV
@@ -256,7 +260,8 @@ SOURCE_STEP = 0.5 * PS
 HARMONICS = 8
 
 # Steps of at most 5 ps moved seed 23's spacing at 5 ns by 0.07 ps against
-# 2.5 ps, for two thirds of the CPU time; at 10 ps the run stopped on a time
+# 2.5 ps, for two thirds of the CPU time. At 6.25 ps seed 5's spacing at code
+# 63 moved by 0.6 ps against 5 ps, and at 10 ps the run stopped on a time
 # step too small. The front run keeps 2.5 ps, because at 5 ps its last two
 # periods at padk_rx differed by 2.9 mV.
 CLOCK_STEP = "1p"
@@ -294,8 +299,25 @@ def internal_nets(netlist, instances):
     return nets
 
 
+def deser_load_nets(netlist):
+    """v(...) of the deserialiser clock load's own nets, on the deck and inside its latches."""
+    nets, instances = set(), []
+    for line in clock_char.deser_clock_load("vdd_rx").splitlines():
+        element, nodes, rest = clock_char.element_nodes(line)
+        nets.update(node for node in nodes if node.startswith("deserload_"))
+        if element[0].upper() == "X":
+            instances.append((element, rest[0], " ".join(nodes)))
+    if not nets or not instances:
+        raise MismatchError("the deserialiser clock load has no nets or latches of its own")
+    return [f"v({net})" for net in sorted(nets)] + internal_nets(netlist, instances)
+
+
 def state_vectors(netlist):
-    return [f"v({net})" for net in TOP_NETS] + internal_nets(netlist, PATH + LOADS)
+    # The latch inputs of the deserialiser load float, so only gmin sets
+    # their operating point. Left free, they sent 31 of the 61 path runs at
+    # tt into gmin stepping, and one such operating point took 2.7 s of CPU
+    # time against 0.14 s with them held at their recorded levels.
+    return [f"v({net})" for net in TOP_NETS] + internal_nets(netlist, PATH + LOADS) + deser_load_nets(netlist)
 
 
 def code_source(vdd, codes, changes):

@@ -247,3 +247,32 @@ def test_later_codes_start_with_the_corrector_moved():
     start = bench.corrector_moved(nominal, first, moved)
     assert start["trim"] == pytest.approx(0.50) and start["xdcc.integ"] == pytest.approx(0.28)
     assert start["xdly.node3"] == 0.2 and start["ampk"] == 0.33
+
+
+def test_deserialiser_load_nets_are_recorded():
+    netlist = (Path(__file__).resolve().parents[1] / "circuits" / "rx_latch.sp").read_text()
+    nets = bench.deser_load_nets(netlist)
+    assert "v(deserload_do_late)" in nets and "v(deserload_even_master)" in nets
+    assert "v(xdeserload_odd1.x)" in nets and "v(xdeserload_even2.clkn)" in nets
+    assert "v(clk)" not in nets and "v(vdd_rx)" not in nets
+    assert len(nets) == len(set(nets))
+
+
+def test_deserialiser_load_without_its_latch_cell_fails():
+    with pytest.raises(MeasureError):
+        bench.deser_load_nets(CELL)
+
+
+def test_path_runs_hold_the_deserialiser_load_too():
+    circuits = Path(__file__).resolve().parents[1] / "circuits"
+    netlist = "\n".join(path.read_text() for path in sorted(circuits.glob("*.sp")))
+    states = bench.state_vectors(netlist)
+    assert "v(xdcc.integ)" in states and "v(trim)" in states
+    assert set(bench.deser_load_nets(netlist)) <= set(states)
+    assert len(states) == len(set(states))
+
+
+def test_holds_end_on_the_clock_phase_they_start_from():
+    for hold in list(bench.HOLDS.values()) + [bench.NOMINAL_HOLD]:
+        assert hold / PERIOD == pytest.approx(round(hold / PERIOD))
+        assert hold > bench.SETTLED_SPAN + PERIOD
