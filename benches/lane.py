@@ -1,6 +1,7 @@
 """Transistor lane deck and its measurements, run by benches/model.py --lane at the model's code."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -44,7 +45,7 @@ class BenchError(Exception):
     pass
 
 
-def run_spice(setup, name, body, vectors, stop, step="4p"):
+def run_spice(setup, name, body, vectors, stop, step="3p"):
     """Run one transient from the deck's .ic start and return its waveforms; any failure raises."""
     # the stop time keeps the four digits that the lane runs so far were made with
     return spice.transient(setup, name, body, vectors, float(f"{stop:.4g}"), step=step, parents=PARENTS,
@@ -65,6 +66,63 @@ def pwl_bits(name, node, bits, start, vdd, ui=UI, idle=None):
             points.append((instant + EDGE / 2, vdd * bits[index]))
     pairs = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
     return f"V{name} {name}_src 0 pwl({pairs})\nR{name} {name}_src {node} {SOURCE_OHMS}"
+
+
+# Sources without breakpoints
+#
+# ngspice takes a time point at every corner of a pulse or PWL source and cuts
+# its step after it. The lane's clocks, aggressors and words put four corners
+# into every UI, and at a 4 ps limit the lane took 23 time points a UI. The
+# lane deck therefore writes them as behavioural voltages of time, which set
+# no breakpoint, and runs at steps of at most 3 ps. Over 6 ns of the lane at
+# ss_hot, wire = 2, against a 1 ps run with breakpoints, clk came 1.54 ps late
+# and the amplifier output 0.58 ps late, against 1.37 and 0.46 ps with the
+# breakpoints at 4 ps, for 13% fewer iterations. Without them at 4 ps, clk
+# came 2.67 ps late. Over the whole lane, run beside the 4 ps deck, the PRBS
+# deck cost 20% less at ss_hot, wire = 2, and 26% less at ss_cold, wire = 1;
+# the sampling error moved by 0.004 UI at ss_cold (0.039 to 0.043, a tenth
+# of its margin is 0.006), the latency by 0.46 ps and the eye height by
+# 0.3 mV, and the eye width and the bit count not at all.
+
+SUFFIXES = {"p": 1e-12, "n": 1e-9, "": 1.0}
+
+
+def source_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([pn]?)", text)
+    if not match:
+        raise BenchError(f"cannot read the source value '{text}'")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def smooth_source(line):
+    """A pulse or PWL voltage source line as a B source of time; other lines unchanged."""
+    match = re.match(r"^V(\S+) (\S+) (\S+) (pulse|pwl)\((.*)\)$", line)
+    if not match:
+        return line
+    name, plus, minus, kind, fields = match.groups()
+    values = [source_number(field) for field in fields.split()]
+    if kind == "pulse":
+        if len(values) != 7:
+            raise BenchError(f"pulse source {name} needs seven values")
+        low, high, delay, rise, fall, width, period = values
+        phase = f"((time-{delay:.6e})-{period:.6e}*floor((time-{delay:.6e})/{period:.6e}))"
+        corners = [(0.0, low), (rise, high), (rise + width, high), (rise + width + fall, low), (period, low)]
+        table = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in corners)
+        return f"B{name} {plus} {minus} V = time < {delay:.6e} ? {low:.6g} : pwl({phase}, {table})"
+    if len(values) < 2 or len(values) % 2:
+        raise BenchError(f"PWL source {name} needs pairs of time and value")
+    points = list(zip(values[::2], values[1::2]))
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError(f"PWL source {name} does not rise in time")
+
+    # ngspice extends the last segment of a B source's pwl, so the last level is held to 1 s
+    points.append((max(1.0, points[-1][0] + 1e-9), points[-1][1]))
+    table = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points)
+    return f"B{name} {plus} {minus} V = pwl(time, {table})"
+
+
+def smooth_sources(body):
+    return "\n".join(smooth_source(line) for line in body.splitlines())
 
 
 def clock_sources(vdd, nodes="ck{f}_in"):
@@ -255,7 +313,7 @@ Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in z z z
         "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.qeb)", "v(xlane.qob)",
         "i(vvdd_tx)", "i(vvdd_txk)", "i(vvdd_rx)", "i(vvdd_rxk)", "i(vvdd_ck)"]
     stop = launch_time(count) + STOP_MARGIN
-    return body, vectors, stop
+    return smooth_sources(body), vectors, stop
 
 
 def received_words(waves, vdd):

@@ -495,7 +495,8 @@ def test_lane_deck_drives_four_aggressors():
     sources = [line.split()[0] for line in body.splitlines() if "pwl(" in line]
 
     for name in ("aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"):
-        assert f"V{name}" in sources
+        assert f"B{name}" in sources
+    assert not any(line.startswith("V") and ("pwl(" in line or "pulse(" in line) for line in body.splitlines())
     seeds = [lane.SEEDS[name] for name in ("victim", "aggressor1", "aggressor2", "clock_aggressor1",
                                            "clock_aggressor2")]
     assert len(set(seeds)) == len(seeds)
@@ -514,6 +515,39 @@ def test_lane_deck_clock_levels():
     assert ".ic v(xlane.trim)=0.41000" in body
     assert ".ic v(xlane.ampk)=0.34000" in body
     assert ".ic v(vdd_ck)=0.70000" in body.splitlines()
+
+
+# Sources without breakpoints
+
+def test_smooth_source_pwl_keeps_every_point_and_holds_the_last():
+    line = lane.smooth_source("Vd3 d3_src 0 pwl(0.000p 0.0000 92.500p 0.0000 107.500p 0.7000)")
+    assert line == ("Bd3 d3_src 0 V = pwl(time, 0.000000e+00, 0, 9.250000e-11, 0, 1.075000e-10, 0.7, "
+                    "1.000000e+00, 0.7)")
+
+
+def test_smooth_source_pulse_is_periodic_after_its_delay():
+    line = lane.smooth_source("Vck8 ck8_src 0 pulse(0 0.7 92.500p 15.0p 15.0p 47.500p 125.000p)")
+    assert line.startswith("Bck8 ck8_src 0 V = time < 9.250000e-11 ? 0 : pwl(")
+    assert "1.250000e-10*floor((time-9.250000e-11)/1.250000e-10)" in line
+    # corners: rise over 15 ps, high for 47.5 ps, fall over 15 ps, low to the period
+    assert line.endswith("0.000000e+00, 0, 1.500000e-11, 0.7, 6.250000e-11, 0.7, 7.750000e-11, 0, "
+                         "1.250000e-10, 0)")
+
+
+def test_smooth_sources_leaves_other_lines():
+    body = "Vvdd vdd 0 0.7\nRck8 ck8_src ck8_in 50\n.ic v(x)=0.1\nVc0 c0_src 0 0.7"
+    assert lane.smooth_sources(body) == body
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Va a_src 0 pwl(0 0 10p)", "pairs"),
+    ("Va a_src 0 pwl(0 0 10p 0.7 5p 0)", "does not rise"),
+    ("Va a_src 0 pwl(0 0 10q 0.7)", "cannot read"),
+    ("Vck ck_src 0 pulse(0 0.7 10p 15p 15p 50p)", "seven values"),
+])
+def test_smooth_source_refuses_a_garbled_source(line, message):
+    with pytest.raises(lane.BenchError, match=message):
+        lane.smooth_source(line)
 
 
 # Model playback
