@@ -179,12 +179,12 @@ This reading came after the first lane was built, against the revised plan and t
      - Code sweeps at two periods a code never see a settled corrector.
      - serious
      - The clock path is characterised by the mean of each code's even and odd edges.
-     - The characterisation holds code 56 for 7 ns and code 0 for 5 ns and takes the settled spacing from them, and the delay-line bench holds codes 0 and 63. A held code still moving by more than 0.5 ps fails the characterisation.
+     - The characterisation holds code 56 for 7 ns from the corrector's park and code 0 for 2.5 ns after the segments step down, and takes the settled spacing from them, and the delay-line bench holds codes 0 and 63. A held code still moving by more than 0.5 ps fails the characterisation.
    * - T11
      - The CPU table summed to 12,700 s with the cheapest fault reruns.
      - serious
      - Budgets rebalanced to about 12,000 s under a ceiling of 13,000.
-     - CI prints each bench's CPU seconds and the sum: 13,118 s in the CI run of commit 30329ed on eight cores, over the 13,000 s ceiling (``cpu_sum`` in ``signoff/pending``).
+     - CI prints each bench's CPU seconds and the sum. The ceiling was later set at 10,000 s (U13 below).
    * - T12
      - Nothing said what the drift row does with lanes that ask for a retrain.
      - serious
@@ -195,6 +195,31 @@ This reading came after the first lane was built, against the revised plan and t
      - minor
      - Each fault comes with the part it tests.
      - ``fault_logic`` comes with the logic. The amplifier, model-row and layout faults are not built yet.
+
+Fourth review
+-------------
+
+This reading came after the corrector and the margin runs, from the netlists and the waveforms of a clean CI run. Its findings on the logic and the lane are taken up with the logic's flow and the lane's repairs, which are not built yet. The two on CPU time are below, with figures from the CI run of commit 0dea7d1 unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U8
+     - The whole run cost 11,242 to 13,118 CPU s in three CI runs before the flow and three of the four faults, and the flow and the faults as first planned would have put it near 16,000 s.
+     - serious
+     - The decks start the corrector at its park's operating point, the characterisation's hold at code 0 fell from 5 to 2.5 ns, the lane's clock lead from 5 to 4 ns, the delay-line bench's dead start, last hold and dead stop by 4 ns, and the mismatch bench's code 0 hold by 1.25 ns a seed and its nominal run by 2 ns. The lane deck's sources set no breakpoints and it steps at up to 3 ps. The plan's settled start could not shorten the first hold (``doc/failures.rst``, CPU of the sign-off run).
+     - CI prints each bench's CPU seconds, the fault reruns' and the sum: 12,795 s, with the fault rerun's 86 s. Open: ``cpu_sum`` and the per-bench rows in ``signoff/pending``.
+   * - U13
+     - The budgets left 4.8% under the ceiling while one run to the next a bench moves by up to 15%.
+     - serious
+     - The ceiling is 10,000 CPU s for the whole run with the flow and the fault reruns. One lane run of commit 4c7408b cost 450 CPU s with four runs on the machine and 649 s in CI with eight, and commit f0494b4's model bench at tt cost 223 to 242 s on a later host with two to four runs on it, against 153 to 209 s at any corner in its own CI run. The printed sum moves with the host and the load as well as with the design.
+     - ``benches/cpu_report.py`` prints the fault reruns' CPU seconds with the benches'. Side-by-side runs of the old and new benches on one host give each change's saving (README, CPU).
 
 Changes to the plan
 -------------------

@@ -85,7 +85,7 @@ short array or an unknown name.
    * - ``t_clock_spacing_ps``
      - 64
      - per code, odd edge minus even edge with the duty-cycle corrector
-       settled, about one UI; measured at codes 56 and 0 after 7 ns and 5 ns
+       settled, about one UI; measured at codes 56 and 0 after 7 ns and 2.5 ns
        and drawn as a straight line over the codes, because the corrector
        lags a code sweep
    * - ``rck2_delay_ps``
@@ -246,7 +246,7 @@ the transistor lane at the code that the logic gave lane 0. The transistor
 deck carries PRBS7 (seed 0x7F) on the data lane after idle words and a 32-bit
 balanced preamble. Both neighbours of the data lane carry PRBS7 with seeds
 0x35 and 0x5A, and both neighbours of the clock lane carry seeds 0x4B and
-0x26, each from the first preamble bit. The clock lane starts at least 5 ns
+0x26, each from the first preamble bit. The clock lane starts at least 4 ns
 before the first compared bit leaves.
 
 The harness plays the same victim words and the same two aggressor patterns,
