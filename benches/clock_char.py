@@ -192,11 +192,11 @@ SWEEP = [8 * step for step in range(7, -1, -1)] + list(range(1, 8))
 # run at the slow corners, and at ss_hot, wire = 2, the loop then rings with
 # a period near 1.5 ns: over the last ns of a 5.5 ns hold clk still moved by
 # 1.0 ps, and by 0.27 ps over that of a 7 ns hold. From zero start voltages
-# ss_cold, wire = 2, needed the same 7 ns, against 3.5 ns from the park state.
-# The hold at code 0 follows the thermometer steps down from a loop already
-# running, and after 2.5 ns its edges moved by at most 0.16 ps at tt, ss_cold
-# and ss_hot with wire = 2 and ff_cold, and its spacing stood within 0.16 ps
-# of that after 5 ns.
+# ss_cold, wire = 2, needed the same 7 ns, against a 4 ns hold from the park
+# state. The hold at code 0 follows the thermometer steps down from a loop
+# already running, and after 2.5 ns its edges moved by at most 0.19 ps over
+# all ten corner and wire runs; at tt, and at ss_cold and ss_hot with
+# wire = 2, its spacing stood within 0.16 ps of that after 5 ns.
 HELD = (0, 56)
 SETTLED_HOLD = 2500 * PS
 FIRST_HOLD = 7000 * PS

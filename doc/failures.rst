@@ -319,7 +319,7 @@ Settled corrector at the start of a deck
    The plan was to start the corrector's integrator and ``trim`` near their settled values, so that the characterisation's first hold and the lane's clock lead could be short. Started at the settled values of code 56 from a long run at tt, the loop still parked about 0.2 ns into the run, because the detector sees no edge until the clock lane's first edge reaches ``clk`` 0.45 to 0.55 ns in, and it let go about a nanosecond later. In that nanosecond the park tie pulled ``Cint`` to the park's own level through ``Rlead`` (a time constant near 0.7 ns), so the run went on exactly as from the park. The decks now start every ``clk_dcc`` net at the park's operating point, and ``vdd_ck`` at its level, because under ``uic`` the supply's step at the first point kicked ``trim``, ``live`` and ``dead`` up by a whole supply through the capacitors that return to it.
 
 First hold of the characterisation
-   From the park's operating point code 56 settled in 3 ns at tt and 3.5 ns at ss_cold, wire = 2, where it needed 7 ns from zero start voltages. At ss_hot, wire = 2, the loop rings after the park lets go, with a period near 1.5 ns, and ``clk`` still moved by 1.36 ps over the last ns of a 4 ns hold, 1.0 ps after 5.5 ns and 0.27 ps after 7 ns (0.14 ps from zero start voltages). The first hold stays at 7 ns. The hold at code 0 follows a running loop, and after 2.5 ns its edges moved by at most 0.19 ps at all ten corner and wire runs, so it fell from 5 to 2.5 ns. Over all ten runs the clock path costs about a fifth less.
+   From the park's operating point code 56 passed its settling check after a 3 ns hold at tt and a 4 ns hold at ss_cold, wire = 2, where it needed 7 ns from zero start voltages. At ss_hot, wire = 2, the loop rings after the park lets go, with a period near 1.5 ns, and ``clk`` still moved by 1.36 ps over the last ns of a 4 ns hold, 1.0 ps after 5.5 ns and 0.27 ps after 7 ns (0.14 ps from zero start voltages). The first hold stays at 7 ns. The hold at code 0 follows a running loop, and after 2.5 ns its edges moved by at most 0.19 ps at all ten corner and wire runs, so it fell from 5 to 2.5 ns. Over all ten runs the clock path costs about a fifth less.
 
 Coarser steps in the lane
    The lane deck ran at a 4 ps limit, and 5 or 6 ps saved only 4% and 2% of its CPU at ss_hot, wire = 2, because ngspice takes a point at every corner of the bench's pulse and PWL sources and cuts its step after it: the lane took 23 points a UI. Without the corners the lane at 4 ps took 37% fewer points, but against a 1 ps run ``clk`` came 2.67 ps late where it came 1.37 ps late with them. The lane's sources are now behavioural voltages of time, which set no breakpoint, at a 3 ps limit: against the same 1 ps run ``clk`` came 1.54 ps late, and the whole PRBS deck cost 20 to 26% less with every lane figure within a tenth of its margin (``benches/lane.py``). A B source's ``pwl`` extends its last segment, so the first try drove ``rst`` and ``zk`` off the rails after their last point, and the converted source now holds its last level to 1 s.
