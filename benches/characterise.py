@@ -43,11 +43,23 @@ PARAMETERS = {
     "sampler_aperture_ps": 1,
     "sampler_clk_to_q_ps": 1,
     "deser_latency_ps": 1,
+    "lane_clock_insertion_ps": 1,
+    "ser_less_word_insertion_ps": 1,
 }
 CLOCK_NAMES = ("t_clock_mean_ps", "t_clock_spacing_ps", "rck2_delay_ps", "ring_period_ps",
                "sampler_offset_sigma_mv", "sampler_aperture_ps", "sampler_clk_to_q_ps", "deser_latency_ps")
 CONSTANTS = {"ui_ps": UI * 1e12, "step_ps": STEP * 1e12}
 SHORT_RUN_SHIFT_LIMIT = UI / 4
+
+# Clock-tree insertions of the logic, stated rather than measured, in ps. The
+# lane clock's tree delays the FIFO's write after rck2, and clk_ser's tree
+# against clk_word's delays every TX launch. The flow's WC and BC stand for
+# the slow and fast corners, and the training point at 0.70 V and 25 C takes
+# the mean of the two whatever its process.
+STATED_NAMES = ("lane_clock_insertion_ps", "ser_less_word_insertion_ps")
+LANE_CLOCK_INSERTION_PS = {"ss": 40.0, "ff": 25.0}
+SER_LESS_WORD_INSERTION_PS = 10.0
+TRAINING_POINT = (0.70, 25.0)
 
 # Data-path pattern. The victim's isolated bits start words, so the
 # serializer latency is read on them. The pattern starts with the first word
@@ -487,6 +499,19 @@ def vref_tau(netlist_text, scales):
     return resistors[0] * capacitance
 
 
+# Stated insertions
+
+def stated_insertions(process, vdd, temp):
+    """The stated clock-tree figures for a corner; a point that none covers raises."""
+    if math.isclose(vdd, TRAINING_POINT[0], abs_tol=1e-6) and math.isclose(temp, TRAINING_POINT[1], abs_tol=1e-6):
+        lane_clock = sum(LANE_CLOCK_INSERTION_PS.values()) / len(LANE_CLOCK_INSERTION_PS)
+    elif process in LANE_CLOCK_INSERTION_PS:
+        lane_clock = LANE_CLOCK_INSERTION_PS[process]
+    else:
+        raise ParameterError(f"no lane-clock insertion is stated for process '{process}' at {vdd:g} V and {temp:g} C")
+    return {"lane_clock_insertion_ps": lane_clock, "ser_less_word_insertion_ps": SER_LESS_WORD_INSERTION_PS}
+
+
 # Parameter file
 
 def check_params(params):
@@ -516,6 +541,9 @@ def check_params(params):
     for name, value in CONSTANTS.items():
         if abs(checked[name][0] - value) > 1e-6:
             raise ParameterError(f"{name} is {checked[name][0]}, not {value}")
+    for name in STATED_NAMES:
+        if checked[name][0] < 0:
+            raise ParameterError(f"{name} is {checked[name][0]}, a negative insertion")
     if abs(checked["tx_short_run_shift_ps"][0]) >= SHORT_RUN_SHIFT_LIMIT * 1e12:
         raise ParameterError(f"tx_short_run_shift_ps is {checked['tx_short_run_shift_ps'][0]}, "
                              f"beyond a quarter UI ({SHORT_RUN_SHIFT_LIMIT * 1e12:g} ps)")
@@ -638,6 +666,7 @@ def characterise(setup, report=None):
         raise ParameterError(f"the clock characterisation gave {', '.join(sorted(clock))}, "
                              f"expected {', '.join(CLOCK_NAMES)}")
     params.update(clock)
+    params.update(stated_insertions(setup["process"], setup["vdd"], setup["temp"]))
     report["cpu_s"] = spice.cpu_seconds()
     notes = [f"{name} = {value:.4g}" for name, value in report.items()]
     return write_params(setup["dir"] / "params.txt", params, corner_comment(setup), notes)

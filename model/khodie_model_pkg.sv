@@ -10,7 +10,7 @@ package khodie_model_pkg;
   localparam int STEPS_PER_CYCLE = 128;
   localparam int BYTE_SPAN = 304;  // 7 UI of bit starts plus the 12 UI pulse
   localparam int CURVE_MAX = 1024;
-  localparam int NAMES = 20;
+  localparam int NAMES = 22;
   localparam real UI_PS = 62.5;
   localparam real STEP_PS = 3.90625;
   localparam real CYCLE_PS = 500.0;
@@ -39,6 +39,8 @@ package khodie_model_pkg;
   real sampler_aperture_ps;
   real sampler_clk_to_q_ps;
   real deser_latency_ps;
+  real lane_clock_insertion_ps;
+  real ser_less_word_insertion_ps;
 
   // derived tables
   real byte_response [0:524287];  // flat by source, byte and point; a power of two needs no index check
@@ -58,7 +60,7 @@ package khodie_model_pkg;
   int  capture_edges = 0;
 
   // two parameter sets held for a blend, 0 the trained set and 1 the drifted set
-  localparam int HELD_SCALARS = 12;
+  localparam int HELD_SCALARS = 14;
   real held_scalar [0:1][0:HELD_SCALARS-1];
   real held_pulse_mv [0:1][0:2][0:PULSE_TAPS-1];
   int  held_curve_points [0:1];
@@ -137,6 +139,8 @@ package khodie_model_pkg;
     if (name == "sampler_clk_to_q_ps") return 17;
     if (name == "deser_latency_ps") return 18;
     if (name == "tx_short_run_shift_ps") return 19;
+    if (name == "lane_clock_insertion_ps") return 20;
+    if (name == "ser_less_word_insertion_ps") return 21;
     return -1;
   endfunction
 
@@ -162,6 +166,8 @@ package khodie_model_pkg;
       17: return "sampler_clk_to_q_ps";
       18: return "deser_latency_ps";
       19: return "tx_short_run_shift_ps";
+      20: return "lane_clock_insertion_ps";
+      21: return "ser_less_word_insertion_ps";
       default: return "?";
     endcase
   endfunction
@@ -284,6 +290,8 @@ package khodie_model_pkg;
             17: sampler_clk_to_q_ps = values[0];
             18: deser_latency_ps = values[0];
             19: tx_short_run_shift_ps = values[0];
+            20: lane_clock_insertion_ps = values[0];
+            21: ser_less_word_insertion_ps = values[0];
             default: ;
           endcase
         end
@@ -327,6 +335,8 @@ package khodie_model_pkg;
     if (rck2_delay_ps < 0.0 || sampler_offset_sigma_mv < 0.0 || sampler_aperture_ps < 0.0 ||
         sampler_clk_to_q_ps < 0.0)
       $fatal(1, "model parameters %s: a sampler or rck2 value is negative", path);
+    if (lane_clock_insertion_ps < 0.0 || ser_less_word_insertion_ps < 0.0)
+      $fatal(1, "model parameters %s: a clock-tree insertion is negative", path);
 
     find_capture_edges(path);
     build_tables();
@@ -459,6 +469,8 @@ package khodie_model_pkg;
     held_scalar[set][9] = sampler_aperture_ps;
     held_scalar[set][10] = sampler_clk_to_q_ps;
     held_scalar[set][11] = deser_latency_ps;
+    held_scalar[set][12] = lane_clock_insertion_ps;
+    held_scalar[set][13] = ser_less_word_insertion_ps;
     for (int source = 0; source < 3; source++)
       for (int tap = 0; tap < PULSE_TAPS; tap++) held_pulse_mv[set][source][tap] = pulse_mv[source][tap];
     held_curve_points[set] = curve_points;
@@ -496,6 +508,8 @@ package khodie_model_pkg;
     sampler_aperture_ps = scalar[9];
     sampler_clk_to_q_ps = scalar[10];
     deser_latency_ps = scalar[11];
+    lane_clock_insertion_ps = scalar[12];
+    ser_less_word_insertion_ps = scalar[13];
     find_capture_edges("blend");
     for (int source = 0; source < 3; source++)
       for (int tap = 0; tap < PULSE_TAPS; tap++)
@@ -514,6 +528,12 @@ package khodie_model_pkg;
     if (!aperture_set) aperture_ps = sampler_aperture_ps;
     blend_fraction = fraction;
     timing_epoch++;
+  endfunction
+
+  // The serializer runs on a leaf of the logic's clk_ser tree, which the
+  // word clock's edge does not see.
+  function automatic real tx_launch_delay_ps();
+    return tx_latency_ps + ser_less_word_insertion_ps;
   endfunction
 
   // clock path with drift and delay scale applied

@@ -288,8 +288,8 @@ module lane_model (
     // forwarded clock on, lane clock still
     if (!clock_on) clock_on_since_ps = -1.0;
     else if (clock_on_since_ps < 0.0) clock_on_since_ps = $realtime;
-    else if ($realtime - clock_on_since_ps > WATCHDOG_PS + tx_latency_ps + clock_start_ps &&
-             $realtime - last_toggle_ps > 3.0 * CYCLE_PS)
+    else if ($realtime - clock_on_since_ps > WATCHDOG_PS + tx_launch_delay_ps() + lane_clock_insertion_ps
+                                             + clock_start_ps && $realtime - last_toggle_ps > 3.0 * CYCLE_PS)
       $fatal(1, "lane_model %0d: forwarded clock on since %0.1f ps but rck2 idle since %0.1f ps", lane_index,
              clock_on_since_ps, last_toggle_ps);
 
@@ -299,11 +299,16 @@ module lane_model (
 
   always @(victim_cycle) step_cycle();
 
+  // The logic's lane clock tree puts its FIFO's write one insertion after
+  // rck2. The word keeps its place, since it is stable from the fall before.
+  real lane_clock_ps;
+
   always begin
     if (clock_head == clock_tail) begin
       @(clock_tail);
     end else begin
-      if (clock_event_ps[clock_head % EVENT_DEPTH] > $realtime) #(clock_event_ps[clock_head % EVENT_DEPTH] - $realtime);
+      lane_clock_ps = clock_event_ps[clock_head % EVENT_DEPTH] + lane_clock_insertion_ps;
+      if (lane_clock_ps > $realtime) #(lane_clock_ps - $realtime);
       rck2 = clock_event_level[clock_head % EVENT_DEPTH];
       last_toggle_ps = $realtime;
       clock_head++;

@@ -46,7 +46,7 @@ module tx_model #(
         $fatal(1, "tx_model: unknown tx_lane bits %b with the driver on at %0t", bits, $realtime);
       word <= CLOCK_LANE ? 8'h55 : bits;
       swing <= code_swing(zcode);
-      launch_ps <= rise_ps + tx_latency_ps;
+      launch_ps <= rise_ps + tx_launch_delay_ps();
       cycle <= cycle + 1;
     end
   end

@@ -443,6 +443,7 @@ def full_params():
             params[name] = list(rng.normal(size=count)) if count and count > 1 else float(rng.normal())
     params["amp_curve_in_mv"] = list(np.linspace(-300, 300, 41))
     params["amp_curve_out_mv"] = list(250 * np.tanh(np.linspace(-6, 6, 41)))
+    params.update(char.stated_insertions("tt", 0.70, 25.0))
     return params
 
 
@@ -547,7 +548,7 @@ def clock_values():
 @pytest.fixture
 def stood_in(tmp_path, monkeypatch):
     data = {name: value for name, value in full_params().items()
-            if name not in char.CLOCK_NAMES and name not in char.CONSTANTS}
+            if name not in char.CLOCK_NAMES and name not in char.CONSTANTS and name not in char.STATED_NAMES}
     monkeypatch.setattr(char.lane, "trip_point", lambda setup: 0.337)
     monkeypatch.setattr(char, "characterise_data", lambda setup, rest, report: dict(data))
     module = types.ModuleType("clock_char")
@@ -565,7 +566,39 @@ def test_characterise_writes_file(stood_in):
 
     assert path == setup["dir"] / "params.txt"
     assert first.startswith("# ") and "ss_hot" in first and "wire load 2" in first
-    assert set(char.read_params(path)) == set(char.PARAMETERS)
+    read = char.read_params(path)
+    assert set(read) == set(char.PARAMETERS)
+    assert read["lane_clock_insertion_ps"] == 40.0 and read["ser_less_word_insertion_ps"] == 10.0
+
+
+@pytest.mark.parametrize("process, vdd, temp, lane_clock", [
+    ("ss", 0.665, 110.0, 40.0), ("ss", 0.665, 0.0, 40.0), ("ff", 0.735, 0.0, 25.0), ("ff", 0.665, 110.0, 25.0),
+    ("tt", 0.70, 25.0, 32.5), ("ss", 0.70, 25.0, 32.5), ("ff", 0.70, 25.0, 32.5)])
+def test_stated_insertions(process, vdd, temp, lane_clock):
+    stated = char.stated_insertions(process, vdd, temp)
+    assert stated == {"lane_clock_insertion_ps": lane_clock, "ser_less_word_insertion_ps": 10.0}
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 0.665, 110.0), ("", 0.70, 0.0), ("sf", 0.735, 0.0)])
+def test_stated_insertions_need_a_stated_corner(process, vdd, temp):
+    with pytest.raises(char.ParameterError):
+        char.stated_insertions(process, vdd, temp)
+
+
+@pytest.mark.parametrize("name", ["lane_clock_insertion_ps", "ser_less_word_insertion_ps"])
+def test_file_without_an_insertion_fails(tmp_path, name):
+    path = char.write_params(tmp_path / "params.txt", full_params(), "comment")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(name + " = ")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(char.ParameterError):
+        char.read_params(path)
+
+
+def test_negative_insertion_refused(tmp_path):
+    params = full_params()
+    params["lane_clock_insertion_ps"] = -1.0
+    with pytest.raises(char.ParameterError):
+        char.write_params(tmp_path / "params.txt", params, "comment")
 
 
 @pytest.mark.parametrize("change", ["missing", "extra"])

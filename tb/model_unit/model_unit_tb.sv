@@ -547,7 +547,8 @@ module model_unit_tb;
     centre_all();
     code = best_code(0);
     // first clock launch is cycle 0's, opened by the clk_ser edge at 250 ps
-    candidate_ps = 250.0 + tx_latency_ps + clock_mean_ps(code) - 0.5 * clock_spacing_ps(code) + rck2_delay_ps;
+    candidate_ps = 250.0 + tx_launch_delay_ps() + clock_mean_ps(code) - 0.5 * clock_spacing_ps(code) + rck2_delay_ps
+                   + lane_clock_insertion_ps;
     start_traffic(200);
     run_cycles(1000);
     worst = 0.0;

@@ -126,6 +126,11 @@ def bad_parameter_files(good, folder):
         "shift_large": (edited(lambda line: "tx_short_run_shift_ps = -16" if line.startswith("tx_short_run_shift_ps ")
                                else line), "tx_short_run_shift_ps = -16 is beyond a quarter UI"),
         "capture_between_edges": (edited(half_period_later("deser_latency_ps")), "not near a clk edge"),
+        "insertion_missing": (edited(lambda line: None if line.startswith("lane_clock_insertion_ps ") else line),
+                              "'lane_clock_insertion_ps' is missing"),
+        "insertion_negative": (edited(lambda line: "ser_less_word_insertion_ps = -10"
+                                      if line.startswith("ser_less_word_insertion_ps ") else line),
+                               "a clock-tree insertion is negative"),
     }
     files = {}
     for name, (text, message) in cases.items():
