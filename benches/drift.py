@@ -29,8 +29,8 @@ UPDATES = 8
 
 LANES = 16
 REQUIRED = ("drift_steps", "drift_updates", "drift_cycles", "drift_requests", "drift_residual_ui",
-            "drift_words_compared", "drift_data_errors", "drift_data_errors_after_request", "checks",
-            "checks_failed")
+            "drift_words_compared", "drift_data_errors", "drift_data_errors_after_request",
+            "drift_fifo_age_min_ps", "checks", "checks_failed")
 RETRAINED = ("drift_retrained_centre_error_ui", "drift_retrained_data_errors")
 # make drift-lane sets this, and the bench then runs the transistor lane at
 # the corner with lane 0's tracked code
@@ -123,6 +123,7 @@ def drift_figures(text):
         "data_errors": errors - after_request,
         "data_errors_after_request": after_request,
         "words_compared": int(figures["drift_words_compared"]),
+        "fifo_age_min_ps": figures["drift_fifo_age_min_ps"],
         "drift_cycles": int(figures["drift_cycles"]),
         "lane0_trained_code": int(number(figures, "lane_code_0")),
         "lane0_tracked_code": int(figures["drift_lane_0_code"]),

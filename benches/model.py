@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: characterise the blocks at this corner, then train the logic on the real-number model.
 
-With --lane (the lane bench) it trains once, then runs the transistor lane at lane 0's code.
+With --lane (the lane bench) it also runs the transistor lane at the nominal training's code for lane 0.
 """
 
 import argparse
@@ -35,7 +35,10 @@ NOMINAL = "clkdiv0_fifo0"
 # counts as the largest error a wrapped phase can have.
 FAILED_CENTRE_ERROR_UI = 0.5
 
-REQUIRED = ("status", "centre_error_ui", "dead_lane_repaired", "word_latency_cycles", "codes_per_ui")
+CYCLE_PS = 1000.0
+
+REQUIRED = ("status", "centre_error_ui", "dead_lane_repaired", "word_latency_cycles", "codes_per_ui",
+            "fifo_age_min_ps", "word_latency_margin_ps")
 PLAYBACK = ("play_code", "play_even_ps", "play_odd_ps")
 
 
@@ -93,7 +96,19 @@ def summarise(runs):
     # missing run could hold the worst lane
     if not failed:
         summary["word_latency_cycles"] = max(latencies)
+        summary["fifo_age_min_ps"] = min(figures["fifo_age_min_ps"] for figures in runs.values())
+        summary["word_latency_margin_ps"] = worst_phase_margin(runs)
     return summary, failed
+
+
+def worst_phase_margin(runs):
+    """The least time that every byte could come later before the worst latency grows by a cycle.
+
+    A training below the worst latency has that many more cycles before it reaches one more.
+    """
+    worst = max(figures["word_latency_cycles"] for figures in runs.values())
+    return min(figures["word_latency_margin_ps"] + CYCLE_PS * (worst - figures["word_latency_cycles"])
+               for figures in runs.values())
 
 
 def run_harness(setup, params, name, plusargs):
@@ -111,12 +126,17 @@ def run_harness(setup, params, name, plusargs):
     return parse_harness(text)
 
 
-def train_all(setup, params):
+def train_all(setup, params, nominal=None):
+    """Every training, then the worst figures; `nominal` stands in for the nominal training when it has run."""
     runs = {}
     for name, plusargs in TRAININGS:
-        runs[name] = run_harness(setup, params, name, plusargs)
+        if name == NOMINAL and nominal is not None:
+            runs[name] = nominal
+        else:
+            runs[name] = run_harness(setup, params, name, plusargs)
         figures = runs[name]
-        detail = (f"centre {figures['centre_error_ui']:.3f} UI, latency {figures['word_latency_cycles']:.2f} cycles"
+        detail = (f"centre {figures['centre_error_ui']:.3f} UI, latency {figures['word_latency_cycles']:.0f} cycles, "
+                  f"margin {figures['word_latency_margin_ps']:.1f} ps, FIFO age {figures['fifo_age_min_ps']:.1f} ps"
                   if figures["status"] == "done" else f"failed: {figures.get('failure', 'no reason printed')}")
         print(f"# training {name}: {detail}")
 
@@ -167,13 +187,13 @@ def lane_bench(setup, params, report, sampler_seed=None):
     print(f"tx_rise_less_fall_ps = {report['tx_rise_less_fall_ps']:.2f}")
     sys.stdout.flush()
 
-    # model: nominal training and lane 0's amplifier output on the lane's pattern
+    # model: the nominal training with lane 0's amplifier output on the lane's pattern, then the other trainings
     stream, sent = lane.lane_stream()
     before = spice.cpu_seconds()
     trained, model_waves = playback(setup, params, stream)
+    train_all(setup, params, nominal=trained)
     parts["training"] = spice.cpu_seconds() - before
     code = int(trained["play_code"])
-    print(f"codes_per_ui = {trained['codes_per_ui']:.3f}")
     print(f"model_centre_error_ui = {trained['centre_error_ui']:.4f}")
     print(f"t_clock_even_code_ps = {trained['play_even_ps']:.2f}")
     print(f"t_clock_odd_code_ps = {trained['play_odd_ps']:.2f}")

@@ -1,4 +1,8 @@
 // Harness: khodie_logic closed around link_model, one case a run
+
+// a physical lane's FIFO inside the logic
+`define KHODIE_FIFO(lane) u_logic.g_lane[lane].u_fifo
+
 module khodie_tb;
   timeunit 1ps;
   timeprecision 1fs;
@@ -369,6 +373,93 @@ module khodie_tb;
     stop_checking(168);
   endtask
 
+  // Newest byte's age at the FIFO read
+  //
+  // For every physical lane and every clk_word edge after the FIFO's last
+  // pointer capture: the edge that registers the FIFO word less the lane
+  // clock edge that wrote its high byte, the slot read_select picks. The
+  // settled figure restarts at each change of depth too, so it holds the word
+  // delays that framing set.
+  localparam real CAPTURE_AGE_PS = 250.0;
+  localparam real SLIP_TAKES_BYTE_PS = 500.0;
+  localparam real NO_AGE_PS = 1.0e9;
+
+  real fifo_age_min_ps [17];
+  real fifo_age_settled_ps [17];
+
+  for (genvar lane = 0; lane < 17; lane++) begin : g_fifo_age
+    real written_ps [8];
+    int  write_slot = 0;
+    int  read_slot = -1;
+    bit  capture_coming = 1'b0;
+    bit  depth_coming = 1'b0;
+    logic [2:0] depth_seen = '0;
+    real age_ps;
+
+    initial begin
+      fifo_age_min_ps[lane] = NO_AGE_PS;
+      fifo_age_settled_ps[lane] = NO_AGE_PS;
+      foreach (written_ps[slot]) written_ps[slot] = 0.0;
+    end
+
+    always @(negedge `KHODIE_FIFO(lane).lane_clk) write_slot = int'(`KHODIE_FIFO(lane).write_pointer);
+
+    always @(posedge `KHODIE_FIFO(lane).lane_clk) written_ps[write_slot] = $realtime;
+
+    // what the coming clk_word edge reads and loads
+    always @(negedge clk_word) begin
+      read_slot = -1;
+      for (int slot = 0; slot < 8; slot++)
+        if (`KHODIE_FIFO(lane).read_select == 8'(1 << slot)) read_slot = slot;
+      capture_coming = `KHODIE_FIFO(lane).capture;
+      depth_coming = `KHODIE_FIFO(lane).depth != depth_seen;
+      depth_seen = `KHODIE_FIFO(lane).depth;
+    end
+
+    always @(posedge clk_word) begin
+      if (read_slot >= 0 && !capture_coming) begin
+        age_ps = $realtime - written_ps[read_slot];
+        if (age_ps < fifo_age_min_ps[lane]) fifo_age_min_ps[lane] = age_ps;
+        if (age_ps < fifo_age_settled_ps[lane]) fifo_age_settled_ps[lane] = age_ps;
+      end
+      if (capture_coming) fifo_age_min_ps[lane] = NO_AGE_PS;
+      if (capture_coming || depth_coming) fifo_age_settled_ps[lane] = NO_AGE_PS;
+    end
+  end
+
+  // A lane in use without a read since the capture leaves no figure.
+  function automatic real worst_fifo_age_ps();
+    real worst;
+    worst = NO_AGE_PS;
+    for (int logical = 0; logical < 16; logical++) begin
+      if (fifo_age_min_ps[physical(logical)] >= NO_AGE_PS) return NO_AGE_PS;
+      if (fifo_age_min_ps[physical(logical)] < worst) worst = fifo_age_min_ps[physical(logical)];
+    end
+    return worst;
+  endfunction
+
+  // How much later every byte could be written before the word latency
+  // grows. A byte written later than the capture's sample is missed and the
+  // lane's words come one byte later, which a slip of 8 or more takes back in
+  // the same cycle. The word delays already sit in the settled age.
+  function automatic real word_latency_margin_ps();
+    real worst;
+    real margin;
+    worst = NO_AGE_PS;
+    for (int logical = 0; logical < 16; logical++) begin
+      if (fifo_age_settled_ps[physical(logical)] >= NO_AGE_PS) return NO_AGE_PS;
+      margin = fifo_age_settled_ps[physical(logical)] - CAPTURE_AGE_PS
+               + (lane_slip[physical(logical)] >= 8 ? SLIP_TAKES_BYTE_PS : 0.0);
+      if (margin < worst) worst = margin;
+    end
+    return worst;
+  endfunction
+
+  function automatic void print_figure(input string name, input real value);
+    if (value < NO_AGE_PS) $display("%s = %0.2f", name, value);
+    else $display("%s = none", name);
+  endfunction
+
   // training
   int train_start_cycle;
   int training_cycles;
@@ -384,6 +475,7 @@ module khodie_tb;
   logic [15:0] repair_value;
   int          failed_lane;
   int          lane_code [17];
+  int          lane_slip [17];
   bit          lane_request [17];
 
   task automatic read_lanes();
@@ -393,6 +485,7 @@ module khodie_tb;
     for (int lane = 0; lane < 17; lane++) begin
       csr_read(LANE_CODE + 8'(lane), value);
       lane_code[lane] = int'(value[5:0]);
+      lane_slip[lane] = int'(value[9:6]);
       lane_request[lane] = value[13];
     end
   endtask
@@ -490,10 +583,14 @@ module khodie_tb;
       if (latency_every_lane) $display("word_latency_cycles = %0d", latency_common);
       else $display("word_latency_cycles = none");
       $display("data_errors = %0d", data_errors);
+      print_figure("fifo_age_min_ps", worst_fifo_age_ps());
+      print_figure("word_latency_margin_ps", word_latency_margin_ps());
     end else begin
       $display("prbs_errors = none");
       $display("word_latency_cycles = none");
       $display("data_errors = none");
+      $display("fifo_age_min_ps = none");
+      $display("word_latency_margin_ps = none");
     end
   endtask
 
@@ -710,6 +807,7 @@ module khodie_tb;
     $display("drift_words_compared = %0d", words_compared);
     $display("drift_data_errors = %0d", data_errors);
     $display("drift_data_errors_after_request = %0d", requested_data_errors);
+    print_figure("drift_fifo_age_min_ps", worst_fifo_age_ps());
     check("drift_residual_within_0p1_ui", residual <= CENTRE_LIMIT_UI);
     check("drift_tracked_traffic_clean", data_errors == requested_data_errors
                                          && words_compared >= drift_updates * 4096);

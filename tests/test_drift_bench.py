@@ -65,10 +65,11 @@ def test_training_setup_writes_its_own_header(tmp_path):
 # Harness output
 
 def harness_text(residuals=None, requests=(), retrained=0.03, drop=(), replace=None, status="done",
-                 steps=32, end="drift_corner", errors=0, after_request=0):
+                 steps=32, end="drift_corner", errors=0, after_request=0, age=212.4):
     residuals = residuals or [0.02 + 0.001 * index for index in range(16)]
     lines = ["case = drift_corner", f"status = {status}", "codes_per_ui = 44.5", "centre_error_ui = 0.0312",
-             "lane_code_0 = 21", "word_latency_cycles = 4", "dead_lane_repaired = 1"]
+             "lane_code_0 = 21", "word_latency_cycles = 4", "dead_lane_repaired = 1", "fifo_age_min_ps = 301.5",
+             "word_latency_margin_ps = 51.5"]
     for index, residual in enumerate(residuals):
         lines += [f"drift_lane_{index}_residual_ui = {residual:.4f}",
                   f"drift_lane_{index}_request_step = {12 if index in requests else -1}",
@@ -76,7 +77,7 @@ def harness_text(residuals=None, requests=(), retrained=0.03, drop=(), replace=N
     lines += [f"drift_steps = {steps}", "drift_updates = 8", "drift_cycles = 33810",
               f"drift_requests = {len(requests)}", f"drift_residual_ui = {max(residuals):.4f}",
               "drift_words_compared = 33810", f"drift_data_errors = {errors}",
-              f"drift_data_errors_after_request = {after_request}"]
+              f"drift_data_errors_after_request = {after_request}", f"drift_fifo_age_min_ps = {age}"]
     lines += ["drift_retrained_status = done", f"drift_retrained_centre_error_ui = {retrained}",
               "drift_retrained_data_errors = 0"]
     lines += ["checks = 9", "checks_failed = 0", f"end = {end}"]
@@ -96,6 +97,19 @@ def test_figures_take_the_worst_lane():
     assert result["trained_centre_error_ui"] == pytest.approx(0.0312)
     assert result["lane0_trained_code"] == 21 and result["lane0_tracked_code"] == 30
     assert result["retrained_centre_error_ui"] == pytest.approx(0.03)
+
+
+def test_figures_give_the_least_fifo_age_over_the_drift():
+    result, _, _ = drift.drift_figures(harness_text(age=187.25))
+    assert result["fifo_age_min_ps"] == pytest.approx(187.25)
+
+
+@pytest.mark.parametrize("replace", [None, ("drift_fifo_age_min_ps", "drift_fifo_age_min_ps = none")],
+                         ids=["missing", "garbled"])
+def test_fifo_age_missing_or_garbled_fails(replace):
+    drop = ("drift_fifo_age_min_ps",) if replace is None else ()
+    with pytest.raises(drift.DriftError):
+        drift.drift_figures(harness_text(drop=drop, replace=replace))
 
 
 def test_figures_with_requests_give_the_retrained_error():
@@ -207,6 +221,8 @@ def moved(params):
     second["amp_pole_ps"] = second["amp_pole_ps"] + 4.0
     second["vref_tau_ps"] = second["vref_tau_ps"] * 2.0
     second["deser_latency_ps"] = second["deser_latency_ps"] - 20.0
+    second["lane_clock_insertion_ps"] = second["lane_clock_insertion_ps"] + 7.5
+    second["ser_less_word_insertion_ps"] = second["ser_less_word_insertion_ps"] + 3.0
     return second
 
 
@@ -259,6 +275,9 @@ def test_blend_mixes_every_table(blend_binary, parameter_pair, fraction):
         "amp_pole_ps": mix("amp_pole_ps"),
         "vref_tau_ps": mix("vref_tau_ps"),
         "deser_latency_ps": mix("deser_latency_ps"),
+        "lane_clock_insertion_ps": mix("lane_clock_insertion_ps"),
+        "ser_less_word_insertion_ps": mix("ser_less_word_insertion_ps"),
+        "tx_launch_delay_ps": mix("tx_latency_ps") + mix("ser_less_word_insertion_ps"),
     }
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=2e-5), name

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 
 
-def harness_text(status="done", centre=0.04, repaired=1, latency=3.75, extra=""):
+def harness_text(status="done", centre=0.04, repaired=1, latency=3.75, age=459.28, margin=209.28, extra=""):
     return f"""loading parameters
 status = {status}
 training_cycles = 5120
@@ -19,6 +19,8 @@ lane_code_0 = 12
 centre_error_ui = {centre}
 dead_lane_repaired = {repaired}
 word_latency_cycles = {latency}
+fifo_age_min_ps = {age}
+word_latency_margin_ps = {margin}
 {extra}"""
 
 
@@ -70,6 +72,38 @@ def test_summary_takes_worst_in_either_order():
         assert failed == []
 
 
+@pytest.mark.parametrize("name", ["fifo_age_min_ps", "word_latency_margin_ps"])
+def test_parse_rejects_missing_or_garbled_fifo_figure(name):
+    text = harness_text()
+    with pytest.raises(model.BenchError):
+        model.parse_harness("\n".join(line for line in text.splitlines() if not line.startswith(name)))
+    with pytest.raises(model.BenchError):
+        model.parse_harness(text.replace(f"{name} = ", f"{name} = none"))
+
+
+def test_margin_known_answer():
+    runs = runs_with({"clkdiv0_fifo0": {"latency": 3, "margin": 209.28, "age": 459.28},
+                      "clkdiv3_fifo0": {"latency": 4, "margin": 848.8, "age": 584.28}})
+    summary, _ = model.summarise(runs)
+    assert summary["word_latency_margin_ps"] == pytest.approx(848.8)
+    assert summary["fifo_age_min_ps"] == pytest.approx(459.28)
+
+
+def test_margin_counts_the_cycles_below_the_worst_latency():
+    runs = runs_with({"clkdiv0_fifo0": {"latency": 3, "margin": 40.0},
+                      "clkdiv2_fifo0": {"latency": 4, "margin": 1100.0}})
+    assert model.worst_phase_margin(runs) == pytest.approx(1040.0)
+
+
+def test_margin_and_age_take_the_least_in_either_order():
+    for first, second in (((120.0, 300.0), (60.0, 280.0)), ((60.0, 280.0), (120.0, 300.0))):
+        runs = runs_with({"clkdiv0_fifo0": {"latency": 4, "margin": first[0], "age": first[1]},
+                          "clkdiv1_fifo1": {"latency": 4, "margin": second[0], "age": second[1]}})
+        summary, _ = model.summarise(runs)
+        assert summary["word_latency_margin_ps"] == pytest.approx(60.0)
+        assert summary["fifo_age_min_ps"] == pytest.approx(280.0)
+
+
 def test_summary_repair_needs_every_run():
     runs = runs_with({"clkdiv0_fifo0": {"repaired": 1}, "offset30": {"repaired": 0}})
     summary, _ = model.summarise(runs)
@@ -84,6 +118,7 @@ def test_failed_training_counts_as_worst_and_hides_latency():
     assert summary["centre_error_ui"] == pytest.approx(model.FAILED_CENTRE_ERROR_UI)
     assert summary["dead_lane_repaired"] == 0
     assert "word_latency_cycles" not in summary
+    assert "word_latency_margin_ps" not in summary and "fifo_age_min_ps" not in summary
 
 
 def test_summary_needs_nominal():
@@ -144,3 +179,22 @@ def test_playback_without_dump(tmp_path, monkeypatch):
     stream, _ = model.lane.lane_stream()
     with pytest.raises(model.MeasureError):
         model.playback({"dir": tmp_path}, tmp_path / "params.txt", stream)
+
+
+def test_lane_trainings_reuse_the_playback_run(tmp_path, monkeypatch, capsys):
+    called = []
+
+    def run(setup, params, name, plusargs):
+        called.append(name)
+        return model.parse_harness(harness_text(latency=3, margin=500.0))
+
+    monkeypatch.setattr(model, "run_harness", run)
+    nominal = model.parse_harness(harness_text(latency=4, margin=70.0, centre=0.08))
+    model.train_all({"dir": tmp_path}, tmp_path / "params.txt", nominal=nominal)
+    printed = capsys.readouterr().out.splitlines()
+
+    assert len(called) == 8 and model.NOMINAL not in called
+    assert "word_latency_cycles = 4" in printed
+    assert "word_latency_margin_ps = 70" in printed
+    assert "centre_error_ui = 0.08" in printed
+    assert "trainings = 9" in printed
