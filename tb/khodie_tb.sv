@@ -387,14 +387,13 @@ module khodie_tb;
   real fifo_age_min_ps [17];
   real fifo_age_settled_ps [17];
 
+  // Each block runs on the FIFO's own edges, where the FIFO's registers still
+  // hold what they held before the edge.
   for (genvar lane = 0; lane < 17; lane++) begin : g_fifo_age
-    real written_ps [8];
-    int  write_slot = 0;
-    int  read_slot = -1;
-    bit  capture_coming = 1'b0;
-    bit  depth_coming = 1'b0;
-    logic [2:0] depth_seen = '0;
-    real age_ps;
+    real        written_ps [8];
+    logic [2:0] depth_before = '0;
+    int         read_slot;
+    real        age_ps;
 
     initial begin
       fifo_age_min_ps[lane] = NO_AGE_PS;
@@ -402,28 +401,23 @@ module khodie_tb;
       foreach (written_ps[slot]) written_ps[slot] = 0.0;
     end
 
-    always @(negedge `KHODIE_FIFO(lane).lane_clk) write_slot = int'(`KHODIE_FIFO(lane).write_pointer);
+    always @(posedge `KHODIE_FIFO(lane).lane_clk) written_ps[`KHODIE_FIFO(lane).write_pointer] = $realtime;
 
-    always @(posedge `KHODIE_FIFO(lane).lane_clk) written_ps[write_slot] = $realtime;
-
-    // what the coming clk_word edge reads and loads
-    always @(negedge clk_word) begin
+    always @(posedge clk_word) begin
       read_slot = -1;
       for (int slot = 0; slot < 8; slot++)
         if (`KHODIE_FIFO(lane).read_select == 8'(1 << slot)) read_slot = slot;
-      capture_coming = `KHODIE_FIFO(lane).capture;
-      depth_coming = `KHODIE_FIFO(lane).depth != depth_seen;
-      depth_seen = `KHODIE_FIFO(lane).depth;
-    end
-
-    always @(posedge clk_word) begin
-      if (read_slot >= 0 && !capture_coming) begin
+      if (read_slot >= 0 && !`KHODIE_FIFO(lane).capture) begin
         age_ps = $realtime - written_ps[read_slot];
         if (age_ps < fifo_age_min_ps[lane]) fifo_age_min_ps[lane] = age_ps;
         if (age_ps < fifo_age_settled_ps[lane]) fifo_age_settled_ps[lane] = age_ps;
       end
-      if (capture_coming) fifo_age_min_ps[lane] = NO_AGE_PS;
-      if (capture_coming || depth_coming) fifo_age_settled_ps[lane] = NO_AGE_PS;
+
+      // a capture or a new depth reaches the read from the next edge on
+      if (`KHODIE_FIFO(lane).capture) fifo_age_min_ps[lane] = NO_AGE_PS;
+      if (`KHODIE_FIFO(lane).capture || `KHODIE_FIFO(lane).depth != depth_before)
+        fifo_age_settled_ps[lane] = NO_AGE_PS;
+      depth_before = `KHODIE_FIFO(lane).depth;
     end
   end
 
