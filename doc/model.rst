@@ -110,6 +110,14 @@ short array or an unknown name.
      - 1
      - from the sampler clock edge that decides the last bit of a word to the
        first ``rck2`` rising edge at which that word is on ``q[7:0]``
+   * - ``lane_clock_insertion_ps``
+     - 1
+     - stated, not measured: the logic's lane clock tree, from ``rx_lane_clk``
+       at the port to the FIFO's clock pins
+   * - ``ser_less_word_insertion_ps``
+     - 1
+     - stated, not measured: the ``clk_ser`` tree's insertion to the
+       serializer's clock less the ``clk_word`` tree's to the word registers
 
 Model of one lane
 -----------------
@@ -222,6 +230,89 @@ launch's delay less the falling one's, which the characterisation writes as
 the note ``tx_rise_less_fall_ps``. The model leaves it out. A shift of a
 quarter UI or more is refused by ``check_params`` and by the model's reader.
 
+Clock trees of the logic
+------------------------
+
+The logic's clock trees move the FIFO's write against its read, and the
+model holds them as two stated figures. The serializer runs on a leaf of the
+``clk_ser`` tree, so every launch, the clock lane's included, leaves
+``tx_latency_ps + ser_less_word_insertion_ps`` after the ``clk_ser`` edge,
+while ``tx_latency_ps`` stays as characterised. Each FIFO writes on a leaf of
+its lane clock's tree, so ``rx_lane_clk[p]`` toggles
+``lane_clock_insertion_ps`` after the model's ``rck2`` edge. The word is still
+placed on ``rx_lane`` at the model's falling edge before the rise, since it is
+stable from there. The harness's ideal ``clk_word`` edge stands for the
+``clk_word`` tree's leaves, where the FIFO is read.
+
+The characterisation writes both figures from the corner's process, supply
+and temperature. Any other point stops it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ``lane_clock_insertion_ps``
+     - ``ser_less_word_insertion_ps``
+   * - ss corners (the flow's WC)
+     - 40
+     - 10
+   * - ff corners (the flow's BC)
+     - 25
+     - 10
+   * - 0.70 V and 25 C at any process (tt, and the drift bench's training
+       sets)
+     - 32.5
+     - 10
+
+Newest byte at the FIFO read
+----------------------------
+
+``lane_fifo`` samples its Gray write pointer on the ``clk_ser`` falling edge
+a quarter word before a ``clk_word`` edge. At a capture it sets the read so
+that the newest byte taken is the last one written before that sample, and
+then steps two bytes a cycle. With depth 0 the newest byte is 250 ps plus m
+old at every read, where m is the time from its write to the sampling edge.
+The harness measures that age on every physical lane at every ``clk_word``
+edge after the last capture, which comes at framing's start. It is the edge
+that registers the FIFO word less the lane clock edge, insertion included,
+that wrote the slot ``read_select`` picks for the high byte.
+``fifo_age_min_ps`` is the least age over the lanes in use since that
+capture.
+
+``word_latency_margin_ps`` is how much later every byte could be written
+before the word latency grows by a cycle. A byte written more than m later
+is missed by the capture, and the lane's FIFO words then come one byte late.
+Slip s in ``rx_gearbox`` takes window bits 16 - s to 31 - s of the current
+and previous FIFO words, so a word one byte late is found at slip s - 8 in
+the same cycle when s is 8 or more, and at s + 8 one cycle later otherwise.
+Framing delays every lane that sees the marker early by whole words to match
+the latest lane, so a lane with word delay w must come w + 1 cycles late
+before the latency grows. Past that, framing fails instead if another lane
+would need a word delay of 3. Per lane the margin is m + 1,000 w ps, plus
+500 ps when the slip is 8 or more. Each word delay deepens the read by two bytes, so
+once framing has set the delays the age is 250 + m + 1,000 w ps. The harness
+therefore takes each lane's least age since its last change of depth, less
+250 ps, adds 500 ps for a slip of 8 or more (from ``LANE_CODE``), and prints
+the least over the lanes in use. A code step of the tracking after the
+capture moves a lane's ``rck2``, and so its age, by a few ps, so the age can
+read below 250 ps and the margin below zero with the latency unchanged.
+
+Raising ``ser_less_word_insertion_ps`` writes every byte later by the same
+amount, which checks the figure. In harness runs by hand on the typical set,
+the nominal training printed 3 cycles with a margin of 209.3 ps: 208 ps more kept 3 cycles and
+211 ps more gave 4. At ``rx_clkdiv`` phase 3 it printed 4 cycles and
+848.8 ps: 850 ps more kept 4 cycles and 852 ps more gave 5.
+
+The model and lane benches print the worst phase's margin. Over the nine
+trainings it is the least of each training's margin plus 1,000 ps for each
+cycle by which its latency lies below the worst training's.
+``fifo_age_min_ps`` is the least over the trainings. The drift bench prints
+the least age from the first training's capture to the end of the drift,
+against the bound that the SDC puts on the FIFO read (``drift_fifo_age``).
+
+Drift
+-----
+
 Drift after training is applied as a ratio ``r``: the ring period becomes
 ``r`` times its value, and the clock path's excess over the data path,
 ``t_clock_mean - t_data``, becomes ``r`` times its value.
@@ -231,8 +322,9 @@ harness loads the set made at 0.70 V and 25 C and the set made at the corner
 (same process, resistors, capacitors and wire load), and ``set_blend(f)`` puts
 every parameter at ``(1 - f)`` times the first plus ``f`` times the second:
 pulses, amplifier curve point by point, pole, ``vref`` time constant, data and
-clock times, clock spacing, ring periods and the transmitter, sampler and
-deserialiser figures. Both curves must have the same number of points. The
+clock times, clock spacing, ring periods, the transmitter, sampler and
+deserialiser figures and both stated insertions, so the lane-clock insertion
+moves from 32.5 ps to 40 ps at ss_hot and to 25 ps at ff_cold. Both curves must have the same number of points. The
 byte table is rebuilt and the amplifier delay and eye centre are found again at
 every step, so ``centre_error_ui`` always measures against the eye of the blend
 in force.
@@ -240,9 +332,14 @@ in force.
 Comparison with the transistor lane
 -----------------------------------
 
-The lane bench (``benches/model.py --lane``) characterises the blocks, trains
-the logic once on the model (``rx_clkdiv`` phase 0, FIFO phase 0), and runs
-the transistor lane at the code that the logic gave lane 0. The transistor
+The lane bench (``benches/model.py --lane``) characterises the blocks and
+trains the logic on the model nine times, as the model bench does: every
+``rx_clkdiv`` start phase with both FIFO pointer phases, and every sampler
+offset at plus or minus 30 mV with a 10 ps aperture. It prints the model rows
+from them, the worst over the nine. The nominal training (``rx_clkdiv`` phase
+0, FIFO phase 0) also plays the lane's pattern, and the bench runs the
+transistor lane at the code that it gave lane 0. The model bench itself runs
+at tt and wire load 1 alone, for rows of its own. The transistor
 deck carries PRBS7 (seed 0x7F) on the data lane after idle words and a 32-bit
 balanced preamble. Both neighbours of the data lane carry PRBS7 with seeds
 0x35 and 0x5A, and both neighbours of the clock lane carry seeds 0x4B and

@@ -4,9 +4,9 @@ These are the real-number models of the lane blocks that close the logic's loops
 
 ## How a lane runs
 
-Each transmitter takes its 8 bits at the falling edge of `clk_ser`, and bit k leaves at the rising edge that opened the cycle plus `tx_latency_ps` plus k UI. A driver with n of its three segments on swings 2n/(n + 3) of the code-111 swing, and with none on its line rests at `vmid`. Once a cycle, each lane adds the pulses of the new bytes at its pad on the UI/16 grid. The victim's pulse and the two crosstalk pulses come from a table of every byte's summed pulse, so a cycle costs three rows a source instead of a sum over taps. An edge that closes a one-bit run leaves `tx_short_run_shift_ps` off the grid, so the victim's rows are indexed by the byte and the two bits before it, and the channel keeps a fourth byte of history for them. The sum goes through the amplifier's curve (piecewise linear between the file's points, held at its ends), its pole and the `vref` running mean, into a ring buffer of 1,024 points.
+Each transmitter takes its 8 bits at the falling edge of `clk_ser`, and bit k leaves at the rising edge that opened the cycle plus `tx_latency_ps` and the stated `ser_less_word_insertion_ps`, plus k UI. A driver with n of its three segments on swings 2n/(n + 3) of the code-111 swing, and with none on its line rests at `vmid`. Once a cycle, each lane adds the pulses of the new bytes at its pad on the UI/16 grid. The victim's pulse and the two crosstalk pulses come from a table of every byte's summed pulse, so a cycle costs three rows a source instead of a sum over taps. An edge that closes a one-bit run leaves `tx_short_run_shift_ps` off the grid, so the victim's rows are indexed by the byte and the two bits before it, and the channel keeps a fourth byte of history for them. The sum goes through the amplifier's curve (piecewise linear between the file's points, held at its ends), its pole and the `vref` running mean, into a ring buffer of 1,024 points.
 
-The forwarded clock gives four edges a cycle while `tx_clk_zcode` is on. An edge is decided as soon as the buffer covers its aperture: each sampler interpolates the output less `vref` at its own instant, compares it with its offset, and decides at random when the sign changes inside the aperture. `rx_clkdiv` raises `rck2` at every fourth edge from its start phase. The decisions are grouped into words so that each word's last even edge comes a fixed number of sampler clock periods before the edge whose `rck2` rise captures it, as in `rx_deser`. That number comes from `deser_latency_ps` and `rck2_delay_ps`, so a code step never moves a word to another rise. The rck2 edges and the words go into time-ordered queues that two processes play out in simulation time, so no event runs on the grid.
+The forwarded clock gives four edges a cycle while `tx_clk_zcode` is on. An edge is decided as soon as the buffer covers its aperture: each sampler interpolates the output less `vref` at its own instant, compares it with its offset, and decides at random when the sign changes inside the aperture. `rx_clkdiv` raises `rck2` at every fourth edge from its start phase. The decisions are grouped into words so that each word's last even edge comes a fixed number of sampler clock periods before the edge whose `rck2` rise captures it, as in `rx_deser`. That number comes from `deser_latency_ps` and `rck2_delay_ps`, so a code step never moves a word to another rise. The rck2 edges and the words go into time-ordered queues that two processes play out in simulation time, so no event runs on the grid. `rx_lane_clk` follows each `rck2` edge by the stated `lane_clock_insertion_ps`, the logic's lane clock tree, while each word goes onto `rx_lane` at the model's falling edge before its rise.
 
 The physical order is the clock lane, then lanes 0 to 16. Lane 0's first aggressor is the clock lane, and an idle driver stands beyond lane 16. At `load_params`, and again after `set_drift` or `set_delay_scale`, a spare channel and amplifier in `link_model` find the amplifier delay that puts a rising edge's crossing at `t_data_ps`, and the eye centre that `centre_error_ui` measures against. The eye is taken over 127 cycles of PRBS7 on the victim and both aggressors (seeds 0x01, 0x2A and 0x55) after 48 cycles of settling.
 
@@ -37,7 +37,7 @@ The physical order is the clock lane, then lanes 0 to 16. Lane 0's first aggress
 
 ## Checks inside the models
 
-The run stops on a parameter file that is missing a name, has an unknown or repeated name, a wrong count, a value that is not a number, a falling amplifier input sweep, a grid other than 62.5 and 3.90625 ps, an odd shift of a quarter UI or more, or a deserialiser latency and `rck2` delay that put the capture more than a quarter sampler period from a `clk` edge. It stops when that capture edge changes within a run. It stops on unknown `tx_lane` bits with a driver on and on an unknown delay or ring code in use. Once every input has been known in one cycle, any unknown input stops it, and so does an input still unknown 2,000 cycles after the start. It also stops on a `clk_ser` period other than 500 ps, on a lane clock that stays still while the forwarded clock runs, on a code, lane or phase out of range, and on an event that would fall behind simulation time.
+The run stops on a parameter file that is missing a name, has an unknown or repeated name, a wrong count, a value that is not a number, a falling amplifier input sweep, a grid other than 62.5 and 3.90625 ps, an odd shift of a quarter UI or more, a negative clock-tree insertion, or a deserialiser latency and `rck2` delay that put the capture more than a quarter sampler period from a `clk` edge. It stops when that capture edge changes within a run. It stops on unknown `tx_lane` bits with a driver on and on an unknown delay or ring code in use. Once every input has been known in one cycle, any unknown input stops it, and so does an input still unknown 2,000 cycles after the start. It also stops on a `clk_ser` period other than 500 ps, on a lane clock that stays still while the forwarded clock runs, on a code, lane or phase out of range, and on an event that would fall behind simulation time.
 
 `+model_amp_dump=FILE` writes one lane's amplifier output and `vref` on the grid, in simulation time, and `+model_amp_dump_lane=N` picks the lane (0 by default).
 
