@@ -74,6 +74,8 @@ The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2
 
 The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 153 mV within 5 ps of either sampler clock (all from the lane runs of the CI run of commit 0dea7d1, whose lane 0 ran at the same codes at these two points, by `benches/plot_eye.py` and `benches/plot_margin.py`).
 
+The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). With them the word latency is still 4 cycles at the worst phase, and every byte could come 785.7 ps later at ss_hot, wire 2, before it grows (Runs outside CI). The model figures in the table predate both changes.
+
 The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 105.7 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
 
 The `mismatch` bench puts `delvtrand` on every device (15 mV over the square root of its fins, drawn per instance from a seeded generator) for 30 fixed seeds at tt. Each seed's even and odd sampler offsets come from staircase ramps of the sampler alone, and its clock spacing from the replica amplifier, `clk_buf`, `clk_dcc` and `dly_line` mismatched, driven by the clock lane's front end recorded once without mismatch, at code 63 held 5 ns and code 0 held 2.5 ns. The worst sampler offset is 12.9 mV (seed 1), and the worst spacing 3.25 ps off one UI (seed 4, code 63).
@@ -87,6 +89,7 @@ The logic bench (`logic`, model with the committed typical parameters) ran its 1
 Synthesised by the flow's synthesis at WC, the logic has 32,863 cells and 5,417 um2 of cells, with 7,221 flops of which 1,235 take a set or reset, and two tie cells (`make logic-timing` on commit 4e1a59b's RTL and SDC, before layout, ideal clocks, the SDC's 5% derate). The deskew keeps its per-lane runs and codes in 17-entry rings served by one shared unit, and framing, the registers and the ring meter walk the lanes or read their counts in place, which took the logic down from 39,651 cells. Every register-to-register path meets its clock: the worst slack is 40.0 ps on `clk_word` (the RX slip and framing word compare into framing's slip register), 59.4 ps on `clk_ser` (`tx_lane` against the serializer's load edge) and 207.4 ps on the lane clocks at SS, and 191.2, 162.7 and 231.1 ps at FF. The reset net still drives every reset pin unbuffered there, which placement buffers.
 
 The logic has been routed outside the sign-off run, by `flow/flow.sh` with four threads and detailed routing taking global routing's pin access, and timed again by `benches/flow.py` at each corner alone with the extracted parasitics and the 5% derate. The logic of commit 4e1a59b routed with no violation and no unrouted net in 35,569 cells and 5,823 um2, but misses setup at WC by 33.1 ps: `tx_lane[12]` against the serializer's load edge, through the buffer that the flow puts on every output port. Its hold slack is +33.0 ps at WC, and its setup and hold slack +80.0 and +9.1 ps at BC. The mean clock insertion to the registers is 220.9 ps on `clk_word` and 234.2 ps on `clk_ser` at WC. The logic of commit 858ba60, before the deskew and control logic were cut down, routed cleanly in 42,537 cells and met every flow row (setup +4.8 and hold +25.3 ps at WC, +108.5 and +10.1 ps at BC). `doc/plots/layout_logic.png` shows the M3 to M7 routing of commit 4e1a59b's logic (`benches/plot_layout.py`). One flow took 20,947 CPU s on the cut logic and 23,350 s before, most of it in detailed routing (14,536 and 18,534 s), so the flow stays out of the sign-off run, and its rows and the layout fault, which the layout of commit 858ba60 catches at -238.3 ps (WC) and -127.1 ps (BC), stand in `signoff/pending`.
+The FIFO read's bound on the lane clock crossings is now 115 ps rather than 250 ps (`flow/constraint.sdc`), and the synthesised logic misses it before layout at SS. A FIFO byte's register reaches the word register through the read's AO22 and OR4 in 195.5 ps against 104.9 ps required (-90.6 ps), and the Gray pointer misses `sample_fall` by 46.5 ps. At FF they meet it by 19.5 and 44.1 ps (`make logic-timing` on commit 8164074, with these paths reported apart, since the unbuffered reset's recovery heads every group). It stands in `signoff/pending` (`fifo_read_bound`).
 
 ### Doubled wire loads
 
@@ -94,12 +97,16 @@ Every margin row runs at wire 1 and wire 2, and each is met at both. The wire lo
 
 ### Runs outside CI
 
-Both were run once on the tree of commit 30329ed, after its CI run.
+The first two were run once on the tree of commit 30329ed, after its CI run, and the others once on the tree of commit 8164074, with the stated clock-tree insertions in the model. The word latency margin is how much later every byte could be written before the worst phase's latency grows by a cycle, and the FIFO age is the newest byte's least age at the FIFO read (`doc/model.rst`, Newest byte at the FIFO read).
 
 | run | command | result |
 |---|---|---|
 | slow-corner lane with the worst mismatch seed on both samplers | `make mismatch-lane SEED=1` (ss_hot, wire 2) | 0 bit errors in 256, eye 329 mV and 0.77 UI, sampler clock 0.016 UI from the model's instant, at code 38 (seed 1, whose odd sampler has the worst offset, 12.9 mV) |
 | transistor lane at the code tracked after drift | `make drift-lane` (ss_hot and ff_cold, wire 1) | ss_hot: lane 0 trained at code 40 and tracked to 16, 0 bit errors in 256, eye 340 mV and 0.81 UI, 0.030 UI from the model's instant; ff_cold: trained at 42, tracked to 55, 0 errors in 256, eye 457 mV and 0.91 UI, 0.010 UI |
+| lane bench, typical | `signoff sim signoff/khodielane.toml lane --corner tt --at wire=1 -j 1` | word latency 4 cycles, margin 848.8 ps, FIFO age 251.2 ps, centre 0.026 UI, dead lane repaired, 0 bit errors in 256 at code 20, 557.6 CPU s |
+| lane bench, slow hot | `signoff sim signoff/khodielane.toml lane --corner ss_hot --at wire=2 -j 1` | word latency 4 cycles, margin 785.7 ps, FIFO age 285.7 ps, centre 0.047 UI, dead lane repaired, 0 bit errors in 256 at code 38, 528.1 CPU s |
+| model bench at the drift bench's corners | `signoff sim signoff/khodielane.toml model --corner ss_hot` and `--corner ff_cold`, `--at wire=1 -j 1` | ss_hot: 4 cycles, margin 848.5 ps, FIFO age 251.2 ps; ff_cold: 4 cycles, margin 909.7 ps, FIFO age 284.7 ps |
+| drift bench, slow hot | `signoff sim signoff/khodielane.toml drift --corner ss_hot -j 1` | FIFO age 400.9 ps after training and 369.1 ps at least over the drift (bound 115 ps), residual 0.028 UI, 5 lanes asking, 0 data errors in 39,628 words, retrained 0.025 UI, 391.2 CPU s |
 
 ### CPU
 
@@ -117,7 +124,7 @@ Both were run once on the tree of commit 30329ed, after its CI run.
 | flow (not in the run) | 1 | 1,200 s | 20,947 in one flow of commit 4e1a59b's logic outside the run | |
 | sum | 66 | 8,500 s without the flow | 12,637 | |
 
-The whole run stays far above the 8,500 s that leave room for the flow and the three faults still to come under the 10,000 s ceiling. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). These figures stand in `signoff/pending` (`cpu_sum`, `lane_cpu`, `model_cpu`, `delay_line_cpu`, `drift_cpu`, `mismatch_cpu`, `long_runs_cpu`, `logic_cpu`, `flow`).
+The whole run stays far above the 8,500 s that leave room for the flow and the three faults still to come under the 10,000 s ceiling. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. These figures stand in `signoff/pending` (`cpu_sum`, `lane_cpu`, `model_cpu`, `delay_line_cpu`, `drift_cpu`, `mismatch_cpu`, `long_runs_cpu`, `logic_cpu`, `flow`).
 
 The flow's seven rows, taken from layouts routed outside the sign-off run, and the layout fault stand in `signoff/pending`, with the amplifier and model-row faults not built yet. The crossed corners, run once outside CI on commit fac27a6, are in `doc/crossed_corners.rst`; they predate the corrector's present input pair and park.
 
