@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 
-CAPTURE_AGE_PS = 250.0
+CAPTURE_AGE_PS = 500.0
 LANE_CLOCK_TREE_SPREAD_PS = max(characterise.LANE_CLOCK_INSERTION_PS.values()) - min(
     characterise.LANE_CLOCK_INSERTION_PS.values())
 ROUND_PS = 5.0

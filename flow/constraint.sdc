@@ -43,23 +43,25 @@ proc khodie_registers {pattern} {
 
 # lane clock crossings
 # When the FIFO captures its pointer, every byte that a word register reads
-# is at least a quarter word old. The capture is taken once, at framing, and
-# the bytes then come later as the clock lane drifts and as the lane clock's
-# tree grows, which -ignore_clock_latency hides. The drift budget is a byte's
-# write time at a fixed code (TX latency, clock path to the even sampler
-# clock, rck2 delay) in the model's parameter sets at wire 1. Against tt it
-# is up to 116.5 ps later at ss_hot and 71.2 ps earlier at ff_cold, and the
-# larger move is taken up to 120 ps (benches/fifo_bound.py). The tree spread is the stated insertion's, 40 ps at
-# WC less 25 ps at BC. Reads get 250 - 120 - 15 = 115 ps from the lane clock's
-# register to the word register. The Gray write pointer enters clk_ser
-# through the first synchroniser stage (sample_fall) under the same bound,
-# which keeps its bits within one lane clock period of each other.
+# is at least half a word old. The capture is taken once, at framing, and the
+# bytes then come later as the clock lane drifts and as the lane clock's tree
+# grows, which -ignore_clock_latency hides. The drift budget is a byte's write
+# time at a fixed code (TX latency, clock path to the even sampler clock, rck2
+# delay) in the model's parameter sets at wire 1. Against tt it is up to
+# 116.5 ps later at ss_hot and 71.2 ps earlier at ff_cold, taken up to 120 ps
+# (benches/fifo_bound.py). The tree spread is the stated insertion's, 40 ps at
+# WC less 25 ps at BC. Reads get 500 - 120 - 15 = 365 ps from the lane clock's
+# register to the word register.
+# The Gray write pointer's first synchroniser stage (sample_mid) keeps a
+# quarter word, which holds its bits within one lane clock period of each
+# other.
 set word_clocks [get_clocks {clk_word clk_ser}]
 set lane_clocks [get_clocks rx_lane_clk_*]
-set quarter_word [expr {0.25 * $word_period - 120.0 - 15.0}]
-set_max_delay -ignore_clock_latency $quarter_word -from $lane_clocks -to $word_clocks
-set_max_delay -ignore_clock_latency $quarter_word -from $lane_clocks \
-  -to [khodie_registers {*u_fifo.sample_fall*}]
+set read_bound [expr {0.5 * $word_period - 120.0 - 15.0}]
+set pointer_bound [expr {0.25 * $word_period}]
+set_max_delay -ignore_clock_latency $read_bound -from $lane_clocks -to $word_clocks
+set_max_delay -ignore_clock_latency $pointer_bound -from $lane_clocks \
+  -to [khodie_registers {*u_fifo.sample_mid*}]
 set_false_path -hold -from $lane_clocks -to $word_clocks
 
 # The lane reset synchroniser's first stage (lane_reset) takes rst_n's word

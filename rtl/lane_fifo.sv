@@ -1,9 +1,9 @@
 // Mesochronous FIFO of one RX lane, eight bytes (four words) deep. The lane
 // clock writes one byte an edge. A Gray copy of the write pointer is sampled on
-// the clk_ser falling edge a quarter word before each clk_word edge, so a
-// capture knows which bytes are at least 250 ps old at every later read, and
-// the read pointer then steps two bytes a cycle. The same samples tell whether
-// the lane clock runs.
+// the clk_ser rising edge half a word before each clk_word edge, so a capture
+// knows which bytes are at least 500 ps old at every later read, and the read
+// pointer then steps two bytes a cycle. The same samples tell whether the lane
+// clock runs.
 module lane_fifo (
   input  logic        lane_clk,
   input  logic [7:0]  lane_byte,
@@ -49,16 +49,20 @@ module lane_fifo (
     for (int i = 0; i < 8; i++)
       if (write_select[i]) memory[i] <= lane_byte;
 
-  // pointer samples: clk_ser falling edge, then two clk_word stages
-  logic [2:0] sample_fall;
+  // Pointer samples: the clk_ser rising edge between two clk_word edges, then
+  // two clk_word stages. The sample taken on the edge shared with clk_word is
+  // replaced before any clk_word stage reads it. Half a word of age at the
+  // read leaves the lane clock crossings room for the clock lane's drift after
+  // the capture.
+  logic [2:0] sample_mid;
   logic [2:0] sample_first;
   logic [2:0] sample_second;
   logic [2:0] sample_last;
   logic [2:0] sample_binary;
 
-  always_ff @(negedge clk_ser or negedge rst_n)
-    if (!rst_n) sample_fall <= '0;
-    else sample_fall <= write_gray;
+  always_ff @(posedge clk_ser or negedge rst_n)
+    if (!rst_n) sample_mid <= '0;
+    else sample_mid <= write_gray;
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
@@ -66,7 +70,7 @@ module lane_fifo (
       sample_second <= '0;
       sample_last <= '0;
     end else begin
-      sample_first <= sample_fall;
+      sample_first <= sample_mid;
       sample_second <= sample_first;
       sample_last <= sample_second;
     end
@@ -75,9 +79,10 @@ module lane_fifo (
                           sample_second[2] ^ sample_second[1],
                           sample_second[2] ^ sample_second[1] ^ sample_second[0]};
 
-  // read side: newest is the latest byte written 250 ps before the coming edge.
-  // sample_second holds the write count of two cycles ago, and the writer adds
-  // four bytes in those two cycles and two more by the next edge.
+  // read side: newest is the latest byte written 500 ps before the coming edge.
+  // sample_second holds the write count of two and a half cycles before this
+  // edge, and the writer adds five bytes by this edge and one more by 500 ps
+  // before the next.
   logic [2:0] newest;
   logic [2:0] next_newest;
   logic [7:0] read_select;

@@ -380,7 +380,7 @@ module khodie_tb;
   // clock edge that wrote its high byte, the slot read_select picks. The
   // settled figure restarts at each change of depth too, so it holds the word
   // delays that framing set.
-  localparam real CAPTURE_AGE_PS = 250.0;
+  localparam real CAPTURE_AGE_PS = 500.0;
   localparam real SLIP_TAKES_BYTE_PS = 500.0;
   localparam real NO_AGE_PS = 1.0e9;
 

@@ -61,7 +61,7 @@ def test_bound_rounds_the_drift_up(tmp_path):
     path = characterise.write_params(tmp_path / "slow.txt", moved(params, clock=101.2), "typical set, clock later")
     figures = fifo_bound.read_bound(TYPICAL, {"slow": path})
     assert figures["budget_ps"] == 105.0
-    assert figures["bound_ps"] == pytest.approx(250.0 - 105.0 - 15.0)
+    assert figures["bound_ps"] == pytest.approx(500.0 - 105.0 - 15.0)
 
 
 def test_bound_from_a_garbled_set_fails(tmp_path):
@@ -74,11 +74,11 @@ def test_bound_from_a_garbled_set_fails(tmp_path):
 # The SDC's bound against the drift row
 
 def sdc_bound(text):
-    """The quarter_word bound of the FIFO read, from the SDC's word period and its expression."""
+    """The read_bound of the FIFO read, from the SDC's word period and its expression."""
     period = re.search(r"^set word_period ([0-9.]+)$", text, re.MULTILINE)
-    expression = re.search(r"^set quarter_word \[expr \{(.*)\}\]$", text, re.MULTILINE)
+    expression = re.search(r"^set read_bound \[expr \{(.*)\}\]$", text, re.MULTILINE)
     if not period or not expression:
-        raise ValueError("the SDC holds no word period or quarter_word line")
+        raise ValueError("the SDC holds no word period or read_bound line")
     terms = expression.group(1).replace("$word_period", period.group(1))
     if not re.fullmatch(r"[0-9.\s*+-]+", terms):
         raise ValueError(f"cannot read the bound '{terms}'")
@@ -86,10 +86,10 @@ def sdc_bound(text):
 
 
 def test_sdc_bound_reader():
-    text = "set word_period 1000.0\nset quarter_word [expr {0.25 * $word_period - 120.0 - 15.0}]\n"
-    assert sdc_bound(text) == pytest.approx(115.0)
+    text = "set word_period 1000.0\nset read_bound [expr {0.5 * $word_period - 120.0 - 15.0}]\n"
+    assert sdc_bound(text) == pytest.approx(365.0)
     with pytest.raises(ValueError):
-        sdc_bound("set word_period 1000.0\nset quarter_word [expr {0.25 * $word_period - [budget]}]\n")
+        sdc_bound("set word_period 1000.0\nset read_bound [expr {0.5 * $word_period - [budget]}]\n")
     with pytest.raises(ValueError):
         sdc_bound("set word_period 1000.0\n")
 
