@@ -267,10 +267,10 @@ and temperature. Any other point stops it.
 Newest byte at the FIFO read
 ----------------------------
 
-``lane_fifo`` samples its Gray write pointer on the ``clk_ser`` falling edge
-a quarter word before a ``clk_word`` edge. At a capture it sets the read so
+``lane_fifo`` samples its Gray write pointer on the ``clk_ser`` rising edge
+half a word before a ``clk_word`` edge. At a capture it sets the read so
 that the newest byte taken is the last one written before that sample, and
-then steps two bytes a cycle. With depth 0 the newest byte is 250 ps plus m
+then steps two bytes a cycle. With depth 0 the newest byte is 500 ps plus m
 old at every read, where m is the time from its write to the sampling edge.
 The harness measures that age on every physical lane at every ``clk_word``
 edge after the last capture, which comes at framing's start. It is the edge
@@ -290,18 +290,28 @@ the latest lane, so a lane with word delay w must come w + 1 cycles late
 before the latency grows. Past that, framing fails instead if another lane
 would need a word delay of 3. Per lane the margin is m + 1,000 w ps, plus
 500 ps when the slip is 8 or more. Each word delay deepens the read by two bytes, so
-once framing has set the delays the age is 250 + m + 1,000 w ps. The harness
+once framing has set the delays the age is 500 + m + 1,000 w ps. The harness
 therefore takes each lane's least age since its last change of depth, less
-250 ps, adds 500 ps for a slip of 8 or more (from ``LANE_CODE``), and prints
+500 ps, adds 500 ps for a slip of 8 or more (from ``LANE_CODE``), and prints
 the least over the lanes in use. A code step of the tracking after the
 capture moves a lane's ``rck2``, and so its age, by a few ps, so the age can
-read below 250 ps and the margin below zero with the latency unchanged.
+read below 500 ps and the margin below zero with the latency unchanged.
 
 Raising ``ser_less_word_insertion_ps`` writes every byte later by the same
 amount, which checks the figure. In harness runs by hand on the typical set,
-the nominal training printed 3 cycles with a margin of 209.3 ps: 208 ps more kept 3 cycles and
-211 ps more gave 4. At ``rx_clkdiv`` phase 3 it printed 4 cycles and
+with the pointer then sampled a quarter word before the edge, the nominal
+training printed 3 cycles with a margin of 209.3 ps: 208 ps more kept 3 cycles
+and 211 ps more gave 4. At ``rx_clkdiv`` phase 3 it printed 4 cycles and
 848.8 ps: 850 ps more kept 4 cycles and 852 ps more gave 5.
+
+The sample was moved from the ``clk_ser`` falling edge to the rising edge half
+a word before the read, because the SDC's bound on the FIFO read is the
+capture's age less the clock lane's drift and the lane-clock tree's spread,
+and a quarter word left 115 ps, less than the read mux takes at SS. Phases
+whose pointer sample fell within 250 ps of a write now read one byte later.
+At tt every training gives 4 cycles, with the worst phase's margin 598.8 ps,
+and at ss_hot, wire 2, 535.7 ps (lane and model bench runs by hand on commit
+72600d0).
 
 The model and lane benches print the worst phase's margin. Over the nine
 trainings it is the least of each training's margin plus 1,000 ps for each

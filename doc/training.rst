@@ -215,9 +215,9 @@ Lane FIFO and latency
 ---------------------
 
 Each lane clock writes one byte an edge into an eight-byte FIFO. A Gray copy of
-the write pointer is sampled on the ``clk_ser`` falling edge a quarter word
+the write pointer is sampled on the ``clk_ser`` rising edge half a word
 before each ``clk_word`` edge, so when the read pointer is set it points at the
-newest byte that is at least 250 ps old at every later read. During the sweep
+newest byte that is at least 500 ps old at every later read. During the sweep
 the reader stays two bytes further back, because the lane clocks move with the
 codes; for traffic it reads at the shallowest safe point plus the word delay.
 The RX word register takes its 16 bits straight from the FIFO through the bit

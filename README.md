@@ -74,7 +74,7 @@ The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2
 
 The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 153 mV within 5 ps of either sampler clock (all from the lane runs of the CI run of commit 0dea7d1, whose lane 0 ran at the same codes at these two points, by `benches/plot_eye.py` and `benches/plot_margin.py`).
 
-The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). With them the word latency is still 4 cycles at the worst phase, and every byte could come 785.7 ps later at ss_hot, wire 2, before it grows (Runs outside CI). The model figures in the table predate both changes.
+The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). The FIFO now samples its write pointer half a word before the read rather than a quarter, so that its read keeps its timing bound after the clock lane drifts (Logic timing). With the insertions and the earlier sample, every training gives 4 cycles at tt and at ss_hot, wire 2, and every byte could come 535.7 ps later at ss_hot, wire 2, before the latency grows (Runs outside CI). The model figures in the table predate these changes.
 
 The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 105.7 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
 
@@ -89,7 +89,7 @@ The logic bench (`logic`, model with the committed typical parameters) ran its 1
 Synthesised by the flow's synthesis at WC, the logic has 32,863 cells and 5,417 um2 of cells, with 7,221 flops of which 1,235 take a set or reset, and two tie cells (`make logic-timing` on commit 4e1a59b's RTL and SDC, before layout, ideal clocks, the SDC's 5% derate). The deskew keeps its per-lane runs and codes in 17-entry rings served by one shared unit, and framing, the registers and the ring meter walk the lanes or read their counts in place, which took the logic down from 39,651 cells. Every register-to-register path meets its clock: the worst slack is 40.0 ps on `clk_word` (the RX slip and framing word compare into framing's slip register), 59.4 ps on `clk_ser` (`tx_lane` against the serializer's load edge) and 207.4 ps on the lane clocks at SS, and 191.2, 162.7 and 231.1 ps at FF. The reset net still drives every reset pin unbuffered there, which placement buffers.
 
 The logic has been routed outside the sign-off run, by `flow/flow.sh` with four threads and detailed routing taking global routing's pin access, and timed again by `benches/flow.py` at each corner alone with the extracted parasitics and the 5% derate. The logic of commit 4e1a59b routed with no violation and no unrouted net in 35,569 cells and 5,823 um2, but misses setup at WC by 33.1 ps: `tx_lane[12]` against the serializer's load edge, through the buffer that the flow puts on every output port. Its hold slack is +33.0 ps at WC, and its setup and hold slack +80.0 and +9.1 ps at BC. The mean clock insertion to the registers is 220.9 ps on `clk_word` and 234.2 ps on `clk_ser` at WC. The logic of commit 858ba60, before the deskew and control logic were cut down, routed cleanly in 42,537 cells and met every flow row (setup +4.8 and hold +25.3 ps at WC, +108.5 and +10.1 ps at BC). `doc/plots/layout_logic.png` shows the M3 to M7 routing of commit 4e1a59b's logic (`benches/plot_layout.py`). One flow took 20,947 CPU s on the cut logic and 23,350 s before, most of it in detailed routing (14,536 and 18,534 s), so the flow stays out of the sign-off run, and its rows and the layout fault, which the layout of commit 858ba60 catches at -238.3 ps (WC) and -127.1 ps (BC), stand in `signoff/pending`.
-The FIFO read's bound on the lane clock crossings is now 115 ps rather than 250 ps (`flow/constraint.sdc`), and the synthesised logic misses it before layout at SS. A FIFO byte's register reaches the word register through the read's AO22 and OR4 in 195.5 ps against 104.9 ps required (-90.6 ps), and the Gray pointer misses `sample_fall` by 46.5 ps. At FF they meet it by 19.5 and 44.1 ps (`make logic-timing` on commit 8164074, with these paths reported apart, since the unbuffered reset's recovery heads every group). It stands in `signoff/pending` (`fifo_read_bound`).
+The FIFO read's bound on the lane clock crossings is the newest byte's age at the pointer capture, half a word, less a 120 ps drift budget of the clock lane and the lane-clock tree's 15 ps spread, 365 ps (`flow/constraint.sdc`). Before layout the read from a FIFO byte's register to the word register meets it by 159.4 ps at SS and 269.5 ps at FF, and the Gray pointer its own quarter-word bound by 88.5 ps at SS (`make logic-timing` on commit 72600d0, flat logic, with these paths reported apart, since the unbuffered reset's recovery heads every group). A quarter word of age left 115 ps, which the read missed at SS by 90.6 ps (`doc/failures.rst`).
 
 ### Doubled wire loads
 
@@ -97,16 +97,16 @@ Every margin row runs at wire 1 and wire 2, and each is met at both. The wire lo
 
 ### Runs outside CI
 
-The first two were run once on the tree of commit 30329ed, after its CI run, and the others once on the tree of commit 8164074, with the stated clock-tree insertions in the model. The word latency margin is how much later every byte could be written before the worst phase's latency grows by a cycle, and the FIFO age is the newest byte's least age at the FIFO read (`doc/model.rst`, Newest byte at the FIFO read).
+The first two were run once on the tree of commit 30329ed, after its CI run, and the others once on the trees of commits 8164074 and 72600d0, with the stated clock-tree insertions in the model. Commit 72600d0 samples the FIFO's pointer half a word before the read rather than a quarter word. The word latency margin is how much later every byte could be written before the worst phase's latency grows by a cycle, and the FIFO age is the newest byte's least age at the FIFO read (`doc/model.rst`, Newest byte at the FIFO read).
 
 | run | command | result |
 |---|---|---|
 | slow-corner lane with the worst mismatch seed on both samplers | `make mismatch-lane SEED=1` (ss_hot, wire 2) | 0 bit errors in 256, eye 329 mV and 0.77 UI, sampler clock 0.016 UI from the model's instant, at code 38 (seed 1, whose odd sampler has the worst offset, 12.9 mV) |
 | transistor lane at the code tracked after drift | `make drift-lane` (ss_hot and ff_cold, wire 1) | ss_hot: lane 0 trained at code 40 and tracked to 16, 0 bit errors in 256, eye 340 mV and 0.81 UI, 0.030 UI from the model's instant; ff_cold: trained at 42, tracked to 55, 0 errors in 256, eye 457 mV and 0.91 UI, 0.010 UI |
-| lane bench, typical | `signoff sim signoff/khodielane.toml lane --corner tt --at wire=1 -j 1` | word latency 4 cycles, margin 848.8 ps, FIFO age 251.2 ps, centre 0.026 UI, dead lane repaired, 0 bit errors in 256 at code 20, 557.6 CPU s |
-| lane bench, slow hot | `signoff sim signoff/khodielane.toml lane --corner ss_hot --at wire=2 -j 1` | word latency 4 cycles, margin 785.7 ps, FIFO age 285.7 ps, centre 0.047 UI, dead lane repaired, 0 bit errors in 256 at code 38, 528.1 CPU s |
-| model bench at the drift bench's corners | `signoff sim signoff/khodielane.toml model --corner ss_hot` and `--corner ff_cold`, `--at wire=1 -j 1` | ss_hot: 4 cycles, margin 848.5 ps, FIFO age 251.2 ps; ff_cold: 4 cycles, margin 909.7 ps, FIFO age 284.7 ps |
-| drift bench, slow hot | `signoff sim signoff/khodielane.toml drift --corner ss_hot -j 1` | FIFO age 400.9 ps after training and 369.1 ps at least over the drift (bound 115 ps), residual 0.028 UI, 5 lanes asking, 0 data errors in 39,628 words, retrained 0.025 UI, 391.2 CPU s |
+| lane bench, typical | `signoff sim signoff/khodielane.toml lane --corner tt --at wire=1 -j 1` (commit 8164074, pointer sampled a quarter word before the read) | word latency 4 cycles, margin 848.8 ps, FIFO age 251.2 ps, centre 0.026 UI, dead lane repaired, 0 bit errors in 256 at code 20, 557.6 CPU s |
+| lane bench, slow hot | `signoff sim signoff/khodielane.toml lane --corner ss_hot --at wire=2 -j 1` (commit 72600d0) | word latency 4 cycles at all nine trainings, margin 535.7 ps, FIFO age 535.7 ps, centre 0.047 UI, dead lane repaired, 0 bit errors in 256 at code 38, eye 329.1 mV and 0.768 UI, 568.8 CPU s |
+| model bench, typical | `signoff sim signoff/khodielane.toml model --corner tt -j 1` (commit 72600d0) | word latency 4 cycles at all nine trainings, margin 598.8 ps, FIFO age 501.2 ps, centre 0.026 UI, dead lane repaired, 233.2 CPU s |
+| model bench at the drift bench's corners | `signoff sim signoff/khodielane.toml model --corner ss_hot` and `--corner ff_cold`, `--at wire=1 -j 1` (commit 8164074) | ss_hot: 4 cycles, margin 848.5 ps, FIFO age 251.2 ps; ff_cold: 4 cycles, margin 909.7 ps, FIFO age 284.7 ps |
 
 ### CPU
 
