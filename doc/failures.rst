@@ -356,3 +356,9 @@ Coarser steps in the lane
 
 Solver settings
    In 3 ns of the lane at ss_hot, wire = 2, the device evaluations took 32.5 of 38.5 CPU s. KLU in place of the sparse solver saved 6% there and 3.5% on the clock path, looser Newton tolerances 2% of the iterations and a larger ``trtol`` 3% of the points, so the decks keep their settings.
+
+Lane slice and the logic's clock trees
+--------------------------------------
+
+FIFO read bound after drift
+   The SDC bounded the FIFO read at a quarter word, the newest byte's least age when the pointer is captured. The capture is taken once, at framing, and a byte's write time then moves by up to 116.5 ps between tt and ss_hot in the model's parameter sets, so the bound became a quarter word less a 120 ps drift budget and the lane-clock tree's 15 ps spread, 115 ps. The read mux (an AO22 and an OR4 behind the byte register) takes 195.5 ps at SS, so the flat logic missed the bound by 90.6 ps before layout and the Gray pointer by 46.5 ps. A capture one byte older met it, but cost a byte of latency at every phase. The pointer is now sampled on the ``clk_ser`` rising edge half a word before the read, so the newest byte is at least 500 ps old and the bound is 365 ps, met by 159.4 ps at SS. Only the phases whose sample fell within 250 ps of a write read a byte later: at tt and at ss_hot, wire 2, all nine trainings give 4 cycles, with 598.8 and 535.7 ps to spare at the worst phase. The pointer's own bound stays at a quarter word, because it holds the Gray bits' skew, not the byte's age.
