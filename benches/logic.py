@@ -39,9 +39,9 @@ CASES = [
 UNITS = {
     "prbs_check": ["prbs_gen", "prbs_check"],
     "scrambler": ["scrambler"],
-    "lane_map": ["lane_map"],
+    "lane_map": ["lane_map", "lane_shift"],
     "ring_meter": ["ring_meter"],
-    "deskew": ["khodie_pkg", "deskew"],
+    "deskew": ["khodie_pkg", "deskew_lane", "deskew"],
     "train_seq": ["khodie_pkg", "train_seq"],
 }
 

@@ -8,9 +8,13 @@
 // that leaves the range.
 //
 // Whatever is read one lane at a time (the runs, the codes at training and the
-// target codes) sits in 17-entry rings that turn every cycle. One shared unit
-// serves the lane at the head of the rings, so the run update, the placement,
-// the code slew and the tracking store each wait for their lane to come round.
+// target codes) sits in a 17-entry ring of lane records that turns every
+// cycle. The ring runs through the lane slices, one entry a slice: each entry
+// takes the one above it, the head comes out of slice 0, and this engine's new
+// record goes into slice 16. The engine serves the lane at the head, so the
+// run update, the placement, the code slew and the tracking store each wait
+// for their lane to come round. The delay codes themselves are in the slices,
+// which this engine loads through one write port.
 module deskew
   import khodie_pkg::*;
 (
@@ -22,7 +26,7 @@ module deskew
   input  logic [16:0]  sweep_lanes,
   input  logic [15:0]  codes_per_ui,
   input  logic         override,
-  input  logic [84:0]  errors,
+  input  logic [16:0]  error_seen,
   input  logic         place_start,
   output logic         capture,
   output logic         sweep_done,
@@ -41,8 +45,15 @@ module deskew
   input  logic         code_write,
   input  logic [4:0]   code_lane,
   input  logic [5:0]   code_value,
-  output logic [101:0] lane_code,
-  output logic [101:0] dly_code
+  input  logic [101:0] lane_code,
+  output logic [16:0]  code_load,
+  output logic [5:0]   load_value,
+  output logic [5:0]   sweep_code,
+  output logic [16:0]  sweep_select,
+
+  // ring
+  input  deskew_record_t head_record,
+  output deskew_record_t tail_record
 );
 
   localparam logic [16:0] TOP_CODE = 17'd16128;  // 63.0 in 8.8
@@ -56,7 +67,6 @@ module deskew
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, PLACE} sweep_state_t;
 
   sweep_state_t state;
-  logic [5:0]   sweep_code;
   logic [4:0]   cycle;
   logic [4:0]   place_lane;
   logic [4:0]   place_step;
@@ -79,7 +89,6 @@ module deskew
   logic [16:0]  update_pass;
   logic [5:0]   update_code;
 
-  logic [5:0]   code [17];
   logic [5:0]   placed_code;
 
   assign sweeping = state == SETTLE || state == COUNT;
@@ -89,11 +98,7 @@ module deskew
   assign update_code = sweep_code - 6'd1;
   assign place_write = place_end && (passed & at_head) != '0 && !override && !code_write;
 
-  always_comb
-    for (int lane = 0; lane < 17; lane++) begin
-      lane_code[6*lane +: 6] = code[lane];
-      dly_code[6*lane +: 6] = (sweeping && swept[lane]) ? sweep_code : code[lane];
-    end
+  assign sweep_select = {17{sweeping}} & swept;
 
   // sweep sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -185,7 +190,7 @@ module deskew
     if (state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1)) lane_error <= '0;
     else if (state == COUNT && !result)
       for (int lane = 0; lane < 17; lane++)
-        if (errors[5*lane +: 5] != 5'd0) lane_error[lane] <= 1'b1;
+        if (error_seen[lane]) lane_error[lane] <= 1'b1;
 
     if (result) update_pass <= ~lane_error;
   end
@@ -199,12 +204,6 @@ module deskew
   // equals the code. A run from code 0 through code 63 leaves head_length at
   // 0, which is harmless because the longest run of 64 codes is then chosen
   // over any join.
-  logic        in_run      [17];
-  logic [5:0]  run_minus   [17];
-  logic [5:0]  best_start  [17];
-  logic [6:0]  best_length [17];
-  logic [5:0]  head_length [17];
-
   logic        next_in_run;
   logic [5:0]  next_run_minus;
   logic [5:0]  next_best_start;
@@ -219,17 +218,17 @@ module deskew
 
   always_comb begin
     fresh = sweep_code == 6'd1;
-    head_open = fresh || head_length[0] == update_code;
-    was_in_run = !fresh && in_run[0];
-    prior_best = fresh ? 7'd0 : best_length[0];
-    grown_length = was_in_run ? 7'(run_minus[0]) + 7'd2 : 7'd1;
-    longer = was_in_run ? 7'(run_minus[0]) + 7'd1 >= prior_best : prior_best == 7'd0;
+    head_open = fresh || head_record.head_length == update_code;
+    was_in_run = !fresh && head_record.in_run;
+    prior_best = fresh ? 7'd0 : head_record.best_length;
+    grown_length = was_in_run ? 7'(head_record.run_minus) + 7'd2 : 7'd1;
+    longer = was_in_run ? 7'(head_record.run_minus) + 7'd1 >= prior_best : prior_best == 7'd0;
 
-    next_in_run = in_run[0];
-    next_run_minus = run_minus[0];
-    next_best_start = best_start[0];
-    next_best_length = best_length[0];
-    next_head_length = head_length[0];
+    next_in_run = head_record.in_run;
+    next_run_minus = head_record.run_minus;
+    next_best_start = head_record.best_start;
+    next_best_length = head_record.best_length;
+    next_head_length = head_record.head_length;
     if (updating && (swept & at_head) != '0) begin
       if (fresh) begin
         next_best_length = '0;
@@ -237,10 +236,10 @@ module deskew
       end
       if ((update_pass & at_head) != '0) begin
         next_in_run = 1'b1;
-        next_run_minus = was_in_run ? run_minus[0] + 6'd1 : 6'd0;
+        next_run_minus = was_in_run ? head_record.run_minus + 6'd1 : 6'd0;
         if (longer) begin
           next_best_length = grown_length;
-          next_best_start = was_in_run ? update_code + ~run_minus[0] : update_code;
+          next_best_start = was_in_run ? update_code + ~head_record.run_minus : update_code;
         end
         if (head_open) next_head_length = grown_length[5:0];
       end else next_in_run = 1'b0;
@@ -279,11 +278,11 @@ module deskew
     ui_rounded <= 9'((codes_per_ui + 16'd128) >> 8);
 
     // a UI past code 63 continues at code 0 plus one UI
-    join_usable <= ui_rounded != 9'd0 && ui_rounded <= 9'd64 && in_run[0] && head_length[0] != 6'd0;
-    join_length <= 9'(head_length[0]) + 9'(ui_rounded[6:0]) - {3'b000, ~run_minus[0]};
-    lane_run_start <= ~run_minus[0];
-    lane_best_start <= best_start[0];
-    lane_best_length <= best_length[0];
+    join_usable <= ui_rounded != 9'd0 && ui_rounded <= 9'd64 && head_record.in_run && head_record.head_length != 6'd0;
+    join_length <= 9'(head_record.head_length) + 9'(ui_rounded[6:0]) - {3'b000, ~head_record.run_minus};
+    lane_run_start <= ~head_record.run_minus;
+    lane_best_start <= head_record.best_start;
+    lane_best_length <= head_record.best_length;
 
     if (join_usable && !join_length[8] && join_capped > lane_best_length) begin
       chosen_start <= lane_run_start;
@@ -350,11 +349,9 @@ module deskew
   logic [5:0]   tracked_code;
 
   // Codes at training and target codes. A lane set by code_write has its new
-  // code only in code until it next comes round, and written marks it so that
-  // both rings read as that code in the meantime. written is set from reset,
-  // so the rings need no reset of their own.
-  logic [5:0]   train_ring  [17];
-  logic [5:0]   target_ring [17];
+  // code only in its slice until it next comes round, and written marks it so
+  // that the ring reads as that code in the meantime. written is set from
+  // reset, so the ring needs no reset of its own.
   logic [16:0]  written;
   logic [16:0]  code_lane_hot;
   logic         head_written;
@@ -367,18 +364,17 @@ module deskew
   logic [5:0]   slew_base;
   logic [5:0]   slewed_code;
   logic [16:0]  slew_lanes;
-  logic         code_load;
+  logic         load;
   logic [16:0]  load_lanes;
-  logic [5:0]   load_value;
 
   always_comb begin
     head_code = '0;
-    for (int lane = 0; lane < 17; lane++) head_code = head_code | (at_head[lane] ? code[lane] : 6'd0);
+    for (int lane = 0; lane < 17; lane++) head_code = head_code | (at_head[lane] ? lane_code[6*lane +: 6] : 6'd0);
   end
 
   assign head_written = (written & at_head) != '0;
-  assign head_train = head_written ? head_code : train_ring[0];
-  assign head_target = head_written ? head_code : target_ring[0];
+  assign head_train = head_written ? head_code : head_record.train_code;
+  assign head_target = head_written ? head_code : head_record.target_code;
 
   // One code toward the target each time the lane comes round, so the clock
   // never jumps. The step is decided at the head and written a cycle later,
@@ -394,11 +390,13 @@ module deskew
     slew_down <= slew && head_code > head_target;
   end
 
-  // one write port into code, for a code write, a placed code or a slew step in that order
+  // one write port into the slices' codes, for a code write, a placed code or
+  // a slew step in that order
   assign code_lane_hot = 17'(1) << code_lane;
-  assign code_load = code_write || place_write || slew_up || slew_down;
+  assign load = code_write || place_write || slew_up || slew_down;
   assign load_lanes = code_write ? code_lane_hot : place_write ? at_head : slew_lanes;
   assign load_value = code_write ? code_value : place_write ? placed_code : slewed_code;
+  assign code_load = {17{load}} & load_lanes;
 
   // (E + c) * count by shift and add, low multiplier bit first; the count
   // starts in the low bits of the dividend and shifts out as the product
@@ -474,24 +472,15 @@ module deskew
     endcase
   end
 
-  // rings: every entry moves one place toward the head, and the head's goes to the tail
-  always_ff @(posedge clk) begin
-    for (int entry = 0; entry < 16; entry++) begin
-      in_run[entry] <= in_run[entry + 1];
-      run_minus[entry] <= run_minus[entry + 1];
-      best_start[entry] <= best_start[entry + 1];
-      best_length[entry] <= best_length[entry + 1];
-      head_length[entry] <= head_length[entry + 1];
-      train_ring[entry] <= train_ring[entry + 1];
-      target_ring[entry] <= target_ring[entry + 1];
-    end
-    in_run[16] <= next_in_run;
-    run_minus[16] <= next_run_minus;
-    best_start[16] <= next_best_start;
-    best_length[16] <= next_best_length;
-    head_length[16] <= next_head_length;
-    train_ring[16] <= place_write ? placed_code : head_train;
-    target_ring[16] <= track_write ? tracked_code : place_write ? placed_code : head_target;
+  // the head's record, updated, goes to the tail of the ring
+  always_comb begin
+    tail_record.in_run = next_in_run;
+    tail_record.run_minus = next_run_minus;
+    tail_record.best_start = next_best_start;
+    tail_record.best_length = next_best_length;
+    tail_record.head_length = next_head_length;
+    tail_record.train_code = place_write ? placed_code : head_train;
+    tail_record.target_code = track_write ? tracked_code : place_write ? placed_code : head_target;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -499,11 +488,7 @@ module deskew
       track_state <= TRACK_IDLE;
       retrain_request <= '0;
       written <= '1;
-      for (int lane = 0; lane < 17; lane++) code[lane] <= RESET_CODE;
     end else begin
-      for (int lane = 0; lane < 17; lane++)
-        if (code_load && load_lanes[lane]) code[lane] <= load_value;
-
       written <= (written & ~at_head) | (code_write ? code_lane_hot : '0);
 
       if (sweep_start) retrain_request <= '0;

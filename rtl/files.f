@@ -5,6 +5,10 @@ rtl/scrambler.sv
 rtl/tx_gearbox.sv
 rtl/rx_gearbox.sv
 rtl/lane_fifo.sv
+rtl/lane_shift.sv
+rtl/deskew_lane.sv
+rtl/framing_lane.sv
+rtl/lane_slice.sv
 rtl/lane_map.sv
 rtl/framing.sv
 rtl/ring_meter.sv

@@ -1,9 +1,11 @@
-// Framing after deskew and repair. Every lane carries FRAME_WORD and each RX
-// lane steps its bit slip until it finds the word in 8 words running. A marker
-// word then goes out every 8 words, the lanes that see it early are delayed by
-// up to two words to match the latest, and the common marker phase gives the
-// word latency. The end word closes framing and the scramblers start with the
-// word after it.
+// Framing control after deskew and repair. Every lane carries FRAME_WORD and
+// each lane slice steps its own bit slip until it finds the word in 8 words
+// running. A marker word then goes out every 8 words, the lanes that see it
+// early are delayed by up to two words to match the latest, and the common
+// marker phase gives the word latency. The end word closes framing and the
+// scramblers start with the word after it. The per-lane compares, slips and
+// phases are in the slices (framing_lane); this block sequences them and
+// reads back one ready flag a lane and the walk of marker phases.
 module framing
   import khodie_pkg::*;
 (
@@ -11,12 +13,14 @@ module framing
   input  logic         rst_n,
   input  logic         clear,
   input  logic         start,
-  input  logic [16:0]  in_use,
-  input  logic [271:0] rx_words,
+  input  logic [16:0]  ready,
+  input  logic [3:0]   walk_head,
   output logic         tx_active,
-  output logic [15:0]  tx_word,
-  output logic [67:0]  slip,
-  output logic [33:0]  word_delay,
+  output word_source_t tx_word,
+  output frame_step_t  step,
+  output logic         lane_clear,
+  output logic [2:0]   phase_count,
+  output logic [2:0]   delay_base,
   output logic [3:0]   latency,
   output logic         done,
   output logic         failed
@@ -27,53 +31,27 @@ module framing
   } frame_state_t;
 
   frame_state_t state;
-  logic         fresh;
-  logic [2:0]   phase_count;
   logic [3:0]   wait_count;
-  logic [16:0]  lanes;
-  logic [16:0]  locked;
-  logic [16:0]  noted;
-  logic [2:0]   marker_phase [17];
-  logic [16:0]  is_expected;
+  logic         all_ready;
 
-  // Each step looks for one word only, so one flag per lane serves all three:
-  // the framing word in SLIP, the end word in CHECK_END and the marker
-  // otherwise.
-  always_comb
-    for (int lane = 0; lane < 17; lane++)
-      if (state == SLIP) is_expected[lane] = rx_words[16*lane +: 16] == FRAME_WORD;
-      else if (state == CHECK_END) is_expected[lane] = rx_words[16*lane +: 16] == END_WORD;
-      else is_expected[lane] = rx_words[16*lane +: 16] == MARK_WORD;
+  assign all_ready = ready == '1;
+
+  // every training clears the slips and word delays, a retrain included
+  assign lane_clear = start || clear;
 
   // TX side
   assign tx_active = state != CHECK_END && !done && !failed;
 
   always_comb
-    if (state == IDLE || state == SETTLE || state == SLIP || phase_count != 3'd7) tx_word = FRAME_WORD;
-    else if (state == SEND_END) tx_word = END_WORD;
-    else tx_word = MARK_WORD;
+    if (state == IDLE || state == SETTLE || state == SLIP || phase_count != 3'd7) tx_word = WORD_FRAME;
+    else if (state == SEND_END) tx_word = WORD_END;
+    else tx_word = WORD_MARK;
 
-  // Slip search in windows of one skipped word and 8 checked words, all lanes
-  // together. At the end of a window every unlocked lane that missed the
-  // framing word steps its slip and the others lock. A window ends early once
-  // every unlocked lane has missed, so a search that is still wrong everywhere
-  // steps every other word. The lanes that missed are noted in the same
-  // register that notes the lanes that saw the marker in ALIGN and CHECK, and
-  // it is clear when SLIP ends, because a lane locks only as a window ends.
-  logic        checking;
-  logic [16:0] mismatched;
-  logic        window_end;
-
-  assign checking = state == SLIP && wait_count != 4'd0;
-  assign mismatched = noted | ({17{checking}} & lanes & ~locked & ~is_expected);
-  assign window_end = wait_count == 4'd8 || (checking && (mismatched | locked | ~lanes) == '1);
-
-  // One walk over the lanes, a lane a cycle, takes the lowest lane in use as
-  // the reference and finds the latest marker phase relative to it, and
-  // whether all phases are equal. A second walk in DELAYS writes the word
-  // delays. Offsets are signed, -4 to 3 words. The walk position is one-hot,
-  // so the phase is picked by an AND-OR rather than a 17-way mux tree.
-  logic [17:0]       walk_select;
+  // Two walks over the lanes, a lane a cycle from lane 0, take the lowest lane
+  // in use as the reference and find the latest and earliest marker phases
+  // relative to it, and whether all phases are equal. Offsets are signed, -4
+  // to 3 words. Each walk ends one cycle after lane 16.
+  logic [4:0]        walk_count;
   logic              walk_end;
   logic              walk_in_use;
   logic [2:0]        walk_phase;
@@ -81,31 +59,32 @@ module framing
   logic [2:0]        reference_phase;
   logic signed [3:0] walk_offset;
   logic signed [3:0] latest_offset;
-  logic [2:0]        walk_delay;
+  logic signed [3:0] earliest_offset;
   logic              phases_equal;
   logic              delays_fit;
 
-  assign walk_end = walk_select[17];
-  assign walk_in_use = (walk_select[16:0] & lanes) != '0;
-
-  always_comb begin
-    walk_phase = '0;
-    for (int lane = 0; lane < 17; lane++)
-      walk_phase |= {3{walk_select[lane]}} & marker_phase[lane];
-  end
+  assign walk_in_use = walk_head[3];
+  assign walk_phase = walk_head[2:0];
+  assign walk_end = walk_count == 5'd17;
   assign walk_offset = 4'(signed'(3'(walk_phase - reference_phase)));
-  // latest - (phase - reference), taken modulo 8 because it lies in 0 to 7
-  assign walk_delay = 3'(latest_offset) + reference_phase - walk_phase;
+
+  // A lane's word delay is latest - offset, modulo 8 because it lies in 0 to
+  // 7, so no lane needs more than two words when latest and earliest are at
+  // most two apart.
+  assign delays_fit = latest_offset - earliest_offset <= 4'sd2;
+  assign delay_base = 3'(latest_offset) + reference_phase;
+
+  always_comb
+    if (state == SLIP) step = FRAME_SEARCH;
+    else if (state == ALIGN || (state == CHECK && wait_count == 4'd3)) step = FRAME_MARK;
+    else if (state == COMPUTE || state == DECIDE) step = FRAME_WALK;
+    else if (state == DELAYS && delays_fit) step = FRAME_DELAY;
+    else if (state == CHECK_END) step = FRAME_END;
+    else step = FRAME_HOLD;
 
   always_ff @(posedge clk) begin
-    lanes <= in_use;
-
-    if (state == ALIGN || state == CHECK)
-      for (int lane = 0; lane < 17; lane++)
-        if (is_expected[lane] && (state == ALIGN || wait_count == 4'd3)) marker_phase[lane] <= phase_count;
-
-    if (walk_end || !(state == COMPUTE || state == DELAYS || state == DECIDE)) walk_select <= 18'd1;
-    else walk_select <= walk_select << 1;
+    if (walk_end || !(state == COMPUTE || state == DECIDE)) walk_count <= '0;
+    else walk_count <= walk_count + 5'd1;
 
     if (state == COMPUTE || state == DECIDE) begin
       if (walk_in_use && !reference_found) begin
@@ -113,48 +92,26 @@ module framing
         reference_phase <= walk_phase;
       end else if (walk_in_use) begin
         if (walk_offset > latest_offset) latest_offset <= walk_offset;
+        if (walk_offset < earliest_offset) earliest_offset <= walk_offset;
         if (walk_offset != 4'sd0) phases_equal <= 1'b0;
       end
     end else if (state == ALIGN || state == CHECK) begin
       reference_found <= 1'b0;
       latest_offset <= '0;
+      earliest_offset <= '0;
       phases_equal <= 1'b1;
     end
-
-    if (state != DELAYS) delays_fit <= 1'b1;
-    else if (walk_in_use && walk_delay > 3'd2) delays_fit <= 1'b0;
-
-    if (start) locked <= '0;
-    else if (state == SLIP && window_end) locked <= locked | (lanes & ~mismatched);
-
-    if (start || state == COMPUTE || (state == SLIP && window_end)) noted <= '0;
-    else if (state == SLIP) noted <= mismatched;
-    else if (state == ALIGN || (state == CHECK && wait_count == 4'd3)) noted <= noted | is_expected;
-
-    // slips and word delays take no reset; fresh clears them on the first edge
-    if (fresh || start) slip <= '0;
-    else if (state == SLIP && window_end)
-      for (int lane = 0; lane < 17; lane++)
-        if (mismatched[lane])
-          slip[4*lane +: 4] <= slip[4*lane +: 4] + 4'd1;
-
-    if (fresh || start || (state == DELAYS && walk_end && !delays_fit)) word_delay <= '0;
-    else if (state == DELAYS)
-      for (int lane = 0; lane < 17; lane++)
-        if (walk_select[lane]) word_delay[2*lane +: 2] <= lanes[lane] ? walk_delay[1:0] : 2'd0;
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      fresh <= 1'b1;
       phase_count <= '0;
       wait_count <= '0;
       latency <= 4'd1;
       done <= 1'b0;
       failed <= 1'b0;
     end else begin
-      fresh <= 1'b0;
       phase_count <= phase_count + 3'd1;
       if (clear) begin
         state <= IDLE;
@@ -169,40 +126,34 @@ module framing
         case (state)
           SETTLE: begin
             wait_count <= wait_count + 4'd1;
-            if (wait_count == 4'd7) begin
-              state <= SLIP;
-              wait_count <= '0;
-            end
+            if (wait_count == 4'd7) state <= SLIP;
           end
 
-          SLIP: begin
-            wait_count <= window_end ? 4'd0 : wait_count + 4'd1;
-            if ((locked | ~lanes) == '1) state <= ALIGN;
-          end
+          // every lane in use locked on the framing word
+          SLIP:
+            if (all_ready) state <= ALIGN;
 
           // marker phase of every lane
           ALIGN:
-            if ((noted | ~lanes) == '1) state <= COMPUTE;
+            if (all_ready) state <= COMPUTE;
 
-          // each walk starts at lane 0 and ends one cycle after lane 16
           COMPUTE:
             if (walk_end) state <= DELAYS;
 
+          // the lanes take their word delays in this cycle
           DELAYS:
-            if (walk_end) begin
-              if (!delays_fit) begin
-                state <= IDLE;
-                failed <= 1'b1;
-              end else begin
-                state <= CHECK;
-                wait_count <= '0;
-              end
+            if (!delays_fit) begin
+              state <= IDLE;
+              failed <= 1'b1;
+            end else begin
+              state <= CHECK;
+              wait_count <= '0;
             end
 
           // every lane must now see the marker in the same cycle
           CHECK: begin
             if (wait_count != 4'd3) wait_count <= wait_count + 4'd1;
-            if ((noted | ~lanes) == '1) state <= DECIDE;
+            if (all_ready) state <= DECIDE;
           end
 
           DECIDE:
@@ -226,7 +177,7 @@ module framing
             wait_count <= wait_count + 4'd1;
             if (wait_count == latency) begin
               state <= IDLE;
-              if ((is_expected | ~lanes) == '1) done <= 1'b1;
+              if (all_ready) done <= 1'b1;
               else failed <= 1'b1;
             end
           end

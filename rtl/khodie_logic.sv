@@ -1,11 +1,10 @@
-// PHY logic of one die: 17 TX and 17 RX lanes (16 and the spare), the training
-// sequencer and the registers. TX words go from the TX word register through
-// the scrambler XOR straight into the serializer halves; the scrambler mask is
-// registered on the same edge as the word. Each RX lane crosses from its own
-// lane clock through a FIFO into a word register, and bit slip and
-// descrambling follow that register; the read pointer aligns the lanes.
-// The RX side learns what each received word is (user data, loopback) from a
-// copy of the TX word flags delayed by the word latency found in framing.
+// PHY logic of one die: 17 lane slices (16 data lanes and the spare) and what
+// they share, the reset, the registers, the training sequencer, the ring
+// meter, the deskew's engine and framing's control. Each slice sends its TX
+// word through the scrambler XOR straight into the serializer halves and
+// takes its RX word from its FIFO through bit slip and descrambling. The RX
+// side learns what each received word is (user data, loopback) from a copy of
+// the TX word flags delayed by the word latency found in framing.
 module khodie_logic
   import khodie_pkg::*;
 (
@@ -61,35 +60,44 @@ module khodie_logic
   logic         dead_clock, ring_failed, framing_lost, lanes_lost, timed_out;
 
   // ring and deskew
-  logic         ring_done, ring_fault, track_valid;
-  logic [10:0]  count0, count63, track_count;
-  logic [15:0]  codes_per_ui;
-  logic         capture, sweep_done, place_done;
-  logic [16:0]  no_passing_code, retrain_request;
-  logic [101:0] lane_code;
+  logic           ring_done, ring_fault, track_valid;
+  logic [10:0]    count0, count63, track_count;
+  logic [15:0]    codes_per_ui;
+  logic           capture, sweep_done, place_done;
+  logic [16:0]    no_passing_code, retrain_request;
+  logic [101:0]   lane_code;
+  logic [16:0]    error_seen;
+  logic [16:0]    code_load;
+  logic [5:0]     load_value;
+  logic [5:0]     sweep_code;
+  logic [16:0]    sweep_select;
+  deskew_record_t ring [18];
+  deskew_record_t tail_record;
 
   // framing
-  logic         framing_tx_active, framing_done, framing_failed;
-  logic [15:0]  framing_word;
-  logic [67:0]  slip;
-  logic [33:0]  word_delay;
-  logic [3:0]   latency;
+  logic           framing_tx_active, framing_done, framing_failed;
+  word_source_t   framing_word;
+  frame_step_t    frame_step;
+  logic           frame_clear;
+  logic [2:0]     phase_count;
+  logic [2:0]     delay_base;
+  logic [16:0]    frame_ready;
+  logic [3:0]     walk [18];
+  logic [3:0]     latency;
 
   // lanes
-  logic [16:0]  alive;
-  logic [16:0]  in_use;
-  logic [271:0] tx_mapped;
-  logic [271:0] rx_words;
-  logic [84:0]  errors;
-  logic         count_enable;
+  logic [16:0]    alive;
+  logic [16:0]    in_use;
+  logic [16:0]    shifted;
+  logic [271:0]   lane_value;
+  logic           read_errors, clear_errors;
+  logic           count_enable;
 
-  // TX word register and the flags of the word it holds
-  tx_mode_t     tx_mode;
-  logic         next_traffic, next_loopback, next_scrambled;
-  logic         tx_traffic, tx_loopback, tx_scrambled_word;
-  logic [271:0] tx_word;
-  logic [271:0] tx_mask;
-  logic [15:0]  prbs_word [17];
+  // TX word source and the flags of the word being loaded
+  tx_mode_t       tx_mode;
+  word_source_t   tx_source;
+  logic           next_traffic, next_loopback, next_scrambled;
+  logic           tx_traffic, tx_loopback, tx_scrambled_word;
 
   always_comb
     if (seq_tx_mode == TX_FRAMING && !framing_tx_active) tx_mode = TX_TRAFFIC;
@@ -99,17 +107,16 @@ module khodie_logic
   assign next_loopback = next_traffic && loopback;
   assign next_scrambled = next_traffic && !loopback && !scrambler_off;
 
-  // the word register takes no reset: the idle mode loads zeros, and the
-  // sequencer is idle from reset
-  always_ff @(posedge clk_word)
-    for (int lane = 0; lane < 17; lane++)
-      case (tx_mode)
-        TX_PREAMBLE: tx_word[16*lane +: 16] <= PREAMBLE_WORD;
-        TX_PRBS: tx_word[16*lane +: 16] <= prbs_word[lane];
-        TX_FRAMING: tx_word[16*lane +: 16] <= framing_word;
-        TX_TRAFFIC: tx_word[16*lane +: 16] <= loopback ? prbs_word[lane] : tx_mapped[16*lane +: 16];
-        default: tx_word[16*lane +: 16] <= '0;
-      endcase
+  always_comb
+    case (tx_mode)
+      TX_PREAMBLE: tx_source = WORD_PREAMBLE;
+      TX_PRBS: tx_source = WORD_PRBS;
+      TX_FRAMING: tx_source = framing_word;
+      TX_TRAFFIC:
+        if (loopback) tx_source = WORD_PRBS;
+        else tx_source = WORD_DATA;
+      default: tx_source = WORD_ZERO;
+    endcase
 
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
@@ -163,57 +170,42 @@ module khodie_logic
   assign rx_valid = rx_word_traffic && !rx_word_loopback && framing_done
                  && (state == STATE_DONE || state == STATE_FRAMING);
 
-  // the RX words come from registers without reset, so rx_data reads zero unless valid
-  logic [255:0] rx_logical;
+  // Lane slices. The neighbours' words come padded with zeros at the ends.
+  // Slice 0's RX word has no lane below it, and slice 16 has no logical lane.
+  logic [287:0] tx_padded;
+  logic [271:0] rx_upper;
+  // verilator lint_off UNUSEDSIGNAL
+  logic [271:0] rx_words;
+  logic [271:0] rx_logical;
+  // verilator lint_on UNUSEDSIGNAL
 
-  assign rx_data = rx_valid ? rx_logical : '0;
+  assign tx_padded = {16'd0, tx_data, 16'd0};
+  assign rx_upper = {16'd0, rx_words[271:16]};
+  assign rx_data = rx_logical[255:0];
+  assign ring[17] = tail_record;
+  assign walk[17] = '0;
 
-  // per-lane TX and RX
-  for (genvar lane = 0; lane < 17; lane++) begin : g_lane
-    logic [15:0] tx_next_mask, rx_next_mask, rx_mask, fifo_word;
-    logic [2:0]  depth;
-
-    prbs_gen #(.SEED(prbs_seed(lane))) u_prbs_gen (
-      .clk(clk_word), .rst_n(reset_n), .enable(1'b1), .word(prbs_word[lane]));
-
-    // The scramblers take no reset, because load holds them at the seed from
-    // the first edge of reset on. The TX one runs on the flags of the word
-    // being loaded, so its mask is registered together with that word.
-    scrambler #(.SEED(scrambler_seed(lane))) u_tx_scrambler (
-      .clk(clk_word), .rst_n(1'b1), .load(!next_traffic), .advance(next_traffic),
-      .mask(tx_next_mask));
-
-    always_ff @(posedge clk_word)
-      tx_mask[16*lane +: 16] <= next_scrambled ? tx_next_mask : 16'd0;
-
-    assign depth = shallow ? {word_delay[2*lane +: 2], 1'b0} : 3'd2;
-
-    lane_fifo u_fifo (
-      .lane_clk(rx_lane_clk[lane]), .lane_byte(rx_lane[8*lane +: 8]),
-      .clk_word, .clk_ser, .rst_n(reset_n),
-      .capture(capture || framing_start), .depth, .word(fifo_word), .alive(alive[lane]));
-
-    scrambler #(.SEED(scrambler_seed(lane))) u_rx_scrambler (
-      .clk(clk_word), .rst_n(1'b1), .load(!rx_capture_traffic), .advance(rx_capture_traffic),
-      .mask(rx_next_mask));
-
-    always_ff @(posedge clk_word)
-      rx_mask <= rx_capture_scrambled ? rx_next_mask : 16'd0;
-
-    rx_gearbox u_rx_gearbox (
-      .clk(clk_word), .word(fifo_word), .slip(slip[4*lane +: 4]), .mask(rx_mask),
-      .rx_word(rx_words[16*lane +: 16]));
-
-    prbs_check u_prbs_check (
-      .clk(clk_word), .word(rx_words[16*lane +: 16]), .errors(errors[5*lane +: 5]));
+  for (genvar lane = 0; lane < 17; lane++) begin : g_slice
+    lane_slice u_slice (
+      .clk_word, .clk_ser, .rst_n(reset_n), .lane(5'(lane)),
+      .tx_lane(tx_lane[8*lane +: 8]), .rx_lane(rx_lane[8*lane +: 8]), .rx_lane_clk(rx_lane_clk[lane]),
+      .dly_code(dly_code[6*lane +: 6]),
+      .tx_source, .tx_advance(next_traffic), .tx_scramble(next_scrambled),
+      .tx_own(tx_padded[16*(lane + 1) +: 16]), .tx_lower(tx_padded[16*lane +: 16]),
+      .in_use(in_use[lane]), .shifted(shifted[lane]),
+      .rx_capture(capture || framing_start), .shallow, .rx_advance(rx_capture_traffic),
+      .rx_descramble(rx_capture_scrambled), .rx_valid, .rx_upper(rx_upper[16*lane +: 16]),
+      .rx_word(rx_words[16*lane +: 16]), .rx_data(rx_logical[16*lane +: 16]), .alive(alive[lane]),
+      .error_seen(error_seen[lane]),
+      .count_enable, .count_clear(clear_errors), .read_errors, .read_value(lane_value[16*lane +: 16]),
+      .code_load(code_load[lane]), .load_value, .sweep_select(sweep_select[lane]), .sweep_code,
+      .code(lane_code[6*lane +: 6]),
+      .record_in(ring[lane + 1]), .record(ring[lane]),
+      .frame_step, .frame_clear, .phase_count, .delay_base, .walk_in(walk[lane + 1]),
+      .walk_entry(walk[lane]), .frame_ready(frame_ready[lane]));
   end
 
-  tx_gearbox #(.LANES(17)) u_tx_gearbox (
-    .clk_word, .clk_ser, .rst_n(reset_n), .word(tx_word), .mask(tx_mask), .half(tx_lane));
-
-  lane_map u_lane_map (
-    .failed_lane, .tx_logical(tx_data), .tx_physical(tx_mapped),
-    .rx_physical(rx_words), .rx_logical, .in_use);
+  lane_map u_lane_map (.failed_lane, .in_use, .shifted);
 
   assign tx_zcode = data_on ? data_zcode : 3'b000;
   assign tx_clk_zcode = clock_on ? clock_zcode : 3'b000;
@@ -230,9 +222,8 @@ module khodie_logic
     .clk(clk_word), .rst_n(reset_n), .csr_addr, .csr_wdata, .csr_we, .csr_rdata,
     .train, .loopback, .scrambler_off, .override, .tracking, .data_zcode, .clock_zcode,
     .excess_delay, .timeout, .code_write, .code_lane, .code_value,
-    .status, .failed_lane, .spare_in_use, .codes_per_ui, .count0, .count63, .lane_code,
-    .slip, .word_delay, .lane_failed, .retrain_request, .errors, .count_enable,
-    .clear_counts(restart));
+    .status, .failed_lane, .spare_in_use, .codes_per_ui, .count0, .count63,
+    .lane_failed, .retrain_request, .lane_value, .read_errors, .clear_counts(restart), .clear_errors);
 
   train_seq u_train_seq (
     .clk(clk_word), .rst_n(reset_n), .train, .timeout, .alive, .ring_done, .ring_fault,
@@ -249,14 +240,16 @@ module khodie_logic
 
   deskew u_deskew (
     .clk(clk_word), .rst_n(reset_n), .sweep_start, .sweep_lanes, .codes_per_ui, .override,
-    .errors, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
+    .error_seen, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
     .track_enable(tracking && state == STATE_DONE), .track_valid, .track_count,
     .train_count(count63), .excess_delay, .retrain_request, .code_write, .code_lane,
-    .code_value, .lane_code, .dly_code);
+    .code_value, .lane_code, .code_load, .load_value, .sweep_code, .sweep_select,
+    .head_record(ring[0]), .tail_record);
 
   framing u_framing (
-    .clk(clk_word), .rst_n(reset_n), .clear(restart), .start(framing_start), .in_use,
-    .rx_words, .tx_active(framing_tx_active), .tx_word(framing_word), .slip, .word_delay,
-    .latency, .done(framing_done), .failed(framing_failed));
+    .clk(clk_word), .rst_n(reset_n), .clear(restart), .start(framing_start), .ready(frame_ready),
+    .walk_head(walk[0]), .tx_active(framing_tx_active), .tx_word(framing_word), .step(frame_step),
+    .lane_clear(frame_clear), .phase_count, .delay_base, .latency, .done(framing_done),
+    .failed(framing_failed));
 
 endmodule

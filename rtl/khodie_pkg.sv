@@ -43,6 +43,40 @@ package khodie_pkg;
     TX_TRAFFIC  = 3'd4
   } tx_mode_t;
 
+  // what a lane slice loads into its TX word register
+  typedef enum logic [2:0] {
+    WORD_ZERO     = 3'd0,
+    WORD_PREAMBLE = 3'd1,
+    WORD_PRBS     = 3'd2,
+    WORD_FRAME    = 3'd3,
+    WORD_MARK     = 3'd4,
+    WORD_END      = 3'd5,
+    WORD_DATA     = 3'd6
+  } word_source_t;
+
+  // framing's step, as each lane slice acts on it
+  typedef enum logic [2:0] {
+    FRAME_HOLD   = 3'd0,
+    FRAME_SEARCH = 3'd1,
+    FRAME_MARK   = 3'd2,
+    FRAME_WALK   = 3'd3,
+    FRAME_DELAY  = 3'd4,
+    FRAME_END    = 3'd5
+  } frame_step_t;
+
+  // One entry of the deskew's ring, a lane's record. The run open at code 63
+  // starts at 63 - run_minus; train_code and target_code are the code at
+  // training and the tracked target.
+  typedef struct packed {
+    logic       in_run;
+    logic [5:0] run_minus;
+    logic [5:0] best_start;
+    logic [6:0] best_length;
+    logic [5:0] head_length;
+    logic [5:0] train_code;
+    logic [5:0] target_code;
+  } deskew_record_t;
+
   function automatic logic [6:0] prbs_seed(input int lane);
     prbs_seed = 7'((lane * 37) % 127 + 1);
   endfunction

@@ -1,10 +1,9 @@
 // PRBS7 (x^7 + x^6 + 1), 16 bits a cycle, bit 0 first on the wire
-module prbs_gen #(
-  parameter logic [6:0] SEED = 7'h7F
-) (
+module prbs_gen (
   input  logic        clk,
-  input  logic        rst_n,
+  input  logic        load,
   input  logic        enable,
+  input  logic [6:0]  seed,
   output logic [15:0] word
 );
 
@@ -20,8 +19,10 @@ module prbs_gen #(
 
   assign word = next_bits(state);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) state <= SEED;
+  // The seed comes from a port, so it is loaded synchronously; an
+  // asynchronous reset to a port value would not map onto a plain flop.
+  always_ff @(posedge clk)
+    if (load) state <= seed;
     else if (enable) state <= word[15:9];
 
 endmodule

@@ -1,5 +1,7 @@
 // Register block on clk_word. csr_rdata is registered, so a read returns the
-// register at csr_addr one clk_word edge after the address is set.
+// register at csr_addr one clk_word edge after the address is set. The lane
+// registers and error counts are in the lane slices, which each give one
+// 16-bit read value, picked by read_errors.
 module regs
   import khodie_pkg::*;
 (
@@ -29,14 +31,12 @@ module regs
   input  logic [15:0]  codes_per_ui,
   input  logic [10:0]  count0,
   input  logic [10:0]  count63,
-  input  logic [101:0] lane_code,
-  input  logic [67:0]  slip,
-  input  logic [33:0]  word_delay,
   input  logic [16:0]  lane_failed,
   input  logic [16:0]  retrain_request,
-  input  logic [84:0]  errors,
-  input  logic         count_enable,
-  input  logic         clear_counts
+  input  logic [271:0] lane_value,
+  output logic         read_errors,
+  input  logic         clear_counts,
+  output logic         clear_errors
 );
 
   localparam logic [7:0] CTRL = 8'h00;
@@ -52,7 +52,6 @@ module regs
   localparam logic [7:0] LANE_ERRORS = 8'h30;
 
   logic        clear;
-  logic [15:0] lane_errors [17];
   logic [4:0]  lane_index;
   logic [15:0] read_value;
 
@@ -98,41 +97,33 @@ module regs
         endcase
     end
 
-  // Loopback error counts, saturating. The counts take no reset. Instead
-  // clear comes out of reset set, so they are zero from the first edge on.
-  logic [16:0] sum [17];
+  // The slices' loopback error counts take no reset. Instead clear comes out
+  // of reset set, so they are zero from the first edge on.
+  assign clear_errors = clear || clear_counts;
 
-  always_comb
-    for (int lane = 0; lane < 17; lane++)
-      sum[lane] = 17'(lane_errors[lane]) + 17'(errors[5*lane +: 5]);
-
-  always_ff @(posedge clk)
-    for (int lane = 0; lane < 17; lane++)
-      if (clear || clear_counts) lane_errors[lane] <= '0;
-      else if (count_enable) lane_errors[lane] <= sum[lane][16] ? '1 : sum[lane][15:0];
-
-  // Reads. The lane registers are picked by a one-hot AND-OR, which maps to
-  // far fewer cells than an indexed part-select.
+  // Reads. The slices give their error count at LANE_ERRORS and their code,
+  // slip and word delay otherwise, and the lane is picked by a one-hot
+  // AND-OR, which maps to far fewer cells than an indexed part-select.
   logic [16:0] lane_select;
   logic [15:0] lane_read;
-  logic [15:0] errors_read;
+  logic [1:0]  flags_read;
+
+  assign read_errors = csr_addr >= LANE_ERRORS;
 
   always_comb begin
     lane_read = '0;
-    errors_read = '0;
+    flags_read = '0;
     for (int lane = 0; lane < 17; lane++) begin
       lane_select[lane] = lane_index == 5'(lane);
-      lane_read |= {16{lane_select[lane]}} & {2'b00, retrain_request[lane], lane_failed[lane],
-                                              word_delay[2*lane +: 2], slip[4*lane +: 4],
-                                              lane_code[6*lane +: 6]};
-      errors_read |= {16{lane_select[lane]}} & lane_errors[lane];
+      lane_read |= {16{lane_select[lane]}} & lane_value[16*lane +: 16];
+      flags_read |= {2{lane_select[lane]}} & {retrain_request[lane], lane_failed[lane]};
     end
   end
 
   always_comb begin
     read_value = '0;
-    if (csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16) read_value = lane_read;
-    else if (csr_addr >= LANE_ERRORS && csr_addr <= LANE_ERRORS + 8'd16) read_value = errors_read;
+    if (csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16) read_value = {2'b00, flags_read, lane_read[11:0]};
+    else if (csr_addr >= LANE_ERRORS && csr_addr <= LANE_ERRORS + 8'd16) read_value = lane_read;
     else
       case (csr_addr)
         CTRL: read_value = {10'd0, 1'b0, tracking, override, scrambler_off, loopback, 1'b0};

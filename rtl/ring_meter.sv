@@ -76,7 +76,7 @@ module ring_meter (
     ring_sync <= {ring_sync[1:0], ring_clk};
     interval <= track_enable ? interval + 12'd1 : '0;
     interval_full <= track_enable && interval == 12'hFFE;
-    count_last <= cycle == 11'd1022;
+    count_last <= cycle == 11'd1023;
 
     // 64 n0 - n0 in two steps; count0 holds still for a whole count before use
     count0_top <= {1'b0, count0[10:6]} + 6'(count0[5:0] != 6'd0);

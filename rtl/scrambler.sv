@@ -1,11 +1,10 @@
 // Additive scrambler x^23 + x^21 + x^16 + x^8 + x^5 + x^2 + 1, 16 bits a cycle
-module scrambler #(
-  parameter logic [22:0] SEED = 23'h7FFFFF
-) (
+module scrambler (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        load,
   input  logic        advance,
+  input  logic [22:0] seed,
   output logic [15:0] mask
 );
 
@@ -32,7 +31,7 @@ module scrambler #(
     for (int i = 0; i < 16; i++) mask[i] = ^(state & ROWS[23*i +: 23]);
 
   always_ff @(posedge clk)
-    if (!rst_n || load) state <= SEED;
+    if (!rst_n || load) state <= seed;
     else if (advance) state <= {mask, state[22:16]};
 
 endmodule

@@ -26,8 +26,8 @@ module scrambler_print;
   import khodie_pkg::*;
   logic clk = 1'b0, rst_n = 1'b0, load = 1'b1, advance = 1'b0;
   logic [15:0] mask0, mask5;
-  scrambler #(.SEED(scrambler_seed(0))) u_lane0 (.clk, .rst_n, .load, .advance, .mask(mask0));
-  scrambler #(.SEED(scrambler_seed(5))) u_lane5 (.clk, .rst_n, .load, .advance, .mask(mask5));
+  scrambler u_lane0 (.clk, .rst_n, .load, .advance, .seed(scrambler_seed(0)), .mask(mask0));
+  scrambler u_lane5 (.clk, .rst_n, .load, .advance, .seed(scrambler_seed(5)), .mask(mask5));
   always #5 clk = ~clk;
   initial begin
     $display("seed0 %06h", scrambler_seed(0));

@@ -1,8 +1,11 @@
 // Unit bench: deskew centring on synthetic eyes against a reference, drift
 // tracking, then placement on random and edge-case maps against a model of
-// the earlier placement, which scanned a stored 64-code pass map
+// the earlier placement, which scanned a stored 64-code pass map. The engine
+// runs with the 17 lanes' shares of the deskew chained as in the top.
 `timescale 1ps / 1fs
 module deskew_tb;
+  import khodie_pkg::*;
+
   localparam int UI_CODES = 44;                   // codes per UI given to the deskew
   localparam logic [15:0] EXCESS = 16'd10240;     // 40.0 codes
 
@@ -10,7 +13,7 @@ module deskew_tb;
   logic         rst_n = 1'b0;
   logic         sweep_start = 1'b0;
   logic         place_start = 1'b0;
-  logic [84:0]  errors;
+  logic [16:0]  error_seen;
   logic         capture, sweep_done, place_done;
   logic [16:0]  failed;
   logic [16:0]  sweep_lanes = 17'h1FFFF;
@@ -23,14 +26,27 @@ module deskew_tb;
   logic [4:0]   code_lane = '0;
   logic [5:0]   code_value = '0;
   logic [101:0] lane_code, dly_code;
+  logic [16:0]  code_load;
+  logic [5:0]   load_value;
+  logic [5:0]   sweep_code;
+  logic [16:0]  sweep_select;
+  deskew_record_t ring [18];
   int           checks = 0;
   int           failures = 0;
 
   deskew u_deskew (
     .clk, .rst_n, .sweep_start, .sweep_lanes, .codes_per_ui,
-    .override(1'b0), .errors, .place_start, .capture, .sweep_done, .place_done, .failed,
+    .override(1'b0), .error_seen, .place_start, .capture, .sweep_done, .place_done, .failed,
     .track_enable, .track_valid, .track_count, .train_count(11'd460), .excess_delay(EXCESS),
-    .retrain_request, .code_write, .code_lane, .code_value, .lane_code, .dly_code);
+    .retrain_request, .code_write, .code_lane, .code_value, .lane_code, .code_load, .load_value,
+    .sweep_code, .sweep_select, .head_record(ring[0]), .tail_record(ring[17]));
+
+  for (genvar lane = 0; lane < 17; lane++) begin : g_lane
+    deskew_lane u_lane (
+      .clk, .rst_n, .code_load(code_load[lane]), .load_value, .sweep_select(sweep_select[lane]),
+      .sweep_code, .record_in(ring[lane + 1]), .record(ring[lane]), .code(lane_code[6*lane +: 6]),
+      .dly_code(dly_code[6*lane +: 6]));
+  end
 
   always #500 clk = ~clk;
 
@@ -62,8 +78,8 @@ module deskew_tb;
 
   always_comb
     for (int lane = 0; lane < 17; lane++)
-      if (use_maps) errors[5*lane +: 5] = map[lane][dly_code[6*lane +: 6]] ? 5'd0 : 5'd3;
-      else errors[5*lane +: 5] = passes(lane, int'(dly_code[6*lane +: 6])) ? 5'd0 : 5'd3;
+      if (use_maps) error_seen[lane] = !map[lane][dly_code[6*lane +: 6]];
+      else error_seen[lane] = !passes(lane, int'(dly_code[6*lane +: 6]));
 
   // reference: longest circular run of passing phases, its centre moved by whole UIs
   // to the code with the most headroom, rounded half up

@@ -1,15 +1,30 @@
-// Unit bench: shift repair for every failed lane and for none
+// Unit bench: shift repair for every failed lane and for none, through the
+// shared selects and the 17 slices' own muxes wired as the top wires them
 module lane_map_tb;
   logic [4:0]   failed_lane;
   logic [255:0] tx_logical;
   logic [271:0] tx_physical;
   logic [271:0] rx_physical;
-  logic [255:0] rx_logical;
+  logic [271:0] rx_logical;
   logic [16:0]  in_use;
+  logic [16:0]  shifted;
+  logic [287:0] tx_padded;
+  logic [271:0] rx_upper;
   int           checks = 0;
   int           failures = 0;
 
-  lane_map u_map (.failed_lane, .tx_logical, .tx_physical, .rx_physical, .rx_logical, .in_use);
+  lane_map u_map (.failed_lane, .in_use, .shifted);
+
+  assign tx_padded = {16'd0, tx_logical, 16'd0};
+  assign rx_upper = {16'd0, rx_physical[271:16]};
+
+  for (genvar lane = 0; lane < 17; lane++) begin : g_shift
+    lane_shift u_shift (
+      .in_use(in_use[lane]), .shifted(shifted[lane]), .tx_own(tx_padded[16*(lane + 1) +: 16]),
+      .tx_lower(tx_padded[16*lane +: 16]), .tx_mapped(tx_physical[16*lane +: 16]),
+      .rx_own(rx_physical[16*lane +: 16]), .rx_upper(rx_upper[16*lane +: 16]),
+      .rx_logical(rx_logical[16*lane +: 16]));
+  end
 
   task automatic check(input string name, input bit pass);
     checks++;

@@ -9,7 +9,7 @@ module prbs_check_tb;
   int          checks = 0;
   int          failures = 0;
 
-  prbs_gen #(.SEED(SEED)) u_gen (.clk, .rst_n, .enable(1'b1), .word(generated));
+  prbs_gen u_gen (.clk, .load(!rst_n), .enable(1'b1), .seed(SEED), .word(generated));
   prbs_check u_check (.clk, .word, .errors);
 
   always #500 clk = ~clk;

@@ -1,4 +1,5 @@
-// Unit bench: ring meter counts, codes per UI, faults and the tracking count
+// Unit bench: ring meter counts, its count window, codes per UI, faults and
+// the tracking count
 `timescale 1ps / 1fs
 module ring_meter_tb;
   logic        clk = 1'b0;
@@ -24,10 +25,21 @@ module ring_meter_tb;
   real period0_ps = 278.3;
   real period63_ps = 457.1;
   bit  ring_alive = 1'b1;
+  bit  ring_locked = 1'b0;
 
   always begin
-    if (ring_en === 1'b1 && ring_alive) #(4.0 * (ring_code == 6'd63 ? period63_ps : period0_ps)) ring_clk = ~ring_clk;
+    if (ring_en === 1'b1 && ring_alive && !ring_locked)
+      #(4.0 * (ring_code == 6'd63 ? period63_ps : period0_ps)) ring_clk = ~ring_clk;
     else #100;
+  end
+
+  // while locked, for the window check, ring_clk runs at 8 clk cycles a
+  // period in step with clk
+  logic [2:0] ring_phase = '0;
+
+  always @(negedge clk) begin
+    ring_phase <= ring_phase + 3'd1;
+    if (ring_locked) ring_clk <= ring_phase[2];
   end
 
   task automatic check(input string name, input bit pass);
@@ -55,6 +67,7 @@ module ring_meter_tb;
   real    measured;
   bit     tracked = 1'b0;
   int     formula_wrong = 0;
+  int     window_wrong = 0;
   int     quotient;
 
   // loop periods for the formula over a span of counts: the delay line's
@@ -80,6 +93,22 @@ module ring_meter_tb;
     $display("codes_per_ui_true = %0.3f", truth);
     check("codes_per_ui_within_1_percent", measured > 0.99 * truth && measured < 1.01 * truth);
     check("ring_off_after", ring_en === 1'b0);
+
+    // A window of exactly 1,024 cycles holds 128 periods of an 8-cycle
+    // ring_clk whatever its phase, where 1,023 or 1,025 cycles give 127 or
+    // 129 at some phase. Equal counts are a ring fault, which ends the
+    // measurement as early as a good one.
+    ring_locked = 1'b1;
+    for (int phase = 0; phase < 8; phase++) begin
+      while (ring_phase != 3'(phase)) @(negedge clk);
+      measure();
+      if (count0 != 11'd128 || count63 != 11'd128) begin
+        window_wrong++;
+        $display("window_phase_%0d_counts = %0d %0d", phase, count0, count63);
+      end
+    end
+    ring_locked = 1'b0;
+    check("count_window_1024_cycles", window_wrong == 0);
 
     // a ring that speeds up with the code is a fault, so is one that stops
     period0_ps = 457.1;

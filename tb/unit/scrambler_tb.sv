@@ -10,7 +10,7 @@ module scrambler_tb;
   int          checks = 0;
   int          failures = 0;
 
-  scrambler #(.SEED(SEED)) u_scrambler (.clk, .rst_n, .load, .advance, .mask);
+  scrambler u_scrambler (.clk, .rst_n, .load, .advance, .seed(SEED), .mask);
 
   always #500 clk = ~clk;
 
