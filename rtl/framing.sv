@@ -5,7 +5,7 @@
 // marker phase gives the word latency. The end word closes framing and the
 // scramblers start with the word after it. The per-lane compares, slips and
 // phases are in the slices (framing_lane); this block sequences them and
-// reads back one ready flag a lane and the walk of marker phases.
+// reads back two flags a lane and the walk of marker phases.
 module framing
   import khodie_pkg::*;
 (
@@ -14,6 +14,7 @@ module framing
   input  logic         clear,
   input  logic         start,
   input  logic [16:0]  ready,
+  input  logic [16:0]  end_seen,
   input  logic [3:0]   walk_head,
   output logic         tx_active,
   output word_source_t tx_word,
@@ -79,7 +80,6 @@ module framing
     else if (state == ALIGN || (state == CHECK && wait_count == 4'd3)) step = FRAME_MARK;
     else if (state == COMPUTE || state == DECIDE) step = FRAME_WALK;
     else if (state == DELAYS && delays_fit) step = FRAME_DELAY;
-    else if (state == CHECK_END) step = FRAME_END;
     else step = FRAME_HOLD;
 
   always_ff @(posedge clk) begin
@@ -177,7 +177,7 @@ module framing
             wait_count <= wait_count + 4'd1;
             if (wait_count == latency) begin
               state <= IDLE;
-              if (all_ready) done <= 1'b1;
+              if (end_seen == '1) done <= 1'b1;
               else failed <= 1'b1;
             end
           end

@@ -1,9 +1,9 @@
 // A lane's share of framing. The lane compares its RX word with the word that
 // framing's step expects, searches its own bit slip, notes the marker phase
-// and takes its word delay. Its ready flag tells framing that the step is done
-// on this lane, and a lane not in use is always ready. The marker phases
-// reach framing one lane a cycle through a chain of walk entries, lane 0
-// first.
+// and takes its word delay. Its ready flag tells framing that the slip search
+// or the marker step is done on this lane, and end_seen that the RX word is
+// the end word; a lane not in use always shows both. The marker phases reach
+// framing one lane a cycle through a chain of walk entries, lane 0 first.
 module framing_lane
   import khodie_pkg::*;
 (
@@ -18,7 +18,8 @@ module framing_lane
   output logic [3:0]  walk_entry,
   output logic [3:0]  slip,
   output logic [1:0]  word_delay,
-  output logic        ready
+  output logic        ready,
+  output logic        end_seen
 );
 
   logic        used;
@@ -29,21 +30,13 @@ module framing_lane
   logic [15:0] expected_word;
   logic        is_expected;
 
-  always_comb
-    case (step)
-      FRAME_SEARCH: expected_word = FRAME_WORD;
-      FRAME_END: expected_word = END_WORD;
-      default: expected_word = MARK_WORD;
-    endcase
-
+  assign expected_word = step == FRAME_SEARCH ? FRAME_WORD : MARK_WORD;
   assign is_expected = rx_word == expected_word;
 
-  always_comb
-    case (step)
-      FRAME_SEARCH: ready = !used || locked;
-      FRAME_END: ready = !used || is_expected;
-      default: ready = !used || noted;
-    endcase
+  // ready comes from registers alone; end_seen has its own compare, so the
+  // step does not reach it
+  assign ready = !used || (step == FRAME_SEARCH ? locked : noted);
+  assign end_seen = !used || rx_word == END_WORD;
 
   // walk entry: {in use, marker phase}, loaded while framing does not walk
   always_ff @(posedge clk) begin

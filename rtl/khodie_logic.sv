@@ -82,6 +82,7 @@ module khodie_logic
   logic [2:0]     phase_count;
   logic [2:0]     delay_base;
   logic [16:0]    frame_ready;
+  logic [16:0]    end_seen;
   logic [3:0]     walk [18];
   logic [3:0]     latency;
 
@@ -202,7 +203,7 @@ module khodie_logic
       .code(lane_code[6*lane +: 6]),
       .record_in(ring[lane + 1]), .record(ring[lane]),
       .frame_step, .frame_clear, .phase_count, .delay_base, .walk_in(walk[lane + 1]),
-      .walk_entry(walk[lane]), .frame_ready(frame_ready[lane]));
+      .walk_entry(walk[lane]), .frame_ready(frame_ready[lane]), .end_seen(end_seen[lane]));
   end
 
   lane_map u_lane_map (.failed_lane, .in_use, .shifted);
@@ -247,7 +248,7 @@ module khodie_logic
     .head_record(ring[0]), .tail_record);
 
   framing u_framing (
-    .clk(clk_word), .rst_n(reset_n), .clear(restart), .start(framing_start), .ready(frame_ready),
+    .clk(clk_word), .rst_n(reset_n), .clear(restart), .start(framing_start), .ready(frame_ready), .end_seen,
     .walk_head(walk[0]), .tx_active(framing_tx_active), .tx_word(framing_word), .step(frame_step),
     .lane_clear(frame_clear), .phase_count, .delay_base, .latency, .done(framing_done),
     .failed(framing_failed));

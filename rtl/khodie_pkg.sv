@@ -60,8 +60,7 @@ package khodie_pkg;
     FRAME_SEARCH = 3'd1,
     FRAME_MARK   = 3'd2,
     FRAME_WALK   = 3'd3,
-    FRAME_DELAY  = 3'd4,
-    FRAME_END    = 3'd5
+    FRAME_DELAY  = 3'd4
   } frame_step_t;
 
   // One entry of the deskew's ring, a lane's record. The run open at code 63

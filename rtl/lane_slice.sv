@@ -63,7 +63,8 @@ module lane_slice
   input  logic [2:0]     delay_base,
   input  logic [3:0]     walk_in,
   output logic [3:0]     walk_entry,
-  output logic           frame_ready
+  output logic           frame_ready,
+  output logic           end_seen
 );
 
   // fresh: set by reset, clear from the first edge after it
@@ -73,18 +74,21 @@ module lane_slice
     if (!rst_n) fresh <= 1'b1;
     else fresh <= 1'b0;
 
-  // seeds of this lane
+  // Seeds of this lane. Lane 16 is the only one with bit 4 set, so the table
+  // takes the low four bits and bit 4 picks lane 16's seeds; a table over all
+  // 32 values cost about a hundred cells more.
   logic [6:0]  prbs_seed_value;
   logic [22:0] scrambler_seed_value;
 
   always_comb begin
-    prbs_seed_value = '0;
-    scrambler_seed_value = '0;
-    for (int index = 0; index < 32; index++)
-      if (lane == 5'(index)) begin
-        prbs_seed_value = prbs_seed(index);
-        scrambler_seed_value = scrambler_seed(index);
-      end
+    prbs_seed_value = prbs_seed(16);
+    scrambler_seed_value = scrambler_seed(16);
+    if (!lane[4])
+      for (int index = 0; index < 16; index++)
+        if (lane[3:0] == 4'(index)) begin
+          prbs_seed_value = prbs_seed(index);
+          scrambler_seed_value = scrambler_seed(index);
+        end
   end
 
   // shift repair
@@ -180,6 +184,6 @@ module lane_slice
   // framing
   framing_lane u_framing_lane (
     .clk(clk_word), .step(frame_step), .clear(frame_clear || fresh), .in_use, .phase_count,
-    .delay_base, .rx_word, .walk_in, .walk_entry, .slip, .word_delay, .ready(frame_ready));
+    .delay_base, .rx_word, .walk_in, .walk_entry, .slip, .word_delay, .ready(frame_ready), .end_seen);
 
 endmodule

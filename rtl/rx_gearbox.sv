@@ -14,25 +14,36 @@ module rx_gearbox (
 
   logic [15:0] current;
   logic [15:0] previous;
-  logic [15:0] slip_select;
+  logic [3:0]  fine_select;
+  logic [3:0]  coarse_select;
   logic [31:0] window;
+  logic [27:0] fine;
   logic [15:0] slipped;
 
-  // Data and a one-hot copy of the slip, no reset: rx_data is gated by
-  // rx_valid. A new slip applies one cycle after the framing step sets it,
-  // and framing skips the word after each step.
+  // Data and one-hot copies of the slip's two halves, no reset: rx_data is
+  // gated by rx_valid. A new slip applies one cycle after the framing step
+  // sets it, and the slip search skips the word after each step.
   always_ff @(posedge clk) begin
     current <= word;
     previous <= current;
-    slip_select <= 16'd1 << slip;
+    fine_select <= 4'd1 << slip[1:0];
+    coarse_select <= 4'd1 << slip[3:2];
   end
 
   assign window = {current, previous};
 
+  // Slip s = 4a + b reads window bit 16 - s + i for bit i, in two AND-OR
+  // steps of four: fine[m] is window bit m + 4 - b, and bit i is fine bit
+  // i + 12 - 4a. One step of sixteen mapped to a third more cells.
   always_comb begin
+    for (int index = 0; index < 28; index++) begin
+      fine[index] = 1'b0;
+      for (int step = 0; step < 4; step++)
+        fine[index] = fine[index] | (fine_select[step] & window[index + 4 - step]);
+    end
     slipped = '0;
-    for (int shift = 0; shift < 16; shift++)
-      slipped = slipped | ({16{slip_select[shift]}} & window[16 - shift +: 16]);
+    for (int step = 0; step < 4; step++)
+      slipped = slipped | ({16{coarse_select[step]}} & fine[12 - 4*step +: 16]);
   end
 
   assign rx_word = slipped ^ mask;
