@@ -3,7 +3,7 @@ CONFIG := signoff/khodielane.toml
 CORNER ?= tt
 
 .PHONY: all build lane amp delay model logic drift drift-lane params-tt channel channel-check test lint \
-	signoff lock clean crossed decap mismatch mismatch-lane wire-share logic-timing \
+	signoff lock clean crossed decap mismatch mismatch-lane wire-share logic-timing logic-split \
 	flow flow-clean flow-plot
 
 all: test build signoff
@@ -102,6 +102,15 @@ logic-timing:
 	grep -h "worst slack\|tns" $(SYNTH_WORK)/timing_SS.rpt $(SYNTH_WORK)/timing_FF.rpt
 	grep -m1 " cells$$" $(SYNTH_WORK)/reports/asap7/khodie_logic/base/synth_stat.txt
 	grep "Chip area" $(SYNTH_WORK)/reports/asap7/khodie_logic/base/synth_stat.txt
+
+# The lane slice synthesised alone and the top with the slice as a black box,
+# both by the flow's synthesis at WC, then each timed before layout at WC with
+# the derate: the slice against the port budgets of flow/lane_slice.sdc, the
+# top with its 17 slices' netlists against flow/constraint.sdc. Prints the
+# cells, area and worst slacks of each, and fails on a failed step, a negative
+# slack or a cell count over its budget.
+logic-split:
+	python3 flow/logic_split.py
 
 # the logic through the stock ORFS asap7 flow, then the routed design timed
 # again at WC and BC; the layout stays in build/flow, and a later run whose

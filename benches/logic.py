@@ -33,6 +33,9 @@ CASES = [
     ("clock_lost", [["+case=clock_lost"]]),
     ("retrain_stale", [["+case=retrain_stale"]]),
     ("drift_retrain", [["+case=drift_retrain"]]),
+    # at this seed and phase lanes 12 and 14 frame at codes past the FIFO
+    # pointer's step in the sweep, with a slip of 14
+    ("retrain_slip", [["+case=retrain_slip", "+clkdiv_phase=2", "+seed=3"]]),
 ]
 
 # unit bench top module, and the RTL files it needs besides its own

@@ -67,27 +67,34 @@ set_false_path -from [get_ports lane*]
 # on its side of every port that meets its logic, so such inputs arrive at
 # 400 ps and such outputs leave by 600 ps. Ports wired straight to the top's
 # own ports (tx_own, tx_lower, rx_data, dly_code) leave the top its port
-# budget of 200 ps and 100 ps of wire. The reset comes from the top's
+# budget of 200 ps and 100 ps of wire, and so does read_errors, a decode of
+# csr_addr. The reset comes from the top's
 # synchroniser through its tree in 100 ps, because the sample_fall registers
 # recover at the clk_ser falling edge. The RX word is the first half of a
-# path that goes on through the neighbour's shift repair, so it leaves by
-# 400 ps, when the neighbour's rx_upper arrives.
+# path that goes on through the neighbour's shift repair to rx_data, so it
+# leaves by 500 ps, when the neighbour's rx_upper arrives.
 set word_edge [at_mean_arrival clk_word]
 set top_share [expr {0.4 * $word_period}]
 set port_share [expr {0.3 * $word_period}]
+set neighbour_share [expr {0.5 * $word_period}]
 set reset_tree 100.0
-proc word_side {ports} {
+
+# each port takes one delay only, since a delay against a reference pin
+# cannot be replaced once the tree is built
+proc logic_side {ports} {
   set found {}
   foreach port $ports {
-    if {![regexp {^(clk_word|clk_ser|rx_lane_clk|rx_lane\[|tx_lane\[|lane\[)} [get_full_name $port]]} {
+    set name [get_full_name $port]
+    if {![regexp {^(clk_word|clk_ser|rx_lane_clk|rst_n|lane|rx_lane|tx_lane|tx_own|tx_lower|read_errors|rx_data|dly_code|rx_word|rx_upper)(\[|$)} $name]} {
       lappend found $port
     }
   }
   return $found
 }
-set_input_delay {*}$word_edge $top_share [word_side [all_inputs]]
-set_output_delay {*}$word_edge $top_share [word_side [all_outputs]]
-set_input_delay {*}$word_edge $port_share [get_ports {tx_own* tx_lower*}]
+set_input_delay {*}$word_edge $top_share [logic_side [all_inputs]]
+set_output_delay {*}$word_edge $top_share [logic_side [all_outputs]]
+set_input_delay {*}$word_edge $port_share [get_ports {tx_own* tx_lower* read_errors}]
 set_output_delay {*}$word_edge $port_share [get_ports {rx_data* dly_code*}]
 set_input_delay {*}$word_edge $reset_tree [get_ports rst_n]
-set_output_delay {*}$word_edge [expr {$word_period - $top_share}] [get_ports rx_word*]
+set_output_delay {*}$word_edge $neighbour_share [get_ports rx_word*]
+set_input_delay {*}$word_edge $neighbour_share [get_ports rx_upper*]

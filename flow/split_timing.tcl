@@ -1,10 +1,9 @@
-# Pre-layout timing of one part of the sliced logic at one corner, as
-# flow/synth_timing.tcl times the flat logic: ideal clocks, the SDC's derate
-# and the buffering that repair_design adds to an unplaced netlist. Runs in
-# openroad; reads from the environment KHODIE_LIBS, KHODIE_NETLISTS (the
-# slice's netlist first when the top is timed with its slices), KHODIE_DESIGN,
-# KHODIE_SDC, KHODIE_REPORT and KHODIE_FIGURES, where it writes the worst
-# slacks as name = value lines.
+# Pre-layout timing of the lane slice alone, or of the top with its 17 slices'
+# netlists, at one corner: ideal clocks, the SDC's derate and the buffering
+# that repair_design adds before placement. Runs in openroad; reads from the
+# environment KHODIE_LIBS, KHODIE_NETLISTS (the slice's netlist first when the
+# top is timed), KHODIE_DESIGN, KHODIE_SDC, KHODIE_REPORT and KHODIE_FIGURES,
+# where it writes the worst slacks as name = value lines.
 set platform $::env(FLOW_HOME)/platforms/asap7
 read_lef $platform/lef/asap7_tech_1x_201209.lef
 read_lef $platform/lef/asap7sc7p5t_28_R_1x_220121a.lef
@@ -15,7 +14,9 @@ read_sdc $::env(KHODIE_SDC)
 initialize_floorplan -utilization 40 -aspect_ratio 1 -core_space 2 -site asap7sc7p5t
 source $platform/setRC.tcl
 
-# the reset net keeps its fanout here, as in flow/synth_timing.tcl
+# Gain-based buffering before placement. The flat netlist comes out of one
+# ABC run that buffers its broadcast nets; here the slice boundary cuts them,
+# and plain repair_design adds no buffer to an unplaced netlist.
 set_dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 set_max_fanout 24 [current_design]
 repair_design -pre_placement
@@ -34,23 +35,14 @@ proc part_of {pin} {
   return top
 }
 
-# Worst slack of every path to each endpoint, in three classes: paths from
-# the reset synchroniser, which only placement buffers; paths within one
-# slice; and the rest, which start or end in the top or cross from one slice
-# to another.
+# Worst slack of the paths that stay within one slice, and of the others,
+# which start or end in the top or cross from one slice to another.
 proc worst_slacks {side} {
-  set worst [dict create reset {} slice {} top {}]
+  set worst [dict create slice {} top {}]
   foreach path [find_timing_paths -path_delay $side -group_path_count 1000000 -endpoint_path_count 1] {
-    set start [get_property $path startpoint]
-    set end [get_property $path endpoint]
+    set start [part_of [get_property $path startpoint]]
+    set class [expr {$start ne "top" && $start eq [part_of [get_property $path endpoint]] ? "slice" : "top"}]
     set slack [get_property $path slack]
-    if {[string match {reset_sync*} [get_full_name $start]]} {
-      set class reset
-    } elseif {[part_of $start] ne "top" && [part_of $start] eq [part_of $end]} {
-      set class slice
-    } else {
-      set class top
-    }
     set now [dict get $worst $class]
     if {$now eq "" || $slack < $now} { dict set worst $class $slack }
   }

@@ -540,6 +540,7 @@ module khodie_tb;
       end
       "drift", "loopback", "clock_lost", "drift_retrain": model_stuck(dead_lane, 0);
       "retrain_stale": dead_lane = -1;
+      "retrain_slip": dead_lane = -1;
       // a lane that stops once the sweep has passed leaves framing searching
       "timeout": begin
         dead_lane = -1;
@@ -793,6 +794,48 @@ module khodie_tb;
     end
   endtask
 
+  // A retrain after a training that framed some lane at a slip of 12 or more.
+  // Every training clears the slips, so the retrain's sweep reads the lanes
+  // as the first one did, picks the same codes within one and fails no lane.
+  task automatic retrain_slip_phase();
+    logic [15:0] value;
+    int          first_code [17];
+    int          largest_slip;
+    int          moved;
+    int          failed_lanes;
+    largest_slip = 0;
+    for (int lane = 0; lane < 17; lane++) begin
+      csr_read(LANE_CODE + 8'(lane), value);
+      first_code[lane] = int'(value[5:0]);
+      $display("first_lane_%0d_slip = %0d", lane, value[9:6]);
+      if (lane != failed_lane && int'(value[9:6]) > largest_slip) largest_slip = int'(value[9:6]);
+    end
+    $display("largest_slip = %0d", largest_slip);
+    check("slip_of_12_or_more", largest_slip >= 12);
+
+    csr_write(CTRL, CTRL_TRAIN | CTRL_TRACKING);
+    wait_cycles(2);
+    train_and_wait();
+    read_lanes();
+    moved = 0;
+    failed_lanes = 0;
+    for (int lane = 0; lane < 17; lane++) begin
+      csr_read(LANE_CODE + 8'(lane), value);
+      if (value[12]) failed_lanes++;
+      if (lane_code[lane] > first_code[lane] + 1 || lane_code[lane] < first_code[lane] - 1) moved++;
+      $display("retrained_lane_%0d_code = %0d", lane, lane_code[lane]);
+      $display("retrained_lane_%0d_slip = %0d", lane, value[9:6]);
+    end
+    $display("retrained_status = %s", status_name());
+    if (!status[DONE]) $display("retrained_failure = %s", failure_reason());
+    $display("retrained_training_cycles = %0d", training_cycles);
+    $display("retrained_codes_moved = %0d", moved);
+    $display("retrained_failed_lanes = %0d", failed_lanes);
+    check("retrained", status[DONE] && !status[FAILED]);
+    check("retrained_codes_within_1", status[DONE] && moved == 0);
+    check("retrained_no_lane_failed", failed_lanes == 0 && failed_lane == 16 && !repair_value[5]);
+  endtask
+
   // drift tracking, loopback fault counting, failures that must hold
   task automatic after_rounds();
     int          requests;
@@ -844,6 +887,8 @@ module khodie_tb;
       "drift_corner": drift_corner_phase();
 
       "retrain_stale", "drift_retrain": drift_retrain_phase();
+
+      "retrain_slip": retrain_slip_phase();
 
       // a sweep that overruns one unit, after the framing time-out
       "timeout": begin

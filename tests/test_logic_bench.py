@@ -142,7 +142,7 @@ def test_every_run_names_one_harness_case():
 def test_cases_cover_time_outs_clock_loss_and_retrains():
     names = [name for name, runs in logic.CASES]
     assert len(names) == len(set(names))
-    for needed in ("two_dead", "dead_clock", "timeout", "clock_lost", "retrain_stale", "drift_retrain"):
+    for needed in ("two_dead", "dead_clock", "timeout", "clock_lost", "retrain_stale", "drift_retrain", "retrain_slip"):
         assert needed in names
 
 
