@@ -23,10 +23,11 @@ module deskew
 
   // sweep
   input  logic         sweep_start,
-  input  logic [16:0]  sweep_lanes,
   input  logic [15:0]  codes_per_ui,
   input  logic         override,
-  input  logic [16:0]  error_seen,
+  input  logic [16:0]  lane_swept,
+  input  logic [16:0]  lane_passed,
+  input  logic [16:0]  code_passed,
   input  logic         place_start,
   output logic         capture,
   output logic         sweep_done,
@@ -49,7 +50,10 @@ module deskew
   output logic [16:0]  code_load,
   output logic [5:0]   load_value,
   output logic [5:0]   sweep_code,
-  output logic [16:0]  sweep_select,
+  output logic         sweeping,
+  output logic         error_clear,
+  output logic         error_window,
+  output logic         result,
 
   // ring
   input  deskew_record_t head_record,
@@ -70,11 +74,9 @@ module deskew
   logic [4:0]   cycle;
   logic [4:0]   place_lane;
   logic [4:0]   place_step;
-  logic [16:0]  lane_error;
-  logic [16:0]  swept;
-  logic [16:0]  passed;
-  logic         sweeping;
-  logic         result;
+  logic         head_swept;
+  logic         head_passed;
+  logic         head_code_passed;
   logic         place_go;
   logic         place_end;
   logic         place_write;
@@ -86,25 +88,24 @@ module deskew
   // run update after each code's result, one lane a cycle
   logic [4:0]   update_count;
   logic         updating;
-  logic [16:0]  update_pass;
   logic [5:0]   update_code;
 
   logic [5:0]   placed_code;
 
   assign sweeping = state == SETTLE || state == COUNT;
   assign result = state == COUNT && cycle == 5'(COUNT_CYCLES);
-  assign failed = ~passed;
+  assign failed = ~lane_passed;
+  assign error_clear = state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1);
+  assign error_window = state == COUNT && !result;
   assign updating = update_count != 5'd0;
   assign update_code = sweep_code - 6'd1;
-  assign place_write = place_end && (passed & at_head) != '0 && !override && !code_write;
+  assign place_write = place_end && head_passed && !override && !code_write;
 
-  assign sweep_select = {17{sweeping}} & swept;
 
   // sweep sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      passed <= '0;
       capture <= 1'b0;
       sweep_done <= 1'b0;
       place_done <= 1'b0;
@@ -115,10 +116,8 @@ module deskew
       // the sweep is done once the last code's runs are in
       sweep_done <= state == IDLE && update_count == 5'd1;
 
-      if (sweep_start) begin
-        state <= SETTLE;
-        passed <= passed & ~sweep_lanes;
-      end else if (place_start) state <= PLACE;
+      if (sweep_start) state <= SETTLE;
+      else if (place_start) state <= PLACE;
       else
         case (state)
           SETTLE: begin
@@ -129,7 +128,6 @@ module deskew
           // the last count cycle also takes the code's result
           COUNT:
             if (result) begin
-              passed <= passed | (swept & ~lane_error);
               if (sweep_code == 6'd63) state <= IDLE;
               else state <= SETTLE;
             end
@@ -153,7 +151,6 @@ module deskew
 
   always_ff @(posedge clk)
     if (sweep_start) begin
-      swept <= sweep_lanes;
       sweep_code <= '0;
       cycle <= '0;
     end else if (place_start) begin
@@ -183,16 +180,19 @@ module deskew
       else if (updating) update_count <= update_count - 5'd1;
     end
 
-  // Error flags, and the result kept for the run update. The update of one
-  // code ends before the next code's result, and sweep_done waits for the
-  // update of code 63, so swept and the sweep code hold still for it.
-  always_ff @(posedge clk) begin
-    if (state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1)) lane_error <= '0;
-    else if (state == COUNT && !result)
-      for (int lane = 0; lane < 17; lane++)
-        if (error_seen[lane]) lane_error[lane] <= 1'b1;
-
-    if (result) update_pass <= ~lane_error;
+  // The slices keep their error flags and the result of each code for the
+  // run update. The update of one code ends before the next code's result,
+  // and sweep_done waits for the update of code 63, so the slices' swept
+  // flags and the sweep code hold still for it.
+  always_comb begin
+    head_swept = 1'b0;
+    head_passed = 1'b0;
+    head_code_passed = 1'b0;
+    for (int lane = 0; lane < 17; lane++) begin
+      head_swept |= at_head[lane] & lane_swept[lane];
+      head_passed |= at_head[lane] & lane_passed[lane];
+      head_code_passed |= at_head[lane] & code_passed[lane];
+    end
   end
 
   // Runs seen by the sweep, per lane. The run open at code 63 (in_run, and
@@ -229,12 +229,12 @@ module deskew
     next_best_start = head_record.best_start;
     next_best_length = head_record.best_length;
     next_head_length = head_record.head_length;
-    if (updating && (swept & at_head) != '0) begin
+    if (updating && head_swept) begin
       if (fresh) begin
         next_best_length = '0;
         next_head_length = '0;
       end
-      if ((update_pass & at_head) != '0) begin
+      if (head_code_passed) begin
         next_in_run = 1'b1;
         next_run_minus = was_in_run ? head_record.run_minus + 6'd1 : 6'd0;
         if (longer) begin
@@ -275,7 +275,7 @@ module deskew
   assign join_capped = join_length > 9'(ui_rounded[6:0]) ? ui_rounded[6:0] : join_length[6:0];
 
   always_ff @(posedge clk) begin
-    ui_rounded <= 9'((codes_per_ui + 16'd128) >> 8);
+    ui_rounded <= 9'(codes_per_ui[15:8]) + 9'(codes_per_ui[7]);
 
     // a UI past code 63 continues at code 0 plus one UI
     join_usable <= ui_rounded != 9'd0 && ui_rounded <= 9'd64 && head_record.in_run && head_record.head_length != 6'd0;
@@ -326,12 +326,8 @@ module deskew
   logic [8:0]   multiplicand_high;
   logic [16:0]  multiplicand;
   logic [16:0]  addend;
-  logic [6:0]   product_low;
-  logic [6:0]   product_middle;
-  logic [6:0]   product_middle_carry;
-  logic [5:0]   product_high;
-  logic [5:0]   product_high_carry;
-  logic [6:0]   product_middle_sum;
+  logic [9:0]   sum_low;
+  logic [8:0]   sum_high;
   logic [27:0]  dividend;
   logic [10:0]  divisor;
   logic [10:0]  remainder;
@@ -401,19 +397,12 @@ module deskew
   // (E + c) * count by shift and add, low multiplier bit first; the count
   // starts in the low bits of the dividend and shifts out as the product
   // shifts in. The quotient then shifts in where the product shifts out.
-  // To keep the carry chains short, the product's add is split into six-bit
-  // pieces, each upper piece added for either carry from below, and each trial
-  // subtraction takes two cycles, low half first. The product's sums with a
-  // carry in are written one bit wider (x + y + 1 as 2x + 1 + 2y + 1), or
-  // synthesis would merge them with the plain sums into one long chain.
+  // To keep the carry chains short, each add and each trial subtraction takes
+  // two cycles, low half first. A lane's product and quotient are done within
+  // five turns of the ring, as the store waits for its lane anyway.
   assign multiplicand = {multiplicand_high, excess_delay[7:0]};
   assign addend = dividend[0] ? multiplicand : 17'd0;
-  assign product_low = {1'b0, dividend[16:11]} + {1'b0, addend[5:0]};
-  assign product_middle = {1'b0, dividend[22:17]} + {1'b0, addend[11:6]};
-  assign product_middle_carry = 7'(({1'b0, dividend[22:17], 1'b1} + {1'b0, addend[11:6], 1'b1}) >> 1);
-  assign product_high = {1'b0, dividend[27:23]} + {1'b0, addend[16:12]};
-  assign product_high_carry = 6'(({1'b0, dividend[27:23], 1'b1} + {1'b0, addend[16:12], 1'b1}) >> 1);
-  assign product_middle_sum = product_low[6] ? product_middle_carry : product_middle;
+  assign sum_high = 9'(dividend[27:20]) + 9'(addend[16:9]) + 9'(sum_low[9]);
 
   assign remainder_next = {remainder, dividend[27]};
   assign difference_high = remainder_next[11:6] - {1'b0, divisor[10:6]} - 6'(difference_low[6]);
@@ -448,9 +437,12 @@ module deskew
       end
 
       TRACK_MULTIPLY: begin
-        step <= step == 5'd10 ? 5'd0 : step + 5'd1;
-        dividend <= {product_middle_sum[6] ? product_high_carry : product_high, product_middle_sum[5:0],
-                     product_low[5:0], dividend[10:1]};
+        high_half <= !high_half;
+        if (!high_half) sum_low <= 10'(dividend[19:11]) + 10'(addend[8:0]);
+        else begin
+          step <= step == 5'd10 ? 5'd0 : step + 5'd1;
+          dividend <= {sum_high, sum_low[8:0], dividend[10:1]};
+        end
       end
 
       // restoring division; the remainder is below the count, so the
@@ -505,7 +497,7 @@ module deskew
         TRACK_LOAD: track_state <= TRACK_MULTIPLY;
 
         TRACK_MULTIPLY:
-          if (step == 5'd10) track_state <= TRACK_DIVIDE;
+          if (high_half && step == 5'd10) track_state <= TRACK_DIVIDE;
 
         TRACK_DIVIDE:
           if (high_half && step == 5'd27) track_state <= TRACK_STORE;

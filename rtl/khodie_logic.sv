@@ -66,11 +66,11 @@ module khodie_logic
   logic           capture, sweep_done, place_done;
   logic [16:0]    no_passing_code, retrain_request;
   logic [101:0]   lane_code;
-  logic [16:0]    error_seen;
   logic [16:0]    code_load;
   logic [5:0]     load_value;
   logic [5:0]     sweep_code;
-  logic [16:0]    sweep_select;
+  logic           sweeping, error_clear, error_window, result;
+  logic [16:0]    lane_swept, code_passed, lane_passed;
   deskew_record_t ring [18];
   deskew_record_t tail_record;
 
@@ -91,7 +91,8 @@ module khodie_logic
   logic [16:0]    in_use;
   logic [16:0]    shifted;
   logic [271:0]   lane_value;
-  logic           read_errors, clear_errors;
+  logic [16:0]    read_lane, read_count;
+  logic           clear_errors;
   logic           count_enable;
 
   // TX word source and the flags of the word being loaded
@@ -197,10 +198,11 @@ module khodie_logic
       .rx_capture(capture || framing_start), .shallow, .rx_advance(rx_capture_traffic),
       .rx_descramble(rx_capture_scrambled), .rx_valid, .rx_upper(rx_upper[16*lane +: 16]),
       .rx_word(rx_words[16*lane +: 16]), .rx_data(rx_logical[16*lane +: 16]), .alive(alive[lane]),
-      .error_seen(error_seen[lane]),
-      .count_enable, .count_clear(clear_errors), .read_errors, .read_value(lane_value[16*lane +: 16]),
-      .code_load(code_load[lane]), .load_value, .sweep_select(sweep_select[lane]), .sweep_code,
-      .code(lane_code[6*lane +: 6]),
+      .count_enable, .count_clear(clear_errors), .read_lane(read_lane[lane]),
+      .read_count(read_count[lane]), .read_value(lane_value[16*lane +: 16]),
+      .code_load(code_load[lane]), .load_value, .sweep_start, .sweep_lane(sweep_lanes[lane]), .sweeping,
+      .error_clear, .error_window, .result, .sweep_code, .code(lane_code[6*lane +: 6]),
+      .swept(lane_swept[lane]), .code_passed(code_passed[lane]), .passed(lane_passed[lane]),
       .record_in(ring[lane + 1]), .record(ring[lane]),
       .frame_step, .frame_clear, .phase_count, .delay_base, .walk_in(walk[lane + 1]),
       .walk_entry(walk[lane]), .frame_ready(frame_ready[lane]), .end_seen(end_seen[lane]));
@@ -224,7 +226,8 @@ module khodie_logic
     .train, .loopback, .scrambler_off, .override, .tracking, .data_zcode, .clock_zcode,
     .excess_delay, .timeout, .code_write, .code_lane, .code_value,
     .status, .failed_lane, .spare_in_use, .codes_per_ui, .count0, .count63,
-    .lane_failed, .retrain_request, .lane_value, .read_errors, .clear_counts(restart), .clear_errors);
+    .lane_failed, .retrain_request, .lane_value, .read_lane, .read_count, .clear_counts(restart),
+    .clear_errors);
 
   train_seq u_train_seq (
     .clk(clk_word), .rst_n(reset_n), .train, .timeout, .alive, .ring_done, .ring_fault,
@@ -240,11 +243,12 @@ module khodie_logic
     .track_valid);
 
   deskew u_deskew (
-    .clk(clk_word), .rst_n(reset_n), .sweep_start, .sweep_lanes, .codes_per_ui, .override,
-    .error_seen, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
+    .clk(clk_word), .rst_n(reset_n), .sweep_start, .codes_per_ui, .override,
+    .lane_swept, .lane_passed, .code_passed, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
     .track_enable(tracking && state == STATE_DONE), .track_valid, .track_count,
     .train_count(count63), .excess_delay, .retrain_request, .code_write, .code_lane,
-    .code_value, .lane_code, .code_load, .load_value, .sweep_code, .sweep_select,
+    .code_value, .lane_code, .code_load, .load_value, .sweep_code, .sweeping, .error_clear,
+    .error_window, .result,
     .head_record(ring[0]), .tail_record);
 
   framing u_framing (

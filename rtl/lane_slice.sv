@@ -37,20 +37,28 @@ module lane_slice
   output logic [15:0]    rx_word,
   output logic [15:0]    rx_data,
   output logic           alive,
-  output logic           error_seen,
 
   // error count and register read
   input  logic           count_enable,
   input  logic           count_clear,
-  input  logic           read_errors,
+  input  logic           read_lane,
+  input  logic           read_count,
   output logic [15:0]    read_value,
 
-  // delay code
+  // delay code and sweep
   input  logic           code_load,
   input  logic [5:0]     load_value,
-  input  logic           sweep_select,
+  input  logic           sweep_start,
+  input  logic           sweep_lane,
+  input  logic           sweeping,
+  input  logic           error_clear,
+  input  logic           error_window,
+  input  logic           result,
   input  logic [5:0]     sweep_code,
   output logic [5:0]     code,
+  output logic           swept,
+  output logic           code_passed,
+  output logic           passed,
 
   // deskew ring
   input  deskew_record_t record_in,
@@ -161,8 +169,6 @@ module lane_slice
 
   prbs_check u_prbs_check (.clk(clk_word), .word(rx_word), .errors);
 
-  assign error_seen = errors != 5'd0;
-
   // Loopback error count, saturating. It takes no reset: count_clear is set
   // while reset is held, so the count is zero from the first edge on.
   logic [15:0] error_count;
@@ -174,12 +180,13 @@ module lane_slice
     if (count_clear) error_count <= '0;
     else if (count_enable) error_count <= error_sum[16] ? '1 : error_sum[15:0];
 
-  assign read_value = read_errors ? error_count : {4'd0, word_delay, slip, code};
+  assign read_value = {16{read_count}} & error_count | {16{read_lane}} & {4'd0, word_delay, slip, code};
 
   // delay code and deskew ring entry
   deskew_lane u_deskew_lane (
-    .clk(clk_word), .rst_n, .code_load, .load_value, .sweep_select, .sweep_code, .record_in,
-    .record, .code, .dly_code);
+    .clk(clk_word), .rst_n, .code_load, .load_value, .sweep_start, .sweep_lane, .sweeping, .error_clear,
+    .error_window, .result, .error_seen(errors != 5'd0), .sweep_code, .record_in, .record, .code, .dly_code,
+    .swept, .code_passed, .passed);
 
   // framing
   framing_lane u_framing_lane (

@@ -1,7 +1,7 @@
 // Register block on clk_word. csr_rdata is registered, so a read returns the
 // register at csr_addr one clk_word edge after the address is set. The lane
-// registers and error counts are in the lane slices, which each give one
-// 16-bit read value, picked by read_errors.
+// registers and error counts are in the lane slices: the slice picked by
+// read_lane or read_count gives its value, and every other slice gives zero.
 module regs
   import khodie_pkg::*;
 (
@@ -34,7 +34,8 @@ module regs
   input  logic [16:0]  lane_failed,
   input  logic [16:0]  retrain_request,
   input  logic [271:0] lane_value,
-  output logic         read_errors,
+  output logic [16:0]  read_lane,
+  output logic [16:0]  read_count,
   input  logic         clear_counts,
   output logic         clear_errors
 );
@@ -101,29 +102,34 @@ module regs
   // of reset set, so they are zero from the first edge on.
   assign clear_errors = clear || clear_counts;
 
-  // Reads. The slices give their error count at LANE_ERRORS and their code,
-  // slip and word delay otherwise, and the lane is picked by a one-hot
-  // AND-OR, which maps to far fewer cells than an indexed part-select.
+  // Reads. The lane is picked one-hot, which maps to far fewer cells than an
+  // indexed part-select, and the slices gate their own values with it.
   logic [16:0] lane_select;
   logic [15:0] lane_read;
   logic [1:0]  flags_read;
+  logic        lane_range;
+  logic        count_range;
 
-  assign read_errors = csr_addr >= LANE_ERRORS;
+  assign lane_range = csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16;
+  assign count_range = csr_addr >= LANE_ERRORS && csr_addr <= LANE_ERRORS + 8'd16;
 
   always_comb begin
     lane_read = '0;
     flags_read = '0;
     for (int lane = 0; lane < 17; lane++) begin
       lane_select[lane] = lane_index == 5'(lane);
-      lane_read |= {16{lane_select[lane]}} & lane_value[16*lane +: 16];
+      lane_read |= lane_value[16*lane +: 16];
       flags_read |= {2{lane_select[lane]}} & {retrain_request[lane], lane_failed[lane]};
     end
   end
 
+  assign read_lane = {17{lane_range}} & lane_select;
+  assign read_count = {17{count_range}} & lane_select;
+
   always_comb begin
     read_value = '0;
-    if (csr_addr >= LANE_CODE && csr_addr <= LANE_CODE + 8'd16) read_value = {2'b00, flags_read, lane_read[11:0]};
-    else if (csr_addr >= LANE_ERRORS && csr_addr <= LANE_ERRORS + 8'd16) read_value = lane_read;
+    if (lane_range) read_value = {2'b00, flags_read, lane_read[11:0]};
+    else if (count_range) read_value = lane_read;
     else
       case (csr_addr)
         CTRL: read_value = {10'd0, 1'b0, tracking, override, scrambler_off, loopback, 1'b0};

@@ -29,23 +29,27 @@ module deskew_tb;
   logic [16:0]  code_load;
   logic [5:0]   load_value;
   logic [5:0]   sweep_code;
-  logic [16:0]  sweep_select;
+  logic         sweeping, error_clear, error_window, result;
+  logic [16:0]  lane_swept, code_passed, lane_passed;
   deskew_record_t ring [18];
   int           checks = 0;
   int           failures = 0;
 
   deskew u_deskew (
-    .clk, .rst_n, .sweep_start, .sweep_lanes, .codes_per_ui,
-    .override(1'b0), .error_seen, .place_start, .capture, .sweep_done, .place_done, .failed,
+    .clk, .rst_n, .sweep_start, .codes_per_ui,
+    .override(1'b0), .lane_swept, .lane_passed, .code_passed, .place_start, .capture, .sweep_done, .place_done, .failed,
     .track_enable, .track_valid, .track_count, .train_count(11'd460), .excess_delay(EXCESS),
     .retrain_request, .code_write, .code_lane, .code_value, .lane_code, .code_load, .load_value,
-    .sweep_code, .sweep_select, .head_record(ring[0]), .tail_record(ring[17]));
+    .sweep_code, .sweeping, .error_clear, .error_window, .result, .head_record(ring[0]),
+    .tail_record(ring[17]));
 
   for (genvar lane = 0; lane < 17; lane++) begin : g_lane
     deskew_lane u_lane (
-      .clk, .rst_n, .code_load(code_load[lane]), .load_value, .sweep_select(sweep_select[lane]),
-      .sweep_code, .record_in(ring[lane + 1]), .record(ring[lane]), .code(lane_code[6*lane +: 6]),
-      .dly_code(dly_code[6*lane +: 6]));
+      .clk, .rst_n, .code_load(code_load[lane]), .load_value, .sweep_start, .sweep_lane(sweep_lanes[lane]),
+      .sweeping, .error_clear, .error_window, .result, .error_seen(error_seen[lane]), .sweep_code,
+      .record_in(ring[lane + 1]), .record(ring[lane]), .code(lane_code[6*lane +: 6]),
+      .dly_code(dly_code[6*lane +: 6]), .swept(lane_swept[lane]), .code_passed(code_passed[lane]),
+      .passed(lane_passed[lane]));
   end
 
   always #500 clk = ~clk;
