@@ -67,8 +67,9 @@ set_false_path -from [get_ports lane*]
 # on its side of every port that meets its logic, so such inputs arrive at
 # 400 ps and such outputs leave by 600 ps. Ports wired straight to the top's
 # own ports (tx_own, tx_lower, rx_data, dly_code) leave the top its port
-# budget of 200 ps and 100 ps of wire, and so does read_errors, a decode of
-# csr_addr. The reset comes from the top's
+# budget of 200 ps and 100 ps of wire, and so do read_lane and read_count,
+# decodes of csr_addr. head_lane comes straight from a register of the top's
+# and arrives at 200 ps. The reset comes from the top's
 # synchroniser through its tree in 100 ps, because the sample_fall registers
 # recover at the clk_ser falling edge. The RX word is the first half of a
 # path that goes on through the neighbour's shift repair to rx_data, so it
@@ -85,7 +86,7 @@ proc logic_side {ports} {
   set found {}
   foreach port $ports {
     set name [get_full_name $port]
-    if {![regexp {^(clk_word|clk_ser|rx_lane_clk|rst_n|lane|rx_lane|tx_lane|tx_own|tx_lower|read_errors|rx_data|dly_code|rx_word|rx_upper)(\[|$)} $name]} {
+    if {![regexp {^(clk_word|clk_ser|rx_lane_clk|rst_n|lane|rx_lane|tx_lane|tx_own|tx_lower|read_lane|read_count|head_lane|rx_data|dly_code|rx_word|rx_upper)(\[|$)} $name]} {
       lappend found $port
     }
   }
@@ -93,8 +94,9 @@ proc logic_side {ports} {
 }
 set_input_delay {*}$word_edge $top_share [logic_side [all_inputs]]
 set_output_delay {*}$word_edge $top_share [logic_side [all_outputs]]
-set_input_delay {*}$word_edge $port_share [get_ports {tx_own* tx_lower* read_errors}]
+set_input_delay {*}$word_edge $port_share [get_ports {tx_own* tx_lower* read_lane read_count}]
 set_output_delay {*}$word_edge $port_share [get_ports {rx_data* dly_code*}]
 set_input_delay {*}$word_edge $reset_tree [get_ports rst_n]
+set_input_delay {*}$word_edge [expr {0.2 * $word_period}] [get_ports head_lane*]
 set_output_delay {*}$word_edge $neighbour_share [get_ports rx_word*]
 set_input_delay {*}$word_edge $neighbour_share [get_ports rx_upper*]

@@ -14,7 +14,7 @@
 // record goes into slice 16. The engine serves the lane at the head, so the
 // run update, the placement, the code slew and the tracking store each wait
 // for their lane to come round. The delay codes themselves are in the slices,
-// which this engine loads through one write port.
+// which take a placed code or a slew step when their lane is at the head.
 module deskew
   import khodie_pkg::*;
 (
@@ -25,9 +25,7 @@ module deskew
   input  logic         sweep_start,
   input  logic [15:0]  codes_per_ui,
   input  logic         override,
-  input  logic [16:0]  lane_swept,
   input  logic [16:0]  lane_passed,
-  input  logic [16:0]  code_passed,
   input  logic         place_start,
   output logic         capture,
   output logic         sweep_done,
@@ -44,18 +42,20 @@ module deskew
 
   // codes
   input  logic         code_write,
-  input  logic [4:0]   code_lane,
-  input  logic [5:0]   code_value,
-  input  logic [101:0] lane_code,
-  output logic [16:0]  code_load,
-  output logic [5:0]   load_value,
+  output logic         place_write,
+  output logic [5:0]   placed_code,
+  output logic         slew_up,
+  output logic         slew_down,
   output logic [5:0]   sweep_code,
   output logic         sweeping,
   output logic         error_clear,
   output logic         error_window,
   output logic         result,
 
-  // ring
+  // ring; the slice whose lane is at the head shows its code and flags
+  output logic [4:0]   head,
+  input  logic [5:0]   head_code,
+  input  logic [3:0]   head_flags,
   input  deskew_record_t head_record,
   output deskew_record_t tail_record
 );
@@ -74,23 +74,20 @@ module deskew
   logic [4:0]   cycle;
   logic [4:0]   place_lane;
   logic [4:0]   place_step;
+  logic         head_written;
   logic         head_swept;
-  logic         head_passed;
   logic         head_code_passed;
+  logic         head_passed;
+  logic         place_passed;
   logic         place_go;
   logic         place_end;
-  logic         place_write;
 
-  // ring head, as a number and one-hot
-  logic [4:0]   head;
-  logic [16:0]  at_head;
 
   // run update after each code's result, one lane a cycle
   logic [4:0]   update_count;
   logic         updating;
   logic [5:0]   update_code;
 
-  logic [5:0]   placed_code;
 
   assign sweeping = state == SETTLE || state == COUNT;
   assign result = state == COUNT && cycle == 5'(COUNT_CYCLES);
@@ -99,7 +96,7 @@ module deskew
   assign error_window = state == COUNT && !result;
   assign updating = update_count != 5'd0;
   assign update_code = sweep_code - 6'd1;
-  assign place_write = place_end && head_passed && !override && !code_write;
+  assign place_write = place_end && place_passed && !override && !code_write;
 
 
   // sweep sequencer
@@ -160,6 +157,8 @@ module deskew
       if (sweeping) cycle <= (state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1)) || result ? 5'd0 : cycle + 5'd1;
       if (result) sweep_code <= sweep_code + 6'd1;
       if (place_go) begin
+        // the lane at the head in step 0 is back there in the step that writes its code
+        if (place_step == 5'd0) place_passed <= head_passed;
         place_step <= place_step + 5'd1;
         if (place_end) begin
           place_step <= '0;
@@ -171,11 +170,9 @@ module deskew
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       head <= '0;
-      at_head <= 17'd1;
       update_count <= '0;
     end else begin
       head <= head == 5'd16 ? 5'd0 : head + 5'd1;
-      at_head <= {at_head[15:0], at_head[16]};
       if (result) update_count <= 5'd17;
       else if (updating) update_count <= update_count - 5'd1;
     end
@@ -184,16 +181,7 @@ module deskew
   // run update. The update of one code ends before the next code's result,
   // and sweep_done waits for the update of code 63, so the slices' swept
   // flags and the sweep code hold still for it.
-  always_comb begin
-    head_swept = 1'b0;
-    head_passed = 1'b0;
-    head_code_passed = 1'b0;
-    for (int lane = 0; lane < 17; lane++) begin
-      head_swept |= at_head[lane] & lane_swept[lane];
-      head_passed |= at_head[lane] & lane_passed[lane];
-      head_code_passed |= at_head[lane] & code_passed[lane];
-    end
-  end
+  assign {head_written, head_swept, head_code_passed, head_passed} = head_flags;
 
   // Runs seen by the sweep, per lane. The run open at code 63 (in_run, and
   // run_minus, its length less one, so that it starts at 63 - run_minus) and
@@ -345,30 +333,13 @@ module deskew
   logic [5:0]   tracked_code;
 
   // Codes at training and target codes. A lane set by code_write has its new
-  // code only in its slice until it next comes round, and written marks it so
-  // that the ring reads as that code in the meantime. written is set from
-  // reset, so the ring needs no reset of its own.
-  logic [16:0]  written;
-  logic [16:0]  code_lane_hot;
-  logic         head_written;
-  logic [5:0]   head_code;
+  // code only in its slice until it next comes round, and reads as written so
+  // that the ring takes that code in the meantime. The slices mark every lane
+  // written from reset, so the ring needs no reset of its own.
   logic [5:0]   head_train;
   logic [5:0]   head_target;
   logic         slew;
-  logic         slew_up;
-  logic         slew_down;
-  logic [5:0]   slew_base;
-  logic [5:0]   slewed_code;
-  logic [16:0]  slew_lanes;
-  logic         load;
-  logic [16:0]  load_lanes;
 
-  always_comb begin
-    head_code = '0;
-    for (int lane = 0; lane < 17; lane++) head_code = head_code | (at_head[lane] ? lane_code[6*lane +: 6] : 6'd0);
-  end
-
-  assign head_written = (written & at_head) != '0;
   assign head_train = head_written ? head_code : head_record.train_code;
   assign head_target = head_written ? head_code : head_record.target_code;
 
@@ -377,22 +348,11 @@ module deskew
   // when the lane has just left it. It is dropped if its lane was written in
   // between or the write port is taken, and made up on the next round.
   assign slew = !track_stop && !override && !sweeping && !code_write && !place_write;
-  assign slewed_code = slew_up ? slew_base + 6'd1 : slew_base - 6'd1;
-  assign slew_lanes = {at_head[0], at_head[16:1]};
 
   always_ff @(posedge clk) begin
-    slew_base <= head_code;
     slew_up <= slew && head_code < head_target;
     slew_down <= slew && head_code > head_target;
   end
-
-  // one write port into the slices' codes, for a code write, a placed code or
-  // a slew step in that order
-  assign code_lane_hot = 17'(1) << code_lane;
-  assign load = code_write || place_write || slew_up || slew_down;
-  assign load_lanes = code_write ? code_lane_hot : place_write ? at_head : slew_lanes;
-  assign load_value = code_write ? code_value : place_write ? placed_code : slewed_code;
-  assign code_load = {17{load}} & load_lanes;
 
   // (E + c) * count by shift and add, low multiplier bit first; the count
   // starts in the low bits of the dividend and shifts out as the product
@@ -479,10 +439,7 @@ module deskew
     if (!rst_n) begin
       track_state <= TRACK_IDLE;
       retrain_request <= '0;
-      written <= '1;
     end else begin
-      written <= (written & ~at_head) | (code_write ? code_lane_hot : '0);
-
       if (sweep_start) retrain_request <= '0;
       if (track_write && (moved_low || moved_high)) retrain_request[track_lane] <= 1'b1;
 

@@ -65,12 +65,16 @@ module khodie_logic
   logic [15:0]    codes_per_ui;
   logic           capture, sweep_done, place_done;
   logic [16:0]    no_passing_code, retrain_request;
-  logic [101:0]   lane_code;
-  logic [16:0]    code_load;
-  logic [5:0]     load_value;
+  logic [4:0]     head_lane;
+  logic [101:0]   head_codes;
+  logic [67:0]    head_flags;
+  logic [5:0]     head_code;
+  logic [3:0]     head_flag;
+  logic           place_write, slew_up, slew_down;
+  logic [5:0]     placed_code;
   logic [5:0]     sweep_code;
   logic           sweeping, error_clear, error_window, result;
-  logic [16:0]    lane_swept, code_passed, lane_passed;
+  logic [16:0]    lane_passed;
   deskew_record_t ring [18];
   deskew_record_t tail_record;
 
@@ -200,15 +204,26 @@ module khodie_logic
       .rx_word(rx_words[16*lane +: 16]), .rx_data(rx_logical[16*lane +: 16]), .alive(alive[lane]),
       .count_enable, .count_clear(clear_errors), .read_lane(read_lane[lane]),
       .read_count(read_count[lane]), .read_value(lane_value[16*lane +: 16]),
-      .code_load(code_load[lane]), .load_value, .sweep_start, .sweep_lane(sweep_lanes[lane]), .sweeping,
-      .error_clear, .error_window, .result, .sweep_code, .code(lane_code[6*lane +: 6]),
-      .swept(lane_swept[lane]), .code_passed(code_passed[lane]), .passed(lane_passed[lane]),
+      .head_lane, .code_write, .code_lane, .code_value, .place_write, .placed_code, .slew_up, .slew_down,
+      .sweep_start, .sweep_lane(sweep_lanes[lane]), .sweeping, .error_clear, .error_window, .result,
+      .sweep_code, .passed(lane_passed[lane]), .head_code(head_codes[6*lane +: 6]),
+      .head_flags(head_flags[4*lane +: 4]),
       .record_in(ring[lane + 1]), .record(ring[lane]),
       .frame_step, .frame_clear, .phase_count, .delay_base, .walk_in(walk[lane + 1]),
       .walk_entry(walk[lane]), .frame_ready(frame_ready[lane]), .end_seen(end_seen[lane]));
   end
 
   lane_map u_lane_map (.failed_lane, .in_use, .shifted);
+
+  // the slice whose lane is at the head of the deskew's ring shows its code and flags
+  always_comb begin
+    head_code = '0;
+    head_flag = '0;
+    for (int lane = 0; lane < 17; lane++) begin
+      head_code |= head_codes[6*lane +: 6];
+      head_flag |= head_flags[4*lane +: 4];
+    end
+  end
 
   assign tx_zcode = data_on ? data_zcode : 3'b000;
   assign tx_clk_zcode = clock_on ? clock_zcode : 3'b000;
@@ -244,11 +259,11 @@ module khodie_logic
 
   deskew u_deskew (
     .clk(clk_word), .rst_n(reset_n), .sweep_start, .codes_per_ui, .override,
-    .lane_swept, .lane_passed, .code_passed, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
+    .lane_passed, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
     .track_enable(tracking && state == STATE_DONE), .track_valid, .track_count,
-    .train_count(count63), .excess_delay, .retrain_request, .code_write, .code_lane,
-    .code_value, .lane_code, .code_load, .load_value, .sweep_code, .sweeping, .error_clear,
-    .error_window, .result,
+    .train_count(count63), .excess_delay, .retrain_request, .code_write, .place_write, .placed_code,
+    .slew_up, .slew_down, .sweep_code, .sweeping, .error_clear, .error_window, .result,
+    .head(head_lane), .head_code, .head_flags(head_flag),
     .head_record(ring[0]), .tail_record);
 
   framing u_framing (

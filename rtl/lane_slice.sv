@@ -46,8 +46,14 @@ module lane_slice
   output logic [15:0]    read_value,
 
   // delay code and sweep
-  input  logic           code_load,
-  input  logic [5:0]     load_value,
+  input  logic [4:0]     head_lane,
+  input  logic           code_write,
+  input  logic [4:0]     code_lane,
+  input  logic [5:0]     code_value,
+  input  logic           place_write,
+  input  logic [5:0]     placed_code,
+  input  logic           slew_up,
+  input  logic           slew_down,
   input  logic           sweep_start,
   input  logic           sweep_lane,
   input  logic           sweeping,
@@ -55,10 +61,9 @@ module lane_slice
   input  logic           error_window,
   input  logic           result,
   input  logic [5:0]     sweep_code,
-  output logic [5:0]     code,
-  output logic           swept,
-  output logic           code_passed,
   output logic           passed,
+  output logic [5:0]     head_code,
+  output logic [3:0]     head_flags,
 
   // deskew ring
   input  deskew_record_t record_in,
@@ -144,6 +149,7 @@ module lane_slice
     .clk_word, .clk_ser, .rst_n, .word(tx_word), .mask(tx_mask), .half(tx_lane));
 
   // RX word
+  logic [5:0]  code;
   logic [3:0]  slip;
   logic [1:0]  word_delay;
   logic [2:0]  depth;
@@ -184,9 +190,10 @@ module lane_slice
 
   // delay code and deskew ring entry
   deskew_lane u_deskew_lane (
-    .clk(clk_word), .rst_n, .code_load, .load_value, .sweep_start, .sweep_lane, .sweeping, .error_clear,
-    .error_window, .result, .error_seen(errors != 5'd0), .sweep_code, .record_in, .record, .code, .dly_code,
-    .swept, .code_passed, .passed);
+    .clk(clk_word), .rst_n, .lane, .head_lane, .code_write, .code_lane, .code_value, .place_write,
+    .placed_code, .slew_up, .slew_down, .sweep_start, .sweep_lane, .sweeping, .error_clear, .error_window,
+    .result, .error_seen(errors != 5'd0), .sweep_code, .record_in, .record, .code, .dly_code, .passed,
+    .head_code, .head_flags);
 
   // framing
   framing_lane u_framing_lane (

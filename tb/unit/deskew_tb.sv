@@ -26,30 +26,45 @@ module deskew_tb;
   logic [4:0]   code_lane = '0;
   logic [5:0]   code_value = '0;
   logic [101:0] lane_code, dly_code;
-  logic [16:0]  code_load;
-  logic [5:0]   load_value;
   logic [5:0]   sweep_code;
   logic         sweeping, error_clear, error_window, result;
-  logic [16:0]  lane_swept, code_passed, lane_passed;
+  logic [16:0]  lane_passed;
+  logic         place_write, slew_up, slew_down;
+  logic [5:0]   placed_code;
+  logic [4:0]   head_lane;
+  logic [101:0] head_codes;
+  logic [67:0]  head_flags;
+  logic [5:0]   head_code;
+  logic [3:0]   head_flag;
   deskew_record_t ring [18];
   int           checks = 0;
   int           failures = 0;
 
   deskew u_deskew (
     .clk, .rst_n, .sweep_start, .codes_per_ui,
-    .override(1'b0), .lane_swept, .lane_passed, .code_passed, .place_start, .capture, .sweep_done, .place_done, .failed,
+    .override(1'b0), .lane_passed, .place_start, .capture, .sweep_done, .place_done, .failed,
     .track_enable, .track_valid, .track_count, .train_count(11'd460), .excess_delay(EXCESS),
-    .retrain_request, .code_write, .code_lane, .code_value, .lane_code, .code_load, .load_value,
-    .sweep_code, .sweeping, .error_clear, .error_window, .result, .head_record(ring[0]),
-    .tail_record(ring[17]));
+    .retrain_request, .code_write, .place_write, .placed_code, .slew_up, .slew_down, .sweep_code,
+    .sweeping, .error_clear, .error_window, .result, .head(head_lane), .head_code, .head_flags(head_flag),
+    .head_record(ring[0]), .tail_record(ring[17]));
 
   for (genvar lane = 0; lane < 17; lane++) begin : g_lane
     deskew_lane u_lane (
-      .clk, .rst_n, .code_load(code_load[lane]), .load_value, .sweep_start, .sweep_lane(sweep_lanes[lane]),
-      .sweeping, .error_clear, .error_window, .result, .error_seen(error_seen[lane]), .sweep_code,
+      .clk, .rst_n, .lane(5'(lane)), .head_lane, .code_write, .code_lane, .code_value, .place_write,
+      .placed_code, .slew_up, .slew_down, .sweep_start, .sweep_lane(sweep_lanes[lane]), .sweeping,
+      .error_clear, .error_window, .result, .error_seen(error_seen[lane]), .sweep_code,
       .record_in(ring[lane + 1]), .record(ring[lane]), .code(lane_code[6*lane +: 6]),
-      .dly_code(dly_code[6*lane +: 6]), .swept(lane_swept[lane]), .code_passed(code_passed[lane]),
-      .passed(lane_passed[lane]));
+      .dly_code(dly_code[6*lane +: 6]), .passed(lane_passed[lane]), .head_code(head_codes[6*lane +: 6]),
+      .head_flags(head_flags[4*lane +: 4]));
+  end
+
+  always_comb begin
+    head_code = '0;
+    head_flag = '0;
+    for (int lane = 0; lane < 17; lane++) begin
+      head_code |= head_codes[6*lane +: 6];
+      head_flag |= head_flags[4*lane +: 4];
+    end
   end
 
   always #500 clk = ~clk;
