@@ -47,8 +47,8 @@ Sequence
      - sweep
      - Every lane sends PRBS7 from its own seed. The ring meter counts at
        codes 0 and 63, and beside it the deskew steps all 17 lanes through
-       codes 0 to 63 (25 cycles a code).
-     - all 64 codes measured (1,600 cycles)
+       codes 0 to 63 (26 cycles a code).
+     - all 64 codes measured (1,683 cycles)
      - the ring does not count (checked when its measurement ends)
    * - 5
      - repair
@@ -85,11 +85,11 @@ Sequence
      -
 
 State 0 is idle, which the sequencer only passes through after reset. With a
-dead lane on the spare, the whole training took 3,835 cycles in the logic bench's
-nominal case at tt (commit 4e1a59b): about 45 until the preamble ends, about
-1,680 for the sweep of all lanes, as many for the spare, 310 to 320 for the
-centres and 110 to 250 for framing. The ring's 2,080 cycles end inside the
-spare's sweep. Without a repair, the centres wait for the ring instead.
+dead lane on the spare, the whole training took 3,803 cycles in the logic bench's
+nominal case at tt: 61 until the preamble ends, 1,683 for the sweep of all
+lanes, as many for the spare, 316 for the centres and 81 for framing (114 when
+the lanes slip by 15 bits). The ring's two counts end inside the spare's sweep.
+Without a repair, the centres wait for the ring instead.
 
 Every step from clock on to framing runs under the TIMEOUT register, in units
 of 64 cycles (reset value 64, so 4,096 cycles a step). Each step takes the
@@ -104,13 +104,13 @@ Deskew
 There is no lock step before the sweep. At each code the deskew waits 9 cycles,
 which lets the bits in flight and the seven bits the checker looks back on pass,
 and then counts PRBS7 errors over 16 words (256 bits); one more cycle stores
-the result. A code passes when no
-error is counted. The checker is self-synchronising (x^7 + x^6 + 1) and counts
+the result, so a code takes 26 cycles, 9 to settle and 17 to count. A code
+passes when no error is counted. The checker is self-synchronising (x^7 + x^6 + 1) and counts
 an error for every bit while the seven bits before it are all zero, so a lane
 stuck at 0 fails every code, as does a lane stuck at 1.
 
 The ring meter counts rising edges of ``ring_clk`` (the ring divided by 8,
-synchronised into ``clk_word``) over 1,024 cycles, so the loop period is
+synchronised into ``clk_word``) over exactly 1,024 cycles, so the loop period is
 P = 128,000 ps / count. One code is (P63 - P0) / 126 ps, two passes a period,
 and the codes per UI are 62.5 ps over that, which the meter computes as
 63 n0 n63 / (4 (n0 - n63)) in 8.8. A count under 16 at either code, or a ring
@@ -154,19 +154,25 @@ Framing
 
 All words go out bit 0 first. Every lane in use first carries the framing word,
 and each RX lane steps its bit slip until it sees the word in 8 words running.
-The lanes are checked together in windows of one skipped word and 8 checked
-words. A lane that misses the word in a window steps its slip as the window
-ends, and a window ends early once every lane still searching has missed, so the
-search takes at most about 160 cycles. A marker then replaces every eighth
+Each lane searches on its own. After a step it skips one word, since the new
+slip reaches the RX word a cycle late, and a miss steps the slip at once, so
+the search takes at most about 40 cycles. A marker then replaces every eighth
 framing word. Each lane notes the cycle, modulo 8, at which the marker reaches
 its RX word register; the latest lane keeps a word delay of 0 and the others get
 1 or 2, set by moving their FIFO read pointers back by two bytes a word. The
-phases are compared one lane a cycle, in passes of 18 cycles, and a lane not in
-use gets a word delay of 0. When all lanes see
+phases reach framing's control one lane a cycle, in walks of 18 cycles, and all
+lanes take their word delays in the cycle after the walk. A lane not in use
+gets a word delay of 0. When all lanes see
 the marker in the same cycle, that cycle also gives the word latency L from the
 TX word register to the RX word register. The end word then replaces one
 marker, every lane must show it L cycles later, and both sides start their
 scramblers on the next word.
+
+Every training clears the slips and word delays, a retrain included. The sweep
+captures each lane's FIFO pointer again at every code, and where a capture
+moves the read by one byte, a slip of 12 or more left from the last training
+carries the break in the PRBS7 stream into the first counting cycle, so a good
+code would count as failing.
 
 The RX side never decodes what a word is. A copy of the TX word flags (user
 data, loopback, scrambled) runs through a short delay line, and the tap at L
@@ -224,6 +230,45 @@ The RX word register takes its 16 bits straight from the FIFO through the bit
 slip and descrambler, and the TX serializer takes its halves straight from the
 TX word register, so the logic adds no register stage of its own to the data
 path.
+
+Lane slices
+-----------
+
+The logic is 17 copies of one lane slice, ``lane_slice``, beside a top that
+holds what the lanes share. No slice differs from another, so one hardened
+block serves every lane. The ``lane`` port, which the top ties to the lane's
+number, picks the PRBS7 and scrambler seeds and tells the slice when its lane
+is at the head of the deskew's ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - in each slice
+     - in the top
+   * - TX word register and scrambler mask, both scramblers, PRBS7 generator
+       and checker, the lane's half-select chain for the serializer
+     - reset synchroniser, registers and their read mux
+   * - FIFO (``u_fifo``), RX gearbox with bit slip, loopback error count
+     - ``train_seq``, ``ring_meter``
+   * - framing's word compares, slip search, marker phase and word delay
+     - framing's control
+   * - delay code and ``dly_code``, sweep flags, one entry of the deskew's ring
+     - the deskew's engine (sweep sequencer, run update, placement, tracking,
+       slew) and the retrain requests
+   * - shift repair: a 2:1 select between its own and its neighbour's
+       logical lane on each side
+     - the TX and RX word flag line
+
+The deskew keeps one record a lane, the runs of the sweep, the code at training
+and the target code, in a ring of 17 entries that turns every cycle. The ring
+runs through the slices as a chain: slice k holds entry k and takes entry k + 1
+every cycle, slice 16 takes the record that the engine has just updated, and
+slice 0's entry is the head, which the engine reads. The engine counts which
+lane is at the head. That lane's slice shows the engine its code and sweep
+flags, takes a placed code in the same cycle and a slew step in the next one.
+The marker phases reach framing's control through a second chain of the same
+kind, and every other flag a slice gives the top is one wire a lane.
 
 Register map
 ------------

@@ -1,9 +1,10 @@
 // One lane of the PHY logic, hardened once and placed 17 times in a row. It
 // holds what the lane owns: the TX word register and both scramblers, the PRBS
 // generator and checker, its serializer load, the FIFO and RX gearbox, the
-// error count, its framing record and delay code, and one entry of the
-// deskew's ring, which passes to the slice below every cycle. No slice differs
-// from another: the seeds follow the lane port, which the top ties.
+// error count, its framing record, its delay code and sweep flags, and one
+// entry of the deskew's ring, which passes to the slice below every cycle. No
+// slice differs from another: the lane port, which the top ties, picks the
+// seeds and tells the slice when its lane is at the ring's head.
 module lane_slice
   import khodie_pkg::*;
 (
@@ -149,7 +150,6 @@ module lane_slice
     .clk_word, .clk_ser, .rst_n, .word(tx_word), .mask(tx_mask), .half(tx_lane));
 
   // RX word
-  logic [5:0]  code;
   logic [3:0]  slip;
   logic [1:0]  word_delay;
   logic [2:0]  depth;
@@ -186,9 +186,9 @@ module lane_slice
     if (count_clear) error_count <= '0;
     else if (count_enable) error_count <= error_sum[16] ? '1 : error_sum[15:0];
 
-  assign read_value = {16{read_count}} & error_count | {16{read_lane}} & {4'd0, word_delay, slip, code};
+  // delay code, sweep flags and deskew ring entry
+  logic [5:0] code;
 
-  // delay code and deskew ring entry
   deskew_lane u_deskew_lane (
     .clk(clk_word), .rst_n, .lane, .head_lane, .code_write, .code_lane, .code_value, .place_write,
     .placed_code, .slew_up, .slew_down, .sweep_start, .sweep_lane, .sweeping, .error_clear, .error_window,
@@ -199,5 +199,8 @@ module lane_slice
   framing_lane u_framing_lane (
     .clk(clk_word), .step(frame_step), .clear(frame_clear || fresh), .in_use, .phase_count,
     .delay_base, .rx_word, .walk_in, .walk_entry, .slip, .word_delay, .ready(frame_ready), .end_seen);
+
+  // register read, zero unless this lane is picked
+  assign read_value = {16{read_count}} & error_count | {16{read_lane}} & {4'd0, word_delay, slip, code};
 
 endmodule
