@@ -8,9 +8,13 @@
 // that leaves the range.
 //
 // Whatever is read one lane at a time (the runs, the codes at training and the
-// target codes) sits in 17-entry rings that turn every cycle. One shared unit
-// serves the lane at the head of the rings, so the run update, the placement,
-// the code slew and the tracking store each wait for their lane to come round.
+// target codes) sits in a 17-entry ring of lane records that turns every
+// cycle. The ring runs through the lane slices, one entry a slice: each entry
+// takes the one above it, the head comes out of slice 0, and this engine's new
+// record goes into slice 16. The engine serves the lane at the head, so the
+// run update, the placement, the code slew and the tracking store each wait
+// for their lane to come round. The delay codes themselves are in the slices,
+// which take a placed code or a slew step when their lane is at the head.
 module deskew
   import khodie_pkg::*;
 (
@@ -19,10 +23,9 @@ module deskew
 
   // sweep
   input  logic         sweep_start,
-  input  logic [16:0]  sweep_lanes,
   input  logic [15:0]  codes_per_ui,
   input  logic         override,
-  input  logic [84:0]  errors,
+  input  logic [16:0]  lane_passed,
   input  logic         place_start,
   output logic         capture,
   output logic         sweep_done,
@@ -39,10 +42,22 @@ module deskew
 
   // codes
   input  logic         code_write,
-  input  logic [4:0]   code_lane,
-  input  logic [5:0]   code_value,
-  output logic [101:0] lane_code,
-  output logic [101:0] dly_code
+  output logic         place_write,
+  output logic [5:0]   placed_code,
+  output logic         slew_up,
+  output logic         slew_down,
+  output logic [5:0]   sweep_code,
+  output logic         sweeping,
+  output logic         error_clear,
+  output logic         error_window,
+  output logic         result,
+
+  // ring; the slice whose lane is at the head shows its code and flags
+  output logic [4:0]   head,
+  input  logic [5:0]   head_code,
+  input  logic [3:0]   head_flags,
+  input  deskew_record_t head_record,
+  output deskew_record_t tail_record
 );
 
   localparam logic [16:0] TOP_CODE = 17'd16128;  // 63.0 in 8.8
@@ -56,50 +71,38 @@ module deskew
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, PLACE} sweep_state_t;
 
   sweep_state_t state;
-  logic [5:0]   sweep_code;
   logic [4:0]   cycle;
   logic [4:0]   place_lane;
   logic [4:0]   place_step;
-  logic [16:0]  lane_error;
-  logic [16:0]  swept;
-  logic [16:0]  passed;
-  logic         sweeping;
-  logic         result;
+  logic         head_written;
+  logic         head_swept;
+  logic         head_code_passed;
+  logic         head_passed;
+  logic         place_passed;
   logic         place_go;
   logic         place_end;
-  logic         place_write;
 
-  // ring head, as a number and one-hot
-  logic [4:0]   head;
-  logic [16:0]  at_head;
 
   // run update after each code's result, one lane a cycle
   logic [4:0]   update_count;
   logic         updating;
-  logic [16:0]  update_pass;
   logic [5:0]   update_code;
 
-  logic [5:0]   code [17];
-  logic [5:0]   placed_code;
 
   assign sweeping = state == SETTLE || state == COUNT;
   assign result = state == COUNT && cycle == 5'(COUNT_CYCLES);
-  assign failed = ~passed;
+  assign failed = ~lane_passed;
+  assign error_clear = state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1);
+  assign error_window = state == COUNT && !result;
   assign updating = update_count != 5'd0;
   assign update_code = sweep_code - 6'd1;
-  assign place_write = place_end && (passed & at_head) != '0 && !override && !code_write;
+  assign place_write = place_end && place_passed && !override && !code_write;
 
-  always_comb
-    for (int lane = 0; lane < 17; lane++) begin
-      lane_code[6*lane +: 6] = code[lane];
-      dly_code[6*lane +: 6] = (sweeping && swept[lane]) ? sweep_code : code[lane];
-    end
 
   // sweep sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      passed <= '0;
       capture <= 1'b0;
       sweep_done <= 1'b0;
       place_done <= 1'b0;
@@ -110,10 +113,8 @@ module deskew
       // the sweep is done once the last code's runs are in
       sweep_done <= state == IDLE && update_count == 5'd1;
 
-      if (sweep_start) begin
-        state <= SETTLE;
-        passed <= passed & ~sweep_lanes;
-      end else if (place_start) state <= PLACE;
+      if (sweep_start) state <= SETTLE;
+      else if (place_start) state <= PLACE;
       else
         case (state)
           SETTLE: begin
@@ -124,7 +125,6 @@ module deskew
           // the last count cycle also takes the code's result
           COUNT:
             if (result) begin
-              passed <= passed | (swept & ~lane_error);
               if (sweep_code == 6'd63) state <= IDLE;
               else state <= SETTLE;
             end
@@ -148,7 +148,6 @@ module deskew
 
   always_ff @(posedge clk)
     if (sweep_start) begin
-      swept <= sweep_lanes;
       sweep_code <= '0;
       cycle <= '0;
     end else if (place_start) begin
@@ -158,6 +157,8 @@ module deskew
       if (sweeping) cycle <= (state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1)) || result ? 5'd0 : cycle + 5'd1;
       if (result) sweep_code <= sweep_code + 6'd1;
       if (place_go) begin
+        // the lane at the head in step 0 is back there in the step that writes its code
+        if (place_step == 5'd0) place_passed <= head_passed;
         place_step <= place_step + 5'd1;
         if (place_end) begin
           place_step <= '0;
@@ -169,26 +170,18 @@ module deskew
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       head <= '0;
-      at_head <= 17'd1;
       update_count <= '0;
     end else begin
       head <= head == 5'd16 ? 5'd0 : head + 5'd1;
-      at_head <= {at_head[15:0], at_head[16]};
       if (result) update_count <= 5'd17;
       else if (updating) update_count <= update_count - 5'd1;
     end
 
-  // Error flags, and the result kept for the run update. The update of one
-  // code ends before the next code's result, and sweep_done waits for the
-  // update of code 63, so swept and the sweep code hold still for it.
-  always_ff @(posedge clk) begin
-    if (state == SETTLE && cycle == 5'(SETTLE_CYCLES - 1)) lane_error <= '0;
-    else if (state == COUNT && !result)
-      for (int lane = 0; lane < 17; lane++)
-        if (errors[5*lane +: 5] != 5'd0) lane_error[lane] <= 1'b1;
-
-    if (result) update_pass <= ~lane_error;
-  end
+  // The slices keep their error flags and the result of each code for the
+  // run update. The update of one code ends before the next code's result,
+  // and sweep_done waits for the update of code 63, so the slices' swept
+  // flags and the sweep code hold still for it.
+  assign {head_written, head_swept, head_code_passed, head_passed} = head_flags;
 
   // Runs seen by the sweep, per lane. The run open at code 63 (in_run, and
   // run_minus, its length less one, so that it starts at 63 - run_minus) and
@@ -199,12 +192,6 @@ module deskew
   // equals the code. A run from code 0 through code 63 leaves head_length at
   // 0, which is harmless because the longest run of 64 codes is then chosen
   // over any join.
-  logic        in_run      [17];
-  logic [5:0]  run_minus   [17];
-  logic [5:0]  best_start  [17];
-  logic [6:0]  best_length [17];
-  logic [5:0]  head_length [17];
-
   logic        next_in_run;
   logic [5:0]  next_run_minus;
   logic [5:0]  next_best_start;
@@ -219,28 +206,28 @@ module deskew
 
   always_comb begin
     fresh = sweep_code == 6'd1;
-    head_open = fresh || head_length[0] == update_code;
-    was_in_run = !fresh && in_run[0];
-    prior_best = fresh ? 7'd0 : best_length[0];
-    grown_length = was_in_run ? 7'(run_minus[0]) + 7'd2 : 7'd1;
-    longer = was_in_run ? 7'(run_minus[0]) + 7'd1 >= prior_best : prior_best == 7'd0;
+    head_open = fresh || head_record.head_length == update_code;
+    was_in_run = !fresh && head_record.in_run;
+    prior_best = fresh ? 7'd0 : head_record.best_length;
+    grown_length = was_in_run ? 7'(head_record.run_minus) + 7'd2 : 7'd1;
+    longer = was_in_run ? 7'(head_record.run_minus) + 7'd1 >= prior_best : prior_best == 7'd0;
 
-    next_in_run = in_run[0];
-    next_run_minus = run_minus[0];
-    next_best_start = best_start[0];
-    next_best_length = best_length[0];
-    next_head_length = head_length[0];
-    if (updating && (swept & at_head) != '0) begin
+    next_in_run = head_record.in_run;
+    next_run_minus = head_record.run_minus;
+    next_best_start = head_record.best_start;
+    next_best_length = head_record.best_length;
+    next_head_length = head_record.head_length;
+    if (updating && head_swept) begin
       if (fresh) begin
         next_best_length = '0;
         next_head_length = '0;
       end
-      if ((update_pass & at_head) != '0) begin
+      if (head_code_passed) begin
         next_in_run = 1'b1;
-        next_run_minus = was_in_run ? run_minus[0] + 6'd1 : 6'd0;
+        next_run_minus = was_in_run ? head_record.run_minus + 6'd1 : 6'd0;
         if (longer) begin
           next_best_length = grown_length;
-          next_best_start = was_in_run ? update_code + ~run_minus[0] : update_code;
+          next_best_start = was_in_run ? update_code + ~head_record.run_minus : update_code;
         end
         if (head_open) next_head_length = grown_length[5:0];
       end else next_in_run = 1'b0;
@@ -276,14 +263,14 @@ module deskew
   assign join_capped = join_length > 9'(ui_rounded[6:0]) ? ui_rounded[6:0] : join_length[6:0];
 
   always_ff @(posedge clk) begin
-    ui_rounded <= 9'((codes_per_ui + 16'd128) >> 8);
+    ui_rounded <= 9'(codes_per_ui[15:8]) + 9'(codes_per_ui[7]);
 
     // a UI past code 63 continues at code 0 plus one UI
-    join_usable <= ui_rounded != 9'd0 && ui_rounded <= 9'd64 && in_run[0] && head_length[0] != 6'd0;
-    join_length <= 9'(head_length[0]) + 9'(ui_rounded[6:0]) - {3'b000, ~run_minus[0]};
-    lane_run_start <= ~run_minus[0];
-    lane_best_start <= best_start[0];
-    lane_best_length <= best_length[0];
+    join_usable <= ui_rounded != 9'd0 && ui_rounded <= 9'd64 && head_record.in_run && head_record.head_length != 6'd0;
+    join_length <= 9'(head_record.head_length) + 9'(ui_rounded[6:0]) - {3'b000, ~head_record.run_minus};
+    lane_run_start <= ~head_record.run_minus;
+    lane_best_start <= head_record.best_start;
+    lane_best_length <= head_record.best_length;
 
     if (join_usable && !join_length[8] && join_capped > lane_best_length) begin
       chosen_start <= lane_run_start;
@@ -327,12 +314,8 @@ module deskew
   logic [8:0]   multiplicand_high;
   logic [16:0]  multiplicand;
   logic [16:0]  addend;
-  logic [6:0]   product_low;
-  logic [6:0]   product_middle;
-  logic [6:0]   product_middle_carry;
-  logic [5:0]   product_high;
-  logic [5:0]   product_high_carry;
-  logic [6:0]   product_middle_sum;
+  logic [9:0]   sum_low;
+  logic [8:0]   sum_high;
   logic [27:0]  dividend;
   logic [10:0]  divisor;
   logic [10:0]  remainder;
@@ -350,72 +333,36 @@ module deskew
   logic [5:0]   tracked_code;
 
   // Codes at training and target codes. A lane set by code_write has its new
-  // code only in code until it next comes round, and written marks it so that
-  // both rings read as that code in the meantime. written is set from reset,
-  // so the rings need no reset of their own.
-  logic [5:0]   train_ring  [17];
-  logic [5:0]   target_ring [17];
-  logic [16:0]  written;
-  logic [16:0]  code_lane_hot;
-  logic         head_written;
-  logic [5:0]   head_code;
+  // code only in its slice until it next comes round, and reads as written so
+  // that the ring takes that code in the meantime. The slices mark every lane
+  // written from reset, so the ring needs no reset of its own.
   logic [5:0]   head_train;
   logic [5:0]   head_target;
   logic         slew;
-  logic         slew_up;
-  logic         slew_down;
-  logic [5:0]   slew_base;
-  logic [5:0]   slewed_code;
-  logic [16:0]  slew_lanes;
-  logic         code_load;
-  logic [16:0]  load_lanes;
-  logic [5:0]   load_value;
 
-  always_comb begin
-    head_code = '0;
-    for (int lane = 0; lane < 17; lane++) head_code = head_code | (at_head[lane] ? code[lane] : 6'd0);
-  end
-
-  assign head_written = (written & at_head) != '0;
-  assign head_train = head_written ? head_code : train_ring[0];
-  assign head_target = head_written ? head_code : target_ring[0];
+  assign head_train = head_written ? head_code : head_record.train_code;
+  assign head_target = head_written ? head_code : head_record.target_code;
 
   // One code toward the target each time the lane comes round, so the clock
   // never jumps. The step is decided at the head and written a cycle later,
   // when the lane has just left it. It is dropped if its lane was written in
   // between or the write port is taken, and made up on the next round.
   assign slew = !track_stop && !override && !sweeping && !code_write && !place_write;
-  assign slewed_code = slew_up ? slew_base + 6'd1 : slew_base - 6'd1;
-  assign slew_lanes = {at_head[0], at_head[16:1]};
 
   always_ff @(posedge clk) begin
-    slew_base <= head_code;
     slew_up <= slew && head_code < head_target;
     slew_down <= slew && head_code > head_target;
   end
 
-  // one write port into code, for a code write, a placed code or a slew step in that order
-  assign code_lane_hot = 17'(1) << code_lane;
-  assign code_load = code_write || place_write || slew_up || slew_down;
-  assign load_lanes = code_write ? code_lane_hot : place_write ? at_head : slew_lanes;
-  assign load_value = code_write ? code_value : place_write ? placed_code : slewed_code;
-
   // (E + c) * count by shift and add, low multiplier bit first; the count
   // starts in the low bits of the dividend and shifts out as the product
   // shifts in. The quotient then shifts in where the product shifts out.
-  // To keep the carry chains short, the product's add is split into six-bit
-  // pieces, each upper piece added for either carry from below, and each trial
-  // subtraction takes two cycles, low half first. The product's sums with a
-  // carry in are written one bit wider (x + y + 1 as 2x + 1 + 2y + 1), or
-  // synthesis would merge them with the plain sums into one long chain.
+  // To keep the carry chains short, each add and each trial subtraction takes
+  // two cycles, low half first. A lane's product and quotient are done within
+  // five turns of the ring, as the store waits for its lane anyway.
   assign multiplicand = {multiplicand_high, excess_delay[7:0]};
   assign addend = dividend[0] ? multiplicand : 17'd0;
-  assign product_low = {1'b0, dividend[16:11]} + {1'b0, addend[5:0]};
-  assign product_middle = {1'b0, dividend[22:17]} + {1'b0, addend[11:6]};
-  assign product_middle_carry = 7'(({1'b0, dividend[22:17], 1'b1} + {1'b0, addend[11:6], 1'b1}) >> 1);
-  assign product_high = {1'b0, dividend[27:23]} + {1'b0, addend[16:12]};
-  assign product_high_carry = 6'(({1'b0, dividend[27:23], 1'b1} + {1'b0, addend[16:12], 1'b1}) >> 1);
-  assign product_middle_sum = product_low[6] ? product_middle_carry : product_middle;
+  assign sum_high = 9'(dividend[27:20]) + 9'(addend[16:9]) + 9'(sum_low[9]);
 
   assign remainder_next = {remainder, dividend[27]};
   assign difference_high = remainder_next[11:6] - {1'b0, divisor[10:6]} - 6'(difference_low[6]);
@@ -450,9 +397,12 @@ module deskew
       end
 
       TRACK_MULTIPLY: begin
-        step <= step == 5'd10 ? 5'd0 : step + 5'd1;
-        dividend <= {product_middle_sum[6] ? product_high_carry : product_high, product_middle_sum[5:0],
-                     product_low[5:0], dividend[10:1]};
+        high_half <= !high_half;
+        if (!high_half) sum_low <= 10'(dividend[19:11]) + 10'(addend[8:0]);
+        else begin
+          step <= step == 5'd10 ? 5'd0 : step + 5'd1;
+          dividend <= {sum_high, sum_low[8:0], dividend[10:1]};
+        end
       end
 
       // restoring division; the remainder is below the count, so the
@@ -474,38 +424,22 @@ module deskew
     endcase
   end
 
-  // rings: every entry moves one place toward the head, and the head's goes to the tail
-  always_ff @(posedge clk) begin
-    for (int entry = 0; entry < 16; entry++) begin
-      in_run[entry] <= in_run[entry + 1];
-      run_minus[entry] <= run_minus[entry + 1];
-      best_start[entry] <= best_start[entry + 1];
-      best_length[entry] <= best_length[entry + 1];
-      head_length[entry] <= head_length[entry + 1];
-      train_ring[entry] <= train_ring[entry + 1];
-      target_ring[entry] <= target_ring[entry + 1];
-    end
-    in_run[16] <= next_in_run;
-    run_minus[16] <= next_run_minus;
-    best_start[16] <= next_best_start;
-    best_length[16] <= next_best_length;
-    head_length[16] <= next_head_length;
-    train_ring[16] <= place_write ? placed_code : head_train;
-    target_ring[16] <= track_write ? tracked_code : place_write ? placed_code : head_target;
+  // the head's record, updated, goes to the tail of the ring
+  always_comb begin
+    tail_record.in_run = next_in_run;
+    tail_record.run_minus = next_run_minus;
+    tail_record.best_start = next_best_start;
+    tail_record.best_length = next_best_length;
+    tail_record.head_length = next_head_length;
+    tail_record.train_code = place_write ? placed_code : head_train;
+    tail_record.target_code = track_write ? tracked_code : place_write ? placed_code : head_target;
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       track_state <= TRACK_IDLE;
       retrain_request <= '0;
-      written <= '1;
-      for (int lane = 0; lane < 17; lane++) code[lane] <= RESET_CODE;
     end else begin
-      for (int lane = 0; lane < 17; lane++)
-        if (code_load && load_lanes[lane]) code[lane] <= load_value;
-
-      written <= (written & ~at_head) | (code_write ? code_lane_hot : '0);
-
       if (sweep_start) retrain_request <= '0;
       if (track_write && (moved_low || moved_high)) retrain_request[track_lane] <= 1'b1;
 
@@ -520,7 +454,7 @@ module deskew
         TRACK_LOAD: track_state <= TRACK_MULTIPLY;
 
         TRACK_MULTIPLY:
-          if (step == 5'd10) track_state <= TRACK_DIVIDE;
+          if (high_half && step == 5'd10) track_state <= TRACK_DIVIDE;
 
         TRACK_DIVIDE:
           if (high_half && step == 5'd27) track_state <= TRACK_STORE;

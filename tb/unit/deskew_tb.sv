@@ -1,8 +1,11 @@
 // Unit bench: deskew centring on synthetic eyes against a reference, drift
 // tracking, then placement on random and edge-case maps against a model of
-// the earlier placement, which scanned a stored 64-code pass map
+// the earlier placement, which scanned a stored 64-code pass map. The engine
+// runs with the 17 lanes' shares of the deskew chained as in the top.
 `timescale 1ps / 1fs
 module deskew_tb;
+  import khodie_pkg::*;
+
   localparam int UI_CODES = 44;                   // codes per UI given to the deskew
   localparam logic [15:0] EXCESS = 16'd10240;     // 40.0 codes
 
@@ -10,7 +13,7 @@ module deskew_tb;
   logic         rst_n = 1'b0;
   logic         sweep_start = 1'b0;
   logic         place_start = 1'b0;
-  logic [84:0]  errors;
+  logic [16:0]  error_seen;
   logic         capture, sweep_done, place_done;
   logic [16:0]  failed;
   logic [16:0]  sweep_lanes = 17'h1FFFF;
@@ -23,14 +26,46 @@ module deskew_tb;
   logic [4:0]   code_lane = '0;
   logic [5:0]   code_value = '0;
   logic [101:0] lane_code, dly_code;
+  logic [5:0]   sweep_code;
+  logic         sweeping, error_clear, error_window, result;
+  logic [16:0]  lane_passed;
+  logic         place_write, slew_up, slew_down;
+  logic [5:0]   placed_code;
+  logic [4:0]   head_lane;
+  logic [101:0] head_codes;
+  logic [67:0]  head_flags;
+  logic [5:0]   head_code;
+  logic [3:0]   head_flag;
+  deskew_record_t ring [18];
   int           checks = 0;
   int           failures = 0;
 
   deskew u_deskew (
-    .clk, .rst_n, .sweep_start, .sweep_lanes, .codes_per_ui,
-    .override(1'b0), .errors, .place_start, .capture, .sweep_done, .place_done, .failed,
+    .clk, .rst_n, .sweep_start, .codes_per_ui,
+    .override(1'b0), .lane_passed, .place_start, .capture, .sweep_done, .place_done, .failed,
     .track_enable, .track_valid, .track_count, .train_count(11'd460), .excess_delay(EXCESS),
-    .retrain_request, .code_write, .code_lane, .code_value, .lane_code, .dly_code);
+    .retrain_request, .code_write, .place_write, .placed_code, .slew_up, .slew_down, .sweep_code,
+    .sweeping, .error_clear, .error_window, .result, .head(head_lane), .head_code, .head_flags(head_flag),
+    .head_record(ring[0]), .tail_record(ring[17]));
+
+  for (genvar lane = 0; lane < 17; lane++) begin : g_lane
+    deskew_lane u_lane (
+      .clk, .rst_n, .lane(5'(lane)), .head_lane, .code_write, .code_lane, .code_value, .place_write,
+      .placed_code, .slew_up, .slew_down, .sweep_start, .sweep_lane(sweep_lanes[lane]), .sweeping,
+      .error_clear, .error_window, .result, .error_seen(error_seen[lane]), .sweep_code,
+      .record_in(ring[lane + 1]), .record(ring[lane]), .code(lane_code[6*lane +: 6]),
+      .dly_code(dly_code[6*lane +: 6]), .passed(lane_passed[lane]), .head_code(head_codes[6*lane +: 6]),
+      .head_flags(head_flags[4*lane +: 4]));
+  end
+
+  always_comb begin
+    head_code = '0;
+    head_flag = '0;
+    for (int lane = 0; lane < 17; lane++) begin
+      head_code |= head_codes[6*lane +: 6];
+      head_flag |= head_flags[4*lane +: 4];
+    end
+  end
 
   always #500 clk = ~clk;
 
@@ -62,8 +97,8 @@ module deskew_tb;
 
   always_comb
     for (int lane = 0; lane < 17; lane++)
-      if (use_maps) errors[5*lane +: 5] = map[lane][dly_code[6*lane +: 6]] ? 5'd0 : 5'd3;
-      else errors[5*lane +: 5] = passes(lane, int'(dly_code[6*lane +: 6])) ? 5'd0 : 5'd3;
+      if (use_maps) error_seen[lane] = !map[lane][dly_code[6*lane +: 6]];
+      else error_seen[lane] = !passes(lane, int'(dly_code[6*lane +: 6]));
 
   // reference: longest circular run of passing phases, its centre moved by whole UIs
   // to the code with the most headroom, rounded half up
