@@ -35,7 +35,9 @@ CASES = [
     ("drift_retrain", [["+case=drift_retrain"]]),
     # at this seed and phase lanes 12 and 14 frame at codes past the FIFO
     # pointer's step in the sweep, with a slip of 14
-    ("retrain_slip", [["+case=retrain_slip", "+clkdiv_phase=2", "+seed=3"]]),
+    # seed 2 has a lane whose centre and centre plus one UI have equal room,
+    # so its retrain may place that lane one UI away
+    ("retrain_slip", [["+case=retrain_slip", "+clkdiv_phase=2", f"+seed={seed}"] for seed in (3, 2)]),
 ]
 
 # unit bench top module, and the RTL files it needs besides its own

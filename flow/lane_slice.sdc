@@ -33,10 +33,11 @@ proc khodie_registers {pattern} {
 # lane clock crossings, as in flow/constraint.sdc
 set word_clocks [get_clocks {clk_word clk_ser}]
 set lane_clocks [get_clocks rx_lane_clk]
-set quarter_word [expr {0.25 * $word_period}]
-set_max_delay -ignore_clock_latency $quarter_word -from $lane_clocks -to $word_clocks
-set_max_delay -ignore_clock_latency $quarter_word -from $lane_clocks \
-  -to [khodie_registers {*u_fifo.sample_fall*}]
+set read_bound [expr {0.5 * $word_period - 120.0 - 15.0}]
+set pointer_bound [expr {0.25 * $word_period}]
+set_max_delay -ignore_clock_latency $read_bound -from $lane_clocks -to $word_clocks
+set_max_delay -ignore_clock_latency $pointer_bound -from $lane_clocks \
+  -to [khodie_registers {*u_fifo.sample_mid*}]
 set_false_path -hold -from $lane_clocks -to $word_clocks
 
 set_max_delay -ignore_clock_latency $lane_period -from $word_clocks \
@@ -70,8 +71,7 @@ set_false_path -from [get_ports lane*]
 # budget of 200 ps and 100 ps of wire, and so do read_lane and read_count,
 # decodes of csr_addr. head_lane comes straight from a register of the top's
 # and arrives at 200 ps. The reset comes from the top's
-# synchroniser through its tree in 100 ps, because the sample_fall registers
-# recover at the clk_ser falling edge. The RX word is the first half of a
+# synchroniser through its tree in 100 ps. The RX word is the first half of a
 # path that goes on through the neighbour's shift repair to rx_data, so it
 # leaves by 500 ps, when the neighbour's rx_upper arrives.
 set word_edge [at_mean_arrival clk_word]

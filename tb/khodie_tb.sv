@@ -1,7 +1,7 @@
 // Harness: khodie_logic closed around link_model, one case a run
 
 // a physical lane's FIFO inside the logic
-`define KHODIE_FIFO(lane) u_logic.g_lane[lane].u_fifo
+`define KHODIE_FIFO(lane) u_logic.g_slice[lane].u_slice.u_fifo
 
 module khodie_tb;
   timeunit 1ps;
@@ -888,13 +888,17 @@ module khodie_tb;
 
   // A retrain after a training that framed some lane at a slip of 12 or more.
   // Every training clears the slips, so the retrain's sweep reads the lanes
-  // as the first one did, picks the same codes within one and fails no lane.
+  // as the first one did, picks the same sampling phase within one code and
+  // fails no lane. Where a centre and the centre one UI away have equal room,
+  // either may be placed, so a code one UI of codes away is the same phase.
   task automatic retrain_slip_phase();
     logic [15:0] value;
     int          first_code [17];
     int          largest_slip;
     int          moved;
     int          failed_lanes;
+    int          step;
+    int          ui_codes;
     largest_slip = 0;
     for (int lane = 0; lane < 17; lane++) begin
       csr_read(LANE_CODE + 8'(lane), value);
@@ -909,12 +913,16 @@ module khodie_tb;
     wait_cycles(2);
     train_and_wait();
     read_lanes();
+    read_ring();
     moved = 0;
     failed_lanes = 0;
+    ui_codes = int'($floor(codes_per_ui_read + 0.5));
     for (int lane = 0; lane < 17; lane++) begin
       csr_read(LANE_CODE + 8'(lane), value);
       if (value[12]) failed_lanes++;
-      if (lane_code[lane] > first_code[lane] + 1 || lane_code[lane] < first_code[lane] - 1) moved++;
+      step = lane_code[lane] - first_code[lane];
+      if (step < 0) step = -step;
+      if (step > 1 && (step < ui_codes - 1 || step > ui_codes + 1)) moved++;
       $display("retrained_lane_%0d_code = %0d", lane, lane_code[lane]);
       $display("retrained_lane_%0d_slip = %0d", lane, value[9:6]);
     end
@@ -924,7 +932,7 @@ module khodie_tb;
     $display("retrained_codes_moved = %0d", moved);
     $display("retrained_failed_lanes = %0d", failed_lanes);
     check("retrained", status[DONE] && !status[FAILED]);
-    check("retrained_codes_within_1", status[DONE] && moved == 0);
+    check("retrained_phase_within_1_code", status[DONE] && moved == 0);
     check("retrained_no_lane_failed", failed_lanes == 0 && failed_lane == 16 && !repair_value[5]);
   endtask
 

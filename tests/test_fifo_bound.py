@@ -100,3 +100,9 @@ def test_sdc_bound_is_the_drift_rows_limit():
     row = next(row for row in rows if row["name"] == "drift_fifo_age")
     assert row["figure"] == "drift.fifo_age_min_ps"
     assert row["min"] == pytest.approx(bound)
+
+
+def test_slice_sdc_keeps_the_same_bound():
+    top = sdc_bound((ROOT / "flow" / "constraint.sdc").read_text())
+    slice_bound = sdc_bound((ROOT / "flow" / "lane_slice.sdc").read_text())
+    assert slice_bound == pytest.approx(top)
