@@ -251,6 +251,53 @@ This reading came after the corrector and the margin runs, from the netlists and
      - The ceiling is 10,000 CPU s for the whole run with the flow and the fault reruns. One lane run of commit 4c7408b cost 450 CPU s with four runs on the machine and 649 s in CI with eight, and commit f0494b4's model bench at tt cost 223 to 242 s on a later host with two to four runs on it, against 153 to 209 s at any corner in its own CI run. The printed sum moves with the host and the load as well as with the design.
      - ``benches/cpu_report.py`` prints the fault reruns' CPU seconds with the benches'. Side-by-side runs of the old and new benches on one host give each change's saving (README, CPU).
 
+Fifth review
+------------
+
+After the logic was routed flat outside the sign-off run, the logic and its constraints were read again, and the stock flow was run on one lane's logic alone and on a first split into hardened slices. The logic is now 17 copies of one lane slice (``lane_slice``) and a top that keeps what is shared (``doc/training.rst``, Lane slices). The findings on the flow itself (V1, V6, V7, V10) are taken up with the flow bench, which is not built yet. Figures without a run named are from runs by hand on the merged tree of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V2
+     - A retrain kept the last training's bit slip. When its sweep recaptured the FIFO pointer and the read moved by a byte, a lane at slip 12 or more counted errors in its first counting cycle, so a good code counted as failing.
+     - serious
+     - Every training clears the slips and word delays, a retrain included.
+     - Logic bench case ``retrain_slip`` (``clkdiv_phase`` 2, seeds 3 and 2): lanes 12 and 14 frame at slip 14, and the retrain must place every lane at the same sampling phase within one code (a code one UI of codes away counts as the same phase, because a centre and the centre one UI away can have equal room) and fail no lane. With the slips cleared only at framing, lane 12 moved from 55 to 13 and lane 14 from 53 to 12, about 0.1 UI from a whole UI, and the check failed.
+   * - V3
+     - The FIFO read was bounded at 250 ps because the newest byte was that old when the pointer was captured, but the capture is taken once and the clock lane's TX latency and ``rx_clkdiv`` grow by tens of ps as supply and temperature drift after it.
+     - serious
+     - The bound is the capture's age less a drift budget and less the lane-clock tree's spread between corners. The budget is a byte's write time at a fixed code in the model's parameter sets, up to 116.5 ps later at ss_hot than at tt and 71.2 ps earlier at ff_cold, taken as 120 ps (``benches/fifo_bound.py``). A quarter word then left 115 ps, which the read mux missed before layout, so the pointer is now sampled half a word before the read and the bound is 500 - 120 - 15 = 365 ps (``doc/failures.rst``).
+     - ``drift_fifo_age`` at ss_hot and ff_cold: the drift bench prints the newest byte's least age at the read over the whole drift against the SDC's 365 ps. ``make logic-timing``: the read meets 365 ps by 159.4 ps at SS before layout. ``tests/test_fifo_bound.py`` holds the SDCs' bound to the row's limit.
+   * - V4
+     - The model timed the FIFO's write from ``rck2``, while the FIFO writes on a leaf of its lane clock's tree, so the newest byte is one tree insertion younger at the read than the model assumed.
+     - serious
+     - The model states the lane-clock insertion (40 ps at ss, 25 ps at ff, 32.5 ps at 0.70 V and 25 C) and adds it to the FIFO's write, and adds the ``clk_ser`` less ``clk_word`` insertion (10 ps) to every TX launch. The harness prints the worst phase's margin to the next cycle in ps (``doc/model.rst``, Newest byte at the FIFO read).
+     - ``latency_words`` at every corner on the stated insertions: 4 cycles at every training at tt and at ss_hot, wire 2, with 598.8 and 535.7 ps to spare at the worst phase (model bench at tt and lane bench at ss_hot, wire 2, on commit 72600d0). The routed trees are held to the stated figures by the flow bench's rows, which are not built yet.
+   * - V5
+     - A lane-clock insertion of 120 ps at WC with 15 ps of ``clk_ser`` less ``clk_word`` would have pushed the worst phase to 5 cycles.
+     - fatal
+     - The slice drives its FIFO's clock pins from its lane-clock port through one buffer level, and the model states 40 ps at WC and 25 ps at BC.
+     - As V4. The flow bench's clock-tree rows will hold the routed insertions to these figures.
+   * - V8
+     - Trained at tt and drifted to ss_hot, the lane-clock tree grows with the clock lane's delays, which neither the bound nor the drift bench held.
+     - serious
+     - The bound takes the stated insertions' spread (15 ps), and the drift blends the lane-clock insertion with every other scalar of the model, from 32.5 ps at the training point to 40 ps at ss_hot and 25 ps at ff_cold.
+     - ``drift_fifo_age``; ``tb/unit/blend_tb.sv`` blends the new scalars.
+   * - V9
+     - The model rows were printed by a model bench at every corner that characterised each corner a second time, about 1,600 CPU s beside the lane bench's own characterisation.
+     - serious
+     - The lane bench runs the nine trainings on its own characterisation before its transistor run and prints ``word_latency_cycles``, ``centre_error_ui`` and ``dead_lane_repaired``. The model bench runs at tt, wire 1, alone for the project's rows ``model_latency_tt``, ``model_centring_tt`` and ``model_repair_tt``.
+     - ``latency_words``, ``deskew_centring`` and ``lane_repair`` read from the lane bench. At tt, wire 1, the lane bench cost 337.9 CPU s before the change (training 1.1 s) and 557.6 s after it with two other benches on the host (the nine trainings 19.1 s).
+
+The ring meter now counts over 1,024 word cycles, as its formula assumes, where it counted 1,023; ``tb/unit/ring_meter_tb.sv`` counts 128 edges of an 8-cycle ``ring_clk`` at every phase, which the old window fails at one phase. ``doc/training.rst`` gives a sweep code's 26 cycles.
+
 Changes to the plan
 -------------------
 
