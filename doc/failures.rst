@@ -362,3 +362,21 @@ Lane slice and the logic's clock trees
 
 FIFO read bound after drift
    The SDC bounded the FIFO read at a quarter word, the newest byte's least age when the pointer is captured. The capture is taken once, at framing, and a byte's write time then moves by up to 116.5 ps between tt and ss_hot in the model's parameter sets, so the bound became a quarter word less a 120 ps drift budget and the lane-clock tree's 15 ps spread, 115 ps. The read mux (an AO22 and an OR4 behind the byte register) takes 195.5 ps at SS, so the flat logic missed the bound by 90.6 ps before layout and the Gray pointer by 46.5 ps. A capture one byte older met it, but cost a byte of latency at every phase. The pointer is now sampled on the ``clk_ser`` rising edge half a word before the read, so the newest byte is at least 500 ps old and the bound is 365 ps, met by 159.4 ps at SS. Only the phases whose sample fell within 250 ps of a write read a byte later: at tt and at ss_hot, wire 2, all nine trainings give 4 cycles, with 598.8 and 535.7 ps to spare at the worst phase. The pointer's own bound stays at a quarter word, because it holds the Gray bits' skew, not the byte's age.
+
+Slice over its cells
+   The first slice mapped to 2,156 cells. A seed table over all 32 values of the ``lane`` port cost about a hundred cells, and the 16-way AND-OR of the slip select most of the rest. The table now holds 16 entries and bit 4 of the port picks lane 16's seeds, and the slip is taken in two 4-way steps (a barrel shifter mapped to 2,222 cells). The slice maps to 1,939 cells.
+
+Framing's ready flag through the RX compare
+   Framing's step select ran through the slice's word compares to its ``frame_ready`` port, 169.6 ps late at SS before layout. The end word now has a compare of its own and the flag comes from registers.
+
+RX word split across the slice's edge
+   With 400 ps for the slice and 600 ps for the rest, the path from a slice's RX word through its neighbour's shift repair to ``rx_data`` missed by 28.4 ps. That path crosses two slices, so it is now budgeted 500 ps a side.
+
+Broadcast nets cut at the slice's edge
+   Timed with the slices' netlists in place, the top missed by 203.7 ps on nets that it drives into all 17 slices. In the flat netlist synthesis buffers them, but split they come out of synthesis unbuffered and plain ``repair_design`` buffers nothing before placement. The split timing runs ``repair_design -pre_placement``.
+
+The head compare as a through path
+   Each slice compares the deskew ring's head with its ``lane`` port. Budgeted as an input-to-output path the compare missed by 36.6 ps, and a placed code's write made a round trip from slice to top and back (2.2 ps short). ``head_lane`` now comes from a register of the top's and is budgeted as one, and the passed flag is taken at the placement's first step.
+
+Retrain check at equal room
+   The retrain case first required every lane's code within one of the first training's. At seeds 2, 5 and 19 one lane moved by one UI of codes (9 to 55, 8 to 55 and 8 to 54), where its centre and the centre one UI away have equal room and either is placed. That is the same sampling phase, so the case now checks the phase within one code and runs at seeds 3 and 2. Without the repair the retrain moved lane 12 from 55 to 13, 42 codes against 46.8 to a UI, which still fails.
