@@ -35,9 +35,13 @@ CASES = [
     ("drift_retrain", [["+case=drift_retrain"]]),
     # at this seed and phase lanes 12 and 14 frame at codes past the FIFO
     # pointer's step in the sweep, with a slip of 14
-    # seed 2 has a lane whose centre and centre plus one UI have equal room,
-    # so its retrain may place that lane one UI away
-    ("retrain_slip", [["+case=retrain_slip", "+clkdiv_phase=2", f"+seed={seed}"] for seed in (3, 2)]),
+    # At phase 2 the lanes frame at slip 14, and seed 2 has a lane whose
+    # centre and centre plus one UI have equal room. At phase 0 they frame at
+    # slip 10, and there seed 2's retrain moved a lane when the slips were
+    # cleared at framing alone.
+    ("retrain_slip", [["+case=retrain_slip", "+clkdiv_phase=2", "+seed=3"],
+                      ["+case=retrain_slip", "+clkdiv_phase=2", "+seed=2"],
+                      ["+case=retrain_slip", "+clkdiv_phase=0", "+seed=2", "+least_slip=10"]]),
 ]
 
 # unit bench top module, and the RTL files it needs besides its own

@@ -269,7 +269,7 @@ After the logic was routed flat outside the sign-off run, the logic and its cons
      - A retrain kept the last training's bit slip. When its sweep recaptured the FIFO pointer and the read moved by a byte, a lane at slip 12 or more counted errors in its first counting cycle, so a good code counted as failing.
      - serious
      - Every training clears the slips and word delays, a retrain included.
-     - Logic bench case ``retrain_slip`` (``clkdiv_phase`` 2, seeds 3 and 2): lanes 12 and 14 frame at slip 14, and the retrain must place every lane at the same sampling phase within one code (a code one UI of codes away counts as the same phase, because a centre and the centre one UI away can have equal room) and fail no lane. With the slips cleared only at framing, lane 12 moved from 55 to 13 and lane 14 from 53 to 12, about 0.1 UI from a whole UI, and the check failed.
+     - Logic bench case ``retrain_slip``, three runs: at ``clkdiv_phase`` 2 (seeds 3 and 2) lanes frame at slip 14, and at phase 0 (seed 2) lanes 9 and 13 at slip 10. The retrain must place every lane at the same sampling phase within one code (a code one UI of codes away counts as the same phase, because a centre and the centre one UI away can have equal room) and fail no lane. With the slips cleared at framing alone, the phase 0 run placed lane 13 at code 48 where the repaired logic places it at 50, and failed. The phase 2 runs failed that way before the FIFO's pointer sample moved half a word before the read (lane 12 from 55 to 13), and no longer do, so the run at phase 0 carries the case.
    * - V3
      - The FIFO read was bounded at 250 ps because the newest byte was that old when the pointer was captured, but the capture is taken once and the clock lane's TX latency and ``rx_clkdiv`` grow by tens of ps as supply and temperature drift after it.
      - serious

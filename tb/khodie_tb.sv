@@ -886,14 +886,16 @@ module khodie_tb;
     end
   endtask
 
-  // A retrain after a training that framed some lane at a slip of 12 or more.
-  // Every training clears the slips, so the retrain's sweep reads the lanes
-  // as the first one did, picks the same sampling phase within one code and
-  // fails no lane. Where a centre and the centre one UI away have equal room,
-  // either may be placed, so a code one UI of codes away is the same phase.
+  // A retrain after a training that framed some lane at a large slip (12 or
+  // more unless +least_slip says otherwise). Every training clears the slips,
+  // so the retrain's sweep reads the lanes as the first one did, picks the
+  // same sampling phase within one code and fails no lane. Where a centre and
+  // the centre one UI away have equal room, either may be placed, so a code
+  // one UI of codes away is the same phase.
   task automatic retrain_slip_phase();
     logic [15:0] value;
     int          first_code [17];
+    int          least_slip;
     int          largest_slip;
     int          moved;
     int          failed_lanes;
@@ -906,8 +908,10 @@ module khodie_tb;
       $display("first_lane_%0d_slip = %0d", lane, value[9:6]);
       if (lane != failed_lane && int'(value[9:6]) > largest_slip) largest_slip = int'(value[9:6]);
     end
+    least_slip = 12;
+    void'($value$plusargs("least_slip=%d", least_slip));
     $display("largest_slip = %0d", largest_slip);
-    check("slip_of_12_or_more", largest_slip >= 12);
+    check($sformatf("slip_of_%0d_or_more", least_slip), largest_slip >= least_slip);
 
     csr_write(CTRL, CTRL_TRAIN | CTRL_TRACKING);
     wait_cycles(2);
