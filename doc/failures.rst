@@ -379,4 +379,4 @@ The head compare as a through path
    Each slice compares the deskew ring's head with its ``lane`` port. Budgeted as an input-to-output path the compare missed by 36.6 ps, and a placed code's write made a round trip from slice to top and back (2.2 ps short). ``head_lane`` now comes from a register of the top's and is budgeted as one, and the passed flag is taken at the placement's first step.
 
 Retrain check at equal room
-   The retrain case first required every lane's code within one of the first training's. At seeds 2, 5 and 19 one lane moved by one UI of codes (9 to 55, 8 to 55 and 8 to 54), where its centre and the centre one UI away have equal room and either is placed. That is the same sampling phase, so the case now checks the phase within one code and runs at seeds 3 and 2. Without the repair the retrain first moved lane 12 from 55 to 13, 42 codes against 46.8 to a UI. Once the FIFO's pointer sample moved half a word before the read, that run passed without the repair, because the byte that a recapture moves now falls elsewhere in the sweep's settle. A sweep over every clkdiv and FIFO phase and ten seeds found the retrain broken without the repair at phase 0, where the lanes frame at slip 10, so the case runs there too (seed 2, lane 13 at 48 against 50).
+   The retrain case first required every lane's code within one of the first training's. At seeds 2, 5 and 19 one lane moved by one UI of codes (9 to 55, 8 to 55 and 8 to 54), where its centre and the centre one UI away have equal room and either is placed. That is the same sampling phase, so the case now checks the phase within one code and runs at seeds 3 and 2. Without the repair the retrain first moved lane 12 from 55 to 13, 42 codes against 46.8 to a UI. Once the FIFO's pointer sample moved half a word before the read, that run passed without the repair; we have not worked out which cycle of the sweep's recapture moved with the sample. A sweep over every clkdiv and FIFO phase and ten seeds found the retrain broken without the repair at phase 0, where the lanes frame at slip 10, so the case runs there too (seed 2, lane 13 at 48 against 50).
