@@ -294,7 +294,7 @@ After the logic was routed flat outside the sign-off run, the logic and its cons
      - The model rows were printed by a model bench at every corner that characterised each corner a second time, about 1,600 CPU s beside the lane bench's own characterisation.
      - serious
      - The lane bench runs the nine trainings on its own characterisation before its transistor run and prints ``word_latency_cycles``, ``centre_error_ui`` and ``dead_lane_repaired``. The model bench runs at tt, wire 1, alone for the project's rows ``model_latency_tt``, ``model_centring_tt`` and ``model_repair_tt``.
-     - ``latency_words``, ``deskew_centring`` and ``lane_repair`` read from the lane bench. At tt, wire 1, the lane bench cost 337.9 CPU s before the change (training 1.1 s) and 557.6 s after it with two other benches on the host (the nine trainings 19.1 s).
+     - ``latency_words``, ``deskew_centring`` and ``lane_repair`` read from the lane bench. At tt, wire 1, run side by side on one host with four other jobs on it, the lane bench cost 626.6 CPU s before the change (one training, 1.9 s) and 620.1 s after it (nine trainings, 19.8 s), so the trainings add about 18 s a run against the nine model runs that leave the sign-off run.
 
 The ring meter now counts over 1,024 word cycles, as its formula assumes, where it counted 1,023; ``tb/unit/ring_meter_tb.sv`` counts 128 edges of an 8-cycle ``ring_clk`` at every phase, which the old window fails at one phase. ``doc/training.rst`` gives a sweep code's 26 cycles.
 
