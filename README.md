@@ -128,7 +128,7 @@ The first two were run once on the tree of commit 30329ed, after its CI run, and
 | flow (not in the run) | 1 | 1,200 s | 20,947 in one flow of commit 4e1a59b's logic outside the run | |
 | sum | 66 | 8,500 s without the flow | 12,637 | |
 
-Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). Every bench of the CI run of commit 948c9d6 is within its budget. The sum is not judged while the flow is out of the run, and the logic bench, with its new case and the FIFO age monitor, cost 155 CPU s by hand; both stand in `signoff/pending` (`cpu_sum`, `logic_cpu`, `flow`).
+Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). Every bench of the CI run of commit 948c9d6 is within its budget. The sum is not judged while the flow is out of the run, and the logic bench, with its new case and the FIFO age monitor, cost 154.1 CPU s by hand; both stand in `signoff/pending` (`cpu_sum`, `logic_cpu`, `flow`).
 
 The flow's seven rows, taken from layouts routed outside the sign-off run, and the layout fault stand in `signoff/pending`, with the amplifier and model-row faults not built yet. The crossed corners, run once outside CI on commit fac27a6, are in `doc/crossed_corners.rst`; they predate the corrector's present input pair and park.
 
