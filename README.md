@@ -58,10 +58,10 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 | clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.31 / 1.41 ns | 1.60 / 2.15 ns | 1.53 / 1.71 ns | 1.10 / 1.04 ns | 1.06 / 1.13 ns |
 | 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.44 / 0.44 ps | 0.32 / 0.39 ps | 0.31 / 0.26 ps | 0.64 / 0.41 ps | 0.45 / 0.32 ps |
-| word latency, TX word register to RX word register, wire 1 / 2 (`model`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
-| worst lane's distance from its eye centre, wire 1 / 2 (`model`) | model | at most 0.1 UI | 0.026 / 0.028 UI | 0.045 / 0.047 UI | 0.027 / 0.029 UI | 0.037 / 0.040 UI | 0.031 / 0.019 UI |
-| dead lane on the spare, every lane clean, wire 1 / 2 (`model`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| codes per UI measured on the ring, wire 1 / 2 (`model`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 44.9 | 48.6 / 49.0 | 43.5 / 43.2 |
+| word latency, TX word register to RX word register, wire 1 / 2 (`model` in that run, now `lane`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
+| worst lane's distance from its eye centre, wire 1 / 2 (`model` in that run, now `lane`) | model | at most 0.1 UI | 0.026 / 0.028 UI | 0.045 / 0.047 UI | 0.027 / 0.029 UI | 0.037 / 0.040 UI | 0.031 / 0.019 UI |
+| dead lane on the spare, every lane clean, wire 1 / 2 (`model` in that run, now `lane`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| codes per UI measured on the ring, wire 1 / 2 (`model` in that run, now `lane`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 44.9 | 48.6 / 49.0 | 43.5 / 43.2 |
 | worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1, CI run of commit 69de756) | model | at most 0.1 UI (own row) | | 0.028 UI | | 0.090 UI | |
 | lanes asking for a retrain, centre after the retrain (`drift`, wire 1, CI run of commit 69de756) | model | at most 0.1 UI (own row) | | 5, 0.025 UI | | 4, 0.037 UI | |
 | scrambled data errors over the drift on lanes not asking (`drift`, wire 1) | model | 0 (own row) | | 0 in 39,628 words | | 0 in 39,628 words | |
