@@ -109,6 +109,7 @@ The first two were run once on the tree of commit 30329ed, after its CI run, and
 | lane bench, slow hot | `signoff sim signoff/khodielane.toml lane --corner ss_hot --at wire=2 -j 1` (commit 72600d0) | word latency 4 cycles at all nine trainings, margin 535.7 ps, FIFO age 535.7 ps, centre 0.047 UI, dead lane repaired, 0 bit errors in 256 at code 38, eye 329.1 mV and 0.768 UI, 568.8 CPU s |
 | lane bench, typical | `signoff sim signoff/khodielane.toml lane --corner tt --at wire=1 -j 1` (commit d400e76, the lane slice and the mid-word pointer sample) | every lane row met; word latency 4 cycles at all nine trainings, margin 598.8 ps, FIFO age 501.2 ps, centre 0.026 UI, dead lane repaired, 0 bit errors in 256 at code 21, eye 439 mV and 0.88 UI, 620.1 CPU s (626.6 s for commit 69eecb4's lane bench beside it on the same host) |
 | drift bench, slow hot | `signoff sim signoff/khodielane.toml drift --corner ss_hot -j 1` (commit d400e76) | FIFO age 869.1 ps at least over the drift (bound 365 ps), residual 0.048 UI, 5 lanes asking, 0 data errors in 39,629 words, retrained 0.026 UI, 453.1 CPU s |
+| drift bench, fast cold | `signoff sim signoff/khodielane.toml drift --corner ff_cold -j 1` (commit 1eb93e6) | FIFO age 502.8 ps at least over the drift (bound 365 ps), residual 0.067 UI, 3 lanes asking, 0 data errors in 39,629 words, retrained 0.024 UI, 412.6 CPU s |
 | model bench, typical | `signoff sim signoff/khodielane.toml model --corner tt -j 1` (commit 72600d0) | word latency 4 cycles at all nine trainings, margin 598.8 ps, FIFO age 501.2 ps, centre 0.026 UI, dead lane repaired, 233.2 CPU s |
 | model bench at the drift bench's corners | `signoff sim signoff/khodielane.toml model --corner ss_hot` and `--corner ff_cold`, `--at wire=1 -j 1` (commit 8164074) | ss_hot: 4 cycles, margin 848.5 ps, FIFO age 251.2 ps; ff_cold: 4 cycles, margin 909.7 ps, FIFO age 284.7 ps |
 
