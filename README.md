@@ -36,7 +36,7 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 
 | row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| code picked for lane 0, wire 1 / 2 (`lane`) | model | | 20 / 50 | 17 / 38 | 33 / 13 | 53 / 40 | 38 / 26 |
+| code picked for lane 0, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 21 / 51 | 17 / 38 | 33 / 12 | 52 / 40 | 38 / 26 |
 | PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
 | eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 436 / 433 mV | 342 / 329 mV | 409 / 404 mV | 461 / 460 mV | 395 / 392 mV |
@@ -58,12 +58,14 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 | clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.31 / 1.41 ns | 1.60 / 2.15 ns | 1.53 / 1.71 ns | 1.10 / 1.04 ns | 1.06 / 1.13 ns |
 | 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.44 / 0.44 ps | 0.32 / 0.39 ps | 0.31 / 0.26 ps | 0.64 / 0.41 ps | 0.45 / 0.32 ps |
-| word latency, TX word register to RX word register, wire 1 / 2 (`model` in that run, now `lane`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
-| worst lane's distance from its eye centre, wire 1 / 2 (`model` in that run, now `lane`) | model | at most 0.1 UI | 0.026 / 0.028 UI | 0.045 / 0.047 UI | 0.027 / 0.029 UI | 0.037 / 0.040 UI | 0.031 / 0.019 UI |
-| dead lane on the spare, every lane clean, wire 1 / 2 (`model` in that run, now `lane`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| codes per UI measured on the ring, wire 1 / 2 (`model` in that run, now `lane`) | model | | 46.2 / 46.4 | 39.5 / 39.2 | 45.2 / 44.9 | 48.6 / 49.0 | 43.5 / 43.2 |
-| worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1, CI run of commit 69de756) | model | at most 0.1 UI (own row) | | 0.028 UI | | 0.090 UI | |
-| lanes asking for a retrain, centre after the retrain (`drift`, wire 1, CI run of commit 69de756) | model | at most 0.1 UI (own row) | | 5, 0.025 UI | | 4, 0.037 UI | |
+| word latency, TX word register to RX word register, worst of nine trainings, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
+| bytes' margin to one more cycle of latency at the worst training, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 598.8 / 583.9 ps | 598.5 / 535.7 ps | 629.2 / 577.6 ps | 661.0 / 628.7 ps | 630.0 / 610.3 ps |
+| worst lane's distance from its eye centre, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI | 0.026 / 0.024 UI | 0.045 / 0.047 UI | 0.027 / 0.039 UI | 0.024 / 0.026 UI | 0.031 / 0.019 UI |
+| dead lane on the spare, every lane clean, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| codes per UI measured on the ring, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 46.8 / 47.1 | 39.5 / 39.2 | 44.8 / 45.8 | 48.5 / 48.3 | 43.3 / 43.2 |
+| worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI (own row) | | 0.048 UI | | 0.067 UI | |
+| lanes asking for a retrain, centre after the retrain (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI (own row) | | 5, 0.026 UI | | 3, 0.024 UI | |
+| newest byte's least age at the FIFO read over the drift (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at least 365 ps (own row) | | 869.1 ps | | 502.8 ps | |
 | scrambled data errors over the drift on lanes not asking (`drift`, wire 1) | model | 0 (own row) | | 0 in 39,628 words | | 0 in 39,628 words | |
 | bit errors over the worst scrambled stretch and PRBS7 after it (`long_runs`, wire 2) | schematic | 0 in at least 316 bits (own rows) | | 0 in 316 | | | |
 | sampler margin at the worst bit of the scrambled stream (`long_runs`, wire 2) | schematic | at least 30 mV (own row) | | 105.7 mV | | | |
@@ -74,7 +76,7 @@ The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2
 
 The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 153 mV within 5 ps of either sampler clock (all from the lane runs of the CI run of commit 0dea7d1, whose lane 0 ran at the same codes at these two points, by `benches/plot_eye.py` and `benches/plot_margin.py`).
 
-The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). The FIFO now samples its write pointer half a word before the read rather than a quarter, so that its read keeps its timing bound after the clock lane drifts (Logic timing). With the insertions and the earlier sample, every training gives 4 cycles at tt and at ss_hot, wire 2, and every byte could come 535.7 ps later at ss_hot, wire 2, before the latency grows (Runs outside CI). The model figures in the table predate these changes.
+The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). The FIFO now samples its write pointer half a word before the read rather than a quarter, so that its read keeps its timing bound after the clock lane drifts (Logic timing). With the insertions and the earlier sample, every training gives 4 cycles at tt and at ss_hot, wire 2, and every byte could come 535.7 ps later at ss_hot, wire 2, before the latency grows (Runs outside CI). The table's model rows come from the lane bench of a clean-clone `.ci/run` of commit a5f028f.
 
 The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 105.7 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
 
@@ -129,7 +131,7 @@ The first two were run once on the tree of commit 30329ed, after its CI run, and
 | flow (not in the run) | 1 | 1,200 s | 20,947 in one flow of commit 4e1a59b's logic outside the run | |
 | sum | 66 | 8,500 s without the flow | 12,637 | |
 
-Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). Every bench of the CI run of commit 948c9d6 is within its budget. The sum is not judged while the flow is out of the run, and the logic bench, with its new case and the FIFO age monitor, cost 154.1 CPU s by hand; both stand in `signoff/pending` (`cpu_sum`, `logic_cpu`, `flow`).
+Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). A clean-clone `.ci/run` of commit a5f028f, with the lane slice logic, the nine trainings on the lane bench and the model bench at tt alone, took 39 min 12 s on eight cores (`signoff run` 2,078 s) and printed 12,353 CPU s (lane 6,314, delay_line 3,013, drift 947, mismatch 822, long_runs 661, model 242, fault_logic 185, logic 166, amp_ac 4). The sum is not judged while the flow is out of the run, and six benches ran over their budgets in it; each stands in `signoff/pending` (`cpu_sum`, `lane_cpu`, `delay_line_cpu`, `drift_cpu`, `mismatch_cpu`, `long_runs_cpu`, `logic_cpu`, `flow`).
 
 The flow's seven rows, taken from layouts routed outside the sign-off run, and the layout fault stand in `signoff/pending`, with the amplifier and model-row faults not built yet. The crossed corners, run once outside CI on commit fac27a6, are in `doc/crossed_corners.rst`; they predate the corrector's present input pair and park.
 
