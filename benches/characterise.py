@@ -120,21 +120,25 @@ def aggressor_bits(index):
 
 
 def data_path_deck(vdd, rest):
+    """The data path deck; vdd is one supply for both dies or the (TX, RX) pair."""
+    vdd_tx, vdd_rx = lane.die_levels(vdd)
+    line_rest = lane.idle_line_level(vdd_tx, vdd_rx)
     stream = victim_stream()
     padded = np.concatenate([stream, np.zeros(-len(stream) % 8, dtype=int)])
     z_on = launch_nominal(0) - 30e-12
 
     # both aggressors leave vdd/2 for 0 with the first victim bit, long before their pulses
-    aggressors = [lane.pwl_bits(f"aggressor{index + 1}", node, aggressor_bits(index), launch_nominal(0), vdd,
-                                idle=vdd / 2)
+    aggressors = [lane.pwl_bits(f"aggressor{index + 1}", node, aggressor_bits(index), launch_nominal(0), vdd_tx,
+                                idle=vdd_tx / 2)
                   for index, node in enumerate(("a1in", "a2in"))]
     body = f"""
-{lane.supplies(vdd, ['vdd_tx', 'vdd_rx'])}
-{lane.clock_sources(vdd)}
-{lane.word_sources(padded, vdd)}
-{lane.step_source('z', 'z', 0, vdd, z_on)}
+{lane.supplies(vdd_tx, ['vdd_tx'])}
+{lane.supplies(vdd_rx, ['vdd_rx'])}
+{lane.clock_sources(vdd_tx)}
+{lane.word_sources(padded, vdd_tx)}
+{lane.step_source('z', 'z', 0, vdd_tx, z_on)}
 {chr(10).join(aggressors)}
-Vmidrail midrail 0 {vdd / 2}
+Vmidrail midrail 0 {vdd_rx / 2}
 Xpad_a1 a1in 0 pad
 Xpad_a1o a1out 0 pad
 Xpad_a2 a2in 0 pad
@@ -155,8 +159,8 @@ Xvref ampout ref vdd_rx 0 rx_vref
 Xeven ampout ref 0 qe qeb vdd_rx 0 rx_sampler
 Xodd ampout ref 0 qo qob vdd_rx 0 rx_sampler
 {lane.initial_conditions("", {**dict.fromkeys(["pad_tx", "pad_rx", "vmid", "amp1", "amp2", "ampout", "ref"], rest),
-                              **dict.fromkeys(["a1in", "a1out", "a2in", "a2out"], vdd / 2)},
-                         {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}})}
+                              **dict.fromkeys(["a1in", "a1out", "a2in", "a2out"], line_rest)},
+                         {"xch": {"v": rest, "a1": line_rest, "a2": line_rest}})}
 """
     vectors = ["v(ck2_in)", "v(txd)", "v(pad_rx)", "v(vmid)", "v(ampout)", "v(aggressor1_src)", "v(aggressor2_src)"]
     stop = launch_nominal(PATTERN_BITS) + 50e-12
@@ -257,20 +261,25 @@ def first_crossing_after(time, value, level, edge, instant, reach):
 
 
 def data_figures(waves, vdd):
-    """tx_latency, the three pulses and t_data from the data-path run, in s and V."""
+    """tx_latency, the three pulses and t_data from the data-path run, in s and V; vdd as the deck took it.
+
+    Its thresholds are all on TX-die nodes (ck2_in, txd, the aggressor
+    sources) and take the TX level.
+    """
+    vdd_tx, _ = lane.die_levels(vdd)
     time = waves["time"]
     pad = waves["v(pad_rx)"] - waves["v(vmid)"]
-    latency, _ = tx_latency(time, waves["v(ck2_in)"], waves["v(txd)"], vdd, latency_words())
-    short_run_shift, rise_less_fall = tx_short_run_shift(time, waves["v(txd)"], vdd)
+    latency, _ = tx_latency(time, waves["v(ck2_in)"], waves["v(txd)"], vdd_tx, latency_words())
+    short_run_shift, rise_less_fall = tx_short_run_shift(time, waves["v(txd)"], vdd_tx)
 
-    one = nearest_crossing(time, waves["v(txd)"], vdd / 2, "rise", launch_nominal(ISOLATED_ONE), 1.5 * UI)
-    zero = nearest_crossing(time, waves["v(txd)"], vdd / 2, "fall", launch_nominal(ISOLATED_ZERO), 1.5 * UI)
+    one = nearest_crossing(time, waves["v(txd)"], vdd_tx / 2, "rise", launch_nominal(ISOLATED_ONE), 1.5 * UI)
+    zero = nearest_crossing(time, waves["v(txd)"], vdd_tx / 2, "fall", launch_nominal(ISOLATED_ZERO), 1.5 * UI)
     victim = (pulse_after(time, pad, one) + pulse_after(time, pad, zero, sign=-1)) / 2
 
     aggressors = []
     for index, bit in enumerate(AGGRESSOR_STARTS):
         source = waves[f"v(aggressor{index + 1}_src)"]
-        start = nearest_crossing(time, source, vdd / 2, "rise", launch_nominal(bit), UI / 2)
+        start = nearest_crossing(time, source, vdd_tx / 2, "rise", launch_nominal(bit), UI / 2)
         aggressors.append(pulse_after(time, pad, start))
 
     # t_data on the first edge of the run of ones, the isolated 1 for comparison.
@@ -280,7 +289,7 @@ def data_figures(waves, vdd):
     # data and where the model places its own. The amplifier inverts, so a
     # rising pad takes ampout down.
     ampout = waves["v(ampout)"]
-    edge = nearest_crossing(time, waves["v(txd)"], vdd / 2, "rise", launch_nominal(RISING_EDGE), 1.5 * UI)
+    edge = nearest_crossing(time, waves["v(txd)"], vdd_tx / 2, "rise", launch_nominal(RISING_EDGE), 1.5 * UI)
     high = np.interp(edge, time, ampout)
     low = np.interp(edge + (WINDOW_BITS - 0.5) * UI, time, ampout)
     if not high > low:
@@ -302,9 +311,9 @@ def data_figures(waves, vdd):
 
 # Amplifier curve
 
-def amp_curve_deck(rest):
+def amp_curve_deck(rest, supply="{vdd}"):
     body = f"""
-Vsupply vdd 0 {{vdd}}
+Vsupply vdd 0 {supply}
 Vpad pad 0 dc {rest:.6f}
 Xterm pad vmid vdd 0 rx_term
 Xamp1 pad amp1 vdd 0 rx_amp_in
@@ -593,29 +602,31 @@ def read_params(path):
 # The whole characterisation
 
 def corner_comment(setup):
+    vdd_tx, vdd_rx = spice.die_levels(setup)
+    split = "" if vdd_tx == vdd_rx == setup["vdd"] else f", TX die at {vdd_tx:g} V, RX die at {vdd_rx:g} V"
     return (f"made by benches/characterise.py at corner {setup['name']} (process {setup['process'] or 'unnamed'}, "
             f"{setup['vdd']:g} V, {setup['temp']:g} C, rscale {setup['rscale']:g}, cscale {setup['cscale']:g}), "
-            f"wire load {setup['wire']:g}")
+            f"wire load {setup['wire']:g}{split}")
 
 
 def characterise_data(setup, rest, report):
     """The data side's parameters; adds the pole fit and each run's CPU seconds to `report`."""
-    vdd = setup["vdd"]
+    levels = spice.die_levels(setup)
 
     before = spice.cpu_seconds()
-    body, sweep = amp_curve_deck(rest)
+    body, sweep = amp_curve_deck(rest, spice.supply_text(setup, "rx"))
     waves = dc_sweep(setup, "amp_curve", body, sweep, ["v(ampout)"])
     curve_in, curve_out, out_rest = amp_curve(waves["sweep"], waves["v(ampout)"], rest)
     report["cpu_amp_curve_s"] = spice.cpu_seconds() - before
 
     before = spice.cpu_seconds()
-    body, vectors, stop = data_path_deck(vdd, rest)
+    body, vectors, stop = data_path_deck(levels, rest)
     # Steps of at most 2 ps kept t_data within 0.2 ps and the victim pulse
     # within 6 mV of a run at 0.5 ps, for 40% of its CPU time. At 4 ps t_data
     # moved by 0.9 ps and the pulse edge by 17 mV.
     waves = spice.transient(setup, "data_path", body, vectors, stop, step="2p", parents=PARENTS)
     report["cpu_data_path_s"] = spice.cpu_seconds() - before
-    figures = data_figures(waves, vdd)
+    figures = data_figures(waves, levels)
 
     time = waves["time"]
     pad = (waves["v(pad_rx)"] - rest) * 1e3

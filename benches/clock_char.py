@@ -258,7 +258,7 @@ def park_state(setup, rest):
         text = Path(setup["netlist"]).read_text()
     except OSError as error:
         raise ClockError(f"cannot read the netlist: {error}") from None
-    vdd = setup["vdd"]
+    _, vdd = spice.die_levels(setup)
     body, prints = park_deck(vdd, rest, corrector_nodes(text))
     values = spice.operating_point(setup, "corrector_park", body, prints)
     state = {expression[2:-1]: value for expression, value in values.items()}
@@ -313,7 +313,11 @@ def clock_enable_line(vdd, skipped):
 
 
 def clock_path_deck(vdd, rest, start, sweep=SWEEP, lengths=LENGTHS):
-    """The clock path deck; `start` maps trim and the xdcc nets to their start voltages (park_state)."""
+    """The clock path deck; `start` maps trim and the xdcc nets to their start voltages (park_state).
+
+    vdd is one supply for both dies or the (TX, RX) pair (lane.die_levels).
+    """
+    vdd_tx, vdd_rx = lane.die_levels(vdd)
     if "trim" not in start or not any(node.startswith("xdcc.") for node in start):
         raise ClockError("the clock path deck needs start voltages for trim and the clk_dcc nets")
     if len(sweep) != len(lengths):
@@ -326,18 +330,19 @@ def clock_path_deck(vdd, rest, start, sweep=SWEEP, lengths=LENGTHS):
 
     # Only ck8 and ck8b reach the clock lane's mux. With ck2 and ck4 at rest
     # the run costs 14% less, and no clock edge moved by more than 0.001 ps at tt.
-    clocks = lane.clock_sources(vdd).splitlines()
+    clocks = lane.clock_sources(vdd_tx).splitlines()
     for index, line in enumerate(clocks):
         name = line.split()[0]
         if name in ("Vck2", "Vck2b", "Vck4", "Vck4b"):
-            clocks[index] = f"{name} {line.split()[1]} 0 {0.0 if name in ('Vck2', 'Vck4') else vdd}"
+            clocks[index] = f"{name} {line.split()[1]} 0 {0.0 if name in ('Vck2', 'Vck4') else vdd_tx}"
     body = f"""
-{lane.supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rxk', 'vdd_ck', 'vdd_rx'])}
+{lane.supplies(vdd_tx, ['vdd_tx', 'vdd_txk'])}
+{lane.supplies(vdd_rx, ['vdd_rxk', 'vdd_ck', 'vdd_rx'])}
 {chr(10).join(clocks)}
-{code_lines(vdd, sweep, starts)}
-{clock_enable_line(vdd, skipped)}
-{lane.step_source('z', 'z', 0, vdd, Z_ON)}
-{lane.step_source('rst', 'rst', vdd, 0, RESET_RELEASE)}
+{code_lines(vdd_rx, sweep, starts)}
+{clock_enable_line(vdd_tx, skipped)}
+{lane.step_source('z', 'z', 0, vdd_tx, Z_ON)}
+{lane.step_source('rst', 'rst', vdd_rx, 0, RESET_RELEASE)}
 Xtxclk ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in ck2 ck2b ck4 ck4b ck8 ck8b vdd_tx 0 tx_clkbuf
 Xmuxk keep 0 ck8 ck8b txk vdd_txk 0 tx_mux2
 Xdrvk txk z z z padk_tx vdd_txk 0 tx_driver
@@ -360,7 +365,7 @@ Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {deser_clock_load('vdd_rx')}
 {lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
-                              "vdd_ck": vdd, **start},
+                              "vdd_ck": vdd_rx, **start},
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
     vectors = (["v(txk)", "v(padk_tx)", "v(padk_rx)", "v(vmidk)", "v(ampk)", "v(ckbuf)", "v(clk)", "v(clkb)",
@@ -380,19 +385,23 @@ HOP_LIMIT = 0.85 * PERIOD
 
 
 def even_chain(vdd):
-    """(vector, level, sense) from clk back to txk for an even edge; a level None stands for the vmidk waveform."""
-    chain = [("v(clk)", vdd / 2, "rise")]
+    """(vector, level, sense) from clk back to txk for an even edge; a level None stands for the vmidk waveform.
+
+    vdd is as the deck took it: txk crosses at the TX die's mid-rail, the clock path at the RX die's.
+    """
+    vdd_tx, vdd_rx = lane.die_levels(vdd)
+    chain = [("v(clk)", vdd_rx / 2, "rise")]
     for node in range(STAGES, 0, -1):
-        chain.append((f"v(xdly.node{node})", vdd / 2, "fall" if node % 2 == 0 else "rise"))
-    chain += [("v(ckbuf)", vdd / 2, "fall"), ("v(ampk)", None, "fall"), ("v(padk_rx)", None, "rise"),
-              ("v(padk_tx)", None, "rise"), ("v(txk)", vdd / 2, "rise")]
+        chain.append((f"v(xdly.node{node})", vdd_rx / 2, "fall" if node % 2 == 0 else "rise"))
+    chain += [("v(ckbuf)", vdd_rx / 2, "fall"), ("v(ampk)", None, "fall"), ("v(padk_rx)", None, "rise"),
+              ("v(padk_tx)", None, "rise"), ("v(txk)", vdd_tx / 2, "rise")]
     return chain
 
 
 def odd_chain(vdd):
     """The same for an odd edge, clkb rising back to txk falling."""
     flip = {"rise": "fall", "fall": "rise"}
-    return [("v(clkb)", vdd / 2, "rise")] + [(vector, level, flip[sense])
+    return [("v(clkb)", lane.die_levels(vdd)[1] / 2, "rise")] + [(vector, level, flip[sense])
                                             for vector, level, sense in even_chain(vdd)[1:]]
 
 
@@ -519,7 +528,7 @@ def launch_of(chain, times, crossings, vdd):
     """The txk rising edge that launches a traced edge; for an odd edge, the one ahead of its txk fall."""
     if chain[-1][2] == "rise":
         return times[-1]
-    rises = crossings.get("v(txk)", vdd / 2, "rise")
+    rises = crossings.get("v(txk)", lane.die_levels(vdd)[0] / 2, "rise")
     ahead = rises[rises < times[-1]]
     if ahead.size == 0 or times[-1] - ahead[-1] > PERIOD:
         raise ClockError(f"no txk rising edge ahead of the txk fall at {times[-1] / PS:.1f} ps")
@@ -556,7 +565,7 @@ def sweep_delays(waves, vdd, sweep, lengths):
     Also returns the ampk-to-clk delay of code 0's even edge, which the receive decks run at.
     """
     crossings = Crossings(waves)
-    state = LineState(waves, vdd)
+    state = LineState(waves, lane.die_levels(vdd)[1])
 
     # the mux input that holds the clock back moves a period ahead of it
     limit = ck8_rise(skipped_cycle(lengths)) - PERIOD
@@ -622,9 +631,10 @@ def gap_instant(edges, after):
 
 def missing_edge_delay(waves, vdd, lengths):
     """Delay from the held-back txk edge to the clk edge missing because of it."""
+    vdd_tx, vdd_rx = lane.die_levels(vdd)
     time = waves["time"]
-    launches = measure.crossings(time, waves["v(txk)"], vdd / 2, "rise")
-    arrivals = measure.crossings(time, waves["v(clk)"], vdd / 2, "rise")
+    launches = measure.crossings(time, waves["v(txk)"], vdd_tx / 2, "rise")
+    arrivals = measure.crossings(time, waves["v(clk)"], vdd_rx / 2, "rise")
     launch = gap_instant(launches, ck8_rise(skipped_cycle(lengths)) - PERIOD)
     return gap_instant(arrivals, launch) - launch
 
@@ -651,7 +661,10 @@ def settled_line(held, spacings):
 
 
 def clock_path_figures(waves, vdd, sweep=SWEEP, lengths=LENGTHS, held=HELD):
-    """T_clock mean and settled spacing for the 64 codes from one clock-path run, in s, with its checks."""
+    """T_clock mean and settled spacing for the 64 codes from one clock-path run, in s, with its checks.
+
+    vdd is as the deck took it.
+    """
     thermometer = [8 * step for step in range(8)]
     binary = list(range(8))
     if sorted(sweep) != sorted(set(thermometer + binary)):
@@ -997,8 +1010,9 @@ RING_AGREEMENT = 0.1
 
 def characterise_clock(setup, rest_level):
     """The clock side's parameters, in the units of the parameter file; writes clock_char.txt in the run folder."""
-    vdd = setup["vdd"]
-    if not 0 < rest_level < vdd:
+    levels = spice.die_levels(setup)
+    vdd_rx = levels[1]
+    if not 0 < rest_level < vdd_rx:
         raise ClockError(f"rest level {rest_level} V lies outside the supply")
     notes = {}
 
@@ -1016,15 +1030,15 @@ def characterise_clock(setup, rest_level):
     notes["cpu_corrector_park_s"] = spice.cpu_seconds() - before
     notes["park_trim_v"] = start["trim"]
     notes["park_integ_v"] = start["xdcc.integ"]
-    body, vectors, stop = clock_path_deck(vdd, rest_level, start)
-    path = clock_path_figures(run("clock_path", body, vectors, stop, CLOCK_STEP, CLOCK_PARENTS), vdd)
+    body, vectors, stop = clock_path_deck(levels, rest_level, start)
+    path = clock_path_figures(run("clock_path", body, vectors, stop, CLOCK_STEP, CLOCK_PARENTS), levels)
     notes["route_difference_ps"] = path["route_difference"] / PS
     for code in HELD:
         notes[f"settled_spacing_{code}_ps"] = path["spacing"][code] / PS
     delay = path["ampk_to_clk"]
 
-    body, vectors, stop = ring_deck(vdd)
-    periods = ring_figures(run("ring", body, vectors, stop, RING_STEP, RING_PARENTS), vdd)
+    body, vectors, stop = ring_deck(vdd_rx)
+    periods = ring_figures(run("ring", body, vectors, stop, RING_STEP, RING_PARENTS), vdd_rx)
     ring_step = (periods[1] - periods[0]) / (2 * (CODES - 1))
     path_step = (path["mean"][-1] - path["mean"][0]) / (CODES - 1)
     notes["ring_step_ps"] = ring_step / PS
@@ -1034,8 +1048,8 @@ def characterise_clock(setup, rest_level):
         raise ClockError(f"the ring's delay per code ({ring_step / PS:.3f} ps) and the clock path's "
                          f"({path_step / PS:.3f} ps) differ by more than {RING_AGREEMENT * 100:.0f}%")
 
-    body, vectors, stop = deser_deck(vdd, rest_level, delay)
-    deser = deser_figures(run("deser", body, vectors, stop, DESER_STEP, DESER_PARENTS), vdd)
+    body, vectors, stop = deser_deck(vdd_rx, rest_level, delay)
+    deser = deser_figures(run("deser", body, vectors, stop, DESER_STEP, DESER_PARENTS), vdd_rx)
     notes["deser_words"] = deser["words"]
     notes["rck2_spread_ps"] = deser["rck2_spread"] / PS
     notes["clk_to_q_edges"] = deser["clk_to_q_edges"]

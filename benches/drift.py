@@ -65,7 +65,8 @@ def training_setup(setup):
     header = folder / "header.spice"
     header.write_text(training_header(text))
     return {**setup, "name": f"{setup['name']}_at_{TRAINING_VDD:g}V_{TRAINING_TEMP:g}C", "vdd": TRAINING_VDD,
-            "temp": TRAINING_TEMP, "dir": folder, "header": str(header)}
+            "vdd_tx": TRAINING_VDD, "vdd_rx": TRAINING_VDD, "temp": TRAINING_TEMP, "dir": folder,
+            "header": str(header)}
 
 
 # Harness

@@ -186,6 +186,27 @@ def supplies(vdd, names):
     return "\n".join(f"V{name} {name} 0 {vdd}" for name in names)
 
 
+# Die supplies
+#
+# The two dies of the link have supplies of their own. The bench clocks, the
+# words, the impedance codes and the aggressor sources stand for TX-die
+# buffers and swing at the TX level. The delay code, the reset, the far ends
+# of the aggressor lines and every receive-side threshold follow the RX level.
+
+def die_levels(vdd):
+    """(TX die, RX die) levels from a deck's vdd: one supply for both dies, or the pair."""
+    if isinstance(vdd, (tuple, list)):
+        if len(vdd) != 2:
+            raise BenchError(f"a deck's vdd is one level or a (TX, RX) pair, not {len(vdd)} levels")
+        return vdd[0], vdd[1]
+    return vdd, vdd
+
+
+def idle_line_level(vdd_tx, vdd_rx):
+    """DC level of an idle aggressor line: its source at the TX mid-rail, its far end at the RX mid-rail."""
+    return (vdd_tx + vdd_rx) / 4
+
+
 # Start-up
 #
 # ngspice finds no operating point for the whole lane: with the
@@ -198,7 +219,7 @@ def supplies(vdd, names):
 
 def trip_point(setup):
     """vmid of an idle rx_term at this corner: the rest level of every receive node."""
-    body = "Vsupply vdd 0 {vdd}\nXterm pad vmid vdd 0 rx_term"
+    body = f"Vsupply vdd 0 {spice.supply_text(setup, 'rx')}\nXterm pad vmid vdd 0 rx_term"
     return spice.operating_point(setup, "trip_point", body, ["v(vmid)"])["v(vmid)"]
 
 
@@ -267,12 +288,16 @@ def aggressor_bits(name, count):
 def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extra_cells=""):
     """The whole lane at one delay code; clock_levels sets start voltages on clock-path nodes of the lane.
 
+    vdd is one supply for both dies or the (TX, RX) pair (die_levels).
+
     With clock_levels, vdd_ck starts at its level too, so that the
     corrector's capacitors to vdd_ck keep the voltages set on them.
 
     lane_cell and extra_cells put another parent of the lane on the deck,
     such as one whose samplers carry mismatch, with the cells it needs.
     """
+    vdd_tx, vdd_rx = die_levels(vdd)
+    line_rest = idle_line_level(vdd_tx, vdd_rx)
     first = START_WORDS * 8
     z_on = launch_time(first) - 30e-12
     count = len(stream)
@@ -280,7 +305,7 @@ def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extr
     for name, node in (("aggressor1", "a1in"), ("aggressor2", "a2in"),
                        ("clock_aggressor1", "ka1in"), ("clock_aggressor2", "ka2in")):
         bits = aggressor_bits(name, count)
-        aggressors.append(pwl_bits(name, node, bits[first:], launch_time(first), vdd, idle=vdd / 2))
+        aggressors.append(pwl_bits(name, node, bits[first:], launch_time(first), vdd_tx, idle=vdd_tx / 2))
     lines = ["a1in", "a1out", "a2in", "a2out", "ka1in", "ka1out", "ka2in", "ka2out"]
     pads = "\n".join(f"Xpad_{node} {node} 0 pad" for node in lines)
     ends = "\n".join(f"R{node} {node} midrail 50" for node in lines if node.endswith("out"))
@@ -288,25 +313,26 @@ def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extr
                                  "padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest)
     lane_levels.update(clock_levels or {})
     body = f"""
-{supplies(vdd, ['vdd_tx', 'vdd_txk', 'vdd_rx', 'vdd_rxk', 'vdd_ck'])}
-{clock_sources(vdd)}
-{word_sources(stream, vdd)}
-{step_source('z', 'z', 0, vdd, z_on)}
-{step_source('zk', 'zk', 0, vdd, CLOCK_ON)}
-{step_source('rst', 'rst', vdd, 0, 1000e-12)}
-{code_sources(code, vdd)}
+{supplies(vdd_tx, ['vdd_tx', 'vdd_txk'])}
+{supplies(vdd_rx, ['vdd_rx', 'vdd_rxk', 'vdd_ck'])}
+{clock_sources(vdd_tx)}
+{word_sources(stream, vdd_tx)}
+{step_source('z', 'z', 0, vdd_tx, z_on)}
+{step_source('zk', 'zk', 0, vdd_tx, CLOCK_ON)}
+{step_source('rst', 'rst', vdd_rx, 0, 1000e-12)}
+{code_sources(code, vdd_rx)}
 {chr(10).join(aggressors)}
-Vmidrail midrail 0 {vdd / 2}
+Vmidrail midrail 0 {vdd_rx / 2}
 {pads}
 {ends}
 Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck2b_in ck4_in ck4b_in ck8_in ck8b_in z z z zk zk zk
 + c0 c1 c2 c3 c4 c5 rst a1in a1out a2in a2out ka1in ka1out ka2in ka2out q0 q1 q2 q3 q4 q5 q6 q7 rck2
 + vdd_tx vdd_txk vdd_rx vdd_rxk vdd_ck 0 {lane_cell}
 {extra_cells}
-{initial_conditions("", {**dict.fromkeys(lines, vdd / 2), **({"vdd_ck": vdd} if clock_levels else {})}, {})}
+{initial_conditions("", {**dict.fromkeys(lines, line_rest), **({"vdd_ck": vdd_rx} if clock_levels else {})}, {})}
 {initial_conditions("xlane.", lane_levels,
-                    {"xch": {"v": rest, "a1": vdd / 2, "a2": vdd / 2},
-                     "xchk": {"v": rest, "a1": vdd / 2, "a2": vdd / 2}})}
+                    {"xch": {"v": rest, "a1": line_rest, "a2": line_rest},
+                     "xchk": {"v": rest, "a1": line_rest, "a2": line_rest}})}
 """
     vectors = ["v(rck2)"] + [f"v(q{bit})" for bit in range(8)] + [
         "v(xlane.pad_rx)", "v(xlane.vmid)", "v(xlane.ampout)", "v(xlane.ref)",
@@ -351,11 +377,13 @@ def transistor_eye(waves, sent):
 
 
 def lane_figures(waves, vdd, stream, sent):
+    """Bit errors, eye, latency and energy of a lane run; vdd as the deck took it."""
+    vdd_tx, vdd_rx = die_levels(vdd)
     time = waves["time"]
     figures = {}
 
     # bit errors on the received words
-    received = received_words(waves, vdd)
+    received = received_words(waves, vdd_rx)
     shift, errors, compared = measure.align_bits(sent, received, COMPARED_BITS)
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
@@ -377,14 +405,15 @@ def lane_figures(waves, vdd, stream, sent):
     # latency: pad crossing at the start of a bit to the sampler output crossing
     pad = waves["v(xlane.pad_rx)"] - waves["v(xlane.vmid)"]
     pad_first, _ = bit_grid(time, pad, sent, window)
-    figures["latency_ps"] = latency(waves, vdd, sent, pad_first, amp_first) * 1e12
+    figures["latency_ps"] = latency(waves, vdd_rx, sent, pad_first, amp_first) * 1e12
 
     # energy over the compared bits at the transmitter
     weights = {"vdd_tx": 1.0, "vdd_rx": 1.0, "vdd_ck": 1.0, "vdd_txk": 1 / 16, "vdd_rxk": 1 / 16}
+    levels = {"vdd_tx": vdd_tx, "vdd_txk": vdd_tx, "vdd_rx": vdd_rx, "vdd_rxk": vdd_rx, "vdd_ck": vdd_rx}
     start, stop = first_sent(), first_sent() + COMPARED_BITS * UI
     total = 0.0
     for name, weight in weights.items():
-        joules = measure.energy(time, waves[f"i(v{name})"], vdd, start, stop)
+        joules = measure.energy(time, waves[f"i(v{name})"], levels[name], start, stop)
         figures[f"energy_{name}_pj_per_bit"] = joules / COMPARED_BITS * 1e12
         total += weight * joules
     figures["energy_pj_per_bit"] = total / COMPARED_BITS * 1e12
@@ -469,8 +498,10 @@ def model_figures(waves, vdd, sent, model_waves, even_instant, odd_instant):
     leaves at k UI, and even_instant and odd_instant are its sampling
     instants after a clock launch at 0. sampling_error_ui is the worse of
     measure.sampling_error for the even sampler (clk rising) and the odd one
-    (clkb rising), over the compared bits.
+    (clkb rising), over the compared bits. vdd is as the deck took it, and
+    the sampler clocks are read at the RX die's mid-rail.
     """
+    _, vdd_rx = die_levels(vdd)
     figures = {}
     transistor = transistor_eye(waves, sent)
     model = amplifier_eye(model_waves["time"], model_waves["difference"], sent, (START_WORDS * 8 + PREAMBLE_BITS) * UI)
@@ -485,7 +516,7 @@ def model_figures(waves, vdd, sent, model_waves, even_instant, odd_instant):
     first = transistor["first"]
     errors = []
     for name, clock, instant in (("even", "v(xlane.clk)", even_instant), ("odd", "v(xlane.clkb)", odd_instant)):
-        edges = measure.crossings(time, waves[clock], vdd / 2, "rise")
+        edges = measure.crossings(time, waves[clock], vdd_rx / 2, "rise")
         edges = edges[(edges >= first) & (edges < first + COMPARED_BITS * UI)]
         if edges.size < COMPARED_BITS // 4:
             raise MeasureError(f"only {edges.size} {name} sampler clock edges over the compared bits")

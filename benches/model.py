@@ -2,6 +2,7 @@
 """Model bench: characterise the blocks at this corner, then train the logic on the real-number model.
 
 With --lane (the lane bench) it also runs the transistor lane at the nominal training's code for lane 0.
+With --vdd-tx and --vdd-rx the two dies run on supplies of their own, in every deck of the bench.
 """
 
 import argparse
@@ -177,10 +178,13 @@ def playback(setup, params, stream):
 
 
 def lane_bench(setup, params, report, sampler_seed=None):
-    vdd = setup["vdd"]
+    levels = spice.die_levels(setup)
     rest = report["rest_level_v"]
     values = characterise.read_params(params)
     parts = {"characterisation": spice.cpu_seconds()}
+    if levels != (setup["vdd"], setup["vdd"]):
+        print(f"vdd_tx_v = {levels[0]:.4g}")
+        print(f"vdd_rx_v = {levels[1]:.4g}")
     print(f"rest_level_v = {rest:.4f}")
     print(f"t_data_ps = {values['t_data_ps']:.2f}")
     print(f"tx_short_run_shift_ps = {values['tx_short_run_shift_ps']:.2f}")
@@ -208,16 +212,16 @@ def lane_bench(setup, params, report, sampler_seed=None):
             Path(setup["netlist"]).read_text(), sampler_seed)
         print(f"sampler_seed = {sampler_seed}")
     start = clock_char.park_state(setup, rest)
-    body, vectors, stop = lane.lane_deck(vdd, code, stream, rest, clock_levels=start, **parent)
+    body, vectors, stop = lane.lane_deck(levels, code, stream, rest, clock_levels=start, **parent)
     waves = lane.run_spice(setup, "lane", body, vectors, stop)
     parts["prbs"] = spice.cpu_seconds() - before
-    for name, value in lane.lane_figures(waves, vdd, stream, sent).items():
+    for name, value in lane.lane_figures(waves, levels, stream, sent).items():
         print(f"{name} = {value:.4g}")
     print("supplies integrated: vdd_tx, vdd_rx, vdd_ck in full; vdd_txk, vdd_rxk (clock lane) at 1/16")
     sys.stdout.flush()
 
     # model against transistors
-    figures = lane.model_figures(waves, vdd, sent, model_waves, trained["play_even_ps"] * 1e-12,
+    figures = lane.model_figures(waves, levels, sent, model_waves, trained["play_even_ps"] * 1e-12,
                                  trained["play_odd_ps"] * 1e-12)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -232,10 +236,14 @@ def main():
     parser.add_argument("--lane", action="store_true", help="train once, then run the transistor lane")
     parser.add_argument("--sampler-seed", type=int, default=None,
                         help="with --lane, both samplers of the transistor lane carry this mismatch seed's draws")
+    parser.add_argument("--vdd-tx", type=float, default=None, metavar="VOLTS",
+                        help="supply of the transmitting die (default: the corner's)")
+    parser.add_argument("--vdd-rx", type=float, default=None, metavar="VOLTS",
+                        help="supply of the receiving die (default: the corner's)")
     arguments = parser.parse_args()
+    setup = spice.corner_setup(arguments.vdd_tx, arguments.vdd_rx)
     if not HARNESS.exists():
         raise BenchError(f"{HARNESS} is missing; run 'make build' before the bench")
-    setup = spice.corner_setup()
     report = {}
     params = characterise.characterise(setup, report)
     if arguments.lane:

@@ -1,5 +1,6 @@
 """ngspice runs for the command benches: corner set-up, decks, vectors."""
 
+import math
 import os
 import resource
 import subprocess
@@ -15,13 +16,20 @@ ROOT = Path(__file__).resolve().parent.parent
 # its deck's last echo reached the log and none of these did
 FAILURE_MARKERS = ("Timestep too small", "simulation aborted", "Error:", "doAnalyses:")
 
+# A die supply above this was most likely typed in millivolts.
+DIE_SUPPLY_LIMIT = 1.0
+
 
 class SpiceError(Exception):
     pass
 
 
-def corner_setup():
-    """The sign-off environment of a command bench, as a dict; any missing or garbled variable raises."""
+def corner_setup(vdd_tx=None, vdd_rx=None):
+    """The sign-off environment of a command bench, as a dict; any missing or garbled variable raises.
+
+    vdd_tx and vdd_rx are the supplies of the transmitting and the receiving
+    die, each SIGNOFF_VDD unless given.
+    """
     try:
         setup = {
             "name": os.environ["SIGNOFF_CORNER"],
@@ -39,7 +47,31 @@ def corner_setup():
         raise SpiceError(f"sign-off environment incomplete: {error}") from None
     if not setup["dir"].is_dir():
         raise SpiceError(f"run folder {setup['dir']} does not exist")
+
+    # die supplies
+    for die, level in (("vdd_tx", vdd_tx), ("vdd_rx", vdd_rx)):
+        if level is None:
+            setup[die] = setup["vdd"]
+            continue
+        try:
+            level = float(level)
+        except (TypeError, ValueError):
+            raise SpiceError(f"{die} '{level}' is not a voltage") from None
+        if not (math.isfinite(level) and 0 < level <= DIE_SUPPLY_LIMIT):
+            raise SpiceError(f"{die} of {level:g} V lies outside 0 to {DIE_SUPPLY_LIMIT:g} V")
+        setup[die] = level
     return setup
+
+
+def die_levels(setup):
+    """(TX die, RX die) supplies of a set-up; one made without them runs both dies at vdd."""
+    return setup.get("vdd_tx", setup["vdd"]), setup.get("vdd_rx", setup["vdd"])
+
+
+def supply_text(setup, die):
+    """A die's supply ('tx' or 'rx') on a deck line: the header's {vdd} unless the die runs off it."""
+    level = die_levels(setup)[("tx", "rx").index(die)]
+    return "{vdd}" if level == setup["vdd"] else f"{level:g}"
 
 
 def includes(setup, parents=()):

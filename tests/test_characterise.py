@@ -222,6 +222,28 @@ def test_tx_latency_mean_of_words(delays):
         char.tx_latency(time, clock, np.zeros_like(txd), VDD, words)
 
 
+def test_data_figures_read_the_tx_die_of_a_split():
+    plain = char.data_figures(data_path_waves()[0], VDD)
+    waves, _, _ = data_path_waves()
+    for name in ("v(txd)", "v(ck2_in)", "v(aggressor1_src)", "v(aggressor2_src)"):
+        waves[name] = waves[name] * 0.8 / VDD
+    figures = char.data_figures(waves, (0.8, 0.6))
+
+    for name in ("tx_latency", "tx_short_run_shift", "tx_rise_less_fall", "t_data", "t_data_isolated"):
+        assert figures[name] == pytest.approx(plain[name], abs=0.05 * PS), name
+    assert np.allclose(figures["pulse_aggressor1"], plain["pulse_aggressor1"], rtol=0, atol=0.05e-3)
+
+
+def test_corner_comment_names_a_split():
+    setup = {"name": "ss_hot", "process": "ss", "vdd": 0.665, "temp": 110.0, "rscale": 0.8, "cscale": 1.1,
+             "wire": 1.0}
+    plain = char.corner_comment(setup)
+    assert "die" not in plain and "0.665 V, 110 C" in plain
+    assert char.corner_comment({**setup, "vdd_tx": 0.665, "vdd_rx": 0.665}) == plain
+    assert char.corner_comment({**setup, "vdd_tx": 0.735, "vdd_rx": 0.665}).endswith(
+        "wire load 1, TX die at 0.735 V, RX die at 0.665 V")
+
+
 def test_pattern_shape():
     stream = char.victim_stream()
     one, zero, window = char.ISOLATED_ONE, char.ISOLATED_ZERO, char.WINDOW_BITS

@@ -62,6 +62,17 @@ def test_training_setup_writes_its_own_header(tmp_path):
     assert setup["header"] == str(corner) and setup["vdd"] == 0.665
 
 
+def test_training_setup_runs_both_dies_at_the_training_supply(tmp_path):
+    corner = tmp_path / "header.spice"
+    corner.write_text(HEADER)
+    setup = {"name": "ss_hot", "vdd": 0.665, "vdd_tx": 0.735, "vdd_rx": 0.665, "temp": 110.0, "rscale": 0.8,
+             "cscale": 1.1, "wire": 1.0, "dir": tmp_path, "header": str(corner), "netlist": "cells.spice",
+             "process": "ss"}
+    trained = drift.training_setup(setup)
+    assert trained["vdd_tx"] == trained["vdd_rx"] == pytest.approx(0.70)
+    assert setup["vdd_tx"] == 0.735
+
+
 # Harness output
 
 def harness_text(residuals=None, requests=(), retrained=0.03, drop=(), replace=None, status="done",

@@ -12,6 +12,7 @@ import characterise  # noqa: E402
 import clock_char  # noqa: E402
 import lane  # noqa: E402
 import patterns  # noqa: E402
+import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -687,3 +688,176 @@ def test_model_figures_no_sampler_clock():
     waves["v(xlane.clkb)"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         lane.model_figures(waves, VDD, sent, model_waves(stream), model_instant(0), model_instant(0))
+
+
+# Split die supplies
+
+TX_HIGH = (0.735, 0.665)
+RX_HIGH = (0.665, 0.735)
+PARK = {"trim": 0.466, "xdcc.integ": 0.244, "xdcc.parked": 0.7}
+RX_NODES = ["v(rck2)"] + [f"v(q{bit})" for bit in range(8)] + ["v(xlane.clk)", "v(xlane.clkb)", "v(xlane.qeb)",
+                                                                "v(xlane.qob)"]
+
+
+def source_levels(body, name):
+    """Levels of a deck's source: its constant, a pulse's low and high, or the points of a PWL."""
+    line = next(line for line in body.splitlines() if line.split()[:1] in (["V" + name], ["B" + name]))
+    if line.startswith("B"):
+        fields = line[line.index("pwl(") + 4:line.rindex(")")].split(", ")
+        return [float(value) for value in fields[2::2]]
+    if "pwl(" in line:
+        return [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()[1::2]]
+    if "pulse(" in line:
+        return [float(value) for value in line[line.index("pulse(") + 6:].split()[:2]]
+    return [float(line.split()[3])]
+
+
+def assert_swing(body, name, high):
+    values = source_levels(body, name)
+    assert min(values) == pytest.approx(0.0) and max(values) == pytest.approx(high), name
+
+
+@pytest.mark.parametrize("levels", [TX_HIGH, RX_HIGH], ids=["tx_high", "rx_high"])
+def test_split_lane_deck_puts_each_source_on_its_die(levels):
+    tx, rx = levels
+    stream, _ = lane.lane_stream()
+    body, _, _ = lane.lane_deck(levels, 37, stream, REST, clock_levels={"trim": 0.41})
+    lines = body.splitlines()
+
+    # transmitting die
+    for name in ("vdd_tx", "vdd_txk"):
+        assert f"V{name} {name} 0 {tx}" in lines
+    for name in ["ck2", "ck2b", "ck4", "ck4b", "ck8", "ck8b", "z", "zk"] + [f"d{bit}" for bit in range(8)]:
+        assert_swing(body, name, tx)
+    for name in ("aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"):
+        assert_swing(body, name, tx)
+        assert source_levels(body, name)[0] == pytest.approx(tx / 2)
+
+    # receiving die
+    for name in ("vdd_rx", "vdd_rxk", "vdd_ck"):
+        assert f"V{name} {name} 0 {rx}" in lines
+    for bit in range(6):
+        assert source_levels(body, f"c{bit}") == [pytest.approx(rx * ((37 >> bit) & 1))]
+    assert_swing(body, "rst", rx)
+    assert source_levels(body, "rst")[0] == pytest.approx(rx)
+    assert source_levels(body, "midrail") == [pytest.approx(rx / 2)]
+    assert f".ic v(vdd_ck)={rx:.5f}" in lines
+
+    # idle lines between the two mid-rails, the data and clock lines at the rest level
+    line_rest = (tx + rx) / 4
+    assert f".ic v(a1in)={line_rest:.5f}" in lines and f".ic v(ka2out)={line_rest:.5f}" in lines
+    assert {f".param xch_rest_a1={line_rest:.5f}", f".param xchk_rest_a2={line_rest:.5f}",
+            f".param xch_rest_v={REST:.5f}", f".param xchk_rest_v={REST:.5f}"} <= set(lines)
+
+
+@pytest.mark.parametrize("levels", [TX_HIGH, RX_HIGH], ids=["tx_high", "rx_high"])
+def test_split_data_path_deck_puts_each_source_on_its_die(levels):
+    tx, rx = levels
+    body = characterise.data_path_deck(levels, REST)[0]
+    lines = body.splitlines()
+
+    assert "Vvdd_tx vdd_tx 0 " + str(tx) in lines and "Vvdd_rx vdd_rx 0 " + str(rx) in lines
+    for name in ["ck2", "ck2b", "ck4", "ck4b", "ck8", "ck8b", "z"] + [f"d{bit}" for bit in range(8)]:
+        assert_swing(body, name, tx)
+    for name in ("aggressor1", "aggressor2"):
+        assert_swing(body, name, tx)
+        assert source_levels(body, name)[0] == pytest.approx(tx / 2)
+    assert source_levels(body, "midrail") == [pytest.approx(rx / 2)]
+    assert f".ic v(a2out)={(tx + rx) / 4:.5f}" in lines
+    assert f".param channel_rest_a1={(tx + rx) / 4:.5f}" in lines
+
+
+@pytest.mark.parametrize("levels", [TX_HIGH, RX_HIGH], ids=["tx_high", "rx_high"])
+def test_split_clock_path_deck_puts_each_source_on_its_die(levels):
+    tx, rx = levels
+    body = clock_char.clock_path_deck(levels, REST, PARK)[0]
+    lines = body.splitlines()
+
+    for name in ("vdd_tx", "vdd_txk"):
+        assert f"V{name} {name} 0 {tx}" in lines
+    for name in ("vdd_rxk", "vdd_ck", "vdd_rx"):
+        assert f"V{name} {name} 0 {rx}" in lines
+    for name in ("ck8", "ck8b", "keep", "z"):
+        assert_swing(body, name, tx)
+    assert source_levels(body, "ck2") == [0.0] and source_levels(body, "ck2b") == [pytest.approx(tx)]
+    for bit in range(6):
+        assert_swing(body, f"c{bit}", rx)
+    assert_swing(body, "rst", rx)
+    assert f".ic v(vdd_ck)={rx:.5f}" in lines
+
+
+def test_decks_of_one_supply_are_those_of_equal_dies():
+    stream, _ = lane.lane_stream()
+    assert lane.lane_deck((VDD, VDD), 37, stream, REST, clock_levels=PARK) == lane.lane_deck(
+        VDD, 37, stream, REST, clock_levels=PARK)
+    assert characterise.data_path_deck((VDD, VDD), REST) == characterise.data_path_deck(VDD, REST)
+    assert clock_char.clock_path_deck((VDD, VDD), REST, PARK) == clock_char.clock_path_deck(VDD, REST, PARK)
+    body = lane.lane_deck(VDD, 37, stream, REST)[0]
+    assert "Vmidrail midrail 0 0.35" in body.splitlines() and ".ic v(a1in)=0.35000" in body.splitlines()
+    with pytest.raises(lane.BenchError):
+        lane.die_levels((0.7, 0.7, 0.7))
+
+
+def test_idle_line_level():
+    assert lane.idle_line_level(0.74, 0.62) == pytest.approx(0.34)
+    assert lane.idle_line_level(0.7, 0.7) == 0.35
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ((0.665, 0.665), "Vsupply vdd 0 {vdd}"),
+    ((0.735, 0.665), "Vsupply vdd 0 {vdd}"),
+    ((0.665, 0.735), "Vsupply vdd 0 0.735"),
+], ids=["one_supply", "tx_high", "rx_high"])
+def test_trip_point_runs_at_the_rx_supply(monkeypatch, levels, expected):
+    decks = []
+
+    def operating_point(setup, name, body, prints, parents=()):
+        decks.append(body)
+        return {"v(vmid)": 0.33}
+
+    monkeypatch.setattr(spice, "operating_point", operating_point)
+    setup = {"vdd": 0.665, "vdd_tx": levels[0], "vdd_rx": levels[1]}
+    assert lane.trip_point(setup) == 0.33
+    assert decks[0].splitlines()[0] == expected
+
+
+def rx_scaled(waves, level):
+    """The waves with every RX-die logic node swinging to `level` in place of VDD."""
+    scaled = dict(waves)
+    for name in RX_NODES:
+        scaled[name] = waves[name] * level / VDD
+    return scaled
+
+
+def test_split_lane_figures_read_the_rx_die_and_charge_each_supply_at_its_level(lane_run):
+    stream, sent, waves = lane_run
+    tx, rx = 0.8, 0.6
+    figures = lane.lane_figures(rx_scaled(waves, rx), (tx, rx), stream, sent)
+    levels = {"vdd_tx": tx, "vdd_txk": tx, "vdd_rx": rx, "vdd_rxk": rx, "vdd_ck": rx}
+
+    assert figures["bit_errors"] == 0 and figures["bits_compared"] == lane.COMPARED_BITS
+    assert figures["latency_ps"] == pytest.approx((T_AMP - T_PAD + UI / 2 + 33 * PS) * 1e12, abs=0.05)
+    for name, current in CURRENTS.items():
+        assert figures[f"energy_{name}_pj_per_bit"] == pytest.approx(levels[name] * current * UI * 1e12, rel=1e-6)
+
+
+def test_split_model_figures_read_the_sampler_clocks_on_the_rx_die():
+    stream, sent = lane.lane_stream()
+    waves = lane_waves(stream, sent, odd_late=5 * PS, high=UI - 12 * PS)
+    instants = (model_instant(UI / 2 - 7 * PS), model_instant(UI / 2 + 5 * PS + 4 * PS))
+    plain = lane.model_figures(waves, VDD, sent, model_waves(stream), *instants)
+    split = lane.model_figures(rx_scaled(waves, 0.6), (0.8, 0.6), sent, model_waves(stream), *instants)
+
+    for name in ("sampling_error_even_ps", "sampling_error_odd_ps", "centring_error_even_ps"):
+        assert split[name] == pytest.approx(plain[name], abs=0.05)
+
+
+def test_split_clock_chains_cross_at_each_die_level():
+    even = clock_char.even_chain((0.8, 0.6))
+    odd = clock_char.odd_chain((0.8, 0.6))
+    for chain in (even, odd):
+        levels = {vector: level for vector, level, _ in chain}
+        assert levels["v(txk)"] == pytest.approx(0.4)
+        assert levels["v(ckbuf)"] == pytest.approx(0.3) and levels["v(xdly.node7)"] == pytest.approx(0.3)
+        assert levels["v(ampk)"] is None
+    assert even[0][:2] == ("v(clk)", pytest.approx(0.3)) and odd[0][:2] == ("v(clkb)", pytest.approx(0.3))

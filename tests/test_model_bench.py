@@ -1,13 +1,16 @@
 """Tests of the model bench's harness parsing and worst-case summary in benches/model.py."""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+import spice  # noqa: E402
 
 
 def harness_text(status="done", centre=0.04, repaired=1, latency=3.75, age=459.28, margin=209.28, extra=""):
@@ -198,3 +201,48 @@ def test_lane_trainings_reuse_the_playback_run(tmp_path, monkeypatch, capsys):
     assert "word_latency_margin_ps = 70" in printed
     assert "centre_error_ui = 0.08" in printed
     assert "trainings = 9" in printed
+
+
+# Die supplies
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "110",
+                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_corner_setup_runs_both_dies_at_the_corner_supply(corner):
+    setup = spice.corner_setup()
+    assert setup["vdd"] == setup["vdd_tx"] == setup["vdd_rx"] == pytest.approx(0.665)
+    assert spice.die_levels(setup) == (0.665, 0.665)
+    assert spice.supply_text(setup, "tx") == spice.supply_text(setup, "rx") == "{vdd}"
+
+
+@pytest.mark.parametrize("levels", [(0.735, 0.665), (0.665, 0.735)], ids=["tx_high", "rx_high"])
+def test_corner_setup_splits_the_dies(corner, levels):
+    setup = spice.corner_setup(*levels)
+    assert spice.die_levels(setup) == levels
+    assert setup["vdd"] == pytest.approx(0.665)
+    assert spice.supply_text(setup, "rx") == ("{vdd}" if levels[1] == 0.665 else "0.735")
+    assert spice.die_levels(spice.corner_setup(vdd_rx=0.735)) == (0.665, 0.735)
+
+
+@pytest.mark.parametrize("levels", [(-0.7, None), (None, 0.0), (735, None), (None, float("nan")), ("high", None)],
+                         ids=["negative", "zero", "millivolts", "nan", "word"])
+def test_corner_setup_refuses_a_bad_die_supply(corner, levels):
+    with pytest.raises(spice.SpiceError, match="vdd_"):
+        spice.corner_setup(*levels)
+
+
+@pytest.mark.parametrize("option", [["--vdd-tx", "-0.7"], ["--vdd-rx", "665"], ["--vdd-rx", "0.7V"]],
+                         ids=["negative", "millivolts", "garbled"])
+def test_bench_stops_on_a_bad_die_supply_before_any_run(corner, option):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--lane", *option], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "vdd" in result.stderr
+    assert list(corner.iterdir()) == []
