@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all build lane amp delay model logic drift drift-lane params-tt channel channel-check test lint \
 	signoff lock clean crossed decap mismatch mismatch-lane wire-share logic-timing logic-split \
-	flow flow-clean flow-plot
+	flow flow-clean flow-plot supply-split
 
 all: test build signoff
 
@@ -68,6 +68,10 @@ drift-lane: build
 			|| status=1; \
 	done; \
 	exit $$status
+
+# both supply-split lane benches once at ff_cold, one after the other, outside CI
+supply-split: build
+	signoff sim $(CONFIG) split_tx_high split_rx_high --corner ff_cold -j 1 --out build/supply_split
 
 # typical parameter set of the logic bench, made by the model bench's characterisation at tt, wire 1
 TT_PARAMS := build/signoff/khodielane.sim.model/spec/model/tt_wire_1/params.txt

@@ -144,7 +144,7 @@ python3 -m pip install -r requirements.txt && make lane      # the typical trans
 make test                                                    # unit tests
 ```
 
-`make lane` builds the harness and runs `signoff sim signoff/khodielane.toml lane --corner tt`: the model bench's script characterises the blocks, trains the logic on the model, and sends PRBS7 through the whole transistor lane at the code that the logic picked for lane 0, then compares the lane's eye and sampling instant with the model's on the same bits. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, `make crossed` runs the `amp_ac`, `delay_line` and `model` benches at corners beyond the locked ones (`doc/crossed_corners.rst`), `make decap` measures the termination decap's capacitance, `make mismatch` runs the mismatch bench and `make mismatch-lane` the slow-corner lane with its worst sampler seed, `make drift` runs the drift bench at `CORNER` and `make drift-lane` the transistor lane at the tracked code, `make wire-share` splits the wire-load cost of a lane run by group of nets, `make logic-timing` synthesises the logic with the flow's synthesis at WC and times it before layout at SS and FF with the SDC and its derate, `make logic-split` synthesises the lane slice alone and the top with the slice as a black box and times each before layout at WC, the slice against its port budgets (`flow/lane_slice.sdc`) and the top with its 17 slices, and fails past the 2,000 and 4,000 cell budgets or on a negative slack, `make flow` takes the logic through the stock ORFS asap7 flow (`flow/flow.sh`) and times the routed design again at WC and BC alone (`benches/flow.py`), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off, and prints every bench run's CPU seconds with the fault reruns' (`benches/cpu_report.py`).
+`make lane` builds the harness and runs `signoff sim signoff/khodielane.toml lane --corner tt`: the model bench's script characterises the blocks, trains the logic on the model, and sends PRBS7 through the whole transistor lane at the code that the logic picked for lane 0, then compares the lane's eye and sampling instant with the model's on the same bits. `make build` lints the logic (Verilator `-Wall` and Yosys `read_slang`) and builds the Verilator harness of the logic and the models and the Icarus reset test, which the `model` and `logic` benches need. `make model` characterises the blocks at `CORNER` and trains the logic on the model, `make logic` runs the logic bench, and `make params-tt` remakes the committed typical parameter set `tests/cases/params_tt.txt` from the model bench at tt. `make channel` refits the package channel and redraws its plot, `make amp` and `make delay` run the amplifier AC and delay-line benches, `make crossed` runs the `amp_ac`, `delay_line` and `model` benches at corners beyond the locked ones (`doc/crossed_corners.rst`), `make decap` measures the termination decap's capacitance, `make mismatch` runs the mismatch bench and `make mismatch-lane` the slow-corner lane with its worst sampler seed, `make drift` runs the drift bench at `CORNER` and `make drift-lane` the transistor lane at the tracked code, `make wire-share` splits the wire-load cost of a lane run by group of nets, `make logic-timing` synthesises the logic with the flow's synthesis at WC and times it before layout at SS and FF with the SDC and its derate, `make logic-split` synthesises the lane slice alone and the top with the slice as a black box and times each before layout at WC, the slice against its port budgets (`flow/lane_slice.sdc`) and the top with its 17 slices, and fails past the 2,000 and 4,000 cell budgets or on a negative slack, `make flow` takes the logic through the stock ORFS asap7 flow (`flow/flow.sh`) and times the routed design again at WC and BC alone (`benches/flow.py`), and `make signoff` runs the whole sign-off. `make supply-split` runs the lane bench at ff_cold outside CI, once with the TX die at 0.735 V and the RX die at 0.665 V and once the other way round (benches `split_tx_high` and `split_rx_high`). CI (`.ci/run`) runs `make test`, `make build` and then the whole sign-off, and prints every bench run's CPU seconds with the fault reruns' (`benches/cpu_report.py`).
 
 The models' own self-test, `python3 tb/model_unit/run.py`, builds `link_model` alone in Verilator and Icarus and runs 25 cases on a parameter file. It takes several CPU minutes to build and is not part of CI.
 
