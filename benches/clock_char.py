@@ -401,8 +401,9 @@ def even_chain(vdd):
 def odd_chain(vdd):
     """The same for an odd edge, clkb rising back to txk falling."""
     flip = {"rise": "fall", "fall": "rise"}
-    return [("v(clkb)", lane.die_levels(vdd)[1] / 2, "rise")] + [(vector, level, flip[sense])
-                                            for vector, level, sense in even_chain(vdd)[1:]]
+    _, vdd_rx = lane.die_levels(vdd)
+    return [("v(clkb)", vdd_rx / 2, "rise")] + [(vector, level, flip[sense])
+                                               for vector, level, sense in even_chain(vdd)[1:]]
 
 
 class Crossings:

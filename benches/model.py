@@ -259,5 +259,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, MeasureError, spice.SpiceError) as error:
+        # the CPU report reads cpu_s from a failed run too
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         print(f"{'lane' if '--lane' in sys.argv else 'model'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

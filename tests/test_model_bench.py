@@ -246,3 +246,11 @@ def test_bench_stops_on_a_bad_die_supply_before_any_run(corner, option):
     assert result.returncode != 0
     assert "vdd" in result.stderr
     assert list(corner.iterdir()) == []
+
+
+def test_failed_bench_prints_its_cpu_seconds(corner):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--lane", "--vdd-tx", "-0.7"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith("cpu_s = ")
+    assert result.stderr.startswith("lane bench failed: vdd_tx of -0.7 V")
