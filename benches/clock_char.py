@@ -354,7 +354,8 @@ Rquiet2 quiet2 0 {{50*rscale}}
 Rquiet2o quiet2o 0 {{50*rscale}}
 Xpadk_rx padk_rx 0 pad
 Xtermk padk_rx vmidk vdd_rxk 0 rx_term
-Xampk1 padk_rx ampk1 vdd_rxk 0 rx_amp_in
+Xcoupk padk_rx padk_in 0 clk_couple
+Xampk1 padk_in ampk1 vdd_rxk 0 rx_amp_in
 Xampk2 ampk1 ampk2 vdd_rxk 0 rx_amp_mid
 Xampk3 ampk2 ampk vdd_rxk 0 rx_amp_out
 Xcbuf ampk trim ckbuf vdd_ck 0 clk_buf
@@ -364,7 +365,7 @@ Xdiv clk rck4 rck2 rst vdd_ck 0 rx_clkdiv
 Xeven vmidk 0 clk qe qeb vdd_rx 0 rx_sampler
 Xodd vmidk 0 clkb qo qob vdd_rx 0 rx_sampler
 {deser_clock_load('vdd_rx')}
-{lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest),
+{lane.initial_conditions("", {**dict.fromkeys(["padk_tx", "padk_rx", "padk_in", "vmidk", "ampk1", "ampk2", "ampk"], rest),
                               "vdd_ck": vdd_rx, **start},
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """

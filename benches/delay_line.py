@@ -187,7 +187,7 @@ def driver_lines(vdd):
         "Xdrvk txk zk zk zk padk_tx vdd_txk 0 tx_driver"])
 
 
-REST_NODES = ["padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"]
+REST_NODES = ["padk_tx", "padk_rx", "padk_in", "vmidk", "ampk1", "ampk2", "ampk"]
 
 
 def start_voltages(vdd, rest, park):
@@ -226,7 +226,8 @@ Xpadk_rx padk_rx 0 pad
 
 * replica amplifier
 Xtermk padk_rx vmidk vdd_rxk 0 rx_term
-Xampk1 padk_rx ampk1 vdd_rxk 0 rx_amp_in
+Xcoupk padk_rx padk_in 0 clk_couple
+Xampk1 padk_in ampk1 vdd_rxk 0 rx_amp_in
 Xampk2 ampk1 ampk2 vdd_rxk 0 rx_amp_mid
 Xampk3 ampk2 ampk vdd_rxk 0 rx_amp_out
 

@@ -310,7 +310,7 @@ def lane_deck(vdd, code, stream, rest, clock_levels=None, lane_cell="lane", extr
     pads = "\n".join(f"Xpad_{node} {node} 0 pad" for node in lines)
     ends = "\n".join(f"R{node} {node} midrail 50" for node in lines if node.endswith("out"))
     lane_levels = dict.fromkeys(["pad_tx", "pad_rx", "vmid", "amp1", "amp2", "ampout", "ref",
-                                 "padk_tx", "padk_rx", "vmidk", "ampk1", "ampk2", "ampk"], rest)
+                                 "padk_tx", "padk_rx", "padk_in", "vmidk", "ampk1", "ampk2", "ampk"], rest)
     lane_levels.update(clock_levels or {})
     body = f"""
 {supplies(vdd_tx, ['vdd_tx', 'vdd_txk'])}

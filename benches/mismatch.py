@@ -274,16 +274,19 @@ FRONT_MAX_STEP = "2.5p"
 # on to the pad as the line would.
 THEVENIN_OHMS = 25.0
 
-PATH = [("Xampk1", "rx_amp_in", "padk_rx ampk1 vdd_rxk 0"),
+PATH = [("Xcoupk", "clk_couple", "padk_rx padk_in 0"),
+        ("Xampk1", "rx_amp_in", "padk_in ampk1 vdd_rxk 0"),
         ("Xampk2", "rx_amp_mid", "ampk1 ampk2 vdd_rxk 0"),
         ("Xampk3", "rx_amp_out", "ampk2 ampk vdd_rxk 0"),
         ("Xcbuf", "clk_buf", "ampk trim ckbuf vdd_ck 0"),
         ("Xdly", "dly_line", "ckbuf c0 c1 c2 c3 c4 c5 clk clkb vdd_ck 0"),
         ("Xdcc", "clk_dcc", "clk clkb trim vdd_ck 0")]
+# the coupling capacitor has no device to draw a mismatch for
+PASSIVE = {"clk_couple"}
 LOADS = [("Xdiv", "rx_clkdiv", "clk rck4 rck2 rst vdd_ck 0"),
          ("Xeven", "rx_sampler", "vmidk 0 clk qe qeb vdd_rx 0"),
          ("Xodd", "rx_sampler", "vmidk 0 clkb qo qob vdd_rx 0")]
-TOP_NETS = ["ampk1", "ampk2", "ampk", "trim", "ckbuf", "clk", "clkb", "rck4", "rck2", "qe", "qeb", "qo", "qob"]
+TOP_NETS = ["padk_in", "ampk1", "ampk2", "ampk", "trim", "ckbuf", "clk", "clkb", "rck4", "rck2", "qe", "qeb", "qo", "qob"]
 
 
 def internal_nets(netlist, instances):
@@ -364,7 +367,7 @@ Vsense padk_rx padk_amp 0
 {path}
 {load_lines(vdd, rest)}
 
-{lane.initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "vmidk_line", "ampk1", "ampk2", "ampk"], rest),
+{lane.initial_conditions("", dict.fromkeys(["padk_tx", "padk_rx", "padk_in", "vmidk_line", "ampk1", "ampk2", "ampk"], rest),
                          {"xchk": {"v": rest, "a1": 0.0, "a2": 0.0}})}
 """
 
@@ -440,7 +443,7 @@ def path_deck(netlist, vdd, rest, seed, code, source, start):
     cells, path = [], []
     for name, cell, nodes in PATH:
         copy = cell
-        if seed is not None:
+        if seed is not None and cell not in PASSIVE:
             copy, text = mismatched_cell(netlist, cell, seed, name)
             cells.append(text)
         path.append(f"{name} {nodes} {copy}")

@@ -43,7 +43,7 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * pair and mirror below cost 0.49 ps of spacing at 1 sigma in all, so the
 * corrector's own offset stays near 1.5 ps at 3 sigma. The one-fin pair and
 * two-device mirror cost 2.2 ps at 1 sigma.
-Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=1 $ half the reference, 4 uA a side limits the slew after a clock stops
+Ntail tail pbias tail_on vdd pmos_lvt l=21n nfin=2 $ the whole reference, 8 uA a side, keeps the pair's gain up where integ sits high
 Ntail_on tail_on parked vdd vdd pmos_lvt l=21n nfin=4 $ cuts the integrator's current while no clock runs
 Nin_clkb diode mean_clkb tail vdd pmos_rvt l=21n nfin=48 $ 48 fins hold it to 0.26 ps of spacing at 1 sigma against 1.3 ps with one, rvt keeps the tail near 0.45 V
 Nin_clk integ mean_clk tail vdd pmos_rvt l=21n nfin=48 $ matched to Nin_clkb
@@ -123,7 +123,7 @@ Cwire_ripple_clkb ripple_clkb vss {0.15f*wire} $ wire, no diffusion
 Cwire_clk mean_clk vss {0.15f*wire} $ wire, no diffusion
 Cwire_clkb mean_clkb vss {0.15f*wire} $ wire, no diffusion
 Cpbias pbias vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Ctail tail vss {0.15f*wire + 0.03f*97} $ wire, diffusion 97 fins
+Ctail tail vss {0.15f*wire + 0.03f*98} $ wire, diffusion 98 fins
 Cdiode diode vss {0.15f*wire + 0.03f*56} $ wire, diffusion 56 fins
 Cload_diode_1 load_diode_1 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
 Cload_diode_2 load_diode_2 vss {0.15f*wire + 0.03f*16} $ wire, diffusion 16 fins
@@ -144,5 +144,5 @@ Cdead_x dead_x vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
 Cdead_y dead_y vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
 Crun run vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
 Cparked parked vss {0.15f*wire + 0.03f*2} $ wire, diffusion 2 fins
-Ctail_on tail_on vss {0.15f*wire + 0.03f*5} $ wire, diffusion 5 fins
+Ctail_on tail_on vss {0.15f*wire + 0.03f*6} $ wire, diffusion 6 fins
 .ends clk_dcc

@@ -48,7 +48,8 @@ Xpadk_rx padk_rx vss pad
 
 * clock lane RX and this lane's clock path
 Xtermk padk_rx vmidk vdd_rxk vss rx_term
-Xampk1 padk_rx ampk1 vdd_rxk vss rx_amp_in
+Xcoupk padk_rx padk_in vss clk_couple
+Xampk1 padk_in ampk1 vdd_rxk vss rx_amp_in
 Xampk2 ampk1 ampk2 vdd_rxk vss rx_amp_mid
 Xampk3 ampk2 ampk vdd_rxk vss rx_amp_out
 Xcbuf ampk trim ckbuf vdd_ck vss clk_buf

@@ -154,7 +154,7 @@ This reading came after the first lane was built, against the revised plan and t
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
      - ``clk`` and ``clkb`` stay static with no forwarded clock.
-     - ``clk_dcc`` parks the loop with an activity detector and ties its integrator to a tap of ``trim``, which holds ``clk_buf``'s trip point below the replica amplifier as it climbs back after the clock stops. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off: no rail-to-rail edge of ``clk`` or ``clkb`` before the start or from 3 ns after the stop, and the last edge 1.0 to 2.2 ns after the stop, at every corner and wire load (CI run of commit 30329ed). Logic bench case ``dead_clock``.
+     - ``clk_dcc`` parks the loop with an activity detector and ties its integrator to a tap of ``trim``, and a keeper's hysteresis in ``clk_buf``'s first stage holds it static while the replica amplifier rests near its trip point. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off: no rail-to-rail edge of ``clk`` or ``clkb`` before the start or from 3 ns after the stop, and the last edge 1.0 to 2.2 ns after the stop, at every corner and wire load (CI run of commit 30329ed). Logic bench case ``dead_clock``.
    * - T6
      - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
      - serious
@@ -320,7 +320,9 @@ Changes to the plan
    * - The divided ring runs at 244 to 464 MHz, not 250 to 420 MHz
      - The line alone takes 251 ps a pass at tt, so code 63 divides to 244 MHz. The meter's synchroniser needs under half of ``clk_word``, which every corner keeps.
    * - ``clk_dcc`` parks trim a little above mid-rail, not at a rail
-     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The park ties the integrator's node to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.43 to 0.49 V and ``clk_buf``'s trip point below the replica amplifier as it climbs back to rest after the clock stops.
+     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The park ties the integrator's node to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.42 to 0.49 V. The replica amplifier then rests within a few mV of ``clk_buf``'s trip point, and a keeper gives ``clk_buf``'s first stage 21 to 38 mV of hysteresis, so it stays latched.
+   * - The replica amplifier takes the forwarded clock through a coupling capacitor
+     - DC-coupled, half the transmitting die's supply reached ``clk_buf``'s trip point, and at ss_hot with the dies at 0.735 and 0.665 V the corrector ran out of range (``split_tx_high``).
    * - ``clk_buf``'s trim is summed into its first stage's gate through resistors
      - A trim device in the stage's pull-down moved the trip point only over part of the supply. Summing through 20 kohm against 2.5 kohm from the input is linear over the whole supply.
    * - The channel holds its pure delay in 16 T lines between coupled pi sections, not in one T line ahead of a short ladder

@@ -150,6 +150,15 @@ Corrector's own offset
 Larger pair left the characterisation unsettled
    The 48-fin pair raises the integrator's gain, and with the 5 kohm lead the characterisation's hold at code 56 ended with ``clk`` still moving 3.05 ps over its last eight edges at ss_hot, wire = 2 (check 0.5 ps). With the tap park as well, no lead resistor and capacitor tried passed both slow corners in a 5 ns hold: 70 fF with 7 kohm (0.65 ps at ss_hot), 10 kohm (1.12 ps at ss_cold), 50 fF with 10 kohm (2.33 ps at ss_hot), 60 fF with 12 kohm (1.60 and 0.70 ps), and 70 fF with 10 kohm and a 15 fF hold capacitor (0.51 and 1.15 ps). Scaling ``Cint`` up and ``Rlead`` down by a guessed gain ratio (140 fF with 2.5 kohm, 210 fF with 1.7 kohm) or halving the tail current left trim still coming down from the park at the end of the hold (1.24, 0.57 and 1.70 ps at ss_hot), since the loop gain is small near the park and large near the running trim. The circuit keeps 70 fF with 10 kohm, and the characterisation holds code 56 for 7 ns, where ss_cold, the slowest, passes (0.50 ps after 6 ns). ``dcc_settling`` in the delay-line bench, at most 5 ns to within 1 ps, reads 4.3 ns at ss_cold.
 
+Clock lost with the two dies at opposite ends of the supply range
+   With the transmitting die at 0.735 V and the receiving die at 0.665 V at ss_hot, the lane bench stopped in its characterisation, because the corrector had not settled at code 56 (0.63 ps over the last eight edges). A 25 ns run of the clock path at code 51 with the lane's clock lane driver and quiet neighbours showed why: the integrator reached its rail with trim at 0.44 V and the spacing drifted to 74.0 ps. The SST driver centres the forwarded clock on half the transmitting die's supply, while the termination's mid-rail, the replica amplifier's trip point and ``clk_buf``'s trip point follow the receiving die. DC-coupled, the amplifier carried the difference at the pad into ``clk_buf``'s input, and ``vmidk`` kept climbing for tens of ns as it charged from the line.
+
+   The first fix coupled ``clk_buf``'s first stage in AC and took its DC level from a replica of that stage. The amplifier still limited the offset clock unevenly, so the trim needed about 30 mV at the gate at ff_cold with the transmitting die high, more than the ninth of trim reached. A larger share of trim, or the gate's RC in the trim path, made the loop ring at code 63 at ss_hot, wire = 2 (1.4 to 12 ps of ripple over the settled span in seven tries), and an integrating capacitor scaled up to hold the loop gain left the code 0 hold 1.2 to 1.7 ps short of settled and the sweep 3.2 to 3.7 ps off. The replica amplifier's input is now coupled in AC (``clk_couple``, 50 fF), and the amplifier biases itself through its own feedback resistor, so it amplifies the clock about its own mean and ``clk_buf`` keeps its summing path. Its resting level then rose about 20 mV at ss_hot against ``clk_buf``'s trip point, which ran trim to its lower end (spacing 60.5 ps), so the first stage's pMOS has a fourth fin.
+
+   With the DC offset gone, the amplifier's resting level and its running mean are the same, so with no clock the first stage sat within 4 mV of its trip point, where the offset used to hold it 28 mV away at ss_hot (operating points with the parked trim). A weak keeper from the second stage (one rvt fin a side behind 50 kohm) gives the first stage 21 to 38 mV of hysteresis, so it latches there rather than resting in its linear region. The park itself has to stay inside the window in which the loaded line passes a returning clock, so it could not move further.
+
+   The corrector's trim now settles 0.06 to 0.1 V higher at tt than before, and in the mismatch bench some seeds needed more than the output stage reaches (its pull-up current times its load, about 0.48 V at tt) while others, which need a low trim, crawled where the input pair nears triode and failed the hold's settling check. A tail at the whole reference (8 uA a side) keeps the pair's gain up where the integrating node sits high, so seeds 1 to 10, 14 and 15 settle within their holds in runs of those seeds alone, but seeds 4 and 14 still need more trim than the output stage reaches, and the mismatch row is unmet.
+
 Transmitter
 -----------
 

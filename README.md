@@ -12,7 +12,7 @@ khodielane is a die-to-die PHY slice in the UCIe style. Each single-ended lane r
                                                                                                            |
  pad -> rx_term (50 ohm to vmid) -> rx_amp_in (R fb) -> rx_amp_mid (diode load) -> rx_amp_out (R fb) -> amp out
                                                                                        amp out -> rx_vref -> ref
- clock lane: tx_mux2 -> tx_driver -> channel -> rx_term -> replica amplifier -> clk_buf -> dly_line (6 bit)
+ clock lane: tx_mux2 -> tx_driver -> channel -> rx_term -> clk_couple -> replica amplifier -> clk_buf -> dly_line
                                                                                  ^ trim             |
                                                  clk_dcc (means of clk and clkb) +------------------+
                                                                                                   |
@@ -28,7 +28,9 @@ The logic in `rtl/` serves all 17 lanes and trains them: it measures the delay c
 
 The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in place of a feedback resistor, so its gain and damping follow device ratios rather than resistor spread. The two resistive stages carry a series input resistor, so their gain is a resistor ratio. Over every corner, resistor spread of ±20% and both wire loads the gain stays within 2.1 dB.
 
-The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop on a tap of `trim`, which holds `clk_buf`'s trip point below the replica amplifier as it climbs back to rest, so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
+The two dies have supplies of their own, each anywhere in 0.7 V ±5%. The clock lane's SST driver centres the forwarded clock on half the transmitting die's supply, while the termination and everything after it follow the receiving die, so the replica amplifier takes the clock through a 50 fF coupling capacitor (`clk_couple`) and biases itself through its own feedback resistor. It then amplifies the clock about its own mean, as `vref` centres the data, and `clk_buf`'s trip point follows the same die.
+
+The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop on a tap of `trim`. The replica amplifier then rests within a few mV of `clk_buf`'s trip point, and a weak keeper gives `clk_buf`'s first stage 21 to 38 mV of hysteresis, so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
 
 ## Results
 
