@@ -34,10 +34,13 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * Rlead in series with Cint adds a zero near 0.23 GHz. The loop's gain is
 * highest at ss_hot, wire = 2, at the top codes, where the loaded line
 * amplifies the duty error most, and without the zero the loop rang there.
-* The 48-fin pair raised the integrator's gain, and 10 kohm rather than 5 kohm
-* damps it. Cint and Rlead return to vss, so a deck that starts from zero
-* node voltages starts with integ low and trim high, which holds clk_buf's
-* trip point below the resting amplifier while the park settles.
+* The 48-fin pair and the 8 uA tail raise the integrator's gain, and 78 fF
+* with 9 kohm keeps the zero and damps it. A larger capacitor left mismatched
+* loops unsettled in the mismatch bench's 2.5 ns hold at code 0, and 70 fF
+* took the slow corner's largest delay step to 3.0 ps. Cint and Rlead return
+* to vss, so a deck that starts from zero node voltages starts with integ low
+* and trim high, which holds clk_buf's trip point below the resting amplifier
+* while the park settles.
 * The loop corrects every offset ahead of the sampler clock pins except its
 * own. With one delvtrand sigma on one device at a time, settled at tt, the
 * pair and mirror below cost 0.49 ps of spacing at 1 sigma in all, so the
@@ -55,8 +58,8 @@ Nload_integ integ diode load_integ_1 vss nmos_slvt l=21n nfin=8 $ matched to Nlo
 Nload_integ_s1 load_integ_1 diode load_integ_2 vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
 Nload_integ_s2 load_integ_2 diode load_integ_3 vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
 Nload_integ_s3 load_integ_3 diode vss vss nmos_slvt l=21n nfin=8 $ matched to Nload_diode
-Cint integ lead {70f*cscale}
-Rlead lead vss {10k*rscale}
+Cint integ lead {78f*cscale}
+Rlead lead vss {9k*rscale}
 
 * output stage
 Ndrive_n trim integ vss vss nmos_lvt l=21n nfin=8 $ 8 fins take trim to 0.12 V at ss_hot with integ at its top; 4 fins ran out of range there
@@ -98,16 +101,12 @@ Nparked_p parked run vdd vdd pmos_lvt l=21n nfin=1 $ static logic
 
 * park
 * With no clock the integrator's current is cut and integ is tied to a tap
-* of trim, so the output stage biases itself with trim near 0.41 to 0.43 V
-* at ss_hot and 0.45 to 0.49 V at the other corners. When the driver turns
-* off, the replica amplifier starts 24 to 37 mV below its resting level,
-* because vmidk has drifted up with the clock, and climbs back over tens of
-* ns. The parked trip point of clk_buf lies below the amplifier within 2.3 ns
-* of the stop, and the climb only takes the amplifier further above it. A
-* park at about 0.31 V left the trip point inside the climb, and the lane
-* clocks changed state once more when the amplifier crossed it.
-* The park stays off the rails because at ss_hot, wire = 2, code 63 the delay
-* line passes a clock only for trim between about 0.25 and 0.55 V, and a
+* of trim, so the output stage biases itself with trim near 0.42 V at ss_hot
+* and 0.45 to 0.49 V at the other corners. The replica amplifier, coupled in
+* AC, then rests within a few mV of clk_buf's parked trip point, and
+* clk_buf's keeper holds its first stage there.
+* The park stays off the rails because at ss_hot, wire = 2, code 63 the loaded
+* delay line passes a clock only for trim near its settled value, and a
 * returning clock has to reach clk to release the park. The loop then starts
 * from the parked integ.
 * Ctrim_hold, Clive and Chold return to vdd, so a deck that starts from zero

@@ -320,7 +320,7 @@ Changes to the plan
    * - The divided ring runs at 244 to 464 MHz, not 250 to 420 MHz
      - The line alone takes 251 ps a pass at tt, so code 63 divides to 244 MHz. The meter's synchroniser needs under half of ``clk_word``, which every corner keeps.
    * - ``clk_dcc`` parks trim a little above mid-rail, not at a rail
-     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim between about 0.25 and 0.55 V, and a returning clock has to reach ``clk`` to release the park. The park ties the integrator's node to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.42 to 0.49 V. The replica amplifier then rests within a few mV of ``clk_buf``'s trip point, and a keeper gives ``clk_buf``'s first stage 21 to 38 mV of hysteresis, so it stays latched.
+     - At ss_hot with wire = 2 and code 63 the loaded line passes a clock only for trim near its settled value, and a returning clock has to reach ``clk`` to release the park. The park ties the integrator's node to a tap of ``trim`` (20 and 22 kohm), which holds trim at 0.42 to 0.49 V. The replica amplifier, coupled in AC, then rests within a few mV of ``clk_buf``'s trip point, and a keeper gives ``clk_buf``'s first stage 21 to 38 mV of hysteresis, so it stays latched.
    * - The replica amplifier takes the forwarded clock through a coupling capacitor
      - DC-coupled, half the transmitting die's supply reached ``clk_buf``'s trip point, and at ss_hot with the dies at 0.735 and 0.665 V the corrector ran out of range (``split_tx_high``).
    * - ``clk_buf``'s trim is summed into its first stage's gate through resistors
