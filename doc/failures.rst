@@ -155,7 +155,7 @@ Clock lost with the two dies at opposite ends of the supply range
 
    The first fix coupled ``clk_buf``'s first stage in AC and took its DC level from a replica of that stage. The amplifier still limited the offset clock unevenly, so the trim needed about 30 mV at the gate at ff_cold with the transmitting die high, more than the ninth of trim reached. A larger share of trim, or the gate's RC in the trim path, made the loop ring at code 63 at ss_hot, wire = 2 (1.4 to 12 ps of ripple over the settled span in seven tries), and an integrating capacitor scaled up to hold the loop gain left the code 0 hold 1.2 to 1.7 ps short of settled and the sweep 3.2 to 3.7 ps off. The replica amplifier's input is now coupled in AC (``clk_couple``, 50 fF), and the amplifier biases itself through its own feedback resistor, so it amplifies the clock about its own mean and ``clk_buf`` keeps its summing path. Its resting level then rose about 20 mV at ss_hot against ``clk_buf``'s trip point, which ran trim to its lower end (spacing 60.5 ps), so the first stage's pMOS has a fourth fin.
 
-   With the DC offset gone, the amplifier's resting level and its running mean are the same, so with no clock the first stage sat within 4 mV of its trip point, where the offset used to hold it 28 mV away at ss_hot (operating points with the parked trim). A weak keeper from the second stage (one rvt fin a side behind 50 kohm) gives the first stage 21 to 38 mV of hysteresis, so it latches there rather than resting in its linear region. The park itself has to stay inside the window in which the loaded line passes a returning clock, so it could not move further.
+   With the DC offset gone, the amplifier's resting level and its running mean are the same, so with no clock the first stage sat within 4 mV of its trip point, where the offset used to hold it 28 mV away at ss_hot (operating points with the parked trim). A weak keeper from the second stage (one rvt fin a side behind 50 kohm) gives the first stage 21 to 38 mV of hysteresis (DC sweeps of ``clk_buf`` alone at the five corners, trim at 0.45 V), so it latches there rather than resting in its linear region. The park itself has to stay inside the window in which the loaded line passes a returning clock, so it could not move further.
 
    The corrector's trim now settles 0.06 to 0.1 V higher at tt than before, and in the mismatch bench some seeds needed more than the output stage reaches (its pull-up current times its load, about 0.48 V at tt) while others, which need a low trim, crawled where the input pair nears triode and failed the hold's settling check. A tail at the whole reference (8 uA a side) keeps the pair's gain up where the integrating node sits high, and with it the integrating capacitor is 78 fF with a 9 kohm lead: at 70 fF the largest delay step at ss_hot, wire = 1, read 3.002 ps against 3 ps, because the faster loop moves the odd edge within the code's window, and at 85 fF seed 6 missed the settling check in the code 0 hold by 0.01 ps. All 30 seeds now settle within their holds, but seeds 4, 14 and 18 still need more trim than the output stage reaches: the spacing reads 5.66 ps at 3 sigma against 4 ps (5.92 ps at seed 4, code 63), and the row stands in ``signoff/pending``. Every attempt that brought seeds 4 and 14 within reach (a first stage of 3n:3p with a 16-fin pull-down or a doubled tail, a 12-fin pull-down with a 6-fin pull-up, with or without larger integrating capacitors) took the ss_hot sweep to 3.0 to 4.3 ps against 3 ps, rang at code 63 at ss_hot, wire = 2, or left another seed unsettled in the 2.5 ns code 0 hold. A lighter park divider, a higher divider on the means and a 6n:7p first stage did not bring them within reach. These attempts ran the delay-line bench at ss_hot and the mismatch bench's own seed runs on a few seeds each, by hand.
 

@@ -268,29 +268,28 @@ def test_gap_instant_finds_the_missing_edge():
         cc.gap_instant(np.concatenate([np.arange(5), 7 + np.arange(5)]) * 125 * PS, 0.0)
 
 
-def test_missing_edge_delay_gives_the_whole_periods():
+def missing_edge_waves(delay, tx_level=VDD, rx_level=VDD):
+    """A launch train at txk with one cycle skipped, and clk `delay` behind it, at each die's level."""
     lengths = [1000 * PS]
     skipped = cc.skipped_cycle(lengths)
     time = np.arange(0, cc.ck8_rise(skipped + 8), 0.5 * PS)
     launches = [cc.ck8_rise(cycle) + 27 * PS for cycle in range(skipped + 8) if cycle != skipped]
-    delay = 3 * cc.PERIOD + 40 * PS
     waves = {"time": time,
-             "v(txk)": edge_train(time, launches, [launch + cc.UI for launch in launches]),
+             "v(txk)": edge_train(time, launches, [launch + cc.UI for launch in launches]) * tx_level / VDD,
              "v(clk)": edge_train(time, [launch + delay for launch in launches],
-                                  [launch + delay + cc.UI for launch in launches])}
+                                  [launch + delay + cc.UI for launch in launches]) * rx_level / VDD}
+    return waves, lengths
+
+
+def test_missing_edge_delay_gives_the_whole_periods():
+    delay = 3 * cc.PERIOD + 40 * PS
+    waves, lengths = missing_edge_waves(delay)
     assert cc.missing_edge_delay(waves, VDD, lengths) == pytest.approx(delay, abs=0.1 * PS)
 
 
 def test_missing_edge_delay_of_a_split_reads_txk_on_the_tx_die():
-    lengths = [1000 * PS]
-    skipped = cc.skipped_cycle(lengths)
-    time = np.arange(0, cc.ck8_rise(skipped + 8), 0.5 * PS)
-    launches = [cc.ck8_rise(cycle) + 27 * PS for cycle in range(skipped + 8) if cycle != skipped]
     delay = 3 * cc.PERIOD + 40 * PS
-    waves = {"time": time,
-             "v(txk)": edge_train(time, launches, [launch + cc.UI for launch in launches]) * 0.8 / VDD,
-             "v(clk)": edge_train(time, [launch + delay for launch in launches],
-                                  [launch + delay + cc.UI for launch in launches]) * 0.6 / VDD}
+    waves, lengths = missing_edge_waves(delay, 0.8, 0.6)
     assert cc.missing_edge_delay(waves, (0.8, 0.6), lengths) == pytest.approx(delay, abs=0.1 * PS)
     assert cc.missing_edge_delay(waves, (0.6, 0.8), lengths) != pytest.approx(delay, abs=0.5 * PS)
 

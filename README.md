@@ -30,59 +30,63 @@ The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in pla
 
 The two dies have supplies of their own, each anywhere in 0.7 V ±5%. The clock lane's SST driver centres the forwarded clock on half the transmitting die's supply, while the termination and everything after it follow the receiving die, so the replica amplifier takes the clock through a 50 fF coupling capacitor (`clk_couple`) and biases itself through its own feedback resistor. It then amplifies the clock about its own mean, as `vref` centres the data, and `clk_buf`'s trip point follows the same die.
 
-The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart whatever the replica amplifier and the loaded delay line do to the high pulse. With no forwarded clock an activity detector parks the loop on a tap of `trim`. The replica amplifier then rests within a few mV of `clk_buf`'s trip point, and a weak keeper gives `clk_buf`'s first stage 21 to 38 mV of hysteresis, so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
+The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart as long as the trim's range covers what the replica amplifier and the loaded delay line do to the high pulse. Three of the mismatch bench's 30 seeds need more than that range at tt (Results). With no forwarded clock an activity detector parks the loop on a tap of `trim`. The replica amplifier then rests within a few mV of `clk_buf`'s trip point, and a weak keeper gives `clk_buf`'s first stage 21 to 38 mV of hysteresis (DC sweeps of `clk_buf` alone at the five corners with trim at 0.45 V, run by hand), so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
 
 ## Results
 
-Every figure below comes from one run, unless it names another: `bash .ci/run` on a clean clone of commit 10ac8a1, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 2,099 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
+Every figure below comes from one run, unless it names another: `bash .ci/run` on a clean clone of commit ee73c7c, with an empty HOME and a copy of the shared folder beside it, which ran `signoff run signoff/khodielane.toml` whole in 1,169 s on eight cores and ended SIGNOFF OPEN (everything that failed is on `signoff/pending`). Schematic figures are ngspice runs of the transistor blocks (ASAP7 BSIM-CMG cards, estimated diffusion and 0.15 fF wire loads). Model figures come from the real-number models in Verilator around the real logic, with parameters that the same bench measured on the schematic at the same corner and wire load. Each lane run trains the logic on the model first and runs the transistor lane at the code that the logic picked for lane 0. Its figures are from 256 compared PRBS7 bits, with the data lane's two neighbours and the clock lane's two neighbours all running PRBS7 of other seeds. Such a short run proves no low error rate.
 
 | row | source | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| code picked for lane 0, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 21 / 51 | 17 / 38 | 33 / 12 | 52 / 40 | 38 / 26 |
+| code picked for lane 0, wire 1 / 2 (`lane`) | model |  | 22 / 52 | 17 / 39 | 33 / 13 | 54 / 42 | 39 / 27 |
 | PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
-| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 436 / 433 mV | 342 / 329 mV | 409 / 404 mV | 461 / 460 mV | 395 / 392 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.85 UI | 0.82 / 0.77 UI | 0.85 / 0.81 UI | 0.92 / 0.90 UI | 0.90 / 0.88 UI |
-| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 79.4 / 82.1 ps | 87.6 / 89.8 ps | 90.0 / 93.9 ps | 72.0 / 72.6 ps | 72.7 / 73.6 ps |
-| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit | | | | |
-| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 3.2 / 3.4% | 1.8 / 2.8% | 0.4 / 0.4% | 1.2 / 1.4% | 3.4 / 3.6% |
-| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 2.8% | 4.9 / 5.2% | 4.7 / 5.0% | 0.0 / 0.9% | 0.0 / 0.9% |
-| sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.012 / 0.011 UI | 0.029 / 0.015 UI | 0.043 / 0.014 UI | 0.019 / 0.005 UI | 0.011 / 0.008 UI |
+| eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 439 / 435 mV | 342 / 329 mV | 408 / 403 mV | 460 / 460 mV | 396 / 394 mV |
+| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.85 UI | 0.82 / 0.77 UI | 0.85 / 0.81 UI | 0.92 / 0.90 UI | 0.91 / 0.88 UI |
+| latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 80.8 / 82.5 ps | 87.1 / 90.8 ps | 88.6 / 92.4 ps | 71.9 / 73.1 ps | 72.8 / 73.2 ps |
+| energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit |  |  |  |  |
+| model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 2.7 / 3.0% | 2.1 / 2.9% | 0.2 / 0.1% | 1.2 / 1.3% | 3.3 / 3.0% |
+| model eye width against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 1.8 / 2.8% | 4.9 / 5.2% | 4.7 / 5.0% | 0.0 / 0.9% | 0.9 / 0.9% |
+| sampler clock against the model's sampling instant, wire 1 / 2 (`lane`) | model and schematic | at most 0.1 UI | 0.011 / 0.013 UI | 0.028 / 0.013 UI | 0.043 / 0.015 UI | 0.022 / 0.006 UI | 0.015 / 0.008 UI |
 | mid-band gain at 1 GHz, rscale 0.8 to 1.2 (`amp_ac`) | schematic | 6 to 30 dB, spread at most 3 dB | 10.88 to 11.40 dB | 9.51 to 10.28 dB | 10.69 to 11.47 dB | 11.23 to 11.58 dB | 9.82 to 10.20 dB |
-| gain peaking (`amp_ac`) | schematic | at most 1 dB at ff | 0.031 dB | 0.034 dB | 0.034 dB | 0.032 dB | 0.036 dB |
-| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.2 / 84.0 ps | 96.8 / 95.2 ps | 86.2 / 85.6 ps | 80.5 / 81.1 ps | 90.5 / 90.2 ps |
-| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.54 / 2.81 ps | 2.89 / 2.72 ps | 2.73 / 2.53 ps | 2.55 / 2.47 ps | 2.73 / 2.77 ps |
-| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 0.89 / 0.79 ps | 1.07 / 1.06 ps | 0.82 / 0.74 ps | 0.85 / 0.85 ps | 0.96 / 0.97 ps |
-| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 1.02 / 1.22 ps | 2.74 / 2.58 ps | 1.44 / 1.34 ps | 1.69 / 1.64 ps | 1.33 / 1.14 ps |
-| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.14 / 0.30 ps | 0.32 / 0.39 ps | 0.45 / 0.76 ps | 0.32 / 0.40 ps | 0.35 / 0.21 ps |
-| corrector settling from its park, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 1.72 / 2.75 ns | 3.93 / 3.84 ns | 4.03 / 4.06 ns | 1.16 / 1.18 ns | 1.19 / 1.33 ns |
-| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.11 / 0.11 ps | 0.21 / 0.18 ps | 0.21 / 0.21 ps | 0.30 / 0.12 ps | 0.10 / 0.10 ps |
+| gain peaking (`amp_ac`) | schematic | at most 1 dB at ff |  |  |  | 0.032 dB | 0.036 dB |
+| delay line range, wire 1 / 2 (`delay_line`) | schematic | at least 70 ps at ff | 84.3 / 84.0 ps | 96.7 / 95.2 ps | 86.1 / 85.5 ps | 80.1 / 80.7 ps | 90.2 / 90.2 ps |
+| largest delay step, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps at ss | 2.65 / 2.74 ps | 2.98 / 2.75 ps | 2.84 / 2.48 ps | 2.44 / 2.44 ps | 2.66 / 2.71 ps |
+| smallest delay step, wire 1 / 2 (`delay_line`) | schematic | at least 0 at ss | 0.96 / 0.94 ps | 1.05 / 0.88 ps | 0.77 / 0.85 ps | 1.00 / 0.85 ps | 1.10 / 0.84 ps |
+| even-to-odd spacing off one UI, worst code of the sweep, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 1.03 / 1.15 ps | 2.62 / 2.46 ps | 1.95 / 1.50 ps | 1.75 / 1.79 ps | 0.98 / 1.06 ps |
+| the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.41 / 0.61 ps | 0.42 / 0.76 ps | 0.75 / 1.05 ps | 1.22 / 1.21 ps | 0.50 / 0.68 ps |
+| corrector settling from its park, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 1.97 / 2.00 ns | 1.80 / 1.97 ns | 2.78 / 1.94 ns | 1.54 / 1.68 ns | 1.56 / 1.70 ns |
+| corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.10 / 0.09 ps | 0.13 / 0.11 ps | 0.14 / 0.12 ps | 0.21 / 0.12 ps | 0.10 / 0.10 ps |
 | clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 1.31 / 1.41 ns | 1.60 / 2.15 ns | 1.53 / 1.71 ns | 1.10 / 1.04 ns | 1.06 / 1.13 ns |
-| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.44 / 0.44 ps | 0.32 / 0.39 ps | 0.31 / 0.26 ps | 0.64 / 0.41 ps | 0.45 / 0.32 ps |
-| word latency, TX word register to RX word register, worst of nine trainings, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
-| bytes' margin to one more cycle of latency at the worst training, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 598.8 / 583.9 ps | 598.5 / 535.7 ps | 629.2 / 577.6 ps | 661.0 / 628.7 ps | 630.0 / 610.3 ps |
-| worst lane's distance from its eye centre, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI | 0.026 / 0.024 UI | 0.045 / 0.047 UI | 0.027 / 0.039 UI | 0.024 / 0.026 UI | 0.031 / 0.019 UI |
-| dead lane on the spare, every lane clean, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| codes per UI measured on the ring, wire 1 / 2 (`lane`, clean-clone `.ci/run` of commit a5f028f) | model | | 46.8 / 47.1 | 39.5 / 39.2 | 44.8 / 45.8 | 48.5 / 48.3 | 43.3 / 43.2 |
-| worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI (own row) | | 0.048 UI | | 0.067 UI | |
-| lanes asking for a retrain, centre after the retrain (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at most 0.1 UI (own row) | | 5, 0.026 UI | | 3, 0.024 UI | |
-| newest byte's least age at the FIFO read over the drift (`drift`, wire 1, clean-clone `.ci/run` of commit a5f028f) | model | at least 365 ps (own row) | | 869.1 ps | | 502.8 ps | |
-| scrambled data errors over the drift on lanes not asking (`drift`, wire 1) | model | 0 (own row) | | 0 in 39,628 words | | 0 in 39,628 words | |
-| bit errors over the worst scrambled stretch and PRBS7 after it (`long_runs`, wire 2) | schematic | 0 in at least 316 bits (own rows) | | 0 in 316 | | | |
-| sampler margin at the worst bit of the scrambled stream (`long_runs`, wire 2) | schematic | at least 30 mV (own row) | | 105.7 mV | | | |
-| decision offset at the sampler input, 3 sigma over 30 seeds (`mismatch`) | schematic | at most 30 mV | 17.4 mV | | | | |
-| even-to-odd spacing off one UI with clock-path mismatch, mean plus 3 sigma over 30 seeds (`mismatch`) | schematic | at most 4 ps (own row) | 3.47 ps | | | | |
+| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 0.86 / 0.96 ns | 1.19 / 1.35 ns | 1.07 / 1.19 ns | 0.45 / 1.11 ns | 0.85 / 0.59 ns |
+| 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.39 / 0.31 ps | 0.28 / 0.39 ps | 0.38 / 0.23 ps | 0.62 / 0.29 ps | 0.35 / 0.42 ps |
+| word latency, TX word register to RX word register, worst of nine trainings, wire 1 / 2 (`lane`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
+| bytes' margin to one more cycle of latency at the worst training, wire 1 / 2 (`lane`) | model |  | 593.0 / 576.6 ps | 591.8 / 527.3 ps | 622.0 / 569.2 ps | 656.1 / 625.0 ps | 625.0 / 604.7 ps |
+| worst lane's distance from its eye centre, wire 1 / 2 (`lane`) | model | at most 0.1 UI | 0.041 / 0.025 UI | 0.039 / 0.062 UI | 0.029 / 0.028 UI | 0.037 / 0.029 UI | 0.029 / 0.029 UI |
+| dead lane on the spare, every lane clean, wire 1 / 2 (`lane`) | model | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| codes per UI measured on the ring, wire 1 / 2 (`lane`) | model |  | 46.8 / 47.1 | 39.5 / 39.2 | 44.8 / 45.8 | 48.5 / 48.3 | 43.3 / 43.2 |
+| worst lane from its centre after drift tracking, before any retrain request (`drift`, wire 1) | model | at most 0.1 UI (own row) |  | 0.047 UI |  | 0.086 UI |  |
+| lanes asking for a retrain, centre after the retrain (`drift`, wire 1) | model | at most 0.1 UI (own row) |  | 5, 0.020 UI |  | 3, 0.026 UI |  |
+| newest byte's least age at the FIFO read over the drift (`drift`, wire 1) | model | at least 365 ps (own row) |  | 860.2 ps |  | 501.0 ps |  |
+| scrambled data errors over the drift on lanes not asking (`drift`, wire 1) | model | 0 (own row) |  | 0 in 39,629 words |  | 0 in 39,629 words |  |
+| bit errors over the worst scrambled stretch and PRBS7 after it (`long_runs`, wire 2) | schematic | 0 in at least 316 bits (own rows) |  | 0 in 316 |  |  |  |
+| sampler margin at the worst bit of the scrambled stream (`long_runs`, wire 2) | schematic | at least 30 mV (own row) |  | 104.9 mV |  |  |  |
+| decision offset at the sampler input, 3 sigma over 30 seeds (`mismatch`) | schematic | at most 30 mV | 17.4 mV |  |  |  |  |
+| even-to-odd spacing off one UI with clock-path mismatch, mean plus 3 sigma over 30 seeds (`mismatch`) | schematic | at most 4 ps (own row, unmet) | 5.66 ps |  |  |  |  |
+| PRBS7 bit errors in bits compared, TX die at 0.735 V, RX die at 0.665 V, wire 1 (`split_tx_high`) | schematic | 0 in at least 254 (own rows) |  | 0 in 256 at code 15 |  |  |  |
+| PRBS7 bit errors in bits compared, TX die at 0.665 V, RX die at 0.735 V, wire 1 (`split_rx_high`) | schematic | 0 in at least 254 (own rows) |  | 0 in 256 at code 37 |  |  |  |
 
-The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.3 mV at the first compared bit and a `vmid` wander of 21.7 mV (26.5 to 27.4 mV at ss). The clock path draws 248 uW at tt on its own supply in the delay-line bench (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
+The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.3 mV at the first compared bit and a `vmid` wander of 21.7 mV (26.5 to 27.4 mV at ss). The clock path draws 253 uW at tt on its own supply in the delay-line bench (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
 
-The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 153 mV within 5 ps of either sampler clock (all from the lane runs of the CI run of commit 0dea7d1, whose lane 0 ran at the same codes at these two points, by `benches/plot_eye.py` and `benches/plot_margin.py`).
+The two dies' supplies move independently, so the `split_tx_high` and `split_rx_high` benches run the whole lane bench at ss_hot with the transmitting die's supplies (`vdd_tx`, `vdd_txk`, its bench clocks, bytes, driver codes and the aggressor lines) at one end of 0.7 V ±5% and the receiving die's (`vdd_rx`, `vdd_rxk`, `vdd_ck`, delay codes and reset) at the other. Each characterises the blocks and trains the logic on the model at that very split before its transistor run. Both carry PRBS7 with no error (table). `make supply-split` runs the same two benches at ff_cold (Runs outside CI).
 
-The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). The FIFO now samples its write pointer half a word before the read rather than a quarter, so that its read keeps its timing bound after the clock lane drifts (Logic timing). With the insertions and the earlier sample, every training gives 4 cycles at tt and at ss_hot, wire 2, and every byte could come 535.7 ps later at ss_hot, wire 2, before the latency grows (Runs outside CI). The table's model rows come from the lane bench of a clean-clone `.ci/run` of commit a5f028f.
+The model rows are the worst over nine trainings at each corner and wire load: every `rx_clkdiv` start phase with both FIFO pointer phases, and every sampler offset at plus or minus 30 mV with a 10 ps aperture. Lane 0 has no skew, the other lanes up to plus or minus 0.5 UI from a fixed seed, and physical lane 5 is stuck at 0. The model's deserialiser now captures each word on the `clk` edge that the transistor `rx_deser` uses (`doc/model.rst`), and the word latency is 3 cycles at most phases and 4 at the worst, exactly at its limit. The model and schematic eyes are read by the same code from the model's own amplifier output on the lane run's bits. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` show both, at tt wire 1 and ss_hot wire 2, and `doc/plots/margin_ss_hot.png` scans the sampler margin against `vref` across the bit at ss_hot, wire 2: the nearer side stays above the 30 mV sampler offset over 39 ps of the 62.5 ps bit, and at least 151 mV within 5 ps of either sampler clock (all from the lane runs of the clean-clone CI run of commit ee73c7c, by `benches/plot_eye.py` and `benches/plot_margin.py`).
 
-The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 105.7 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
+The lane bench now runs these nine trainings on its own characterisation before its transistor run and judges the model rows from them, and the model bench runs at tt, wire 1, alone for rows of its own (`model_latency_tt`, `model_centring_tt`, `model_repair_tt`). The model also holds the logic's clock trees as stated figures: each FIFO writes 40 ps after `rck2` at the slow corners, 25 ps at the fast ones and 32.5 ps at 0.70 V and 25 C, and every TX launch leaves 10 ps later for the `clk_ser` tree against `clk_word`'s (`doc/model.rst`, Clock trees of the logic). The FIFO now samples its write pointer half a word before the read rather than a quarter, so that its read keeps its timing bound after the clock lane drifts (Logic timing). With the insertions and the earlier sample, every training gives 4 cycles at tt and at ss_hot, wire 2, and every byte could come 535.7 ps later at ss_hot, wire 2, before the latency grows (Runs outside CI). The table's model rows come from the lane bench of the same run.
 
-The `mismatch` bench puts `delvtrand` on every device (15 mV over the square root of its fins, drawn per instance from a seeded generator) for 30 fixed seeds at tt. Each seed's even and odd sampler offsets come from staircase ramps of the sampler alone, and its clock spacing from the replica amplifier, `clk_buf`, `clk_dcc` and `dly_line` mismatched, driven by the clock lane's front end recorded once without mismatch, at code 63 held 5 ns and code 0 held 2.5 ns. The worst sampler offset is 12.9 mV (seed 1), and the worst spacing 3.25 ps off one UI (seed 4, code 63).
+The `long_runs` bench runs lane 0's scrambler over one whole period for idle words of all zeros and of all ones, estimates each bit's sampler margin from the characterised pulse, the amplifier curve and the measured time constants of `vref` (70.6 UI) and `vmid` (68 UI) at the corner, and runs the 300 bits that end at the worst bit on the transistor lane, then 16 PRBS7 bits. The worst bit is a zero after a single one in a zero-rich stretch (111 ones in 300), 6,450,566 bits after the scrambler starts with all-one idle words: there `vref` has moved 113 mV and `vmid` 77 mV, and the bit still clears `vref` by 104.9 mV on transistors (the search's estimate was 119.7 mV). After the stream's longest runs (22 bits) the estimate keeps 187 to 202 mV, since a run drags `vref` toward its own level and so helps the bit that ends it.
+
+The `mismatch` bench puts `delvtrand` on every device (15 mV over the square root of its fins, drawn per instance from a seeded generator) for 30 fixed seeds at tt. Each seed's even and odd sampler offsets come from staircase ramps of the sampler alone, and its clock spacing from the replica amplifier, `clk_buf`, `clk_dcc` and `dly_line` mismatched, driven by the clock lane's front end recorded once without mismatch, at code 63 held 5 ns and code 0 held 2.5 ns. The worst sampler offset is 12.9 mV (seed 1). The worst spacing is 5.92 ps off one UI (seed 4, code 63), where the corrector's trim runs out at the top of its output stage's range, and seeds 14 and 18 run out there too, so the spacing row reads 5.66 ps against 4 ps and stands in `signoff/pending` (`doc/failures.rst`, Clock lost with the two dies at opposite ends of the supply range).
 
 The `drift` bench characterises the blocks twice, at the corner and at the same process, resistor, capacitor and wire spread with 0.70 V and 25 C, trains the logic on the second set, then blends every table of the model to the corner's over 32 steps while the logic tracks from the ring, and compares scrambled traffic throughout. It always ends with a retrain. The harness reads the residuals 2,048 cycles after each ring update, since the deskew takes about 1,470 cycles to place the 17 lanes and slews a code every 17 cycles; read after 1,024 cycles, as in the CI run of commit 10ac8a1, lanes 11 to 15 at ss_hot still held the previous step's codes and the worst residual read 0.098 UI (`doc/failures.rst`).
 
@@ -133,7 +137,7 @@ The first two were run once on the tree of commit 30329ed, after its CI run, and
 | flow (not in the run) | 1 | 1,200 s | 20,947 in one flow of commit 4e1a59b's logic outside the run | |
 | sum | 66 | 8,500 s without the flow | 12,637 | |
 
-Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). A clean-clone `.ci/run` of commit a5f028f, with the lane slice logic, the nine trainings on the lane bench and the model bench at tt alone, took 39 min 12 s on eight cores (`signoff run` 2,078 s) and printed 12,353 CPU s (lane 6,314, delay_line 3,013, drift 947, mismatch 822, long_runs 661, model 242, fault_logic 185, logic 166, amp_ac 4). The sum is not judged while the flow is out of the run, and six benches ran over their budgets in it; each stands in `signoff/pending` (`cpu_sum`, `lane_cpu`, `delay_line_cpu`, `drift_cpu`, `mismatch_cpu`, `long_runs_cpu`, `logic_cpu`, `flow`).
+Under the earlier ceiling of 10,000 CPU s, which left 8,500 s for the benches, the run stayed far above its budget. The decks now start every `clk_dcc` net at the parked corrector's operating point, the characterisation holds code 0 for 2.5 ns rather than 5 ns, the lane's clock lead is 4 ns rather than 5 ns, the lane deck's sources set no breakpoints and step at up to 3 ps, the delay-line bench runs 4 ns shorter, and the mismatch bench holds code 0 for 2.5 ns rather than 3.75 ns in each seed and its nominal run 8 ns rather than 10 ns. The side-by-side column gives each bench's cost against commit f0494b4's, both run at the same time on one host, because the printed figure also moves with the host and the load: one lane run of commit 4c7408b cost 450 s with four runs on the machine and 649 s in CI with eight, commit f0494b4's model bench at tt cost 223 to 242 s on this host against 153 to 209 s at any corner in its own CI run (11,242 s in all), and the CI run of commit 4c7408b printed 14,425 s. The first hold of the characterisation stays at 7 ns, because the corrector parks for about a nanosecond at the start of every deck and then rings at ss_hot, wire 2 (`doc/failures.rst`, CPU of the sign-off run). The CI run of commit 40d18b7, on the same tree but for the harness's drift wait, printed 13,706 s (lane 6,248, delay_line 2,875, model 2,447), over the 13,000 s that lets two cores finish within CI's 120 minutes. The logic bench rose from 73 to 122 s with the reset test's second instance and per-cycle checks and the four new training cases. The CI run of commit 69de756, with the compact deskew and control logic and a flow of the logic running beside it on four threads of the same eight cores, printed 13,619 s (lane 6,076, delay_line 2,766, model 2,341, drift 848, mismatch 711, long_runs 591, fault_logic 157, logic 122) in 52 min 37 s, and that of commit 948c9d6, with nothing else on the host, 11,738 s (lane 5,117, delay_line 2,558, model 1,737, drift 802, mismatch 696, long_runs 559, logic 134, fault_logic 131) in 36 min 2 s. The flow is not in the run: one flow of the logic costs 20,947 CPU s (see Logic timing). Since the lane bench took on the nine trainings and the model bench went to tt alone, one lane run at tt, wire 1, cost 557.6 CPU s by hand with two other benches on the host: characterisation 193.6 s (data path 29.9, clock path 163.5), the nine trainings 19.1 s and the PRBS7 deck 344.9 s. At ss_hot, wire 2, it cost 528.1 s (185.6, 18.7 and 323.8). The nine model runs that leave the sign-off run cost about 1,560 s of the 1,737 s in the CI run of commit 948c9d6. The architecture's Verification table now budgets each bench from the loaded run of commit 69de756 under a ceiling of 20,000 CPU s that holds the flow (lane 640 s, model 250 s, delay_line 300 s, drift 440 s, mismatch 720 s, long_runs 600 s, logic 150 s). A clean-clone `.ci/run` of commit a5f028f, with the lane slice logic, the nine trainings on the lane bench and the model bench at tt alone, took 39 min 12 s on eight cores (`signoff run` 2,078 s) and printed 12,353 CPU s (lane 6,314, delay_line 3,013, drift 947, mismatch 822, long_runs 661, model 242, fault_logic 185, logic 166, amp_ac 4). Six benches ran over their budgets in that run. The clean-clone `.ci/run` of commit ee73c7c, with the two supply-split lane benches added, took 21 min 53 s on eight cores (`signoff run` 1,169 s) and printed 7,120 CPU s (lane 3,322, delay_line 1,616, drift 471, mismatch 424, long_runs 336, split_rx_high 333, split_tx_high 305, fault_logic 110, model 105, logic 94, amp_ac 3). Every bench stayed within its budget there, on a host that ran a lane run in 290 to 372 CPU s against 591 to 695 s in the run of commit a5f028f. The sum is not judged while the flow is out of the run (`signoff/pending`, `cpu_sum` and `flow`).
 
 The flow's seven rows, taken from layouts routed outside the sign-off run, and the layout fault stand in `signoff/pending`, with the amplifier and model-row faults not built yet. The crossed corners, run once outside CI on commit fac27a6, are in `doc/crossed_corners.rst`; they predate the corrector's present input pair and park.
 
