@@ -120,6 +120,7 @@ The first two were run once on the tree of commit 30329ed, after its CI run, and
 | drift bench, fast cold | `signoff sim signoff/khodielane.toml drift --corner ff_cold -j 1` (commit 1eb93e6) | FIFO age 502.8 ps at least over the drift (bound 365 ps), residual 0.067 UI, 3 lanes asking, 0 data errors in 39,629 words, retrained 0.024 UI, 412.6 CPU s |
 | model bench, typical | `signoff sim signoff/khodielane.toml model --corner tt -j 1` (commit 72600d0) | word latency 4 cycles at all nine trainings, margin 598.8 ps, FIFO age 501.2 ps, centre 0.026 UI, dead lane repaired, 233.2 CPU s |
 | model bench at the drift bench's corners | `signoff sim signoff/khodielane.toml model --corner ss_hot` and `--corner ff_cold`, `--at wire=1 -j 1` (commit 8164074) | ss_hot: 4 cycles, margin 848.5 ps, FIFO age 251.2 ps; ff_cold: 4 cycles, margin 909.7 ps, FIFO age 284.7 ps |
+| lane bench with the dies on opposite supplies, fast cold | `make supply-split` (ff_cold, wire 1, commit ee73c7c) | TX die at 0.735 V and RX die at 0.665 V: 0 bit errors in 256 at code 37, eye 417 mV and 0.92 UI, centre 0.031 UI, 338.1 CPU s; TX die at 0.665 V and RX die at 0.735 V: 0 bit errors in 256 at code 56, eye 455 mV and 0.91 UI, centre 0.039 UI, 292.2 CPU s |
 
 ### CPU
 
