@@ -35,12 +35,12 @@ Nbias pbias pbias vdd vdd pmos_lvt l=21n nfin=2 $ 16 uA reference at tt
 * highest at ss_hot, wire = 2, at the top codes, where the loaded line
 * amplifies the duty error most, and without the zero the loop rang there.
 * The 48-fin pair and the 8 uA tail raise the integrator's gain, and 78 fF
-* with 9 kohm keeps the zero and damps it. A larger capacitor left mismatched
-* loops unsettled in the mismatch bench's 2.5 ns hold at code 0, and 70 fF
-* took the slow corner's largest delay step to 3.0 ps. Cint and Rlead return
-* to vss, so a deck that starts from zero node voltages starts with integ low
-* and trim high, which holds clk_buf's trip point below the resting amplifier
-* while the park settles.
+* with 9 kohm keeps the zero and damps it. The loop has to settle a
+* mismatched path within 2.5 ns at code 0, yet not move the odd edge within
+* one code's window at ss_hot, so Cint has little room either way.
+* Cint and Rlead return to vss, so a deck that starts from zero node voltages
+* starts with integ low and trim high, which holds clk_buf's trip point below
+* the resting amplifier while the park settles.
 * The loop corrects every offset ahead of the sampler clock pins except its
 * own. With one delvtrand sigma on one device at a time, settled at tt, the
 * pair and mirror below cost 0.49 ps of spacing at 1 sigma in all, so the
