@@ -103,7 +103,7 @@ The FIFO read's bound on the lane clock crossings is the newest byte's age at th
 
 ### Doubled wire loads
 
-Every margin row runs at wire 1 and wire 2, and each is met at both. The wire loads are 0.15 fF a net against diffusion of 0.03 fF a fin, so doubling them moves little: the slow eye loses 0.04 UI of width and up to 13 mV of height, and the latency moves by -0.5 to +3.3 ps. `make wire-share` runs the data-path deck of a wire = 1 lane run again with the wire load doubled in one group of nets at a time. On the ss_hot, wire 1 lane run of commit a8811f3's CI run, it put the width loss in `tx_mux2`: the wire on its stack midpoints spreads the receive pad's edges by 2.7 ps by the bits before them, and the wire on `mix`, `tx_clkbuf`'s clocks and `tx_segment`'s nets each delay every edge by about 2 ps. The receive amplifier's own wire moves its output by 0.4 ps. The nets and their costs are written beside the capacitors in `circuits/tx_mux2.sp`.
+Every margin row of the specification runs at wire 1 and wire 2, and each is met at both. The two supply-split rows run at wire 1 alone, a lane run each, and have not been run with doubled wire loads. The wire loads are 0.15 fF a net against diffusion of 0.03 fF a fin, so doubling them moves little: the slow eye loses 0.04 UI of width and up to 13 mV of height, and the latency moves by -0.5 to +3.3 ps. `make wire-share` runs the data-path deck of a wire = 1 lane run again with the wire load doubled in one group of nets at a time. On the ss_hot, wire 1 lane run of commit a8811f3's CI run, it put the width loss in `tx_mux2`: the wire on its stack midpoints spreads the receive pad's edges by 2.7 ps by the bits before them, and the wire on `mix`, `tx_clkbuf`'s clocks and `tx_segment`'s nets each delay every edge by about 2 ps. The receive amplifier's own wire moves its output by 0.4 ps. The nets and their costs are written beside the capacitors in `circuits/tx_mux2.sp`.
 
 ### Runs outside CI
 
