@@ -44,6 +44,9 @@ CASES = [
                       ["+case=retrain_slip", "+clkdiv_phase=0", "+seed=2", "+least_slip=10"]]),
 ]
 
+# the whole logic, in the order of its file list
+WHOLE = [Path(line).stem for line in RTL_LIST.read_text().split() if line.endswith(".sv")]
+
 # unit bench top module, and the RTL files it needs besides its own
 UNITS = {
     "prbs_check": ["prbs_gen", "prbs_check"],
@@ -52,6 +55,7 @@ UNITS = {
     "ring_meter": ["ring_meter"],
     "deskew": ["khodie_pkg", "deskew_lane", "deskew"],
     "train_seq": ["khodie_pkg", "train_seq"],
+    "tracking": WHOLE,
 }
 
 LINE = re.compile(r"^(\w+) = (.*)$")

@@ -264,6 +264,9 @@ User data all zeros in Verilator
 Icarus and the model
    Icarus reads ``"\r"`` in a string as a plain r, which split parameter names, passes no real or int array elements through ports, and wants ``timeunit`` ahead of ``import``. The reader uses character codes, each lane keeps its own copies of its settings, and every file puts ``timeunit`` first.
 
+Drift tracking idle in Icarus
+   ``khodie_logic`` gave the ring meter and the deskew their tracking enables as port expressions that compare the sequencer's state with ``STATE_DONE``, an enum constant imported from the package. Icarus Verilog 13 never updates such a port connection, so both enables stayed 0 there and drift tracking never ran, while Verilator ran it; a three-line module shows the same. The two enables are now named nets, and the logic bench's ``tracking`` unit bench, run in Icarus, checks both against the control bits and the state.
+
 Model cost
    The first lane model cost 3.6 CPU seconds for 7,000 word cycles, in the amplifier curve lookup and the channel's read-modify-write. A byte table of summed pulses and a segment search cut about 28% of the instructions, and a training run costs 1.0 to 1.7 s.
 

@@ -229,7 +229,13 @@ module khodie_logic
   assign tx_clk_zcode = clock_on ? clock_zcode : 3'b000;
 
   logic busy;
+  logic ring_tracking;
+  logic deskew_tracking;
 
+  // Named nets, not port expressions: Icarus Verilog 13 never updates a port
+  // connection that compares with an enum constant imported from a package.
+  assign ring_tracking = tracking && !override && state == STATE_DONE;
+  assign deskew_tracking = tracking && state == STATE_DONE;
   assign busy = state != STATE_IDLE && state != STATE_DONE && state != STATE_FAILED;
   assign status = {state, 3'b000, timed_out, |(retrain_request & in_use), lanes_lost, framing_lost,
                    ring_failed, dead_clock,
@@ -253,14 +259,14 @@ module khodie_logic
 
   ring_meter u_ring_meter (
     .clk(clk_word), .rst_n(reset_n), .ring_clk, .start(ring_start),
-    .track_enable(tracking && !override && state == STATE_DONE), .ring_en, .ring_code,
+    .track_enable(ring_tracking), .ring_en, .ring_code,
     .done(ring_done), .fault(ring_fault), .count0, .count63, .codes_per_ui, .track_count,
     .track_valid);
 
   deskew u_deskew (
     .clk(clk_word), .rst_n(reset_n), .sweep_start, .codes_per_ui, .override,
     .lane_passed, .place_start, .capture, .sweep_done, .place_done, .failed(no_passing_code),
-    .track_enable(tracking && state == STATE_DONE), .track_valid, .track_count,
+    .track_enable(deskew_tracking), .track_valid, .track_count,
     .train_count(count63), .excess_delay, .retrain_request, .code_write, .place_write, .placed_code,
     .slew_up, .slew_down, .sweep_code, .sweeping, .error_clear, .error_window, .result,
     .head(head_lane), .head_code, .head_flags(head_flag),
