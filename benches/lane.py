@@ -388,12 +388,16 @@ def lane_figures(waves, vdd, stream, sent):
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
 
-    # eye at the amplifier output, data sense (the amplifier inverts)
+    # eye at the amplifier output, data sense (the amplifier inverts); each
+    # phase at its own best threshold (the lowest one less the highest zero)
     window = (first_sent(), time[-1] - 200e-12)
     eye = transistor_eye(waves, sent)
     amp_first = eye["first"]
     figures["eye_height_mv"] = eye["height"] * 1e3
     figures["eye_width_ui"] = eye["width"]
+    # the same eye decided against vref itself, as the samplers decide
+    figures["eye_width_vref_ui"] = measure.threshold_eye_width(
+        time, waves["v(xlane.ref)"] - waves["v(xlane.ampout)"], np.asarray(sent)[:COMPARED_BITS], amp_first, UI)
 
     # vref and vmid over the compared bits
     span = (time >= amp_first) & (time <= amp_first + COMPARED_BITS * UI)

@@ -205,10 +205,14 @@ def eye_opening(time, diff, bits, first, ui, steps=125):
 
     best = int(np.argmax(openings))
     height = openings[best]
-    if height <= 0:
-        return height, 0.0, phases[best]
+    return height, open_share(openings, best), phases[best]
 
-    # open phases contiguous with the best, circularly
+
+def open_share(openings, best):
+    """Share of the phases, contiguous with `best` and circularly, at which `openings` is positive."""
+    steps = openings.size
+    if openings[best] <= 0:
+        return 0.0
     count = 1
     for direction in (1, -1):
         for step in range(1, steps):
@@ -216,8 +220,19 @@ def eye_opening(time, diff, bits, first, ui, steps=125):
                 count += 1
             else:
                 break
-    width = min(count, steps) / steps
-    return height, width, phases[best]
+    return min(count, steps) / steps
+
+
+def threshold_eye_width(time, diff, bits, first, ui, steps=125):
+    """Eye width, in UI, of `diff` (signal minus threshold) decided against that threshold itself.
+
+    A phase is open where every one lies above the threshold and every zero
+    below it, as a sampler without offset decides; the width is the share of
+    the UI around the phase of the largest such margin where that holds.
+    """
+    _, ones, zeros = margin_scan(time, diff, bits, first, ui, steps)
+    margins = np.minimum(ones, zeros)
+    return open_share(margins, int(np.argmax(margins)))
 
 
 def margin_scan(time, diff, bits, first, ui, steps=125):

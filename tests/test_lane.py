@@ -224,6 +224,7 @@ def test_lane_figures_ideal(lane_run):
     assert figures["bits_compared"] == lane.COMPARED_BITS
     assert figures["eye_height_mv"] == pytest.approx(2 * AMP_SWING * 1e3, abs=0.01)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["eye_width_vref_ui"] == pytest.approx(1.0, abs=1e-9)
     assert figures["latency_ps"] == pytest.approx((T_AMP - T_PAD + UI / 2 + 33 * PS) * 1e12, abs=0.05)
     assert figures["vmid_wander_mv"] == pytest.approx(VMID_WANDER * 1e3, abs=0.05)
     expected_vref = (REF_OFFSET + AMP_SWING * imbalance / lane.COMPARED_BITS) * 1e3
@@ -257,6 +258,7 @@ def test_lane_figures_eye_width():
     figures = lane.lane_figures(lane_waves(stream, sent, jitter=jitter), VDD, stream, sent)
 
     assert figures["eye_width_ui"] == pytest.approx((UI - 2 * jitter) / UI, abs=1.5 / 125)
+    assert figures["eye_width_vref_ui"] == pytest.approx((UI - 2 * jitter) / UI, abs=1.5 / 125)
     assert figures["eye_height_mv"] == pytest.approx(2 * AMP_SWING * 1e3, abs=0.01)
     assert figures["bit_errors"] == 0
 

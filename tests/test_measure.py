@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, align_bits, amplifier_eye, crossings, decide, edge_delay,
                      energy, eye_opening, first_after, margin_scan, phase_mod,
-                     read_wrdata, sampling_error, wrap)
+                     read_wrdata, sampling_error, threshold_eye_width, wrap)
 
 PS = 1e-12
 UI = 62.5 * PS
@@ -422,6 +422,44 @@ def test_margin_garbled(case):
         diff[len(diff) // 3] = np.nan
     with pytest.raises(MeasureError):
         margin_scan(time, diff, bits, 100 * PS, UI)
+
+
+# threshold_eye_width
+
+def test_threshold_width_offset():
+    # edges of 20 ps: at each phase's best threshold the eye is open but at
+    # the boundary itself, while against a threshold 0.3 of the amplitude off
+    # the middle each boundary closes 20 ps * 0.3 of the bit
+    bits = random_bits(200)
+    edge = 20 * PS
+    time, diff = nrz(np.where(bits, AMPLITUDE, -AMPLITUDE) - 0.3 * AMPLITUDE, edge, start=100 * PS)
+    _, best_width, _ = eye_opening(time, diff, bits, 100 * PS, UI)
+
+    assert best_width == pytest.approx(1.0, abs=1.5 / 125)
+    assert threshold_eye_width(time, diff, bits, 100 * PS, UI) == pytest.approx(1 - 0.3 * edge / UI, abs=1.5 / 125)
+
+
+def test_threshold_width_centred():
+    bits = random_bits(200)
+    jitter = 0.103 * UI
+    shifts = np.where(np.arange(bits.size) % 2, jitter, -jitter)
+    time, diff = nrz(np.where(bits, AMPLITUDE, -AMPLITUDE), 4 * PS, shifts, start=100 * PS)
+    _, best_width, _ = eye_opening(time, diff, bits, 100 * PS, UI)
+
+    assert threshold_eye_width(time, diff, bits, 100 * PS, UI) == pytest.approx(best_width, abs=1e-9)
+
+
+def test_threshold_width_closed():
+    # a weak one below the threshold closes the eye there at every phase
+    bits = random_bits(200)
+    bits[[10, 11]] = [1, 0]
+    levels = np.where(bits, AMPLITUDE, -AMPLITUDE)
+    levels[10] = -0.2 * AMPLITUDE
+    time, diff = nrz(levels, 4 * PS, start=100 * PS)
+    height, _, _ = eye_opening(time, diff, bits, 100 * PS, UI)
+
+    assert height > 0
+    assert threshold_eye_width(time, diff, bits, 100 * PS, UI) == 0.0
 
 
 # energy
