@@ -154,7 +154,7 @@ This reading came after the first lane was built, against the revised plan and t
      - With no forwarded clock the corrector parks ``clk_buf`` in its linear region and the loop oscillates, so the dead-clock flag never fires.
      - serious
      - ``clk`` and ``clkb`` stay static with no forwarded clock.
-     - ``clk_dcc`` parks the loop with an activity detector and ties its integrator to a tap of ``trim``, and a keeper's hysteresis in ``clk_buf``'s first stage holds it static while the replica amplifier rests near its trip point. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off: no rail-to-rail edge of ``clk`` or ``clkb`` before the start or from 3 ns after the stop, and the last edge 1.0 to 2.2 ns after the stop, at every corner and wire load (CI run of commit 30329ed). Logic bench case ``dead_clock``.
+     - ``clk_dcc`` parks the loop with an activity detector and ties its integrator to a tap of ``trim``, and a keeper's hysteresis in ``clk_buf``'s first stage holds it static while the replica amplifier rests near its trip point. The delay-line bench runs 3 ns with no clock before the clock starts and 5 ns after it stops, with the clock lane's driver off: no rail-to-rail edge of ``clk`` or ``clkb`` before the start or from 3 ns after the stop, and the last edge 1.0 to 2.2 ns after the stop, at every corner and wire load (CI run of commit 30329ed), with the clock lane's neighbouring lines quiet. Logic bench case ``dead_clock``. Open: with data on those lines, crosstalk on the undriven clock line reaches ``clk_buf`` as edges and the lane clocks keep toggling (``dead_clock_traffic`` in ``signoff/pending``).
    * - T6
      - One ``tx_zcode`` for data and clock stops the forwarded clock in the driver-off step of training.
      - serious

@@ -16,6 +16,16 @@ One UI is 62.5 ps. ``clk_word`` runs at 1 GHz (16 UI) and ``clk_ser`` at
 work on a grid of UI/16 (3.90625 ps). Every sampled waveform in the parameter
 file starts at its launch edge and has 16 samples a UI.
 
+The lane's serializer clocks ``ck2_in``, ``ck4_in`` and ``ck8_in`` rise
+together, ``ck2_in`` with ``clk_ser``, and ``ck2b_in``, ``ck4b_in`` and
+``ck8b_in`` are their complements. The serializer takes each byte at the
+``clk_ser`` falling edge, and the byte must hold for 20 ps past the next
+rising edge. The logic's SDC sets these two bounds on ``tx_lane``, and they keep a
+margin: in transients of ``tx_clkbuf``, ``tx_serializer`` and ``tx_driver``
+alone at the five corners (run by hand on commit 6ad8d12's circuits), every
+bit left right for bytes that changed anywhere from 5 to 430 ps after a
+``ck2_in`` rising edge.
+
 The launch of a data bit is the 50% crossing (vdd/2) at the driver input
 (``txd``), and the launch of a forwarded-clock rising edge is the rising
 50% crossing at the clock lane's driver input (``txk``). The clock lane sends

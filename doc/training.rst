@@ -77,7 +77,9 @@ Sequence
      - done
      - User data, scrambled unless CTRL[2] is set; drift tracking.
      -
-     - every lane clock stops for 16 cycles: dead forwarded clock
+     - every lane clock stops for 16 cycles: dead forwarded clock (not
+       raised while crosstalk from data on the clock lane's neighbouring
+       lines keeps the lane clocks toggling)
    * - 10
      - failed
      - Drivers off, clock lane off; the flags stay until training restarts.
@@ -321,7 +323,9 @@ Register map
      -
      - [3] dead forwarded clock
      - 0
-     - no lane clock toggled for 16 cycles, in step 1 or in traffic
+     - no lane clock toggled for 16 cycles, in step 1 or in traffic (not
+       raised while crosstalk from data on the clock lane's neighbouring
+       lines keeps the lane clocks toggling)
    * -
      -
      - [4] ring fault

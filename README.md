@@ -30,7 +30,7 @@ The receive amplifier's middle stage has a diode-connected pMOS/nMOS load in pla
 
 The two dies have supplies of their own, each anywhere in 0.7 V ±5%. The clock lane's SST driver centres the forwarded clock on half the transmitting die's supply, while the termination and everything after it follow the receiving die, so the replica amplifier takes the clock through a 50 fF coupling capacitor (`clk_couple`) and biases itself through its own feedback resistor. It then amplifies the clock about its own mean, as `vref` centres the data, and `clk_buf`'s trip point follows the same die.
 
-The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart as long as the trim's range covers what the replica amplifier and the loaded delay line do to the high pulse. Three of the mismatch bench's 30 seeds need more than that range at tt (Results). With no forwarded clock an activity detector parks the loop on a tap of `trim`. The replica amplifier then rests within a few mV of `clk_buf`'s trip point, and a weak keeper gives `clk_buf`'s first stage 21 to 38 mV of hysteresis (DC sweeps of `clk_buf` alone at the five corners with trim at 0.45 V, run by hand), so `clk` and `clkb` stay static and the dead-clock flag can fire. The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
+The forwarded clock's duty cycle is corrected at the sampler clock pins. `clk_dcc` takes the means of `clk` and `clkb` through two RC sections each, integrates their difference and moves the trip point of `clk_buf`'s first stage until they agree, so the even and odd samplers stay one UI apart as long as the trim's range covers what the replica amplifier and the loaded delay line do to the high pulse. Three of the mismatch bench's 30 seeds need more than that range at tt (Results). With no forwarded clock an activity detector parks the loop on a tap of `trim`. The replica amplifier then rests within a few mV of `clk_buf`'s trip point, and a weak keeper gives `clk_buf`'s first stage 21 to 38 mV of hysteresis (DC sweeps of `clk_buf` alone at the five corners with trim at 0.45 V, run by hand), so `clk` and `clkb` stay static and the dead-clock flag can fire, while the clock lane's neighbouring lines are quiet. When they carry data, crosstalk on the undriven clock line reaches `clk_buf` as edges, so the lane clocks keep toggling, the dead-clock flag does not fire in traffic and wrong words pass with `rx_valid` high. A lane run at tt by hand shows it (`signoff/pending`, `dead_clock_traffic`). The corrector's own input pair is 48 fins a side, since its offset is the one the loop cannot remove.
 
 ## Results
 
@@ -57,8 +57,8 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 | the same, settled at codes 0 and 63, wire 1 / 2 (`delay_line`) | schematic | at most 3 ps (own row) | 0.41 / 0.61 ps | 0.42 / 0.76 ps | 0.75 / 1.05 ps | 1.22 / 1.21 ps | 0.50 / 0.68 ps |
 | corrector settling from its park, wire 1 / 2 (`delay_line`) | schematic | at most 5 ns (own row) | 1.97 / 2.00 ns | 1.80 / 1.97 ns | 2.78 / 1.94 ns | 1.54 / 1.68 ns | 1.56 / 1.70 ns |
 | corrector ripple on the sampler clock edges, wire 1 / 2 (`delay_line`) | schematic | at most 0.5 ps (own row) | 0.10 / 0.09 ps | 0.13 / 0.11 ps | 0.14 / 0.12 ps | 0.21 / 0.12 ps | 0.10 / 0.10 ps |
-| clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| driver off to the last sampler clock edge, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 0.86 / 0.96 ns | 1.19 / 1.35 ns | 1.07 / 1.19 ns | 0.45 / 1.11 ns | 0.85 / 0.59 ns |
+| clock edges with the clock lane's driver off, before the start and from 3 ns after the stop, neighbours quiet, wire 1 / 2 (`delay_line`) | schematic | 0 (own row) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| driver off to the last sampler clock edge, neighbours quiet, wire 1 / 2 (`delay_line`) | schematic | at most 3 ns (own row) | 0.86 / 0.96 ns | 1.19 / 1.35 ns | 1.07 / 1.19 ns | 0.45 / 1.11 ns | 0.85 / 0.59 ns |
 | 16 codes composed into 64 against the full sweep, wire 1 / 2 (`delay_line`) | schematic | at most 1 ps (own row) | 0.39 / 0.31 ps | 0.28 / 0.39 ps | 0.38 / 0.23 ps | 0.62 / 0.29 ps | 0.35 / 0.42 ps |
 | word latency, TX word register to RX word register, worst of nine trainings, wire 1 / 2 (`lane`) | model | at most 4 cycles | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 | 4 / 4 |
 | bytes' margin to one more cycle of latency at the worst training, wire 1 / 2 (`lane`) | model |  | 593.0 / 576.6 ps | 591.8 / 527.3 ps | 622.0 / 569.2 ps | 656.1 / 625.0 ps | 625.0 / 604.7 ps |
