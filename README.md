@@ -42,7 +42,8 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 | PRBS7 bit errors, wire 1 / 2 (`lane`) | schematic | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bits compared (`lane`) | schematic | at least 254 | 256 | 256 | 256 | 256 | 256 |
 | eye height at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 120 mV at ss | 439 / 435 mV | 342 / 329 mV | 408 / 403 mV | 460 / 460 mV | 396 / 394 mV |
-| eye width at the amplifier output, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.85 UI | 0.82 / 0.77 UI | 0.85 / 0.81 UI | 0.92 / 0.90 UI | 0.91 / 0.88 UI |
+| eye width at the amplifier output, at the best threshold of each phase, wire 1 / 2 (`lane`) | schematic | at least 0.6 UI at ss (0.7 stretch) | 0.88 / 0.85 UI | 0.82 / 0.77 UI | 0.85 / 0.81 UI | 0.92 / 0.90 UI | 0.91 / 0.88 UI |
+| eye width against `vref`, the samplers' threshold, wire 1 / 2 (`lane`, CI run of commit 68237be) | schematic |  | 0.83 / 0.80 UI | 0.75 / 0.71 UI | 0.81 / 0.77 UI | 0.88 / 0.86 UI | 0.86 / 0.84 UI |
 | latency, pad to sampler output, wire 1 / 2 (`lane`) | schematic | at most 150 ps at ss | 80.8 / 82.5 ps | 87.1 / 90.8 ps | 88.6 / 92.4 ps | 71.9 / 73.1 ps | 72.8 / 73.2 ps |
 | energy, TX + RX + clock path + 1/16 clock lane, wire 1 / 2 (`lane`) | schematic | at most 0.7 pJ/bit at tt | 0.187 / 0.192 pJ/bit |  |  |  |  |
 | model eye height against the schematic's, wire 1 / 2 (`lane`) | model and schematic | at most 20% | 2.7 / 3.0% | 2.1 / 2.9% | 0.2 / 0.1% | 1.2 / 1.3% | 3.3 / 3.0% |
@@ -76,6 +77,8 @@ Every figure below comes from one run, unless it names another: `bash .ci/run` o
 | PRBS7 bit errors in bits compared, TX die at 0.735 V, RX die at 0.665 V, wire 1 (`split_tx_high`) | schematic | 0 in at least 254 (own rows) |  | 0 in 256 at code 15 |  |  |  |
 | PRBS7 bit errors in bits compared, TX die at 0.665 V, RX die at 0.735 V, wire 1 (`split_rx_high`) | schematic | 0 in at least 254 (own rows) |  | 0 in 256 at code 37 |  |  |  |
 
+Against `vref`, the samplers' threshold, the eye is narrower than at each phase's best threshold, by 0.04 to 0.07 UI at the trained codes of the locked corners, down to 0.71 UI at ss_hot, wire 2, and by 0.15 UI in the `split_tx_high` run (0.69 against 0.84 UI), so against `vref` the 0.7 UI stretch holds at every locked corner and fails in that split run (lane runs of the clean-clone CI run of commit 68237be).
+
 The gain over all 30 `amp_ac` runs lies between 9.51 and 11.58 dB, a spread of 2.07 dB. At tt the lane bench also reads a `vref` error of 9.3 mV at the first compared bit and a `vmid` wander of 21.7 mV (26.5 to 27.4 mV at ss). The clock path draws 253 uW at tt on its own supply in the delay-line bench (`clk_buf`, `dly_line`, `clk_dcc`, `rx_clkdiv`), which is inside the lane's energy figure.
 
 The two dies' supplies move independently, so the `split_tx_high` and `split_rx_high` benches run the whole lane bench at ss_hot with the transmitting die's supplies (`vdd_tx`, `vdd_txk`, its bench clocks, bytes, driver codes and the aggressor lines) at one end of 0.7 V ±5% and the receiving die's (`vdd_rx`, `vdd_rxk`, `vdd_ck`, delay codes and reset) at the other. Each characterises the blocks and trains the logic on the model at that very split before its transistor run. Both carry PRBS7 with no error (table). `make supply-split` runs the same two benches at ff_cold (Runs outside CI).
@@ -90,7 +93,7 @@ The `mismatch` bench puts `delvtrand` on every device (15 mV over the square roo
 
 The `drift` bench characterises the blocks twice, at the corner and at the same process, resistor, capacitor and wire spread with 0.70 V and 25 C, trains the logic on the second set, then blends every table of the model to the corner's over 32 steps while the logic tracks from the ring, and compares scrambled traffic throughout. It always ends with a retrain. The harness reads the residuals 2,048 cycles after each ring update, since the deskew takes about 1,470 cycles to place the 17 lanes and slews a code every 17 cycles; read after 1,024 cycles, as in the CI run of commit 10ac8a1, lanes 11 to 15 at ss_hot still held the previous step's codes and the worst residual read 0.098 UI (`doc/failures.rst`).
 
-The logic bench (`logic`, model with the committed typical parameters) ran its 15 cases and six unit benches with no failed check, and the Icarus reset test left no output unknown at any clk_ser falling edge after reset, in the instance around the model and in the one whose lane clocks never start. The planted logic fault (`fault_logic`, the PRBS7 checker without its all-zero rule) made the logic bench fail, as it must.
+The logic bench (`logic`, model with the committed typical parameters) ran its 15 cases and six unit benches with no failed check (seven, with the tracking enables' bench, and no failed check in the CI run of commit 68237be), and the Icarus reset test left no output unknown at any clk_ser falling edge after reset, in the instance around the model and in the one whose lane clocks never start. The planted logic fault (`fault_logic`, the PRBS7 checker without its all-zero rule) made the logic bench fail, as it must.
 
 ### Logic timing
 
